@@ -1,0 +1,35 @@
+PYTHON ?= python3
+CONFIG := signoff/levee_strobe.toml
+FREF ?= 600
+CORNER ?= typical
+
+.PHONY: setup test loop dline signoff plots table clean
+
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+loop: setup
+	signoff sim $(CONFIG) loop --corner $(CORNER) --at fref_mhz=$(FREF)
+
+dline: setup
+	signoff sim $(CONFIG) dline --corner $(CORNER)
+
+signoff: setup
+	signoff run $(CONFIG)
+
+# preset thresholds from the stage fit at the typical corner
+table: setup
+	signoff sim $(CONFIG) dline --corner typical --out build/table
+	$(PYTHON) -m model.preset $$(ls -d build/table/spec/dline/typical* | head -n 1) --output rtl/preset_table.svh
+
+plots: setup
+	signoff sim $(CONFIG) dline --corner typical --out build/plots/dline
+	signoff sim $(CONFIG) loop --corner typical --at fref_mhz=600 --out build/plots/loop
+	$(PYTHON) plots/make_plots.py --points $$(ls -d build/plots/dline/spec/dline/typical*)/dline_points.txt \
+		--trace $$(ls -d build/plots/loop/spec/loop/typical*)/lock_trace.csv
+
+clean:
+	rm -rf build

@@ -1,0 +1,148 @@
+"""Deck text for the top-level benches: forwarded clock, control lines through kit buffers, loads."""
+
+import dataclasses
+from pathlib import Path
+
+import numpy as np
+
+from benches.spice import ROOT
+
+CLOCK_SWING = 0.3
+CLOCK_COMMON = 0.9
+EDGE_PS = 100.0
+CONTROL_EDGE_PS = 50.0
+
+
+@dataclasses.dataclass
+class Controls:
+    """Logic outputs as (time ns, value) steps. band steps carry a band number."""
+
+    vdd: float
+    ring: list
+    preset: list
+    rst: list
+    band: list
+    code: int = 0
+
+
+def _pwl(steps, vdd, bit=None):
+    points = []
+    for time, value in steps:
+        level = vdd * (((value >> bit) & 1) if bit is not None else bool(value))
+        if points:
+            points.append((time * 1e-9, points[-1][1]))
+            points.append((time * 1e-9 + CONTROL_EDGE_PS * 1e-12, level))
+        else:
+            points.append((0.0, level))
+    return "pwl(" + " ".join(f"{time:.6e} {level:.4g}" for time, level in points) + ")"
+
+
+def interpolator_lines(code):
+    """One-hot selects and thermometer weights for a 7-bit code."""
+    octant, weight = code >> 4, code & 15
+    even = (octant + 1) // 2 % 4
+    odd = octant // 2 % 4
+    steered = weight if octant % 2 == 0 else 16 - weight
+    levels = {f"sela{index}": int(index == even) for index in range(4)}
+    levels |= {f"selb{index}": int(index == odd) for index in range(4)}
+    levels |= {f"w{index}": int(index < steered) for index in range(16)}
+    return levels
+
+
+def controls_text(controls):
+    lines = ["* logic outputs through kit buffers"]
+    for name in ("ring", "preset", "rst"):
+        lines.append(f"vs_{name} s_{name} 0 {_pwl(getattr(controls, name), controls.vdd)}")
+        lines.append(f"xb_{name} {name} s_{name} vbench 0 sg13g2_buf_1")
+    for bit in range(3):
+        lines.append(f"vs_band{bit} s_band{bit} 0 {_pwl(controls.band, controls.vdd, bit)}")
+        lines.append(f"xb_band{bit} band{bit} s_band{bit} vbench 0 sg13g2_buf_1")
+    lines.append("vs_high s_high 0 {vdd}")
+    lines.append("xb_high tie_high s_high vbench 0 sg13g2_buf_1")
+    lines.append("vs_low s_low 0 0")
+    lines.append("xb_low tie_low s_low vbench 0 sg13g2_buf_1")
+    lines.append("xb_en en s_high vbench 0 sg13g2_buf_1")
+    return lines
+
+
+def top_instance(controls):
+    levels = interpolator_lines(controls.code)
+    tie = {name: ("tie_high" if level else "tie_low") for name, level in levels.items()}
+    select = " ".join(tie[f"sela{index}"] for index in (3, 2, 1, 0)) + " " + " ".join(tie[f"selb{index}"] for index in (3, 2, 1, 0))
+    weights = " ".join(tie[f"w{index}"] for index in range(15, -1, -1))
+    return [f"xtop vip 0 en clkp clkn ring band2 band1 band0 preset rst {select}",
+            f"+ {weights}",
+            "+ clk_ref clk_line ph2 ph4 ph6 lead near strobe strobeb levee_strobe"]
+
+
+def clock_lines(period_ns):
+    half = period_ns / 2
+    edge = EDGE_PS / 1e3
+    low, high = CLOCK_COMMON - CLOCK_SWING / 2, CLOCK_COMMON + CLOCK_SWING / 2
+    start = 0.2 * period_ns
+    return [
+        "* forwarded clock, 50 ohm per side behind 150 fF of bump and ESD",
+        f"vclkp srcp 0 pulse({low} {high} {start}n {edge}n {edge}n {half - edge}n {period_ns}n)",
+        f"vclkn srcn 0 pulse({high} {low} {start}n {edge}n {edge}n {half - edge}n {period_ns}n)",
+        "rsp srcp clkp 50",
+        "rsn srcn clkn 50",
+        "cbp clkp 0 150f",
+        "cbn clkn 0 150f",
+    ]
+
+
+def load_lines():
+    return [
+        "* logic flip-flops on the converter outputs, and the lane samplers",
+        "xff_ref q_ref clk_ref q_ref tie_high vbench 0 sg13g2_dfrbpq_1",
+        "xff_ph2 q_ph2 clk_line ph2 tie_high vbench 0 sg13g2_dfrbpq_1",
+        "xff_ph4 q_ph4 clk_line ph4 tie_high vbench 0 sg13g2_dfrbpq_1",
+        "xff_ph6 q_ph6 clk_line ph6 tie_high vbench 0 sg13g2_dfrbpq_1",
+        "xff_lane1 q_lane1 strobe tie_low tie_high vbench 0 sg13g2_dfrbpq_1",
+        "xff_lane2 q_lane2 strobe tie_high tie_high vbench 0 sg13g2_dfrbpq_1",
+        "cw_lane strobe 0 10f",
+        "cw_lead lead 0 4f",
+        "cw_near near 0 4f",
+    ]
+
+
+def loop_deck(period_ns, vdd, controls, stop_ns, step_ns, data, power_window=None):
+    lines = [f".include {ROOT}/analog/levee_strobe.spice",
+             ".option method=trap",
+             "vip vip 0 {vdd}",
+             "vbench vbench 0 {vdd}"]
+    lines += clock_lines(period_ns) + controls_text(controls) + top_instance(controls) + load_lines()
+    if power_window:
+        start, stop = power_window
+        lines.append(f".meas tran ip_current avg i(vip) from={start:.6g}n to={stop:.6g}n")
+    lines += [f".tran {step_ns:.5g}n {stop_ns:.5g}n 0 {step_ns:.5g}n",
+              ".control",
+              "run",
+              f"wrdata {data} v(xtop.linp)-v(xtop.linn) v(xtop.s4p)-v(xtop.s4n) v(xtop.vctl) i(vip)",
+              ".endc"]
+    return "\n".join(lines)
+
+
+def read_data(path):
+    """Columns of a wrdata file: time, line input, stage 4, vctl, supply current."""
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path} was not written")
+    table = np.loadtxt(path)
+    if table.ndim != 2 or table.shape[1] != 8 or len(table) < 100:
+        raise ValueError(f"{path} has {table.shape} values, not four time-value pairs")
+    return table[:, 0], table[:, 1], table[:, 3], table[:, 5], table[:, 7]
+
+
+def write_trace(path, edges, time, vctl, release):
+    """Cycle, stage-4 errors of both edges and vctl, from the release of vctl on."""
+    rising, rising_errors = edges["rising"]
+    falling, falling_errors = edges["falling"]
+    count = min(len(rising), len(falling))
+    rows = ["time_ns,cycle_from_release,rising_error_ps,falling_error_ps,vctl_v"]
+    period = np.median(np.diff(rising))
+    for index in range(count):
+        moment = falling[index]
+        rows.append(f"{moment * 1e9:.4f},{(moment - release) / period:.2f},{rising_errors[index] * 1e12:.3f},"
+                    f"{falling_errors[index] * 1e12:.3f},{np.interp(moment, time, vctl):.5f}")
+    Path(path).write_text("\n".join(rows) + "\n")

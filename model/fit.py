@@ -1,0 +1,250 @@
+"""Stage-delay fit after Docking and Sachdev, "An Analytical Equation for the Oscillation
+Frequency of High-Frequency Ring Oscillators" (IEEE JSSC, 2004), section IV, equation (15).
+
+With t_d = 1/(2 N f) from equation (1), equation (15) becomes
+
+    t_d(I, V_sw) = V_sw C / (I [1 - (I R_g / V_sw) K])
+
+where C = C_in + C_par and K gathers the C_par share, N and I_frac. Only the product R_g K
+can be told apart from stage delays, so it is fitted as one effective resistance.
+
+Note that to first order the multiplier adds a fixed delay C R_g K, so a fixed delay in the
+bench (a buffer, a wire) is taken up by R_g K. Compare R_g K with the drawn gate resistance
+only where the offset fit is used or the bench has no fixed delay.
+"""
+
+import argparse
+import re
+import sys
+from dataclasses import dataclass
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from model.measure import NUMBER_PATTERN
+
+# a swing above the highest supply (1.26 V) means the columns are mixed up
+MAXIMUM_SWING_V = 1.3
+NOMINAL_SWING_V = 0.4
+MULTIPLIER_FLOOR = 0.1
+OFFSET_SHARE = 0.25
+OFFSET_GAIN = 0.5
+OFFSET_FLOOR_PCT = 0.5
+EVALUATION_LIMIT = 2000
+
+
+class FitError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class StageFit:
+    capacitance_ff: float
+    resistance_ohm: float
+    offset_ps: float
+    offset_used: bool
+    rms_error_pct: float
+    worst_error_pct: float
+
+
+@dataclass(frozen=True)
+class Sublinearity:
+    swing_v: float
+    current_ratio: float
+    measured_frequency_ratio: float
+    fitted_frequency_ratio: float
+
+
+# equations
+
+def ring_frequency_hz(stage_delay_s, stages):
+    return 1.0 / (2 * stages * stage_delay_s)
+
+
+def stage_delay_from_frequency_s(frequency_hz, stages):
+    return 1.0 / (2 * stages * frequency_hz)
+
+
+def _delay_ps(current_ua, swing_v, capacitance_ff, resistance_ohm, offset_ps=0.0):
+    current_a = current_ua * 1e-6
+    capacitance_f = capacitance_ff * 1e-15
+    multiplier = 1.0 - current_a * resistance_ohm / swing_v
+    return 1e12 * swing_v * capacitance_f / (current_a * multiplier) + offset_ps
+
+
+def stage_delay_ps(current_ua, swing_v, capacitance_ff, resistance_ohm, offset_ps=0.0):
+    current_ua, swing_v = _check_bias(current_ua, swing_v)
+    if np.any(current_ua * 1e-6 * resistance_ohm / swing_v >= 1):
+        raise FitError("gate-resistance term reaches the swing, no delay is defined")
+    return _delay_ps(current_ua, swing_v, capacitance_ff, resistance_ohm, offset_ps)
+
+
+# input checks
+
+def _check_bias(current_ua, swing_v):
+    current_ua = np.asarray(current_ua, dtype=float)
+    swing_v = np.asarray(swing_v, dtype=float)
+    if not (np.all(np.isfinite(current_ua)) and np.all(np.isfinite(swing_v))):
+        raise FitError("current and swing must be finite")
+    if np.any(current_ua <= 0) or np.any(swing_v <= 0):
+        raise FitError("current and swing must be positive")
+    if np.any(swing_v > MAXIMUM_SWING_V):
+        raise FitError(f"swing above {MAXIMUM_SWING_V} V, current and swing may be exchanged")
+    return current_ua, swing_v
+
+
+def check_points(points):
+    table = np.asarray(points, dtype=float)
+    if table.ndim != 2 or table.shape[1] != 3:
+        raise FitError("expected rows of (current_ua, swing_v, delay_ps)")
+    if table.shape[0] < 3:
+        raise FitError(f"at least three points are needed, got {table.shape[0]}")
+
+    current_ua, swing_v = _check_bias(table[:, 0], table[:, 1])
+    delay_ps = table[:, 2]
+    if not np.all(np.isfinite(delay_ps)) or np.any(delay_ps <= 0):
+        raise FitError("delays must be positive and finite")
+    if np.unique(np.round(current_ua / swing_v, 6)).size < 2:
+        raise FitError("points need at least two ratios of current to swing")
+    return current_ua, swing_v, delay_ps
+
+
+# fit
+
+def _solve(current_ua, swing_v, delay_ps, with_offset):
+    resistance_limit = (1 - MULTIPLIER_FLOOR) * np.min(swing_v / (current_ua * 1e-6))
+    capacitance_start = np.median(delay_ps * current_ua / swing_v) * 1e-3
+    offset_limit = OFFSET_SHARE * delay_ps.min()
+
+    start = [capacitance_start, 0.1 * resistance_limit]
+    lower, upper = [0.0, 0.0], [np.inf, resistance_limit]
+    if with_offset:
+        start.append(0.0)
+        lower.append(-offset_limit)
+        upper.append(offset_limit)
+
+    def relative_error(parameters):
+        return _delay_ps(current_ua, swing_v, *parameters) / delay_ps - 1
+
+    result = least_squares(relative_error, start, bounds=(lower, upper), method="trf",
+                           x_scale="jac", ftol=1e-12, xtol=1e-12, gtol=1e-12,
+                           max_nfev=EVALUATION_LIMIT)
+    if not result.success:
+        raise FitError(f"fit did not converge: {result.message}")
+    return result.x, 100 * result.fun
+
+
+def fit_stage_delay(points, allow_offset=True):
+    """Fit C and R_g K, and keep a fixed offset only where it halves an rms error above 0.5 %."""
+    current_ua, swing_v, delay_ps = check_points(points)
+    parameters, error_pct = _solve(current_ua, swing_v, delay_ps, with_offset=False)
+    offset_used = False
+
+    identifiable = current_ua.size >= 5 and np.unique(np.round(current_ua / swing_v, 6)).size >= 3
+    rms_pct = np.sqrt(np.mean(error_pct ** 2))
+    if allow_offset and identifiable and rms_pct > OFFSET_FLOOR_PCT:
+        with_offset, offset_error_pct = _solve(current_ua, swing_v, delay_ps, with_offset=True)
+        if np.sqrt(np.mean(offset_error_pct ** 2)) <= OFFSET_GAIN * rms_pct:
+            parameters, error_pct, offset_used = with_offset, offset_error_pct, True
+
+    return StageFit(
+        capacitance_ff=float(parameters[0]),
+        resistance_ohm=float(parameters[1]),
+        offset_ps=float(parameters[2]) if offset_used else 0.0,
+        offset_used=offset_used,
+        rms_error_pct=float(np.sqrt(np.mean(error_pct ** 2))),
+        worst_error_pct=float(np.max(np.abs(error_pct))),
+    )
+
+
+def fitted_delay_ps(fit, current_ua, swing_v):
+    return stage_delay_ps(current_ua, swing_v, fit.capacitance_ff, fit.resistance_ohm,
+                          fit.offset_ps)
+
+
+# sublinear frequency against current
+
+def sublinearity(points, fit, swing_v=None):
+    """f(I_max)/f(I_min) at one swing, by default the one with most points, nearest nominal."""
+    current_ua, swing, delay_ps = check_points(points)
+    swing = np.round(swing, 3)
+    if swing_v is None:
+        values, counts = np.unique(swing, return_counts=True)
+        candidates = values[counts == counts.max()]
+        swing_v = candidates[np.argmin(np.abs(candidates - NOMINAL_SWING_V))]
+    chosen = swing == round(swing_v, 3)
+
+    currents = current_ua[chosen]
+    if np.unique(currents).size < 2:
+        raise FitError(f"need two currents at {swing_v} V")
+    low, high = currents.min(), currents.max()
+    delay_low = delay_ps[chosen][currents == low].mean()
+    delay_high = delay_ps[chosen][currents == high].mean()
+
+    fitted = fitted_delay_ps(fit, np.array([low, high]), swing_v)
+    return Sublinearity(
+        swing_v=float(swing_v),
+        current_ratio=float(high / low),
+        measured_frequency_ratio=float(delay_low / delay_high),
+        fitted_frequency_ratio=float(fitted[0] / fitted[1]),
+    )
+
+
+# bench printout
+
+_STAGE_LINE = re.compile(
+    rf"stage current_ua={NUMBER_PATTERN} swing_v={NUMBER_PATTERN} delay_ps={NUMBER_PATTERN}")
+
+
+def parse_stage_points(text):
+    rows = []
+    for number, raw in enumerate(text.splitlines(), start=1):
+        line = raw.strip()
+        if not line or line.startswith("#"):
+            continue
+        match = _STAGE_LINE.fullmatch(line)
+        if match is None:
+            raise FitError(f"line {number}: cannot read {line!r}")
+        rows.append([float(field) for field in match.groups()])
+    if not rows:
+        raise FitError("no stage lines in the input")
+    return np.array(rows)
+
+
+def report_lines(points, fit):
+    current_ua, swing_v, delay_ps = check_points(points)
+    ratio = sublinearity(points, fit)
+    lines = [
+        f"capacitance_ff = {fit.capacitance_ff:.3f}",
+        f"gate_resistance_ohm = {fit.resistance_ohm:.1f}",
+        f"offset_ps = {fit.offset_ps:.3f}" if fit.offset_used else "offset_ps = not used",
+        f"rms_error_pct = {fit.rms_error_pct:.3f}",
+        f"worst_error_pct = {fit.worst_error_pct:.3f}",
+        f"sublinear_swing_v = {ratio.swing_v:.3f}",
+        f"current_ratio = {ratio.current_ratio:.4f}",
+        f"measured_frequency_ratio = {ratio.measured_frequency_ratio:.4f}",
+        f"fitted_frequency_ratio = {ratio.fitted_frequency_ratio:.4f}",
+        "",
+        "current_ua  swing_v  measured_ps  fitted_ps  error_pct",
+    ]
+    fitted = fitted_delay_ps(fit, current_ua, swing_v)
+    for row in zip(current_ua, swing_v, delay_ps, fitted, 100 * (fitted / delay_ps - 1)):
+        lines.append("{:10.2f}  {:7.3f}  {:11.2f}  {:9.2f}  {:9.3f}".format(*row))
+    return lines
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="fit the stage delay to stage bench points")
+    parser.add_argument("points", help="file of 'stage current_ua= swing_v= delay_ps=' lines")
+    parser.add_argument("--no-offset", action="store_true", help="never fit a fixed offset")
+    options = parser.parse_args(arguments)
+
+    with open(options.points) as handle:
+        points = parse_stage_points(handle.read())
+    fit = fit_stage_delay(points, allow_offset=not options.no_offset)
+    print("\n".join(report_lines(points, fit)))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,244 @@
+import re
+from dataclasses import dataclass
+
+import numpy as np
+
+LOCK_TOLERANCE_S = 10e-12
+FINAL_CYCLES = 64
+SETTLING_BAND = 0.10
+LINE_TAPS = 8
+BAND_COUNT = 8
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+def _samples(name, values):
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1 or array.size == 0:
+        raise MeasurementError(f"{name}: expected a non-empty one-dimensional sequence")
+    if not np.all(np.isfinite(array)):
+        raise MeasurementError(f"{name}: contains a value that is not finite")
+    return array
+
+
+def _increasing(name, values, minimum_count=1):
+    array = _samples(name, values)
+    if array.size < minimum_count:
+        raise MeasurementError(f"{name}: needs at least {minimum_count} values, got {array.size}")
+    if np.any(np.diff(array) <= 0):
+        raise MeasurementError(f"{name}: values must be strictly increasing")
+    return array
+
+
+# crossings
+
+def crossing_times(time, positive, negative, edge="rising"):
+    time = _increasing("time", time, minimum_count=2)
+    difference = _samples("positive", positive) - _samples("negative", negative)
+    if difference.size != time.size:
+        raise MeasurementError("time, positive and negative must have the same length")
+
+    before, after = difference[:-1], difference[1:]
+    if edge == "rising":
+        index = np.flatnonzero((before < 0) & (after >= 0))
+    elif edge == "falling":
+        index = np.flatnonzero((before > 0) & (after <= 0))
+    else:
+        raise MeasurementError(f"edge must be 'rising' or 'falling', got {edge!r}")
+
+    fraction = before[index] / (before[index] - after[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+# phase error
+
+def phase_errors(reference_edges, feedback_edges):
+    """Feedback minus reference for every reference edge, positive when feedback is late.
+
+    A cycle whose nearest feedback edge lies half a period or more away has no partner and
+    gives NaN, so a missing edge never shifts the cycle count.
+    """
+    reference = _increasing("reference_edges", reference_edges, minimum_count=2)
+    feedback = _increasing("feedback_edges", feedback_edges, minimum_count=2)
+
+    after = np.clip(np.searchsorted(feedback, reference), 1, feedback.size - 1)
+    earlier_closer = reference - feedback[after - 1] <= feedback[after] - reference
+    errors = feedback[np.where(earlier_closer, after - 1, after)] - reference
+
+    period = np.diff(reference)
+    half_period = np.append(period, period[-1]) / 2
+    return np.where(np.abs(errors) < half_period, errors, np.nan)
+
+
+# lock and static error
+
+def _final_window(errors, final_cycles):
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < final_cycles:
+        raise MeasurementError(f"run has {errors.size} cycles, at least {final_cycles} are needed")
+    window = errors[-final_cycles:]
+    if not np.all(np.isfinite(window)):
+        raise MeasurementError("a cycle in the final window has no phase error")
+    return errors, window.mean()
+
+
+def lock_cycles(errors_s, tolerance_s=LOCK_TOLERANCE_S, final_cycles=FINAL_CYCLES):
+    errors, final_mean = _final_window(errors_s, final_cycles)
+
+    outside = ~(np.abs(errors - final_mean) <= tolerance_s)
+    lock = int(np.flatnonzero(outside)[-1]) + 1 if outside.any() else 0
+
+    if errors.size - lock < final_cycles:
+        raise MeasurementError(
+            f"locked after cycle {lock} with only {errors.size - lock} cycles left, "
+            f"{final_cycles} are needed")
+    return lock
+
+
+def static_phase_error(errors_s, final_cycles=FINAL_CYCLES):
+    return abs(_final_window(errors_s, final_cycles)[1])
+
+
+# settling
+
+def settling_time(time, values, step_time, band=SETTLING_BAND, final_count=FINAL_CYCLES):
+    """Time from step_time until the values stay within band times the step of their final mean.
+
+    The step is the largest distance from the final mean at or after step_time, which serves
+    for a level change and for a disturbance that the loop removes again alike.
+    """
+    time = _increasing("time", time, minimum_count=2)
+    values = _samples("values", values)
+    if values.size != time.size:
+        raise MeasurementError("time and values must have the same length")
+
+    start = int(np.searchsorted(time, step_time))
+    if time.size - start < final_count:
+        raise MeasurementError(f"fewer than {final_count} samples after the step")
+    time, values = time[start:], values[start:]
+
+    deviation = np.abs(values - values[-final_count:].mean())
+    limit = band * deviation.max()
+    if limit == 0:
+        raise MeasurementError("no step in the values")
+
+    last = np.flatnonzero(deviation > limit)[-1]
+    if last + 1 >= time.size:
+        raise MeasurementError("values do not settle before the end of the run")
+
+    # interpolate where the deviation enters the band
+    fraction = (deviation[last] - limit) / (deviation[last] - deviation[last + 1])
+    return time[last] + fraction * (time[last + 1] - time[last]) - step_time
+
+
+# lock range
+
+@dataclass(frozen=True)
+class LockRange:
+    lowest_mhz: float
+    highest_mhz: float
+    overlap_pct: float
+
+
+def band_spans_mhz(points, band_count):
+    """Lowest and highest lock frequency f = 1/(8 t_d) of each band from (band, vctl, delay_ps)."""
+    table = np.asarray(points, dtype=float)
+    if table.ndim != 2 or table.shape[1] != 3 or table.shape[0] == 0:
+        raise MeasurementError("expected (band, vctl, delay_ps) rows")
+
+    if set(np.unique(table[:, 0])) != set(range(band_count)):
+        raise MeasurementError(f"expected exactly bands 0 to {band_count - 1}")
+
+    spans = []
+    for band in range(band_count):
+        delays = table[table[:, 0] == band, 2]
+        if delays.size < 2:
+            raise MeasurementError(f"band {band} needs at least two vctl points")
+        if np.any(delays <= 0) or not np.all(np.isfinite(delays)):
+            raise MeasurementError(f"band {band} has a delay that is not positive")
+        frequency_mhz = 1e6 / (LINE_TAPS * delays)
+        spans.append((frequency_mhz.min(), frequency_mhz.max()))
+    return np.array(spans)
+
+
+def lock_range(points, band_count=BAND_COUNT):
+    spans = band_spans_mhz(points, band_count)
+    low, high = spans[:, 0], spans[:, 1]
+    if np.any(high <= low):
+        raise MeasurementError("a band has no frequency span over vctl")
+
+    overlap = np.minimum(high[:-1], high[1:]) - np.maximum(low[:-1], low[1:])
+    narrower = np.minimum(high[:-1] - low[:-1], high[1:] - low[1:])
+    return LockRange(
+        lowest_mhz=float(low.min()),
+        highest_mhz=float(high.max()),
+        overlap_pct=float(np.min(100 * overlap / narrower)),
+    )
+
+
+# bench printout
+
+NUMBER_PATTERN = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
+_LINE_FORMS = {
+    "point": re.compile(rf"point band=(\d+) vctl={NUMBER_PATTERN} delay_ps={NUMBER_PATTERN}"),
+    "swing": re.compile(rf"swing vsw_drop={NUMBER_PATTERN} delay_ps={NUMBER_PATTERN}"),
+}
+
+
+@dataclass(frozen=True)
+class DelayTable:
+    points: np.ndarray
+    swings: np.ndarray
+
+
+def _parse_line(number, line):
+    keyword = line.split(maxsplit=1)[0]
+    form = _LINE_FORMS.get(keyword)
+    match = form.fullmatch(line) if form else None
+    if match is None:
+        raise MeasurementError(f"line {number}: cannot read {line!r}")
+    values = [float(field) for field in match.groups()]
+    if values[-1] <= 0 or (keyword == "swing" and values[0] <= 0):
+        raise MeasurementError(f"line {number}: delay and swing must be positive")
+    return keyword, values
+
+
+def _check_grid(points, band_count):
+    bands = points[:, 0]
+    if np.any(bands >= band_count):
+        raise MeasurementError(f"band number beyond {band_count - 1}")
+
+    grid = [np.sort(points[bands == band, 1]) for band in range(band_count)]
+    for band, vctl in enumerate(grid):
+        if vctl.size == 0:
+            raise MeasurementError(f"no point for band {band}")
+        if np.any(np.diff(vctl) == 0):
+            raise MeasurementError(f"band {band} repeats a vctl value")
+        if vctl.size != grid[0].size or np.any(vctl != grid[0]):
+            raise MeasurementError(f"band {band} does not have the vctl points of band 0")
+
+
+def parse_delay_table(text, band_count=BAND_COUNT):
+    """Read point and swing lines, checking that every band has the same vctl points.
+
+    Blank lines and lines starting with # are skipped, and any other line must match.
+    """
+    found = {"point": [], "swing": []}
+    for number, raw in enumerate(text.splitlines(), start=1):
+        line = raw.strip()
+        if not line or line.startswith("#"):
+            continue
+        keyword, values = _parse_line(number, line)
+        found[keyword].append(values)
+
+    if not found["point"]:
+        raise MeasurementError("no point lines in the input")
+    points = np.array(found["point"])
+    _check_grid(points, band_count)
+
+    swings = np.array(found["swing"]).reshape(-1, 2)
+    if np.unique(swings[:, 0]).size != swings.shape[0]:
+        raise MeasurementError("a swing value is repeated")
+    return DelayTable(points=points, swings=swings)

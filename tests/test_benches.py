@@ -1,0 +1,109 @@
+import numpy as np
+import pytest
+
+from benches import dline, loop, spice, stimulus
+from model import measure
+
+PERIOD = 1 / 600e6
+
+
+def differential(time, edges):
+    """A square wave from -1 with 20 ps linear edges at the given times, rising first."""
+    corners_t, corners_v = [time[0]], [-1.0]
+    for index, edge in enumerate(edges):
+        before, after = (-1.0, 1.0) if index % 2 == 0 else (1.0, -1.0)
+        corners_t += [edge - 10e-12, edge + 10e-12]
+        corners_v += [before, after]
+    return np.interp(time, corners_t, corners_v)
+
+
+def line_and_stage(late_rising, late_falling, cycles=12):
+    time = np.arange(0, cycles * PERIOD, 1e-12)
+    line_edges = [k * PERIOD / 2 + 0.1e-9 for k in range(2 * cycles - 2)]
+    stage_edges = [edge + PERIOD / 2 + (late_rising if index % 2 == 0 else late_falling)
+                   for index, edge in enumerate(line_edges)]
+    return time, differential(time, line_edges), differential(time, stage_edges)
+
+
+def test_stage_errors_give_each_edge_its_own_offset():
+    time, line, stage = line_and_stage(12e-12, -7e-12)
+    edges = loop.stage_edges(time, line, stage, PERIOD)
+    rising = edges["rising"][1]
+    falling = edges["falling"][1]
+    assert np.nanmedian(rising) == pytest.approx(12e-12, abs=0.5e-12)
+    assert np.nanmedian(falling) == pytest.approx(-7e-12, abs=0.5e-12)
+
+
+def test_stage_errors_catch_a_swapped_sign():
+    time, line, stage = line_and_stage(-12e-12, 7e-12)
+    edges = loop.stage_edges(time, line, stage, PERIOD)
+    assert np.nanmedian(edges["rising"][1]) == pytest.approx(-12e-12, abs=0.5e-12)
+    assert np.nanmedian(edges["falling"][1]) == pytest.approx(7e-12, abs=0.5e-12)
+
+
+def test_stage_errors_catch_a_factor_of_two_in_the_period():
+    time, line, stage = line_and_stage(0.0, 0.0)
+    edges = loop.stage_edges(time, line, stage, 2 * PERIOD)
+    assert np.all(np.isnan(edges["rising"][1]) | (np.abs(edges["rising"][1]) > 100e-12))
+
+
+def test_stage_errors_reject_a_flat_line():
+    time = np.arange(0, 10 * PERIOD, 1e-12)
+    with pytest.raises(measure.MeasurementError):
+        loop.stage_edges(time, np.ones_like(time), np.ones_like(time), PERIOD)
+
+
+@pytest.mark.parametrize("code, even, odd, steered", [
+    (0, 0, 0, 0), (5, 0, 0, 5), (16, 1, 0, 16), (21, 1, 0, 11), (32, 1, 1, 0), (127, 0, 3, 1)])
+def test_interpolator_lines(code, even, odd, steered):
+    levels = stimulus.interpolator_lines(code)
+    assert [index for index in range(4) if levels[f"sela{index}"]] == [even]
+    assert [index for index in range(4) if levels[f"selb{index}"]] == [odd]
+    assert sum(levels[f"w{index}"] for index in range(16)) == steered
+    assert all(levels[f"w{index}"] >= levels[f"w{index + 1}"] for index in range(15))
+
+
+def test_control_steps_make_a_pwl_with_band_bits():
+    text = stimulus._pwl([(0, 5), (10, 2)], 1.2, bit=0)
+    assert text.startswith("pwl(0.000000e+00 1.2 ")
+    assert text.endswith("1.005000e-08 0)")
+
+
+def test_log_values_are_read_and_failed_measures_raise():
+    log = "ip_current = -1.25e-03\nsomething else\nlock = 4\n"
+    assert spice.values(log) == {"ip_current": -1.25e-3, "lock": 4.0}
+    with pytest.raises(spice.SimulationError):
+        spice.values("meas tran tx when v(a)=0 rise=1 failed!\n")
+    assert spice.values("meas tran tx when v(a)=0 rise=1 failed!\n", allowed_failures=["tx"]) == {}
+
+
+def test_run_needs_the_header_and_netlist(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    with pytest.raises(spice.SimulationError):
+        spice.environment_files()
+
+
+def test_run_rejects_a_missing_header_file(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "absent.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "absent.spice"))
+    with pytest.raises(spice.SimulationError):
+        spice.environment_files()
+
+
+def test_stage_points_quarter_the_line_delay_and_pair_currents():
+    table = measure.parse_delay_table("\n".join(
+        f"point band={band} vctl={vctl} delay_ps={1000 - 100 * band - 200 * vctl}"
+        for band in range(8) for vctl in (0.3, 0.9)))
+    tails = [(str(band), str(vctl), str(40 + 10 * band + 20 * vctl)) for band in range(8) for vctl in (0.3, 0.9)]
+    text = dline.stage_points(table, tails, [(0.35, 900.0, 70.0)], 0.4)
+    rows = [line for line in text.splitlines() if line]
+    assert rows[0] == "stage current_ua=46.000 swing_v=0.4000 delay_ps=235.000"
+    assert rows[-1] == "stage current_ua=70.000 swing_v=0.350 delay_ps=225.000"
+
+
+def test_stage_points_need_a_current_for_every_point():
+    table = measure.parse_delay_table("\n".join(
+        f"point band={band} vctl={vctl} delay_ps=500" for band in range(8) for vctl in (0.3, 0.9)))
+    with pytest.raises(measure.MeasurementError):
+        dline.stage_points(table, [("0", "0.3", "40")], [], 0.4)

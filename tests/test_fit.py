@@ -1,0 +1,164 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model.fit import (FitError, fit_stage_delay, main, parse_stage_points, ring_frequency_hz,
+                       stage_delay_from_frequency_s, stage_delay_ps, sublinearity)
+
+CASES = Path(__file__).parent / "cases"
+CURRENTS_UA = np.array([60, 75, 90, 110, 130, 155, 180, 200], dtype=float)
+SWINGS_V = np.array([0.3, 0.4, 0.5])
+
+
+def synthetic_points(capacitance_ff, resistance_ohm, offset_ps=0.0, noise=0.0):
+    current, swing = (grid.ravel() for grid in np.meshgrid(CURRENTS_UA, SWINGS_V))
+    delay = stage_delay_ps(current, swing, capacitance_ff, resistance_ohm, offset_ps)
+    delay *= 1 + noise * np.random.default_rng(5).standard_normal(delay.size)
+    return np.column_stack([current, swing, delay])
+
+
+# equations
+
+def test_delay_by_hand():
+    assert stage_delay_ps(100, 0.4, 80, 0) == pytest.approx(320.0)
+    assert stage_delay_ps(100, 0.4, 80, 250) == pytest.approx(320.0 / 0.9375)
+    assert stage_delay_ps(100, 0.4, 80, 250, offset_ps=5) == pytest.approx(320.0 / 0.9375 + 5)
+
+
+def test_ring_frequency_is_one_over_two_n_delay():
+    assert ring_frequency_hz(200e-12, 5) == pytest.approx(500e6)
+    assert stage_delay_from_frequency_s(600e6, 4) == pytest.approx(208.333e-12, rel=1e-5)
+
+
+def test_delay_rejects_exchanged_current_and_swing():
+    with pytest.raises(FitError):
+        stage_delay_ps(0.4, 100, 80, 250)
+
+
+def test_delay_rejects_resistance_beyond_the_swing():
+    with pytest.raises(FitError):
+        stage_delay_ps(100, 0.4, 80, 5000)
+
+
+# fit on known curves
+
+@pytest.mark.parametrize("capacitance_ff, resistance_ohm", [(82, 310), (60, 600), (110, 120)])
+def test_fit_returns_known_parameters(capacitance_ff, resistance_ohm):
+    fit = fit_stage_delay(synthetic_points(capacitance_ff, resistance_ohm))
+    assert fit.capacitance_ff == pytest.approx(capacitance_ff, rel=0.01)
+    assert fit.resistance_ohm == pytest.approx(resistance_ohm, rel=0.01)
+    assert not fit.offset_used
+    assert fit.rms_error_pct < 1e-6
+
+
+def test_fit_with_noise_stays_within_one_percent():
+    fit = fit_stage_delay(synthetic_points(82, 310, noise=0.002))
+    assert fit.capacitance_ff == pytest.approx(82, rel=0.01)
+    assert fit.resistance_ohm == pytest.approx(310, rel=0.01)
+    assert 0.1 < fit.rms_error_pct < 0.3
+    assert fit.rms_error_pct < fit.worst_error_pct < 1.0
+
+
+def test_fit_catches_a_factor_of_two_in_capacitance():
+    single = fit_stage_delay(synthetic_points(80, 300))
+    double = fit_stage_delay(synthetic_points(160, 300))
+    assert double.capacitance_ff == pytest.approx(160, rel=0.01)
+    assert double.capacitance_ff / single.capacitance_ff == pytest.approx(2, rel=0.01)
+    assert double.resistance_ohm == pytest.approx(300, rel=0.01)
+
+
+def test_fit_without_gate_resistance():
+    fit = fit_stage_delay(synthetic_points(82, 0))
+    assert fit.capacitance_ff == pytest.approx(82, rel=0.01)
+    assert fit.resistance_ohm < 1
+
+
+def test_large_offset_is_fitted_and_reported():
+    fit = fit_stage_delay(synthetic_points(82, 310, offset_ps=40))
+    assert fit.offset_used
+    assert fit.offset_ps == pytest.approx(40, abs=0.5)
+    assert fit.capacitance_ff == pytest.approx(82, rel=0.01)
+    assert fit.resistance_ohm == pytest.approx(310, rel=0.01)
+
+
+def test_small_offset_is_taken_up_by_the_resistance():
+    fit = fit_stage_delay(synthetic_points(82, 310, offset_ps=6))
+    assert not fit.offset_used
+    assert fit.resistance_ohm > 320
+    assert fit.worst_error_pct < 0.5
+
+
+def test_fit_rejects_exchanged_columns():
+    points = synthetic_points(82, 310)
+    with pytest.raises(FitError):
+        fit_stage_delay(points[:, [1, 0, 2]])
+
+
+@pytest.mark.parametrize("points", [
+    [],
+    [[100, 0.4, 300]],
+    [[100, 0.4, 300], [120, 0.4, 260]],
+    [[100, 0.4, 300], [120, 0.4, 260], [-140, 0.4, 230]],
+    [[100, 0.4, 300], [120, 0.4, 260], [140, 0.4, -230]],
+    [[100, 0.4, 300], [120, 0.4, np.nan], [140, 0.4, 230]],
+    [[100, 0.4, 300], [100, 0.4, 301], [100, 0.4, 299]],
+    [[100, 0.4], [120, 0.4], [140, 0.4]],
+])
+def test_fit_rejects_missing_or_bad_points(points):
+    with pytest.raises(FitError):
+        fit_stage_delay(points)
+
+
+# sublinear frequency against current
+
+def test_sublinear_ratio_by_hand():
+    points = synthetic_points(80, 300)
+    ratio = sublinearity(points, fit_stage_delay(points), swing_v=0.4)
+    expected = (200 * (1 - 200e-6 * 300 / 0.4)) / (60 * (1 - 60e-6 * 300 / 0.4))
+    assert ratio.current_ratio == pytest.approx(200 / 60)
+    assert ratio.measured_frequency_ratio == pytest.approx(expected)
+    assert ratio.fitted_frequency_ratio == pytest.approx(expected, rel=1e-6)
+    assert ratio.measured_frequency_ratio < ratio.current_ratio
+
+
+def test_sublinear_ratio_defaults_to_nominal_swing():
+    points = synthetic_points(80, 300)
+    assert sublinearity(points, fit_stage_delay(points)).swing_v == pytest.approx(0.4)
+
+
+def test_sublinear_ratio_needs_two_currents():
+    points = synthetic_points(80, 300)
+    with pytest.raises(FitError):
+        sublinearity(points, fit_stage_delay(points), swing_v=0.35)
+
+
+# bench printout
+
+def test_stage_points_file_fits_to_its_parameters():
+    points = parse_stage_points((CASES / "stage_points_synthetic.txt").read_text())
+    assert points.shape == (18, 3)
+    fit = fit_stage_delay(points)
+    assert fit.capacitance_ff == pytest.approx(80, rel=0.01)
+    assert fit.resistance_ohm == pytest.approx(300, rel=0.01)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "# no points\n",
+    "stage current_ua=100 swing_v=0.4\n",
+    "stage current_ua=100 swing_v=0.4 delay_ps=3OO\n",
+    "stage swing_v=0.4 current_ua=100 delay_ps=300\n",
+    "point band=0 vctl=0.3 delay_ps=300\n",
+])
+def test_stage_parser_rejects_garbled_or_empty_input(text):
+    with pytest.raises(FitError):
+        parse_stage_points(text)
+
+
+def test_command_prints_the_report(capsys):
+    assert main([str(CASES / "stage_points_synthetic.txt")]) == 0
+    report = capsys.readouterr().out
+    assert "capacitance_ff = 80.000" in report
+    assert "gate_resistance_ohm = 300.0" in report
+    assert "offset_ps = not used" in report

@@ -1,0 +1,296 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model.measure import (MeasurementError, crossing_times, lock_cycles, lock_range,
+                           parse_delay_table, phase_errors, settling_time, static_phase_error)
+
+CASES = Path(__file__).parent / "cases"
+PS = 1e-12
+
+
+# crossings
+
+TIME = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+POSITIVE = np.array([0.4, 1.2, 1.2, 0.2, 1.0])
+NEGATIVE = np.full(5, 0.8)
+
+
+def test_rising_crossings_interpolate():
+    assert crossing_times(TIME, POSITIVE, NEGATIVE, "rising") == pytest.approx([0.5, 3.75])
+
+
+def test_falling_crossings_interpolate():
+    assert crossing_times(TIME, POSITIVE, NEGATIVE, "falling") == pytest.approx([2.4])
+
+
+def test_swapped_inputs_give_the_other_edge():
+    assert crossing_times(TIME, NEGATIVE, POSITIVE, "rising") == pytest.approx([2.4])
+
+
+def test_sine_crossings_at_known_times():
+    frequency = 600e6
+    time = np.arange(0, 5 / frequency, 1 / (50 * frequency)) + 3e-12
+    swing = 0.15 * np.sin(2 * np.pi * frequency * time)
+    rising = crossing_times(time, 0.9 + swing, 0.9 - swing, "rising")
+    assert rising * frequency == pytest.approx([1, 2, 3, 4], abs=2e-3)
+
+
+def test_sample_on_the_level_counts_once():
+    crossings = crossing_times([0, 1, 2], [-1, 0, 1], [0, 0, 0], "rising")
+    assert crossings == pytest.approx([1.0])
+
+
+@pytest.mark.parametrize("time, positive, negative", [
+    ([], [], []),
+    ([0, 1, 2], [0, 1], [0, 0]),
+    ([0, 2, 1], [-1, 1, -1], [0, 0, 0]),
+    ([0, 1, 2], [-1, np.nan, 1], [0, 0, 0]),
+])
+def test_crossings_reject_bad_waveforms(time, positive, negative):
+    with pytest.raises(MeasurementError):
+        crossing_times(time, positive, negative)
+
+
+def test_crossings_reject_unknown_edge():
+    with pytest.raises(MeasurementError):
+        crossing_times(TIME, POSITIVE, NEGATIVE, "both")
+
+
+# phase error
+
+def test_late_feedback_is_positive():
+    reference = np.arange(10) * 1000.0
+    errors = phase_errors(reference, reference + np.arange(10) - 4)
+    assert errors == pytest.approx(np.arange(10) - 4)
+
+
+def test_early_feedback_is_negative_and_pairs_with_nearest():
+    reference = np.arange(6) * 1000.0
+    errors = phase_errors(reference, reference[1:] - 30)
+    assert errors[1:] == pytest.approx(np.full(5, -30))
+    assert np.isnan(errors[0])
+
+
+def test_missing_feedback_edge_keeps_the_cycle_count():
+    reference = np.arange(8) * 1000.0
+    feedback = np.delete(reference + 20, 3)
+    errors = phase_errors(reference, feedback)
+    assert errors.size == 8
+    assert np.isnan(errors[3])
+    assert np.delete(errors, 3) == pytest.approx(np.full(7, 20))
+
+
+@pytest.mark.parametrize("reference, feedback", [
+    ([], [0.0, 1.0]),
+    ([0.0, 1.0], []),
+    ([0.0, 1.0, 0.5], [0.0, 1.0]),
+])
+def test_phase_errors_reject_bad_edges(reference, feedback):
+    with pytest.raises(MeasurementError):
+        phase_errors(reference, feedback)
+
+
+# lock and static error
+
+def settled_run(lead, tail_count=80, level=2.0):
+    tail = level + np.where(np.arange(tail_count) % 2, 1.0, -1.0)
+    return np.concatenate([lead, tail]) * PS
+
+
+def test_lock_counts_cycles_before_the_settled_tail():
+    errors = settled_run([50, -40, 30, 25, -20, 15, 13, -12, 9, -7])
+    assert lock_cycles(errors) == 8
+
+
+def test_lock_tolerance_is_ten_picoseconds():
+    inside = settled_run([60, 11.9, 11.95])
+    outside = settled_run([60, 11.9, 12.1])
+    assert lock_cycles(inside) == 1
+    assert lock_cycles(outside) == 3
+
+
+def test_late_excursion_restarts_the_count():
+    errors = settled_run([40, 5], tail_count=120)
+    errors[30] = -10 * PS
+    assert lock_cycles(errors) == 31
+
+
+def test_lock_needs_64_cycles_after_lock():
+    with pytest.raises(MeasurementError):
+        lock_cycles(settled_run([90] * 10, tail_count=63))
+    assert lock_cycles(settled_run([90] * 10, tail_count=64)) == 10
+
+
+def test_lock_rejects_short_run_and_missing_cycles():
+    with pytest.raises(MeasurementError):
+        lock_cycles(np.zeros(40))
+    errors = settled_run([30])
+    errors[-5] = np.nan
+    with pytest.raises(MeasurementError):
+        lock_cycles(errors)
+
+
+def test_static_error_is_the_magnitude_of_the_final_mean():
+    tail = np.where(np.arange(64) % 2, 5.0, -9.0)
+    errors = np.concatenate([np.full(40, 100.0), tail]) * PS
+    assert static_phase_error(errors) == pytest.approx(2 * PS)
+    assert static_phase_error(-errors) == pytest.approx(2 * PS)
+
+
+def test_static_error_rejects_short_run():
+    with pytest.raises(MeasurementError):
+        static_phase_error(np.zeros(63))
+
+
+# settling
+
+def decay_run(step_index=100, count=400, size=40.0, ratio=0.8, base=2.0):
+    cycles = np.arange(count, dtype=float)
+    after = np.clip(cycles - step_index, 0, None)
+    values = np.where(cycles >= step_index, base + size * ratio ** after, base)
+    return cycles * 2.0, values
+
+
+def test_disturbance_settles_at_known_time():
+    time, values = decay_run()
+    expected_cycles = 10 + (40 * 0.8 ** 10 - 4) / (40 * 0.8 ** 10 - 40 * 0.8 ** 11)
+    assert settling_time(time, values, 200.0) == pytest.approx(2.0 * expected_cycles, abs=1e-9)
+
+
+def test_negative_disturbance_settles_alike():
+    time, values = decay_run(size=-40.0)
+    positive_time, positive_values = decay_run()
+    assert settling_time(time, values, 200.0) == pytest.approx(
+        settling_time(positive_time, positive_values, 200.0))
+
+
+def test_level_step_settles_like_the_disturbance():
+    time, values = decay_run()
+    level = np.where(time >= 200.0, 42.0 - values + 2.0, 2.0)
+    assert settling_time(time, level, 200.0) == pytest.approx(settling_time(time, values, 200.0))
+
+
+def test_slower_loop_settles_later():
+    time, fast = decay_run(ratio=0.8)
+    _, slow = decay_run(ratio=0.9)
+    assert settling_time(time, slow, 200.0) > 1.9 * settling_time(time, fast, 200.0)
+
+
+def test_settling_rejects_flat_short_and_unsettled_runs():
+    time, values = decay_run()
+    with pytest.raises(MeasurementError):
+        settling_time(time, np.full(time.size, 3.0), 200.0)
+    with pytest.raises(MeasurementError):
+        settling_time(time, values, time[-10])
+    ringing = values + np.where(np.arange(time.size) >= 350, 30.0 * (-1) ** np.arange(time.size), 0)
+    with pytest.raises(MeasurementError):
+        settling_time(time, ringing, 200.0)
+    with pytest.raises(MeasurementError):
+        settling_time([], [], 0.0)
+
+
+# lock range
+
+def band_table(delays):
+    return [(band, vctl, delay) for band, pair in enumerate(delays)
+            for vctl, delay in zip((0.3, 0.9), pair)]
+
+
+def mhz(delay_ps):
+    return 1e6 / (8 * delay_ps)
+
+
+def test_lock_range_of_three_bands():
+    result = lock_range(band_table([(400, 300), (330, 250), (270, 200)]), band_count=3)
+    assert result.lowest_mhz == pytest.approx(312.5)
+    assert result.highest_mhz == pytest.approx(625.0)
+    assert result.overlap_pct == pytest.approx(30.556, abs=1e-3)
+
+
+def test_least_overlap_found_in_either_pair():
+    upper_pair = lock_range(band_table([(400, 300), (330, 250), (270, 200)]), band_count=3)
+    lower_pair = lock_range(band_table([(400, 300), (330, 270), (300, 200)]), band_count=3)
+    assert upper_pair.overlap_pct == pytest.approx(
+        100 * (mhz(250) - mhz(270)) / (mhz(250) - mhz(330)))
+    assert lower_pair.overlap_pct == pytest.approx(
+        100 * (mhz(300) - mhz(330)) / (mhz(270) - mhz(330)))
+    assert lower_pair.overlap_pct == pytest.approx(45.0)
+
+
+def test_lowest_and_highest_found_at_either_end():
+    reversed_bands = lock_range(band_table([(270, 200), (330, 250), (400, 300)]), band_count=3)
+    assert reversed_bands.lowest_mhz == pytest.approx(312.5)
+    assert reversed_bands.highest_mhz == pytest.approx(625.0)
+
+
+def test_gap_between_bands_is_negative_overlap():
+    result = lock_range(band_table([(400, 300), (280, 250)]), band_count=2)
+    assert result.overlap_pct < 0
+
+
+@pytest.mark.parametrize("points", [
+    [],
+    band_table([(400, 300), (330, 250)]),
+    band_table([(400, 300), (330, 250), (270, 270)]),
+    band_table([(400, 300), (330, 250), (270, -200)]),
+    band_table([(400, 300), (330, 250), (270, 200), (230, 170)]),
+])
+def test_lock_range_rejects_incomplete_tables(points):
+    with pytest.raises(MeasurementError):
+        lock_range(points, band_count=3)
+
+
+# bench printout
+
+def synthetic_text():
+    return (CASES / "delay_table_synthetic.txt").read_text()
+
+
+def test_parser_reads_points_and_swings():
+    table = parse_delay_table(synthetic_text())
+    assert table.points.shape == (24, 3)
+    assert table.swings.shape == (3, 2)
+    assert table.points[4] == pytest.approx([1, 0.6, 406.566])
+    assert table.swings[0] == pytest.approx([0.35, 263.961])
+
+
+def test_parser_accepts_exponent_notation():
+    text = "\n".join(f"point band={band} vctl={vctl} delay_ps=3.5e2"
+                     for band in range(2) for vctl in ("3e-1", "0.9"))
+    assert parse_delay_table(text, band_count=2).points[0] == pytest.approx([0, 0.3, 350])
+
+
+@pytest.mark.parametrize("old, new", [
+    ("delay_ps=406.566", "delay_ps=4O6.566"),
+    ("delay_ps=406.566", "delay_ps="),
+    ("point band=1 vctl=0.6", "point vctl=0.6 band=1"),
+    ("point band=1 vctl=0.6", "pont band=1 vctl=0.6"),
+    ("delay_ps=406.566", "delay_ps=406.566 extra=1"),
+    ("delay_ps=406.566", "delay_ps=-406.566"),
+    ("delay_ps=406.566", "delay_ps=nan"),
+    ("swing vsw_drop=0.35", "swing vsw_drop=-0.35"),
+    ("point band=1 vctl=0.6 delay_ps=406.566", "point band=9 vctl=0.6 delay_ps=406.566"),
+    ("point band=1 vctl=0.6 delay_ps=406.566", "point band=1 vctl=0.3 delay_ps=406.566"),
+    ("point band=1 vctl=0.6 delay_ps=406.566\n", ""),
+    ("swing vsw_drop=0.40", "swing vsw_drop=0.35"),
+])
+def test_parser_rejects_garbled_or_missing_lines(old, new):
+    text = synthetic_text()
+    assert old in text
+    with pytest.raises(MeasurementError):
+        parse_delay_table(text.replace(old, new, 1))
+
+
+def test_parser_rejects_a_missing_band():
+    text = "\n".join(line for line in synthetic_text().splitlines() if "band=7" not in line)
+    with pytest.raises(MeasurementError):
+        parse_delay_table(text)
+
+
+@pytest.mark.parametrize("text", ["", "\n\n", "# nothing measured\n",
+                                  "swing vsw_drop=0.4 delay_ps=300\n"])
+def test_parser_rejects_empty_input(text):
+    with pytest.raises(MeasurementError):
+        parse_delay_table(text)

@@ -1,0 +1,76 @@
+# Levee-Strobe
+
+Levee-Strobe is a receive-side forwarded-clock delay-locked loop for die-to-die links on IHP
+SG13G2 at 1.2 V. A differential forwarded clock of 300 to 600 MHz enters a CML receiver and a
+line of four CML delay stages, which the loop locks to half a reference period. The four stage
+outputs and their complements are eight phases 45 degrees apart. A 128-step CML phase
+interpolator places the sampling strobe for 0.6 to 1.2 Gb/s DDR lanes, and a CML-to-CMOS
+converter beside the lane samplers makes the CMOS strobe.
+
+The coarse band is chosen by a predictive preset. At start-up the line runs as a ring, the ratio
+of ring to reference frequency measures the reference period in units of the line's own delay,
+and a threshold table made from a fit of the ring-oscillator equation of Docking and Sachdev
+("An Analytical Equation for the Oscillation Frequency of High-Frequency Ring Oscillators",
+section IV, equation (15)) turns that ratio into the band.
+
+```
+ forwarded clock    +--------+   +-----+   +-----+-----+-----+-----+
+ 50 ohm, 150 fF --->| rx_cml |-->| sel |-->| st1 | st2 | st3 | st4 |--+  s1..s4 (p, n)
+                    +--------+   +-----+   +-----+-----+-----+-----+  |
+                        |         ^   |     ring mode: st4 inverted    |
+                        |         +---|--------------------------------+
+                     c_ref        c_pd  c_clk                    c_fb
+                        |          +-----------> pfd <-----------+
+                        |                  up, dn, lead, near
+                        v                        v
+                 logic (SystemVerilog)     charge_pump --> vctl --> line fine control
+                        |  band, ring, preset, rst, phase select, weights
+ s1..s4 --> interp --> CML strobe wire --> c_strobe at the lane --> sampler clocks
+```
+
+## Blocks
+
+Every analog block is a hand-written SPICE subcircuit on sg13_lv devices, rppd and cap_cmim, in
+`analog/`. The top level `analog/levee_strobe.spice` connects them and holds the wire-load
+estimates.
+
+| Block | File | Function |
+|---|---|---|
+| bias | `analog/bias.spice` | reference current (vdd - vsw) / R of an rppd resistor, swing reference vsw, preset level vmid |
+| rx_cml | `analog/rx_cml.spice` | two CML stages with rppd loads |
+| delay_line | `analog/delay_line.spice` | ring selector, four stages with pMOS triode loads, replica bias, 3-bit coarse DAC, fine control |
+| pfd | `analog/pfd.spice` | tristate detector of two resettable flip-flops, reset input, lead and near outputs |
+| charge_pump | `analog/charge_pump.spice` | replica-feedback pump, 1.2 pF MIM loop capacitor, preset switch |
+| interp | `analog/interp.spice` | two 4:1 CML selectors and 16 steered unit cells |
+| cml2cmos | `analog/cml2cmos.spice` | differential-to-CMOS converter |
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+The project needs the `signoff` command of this machine, ngspice 45 with the IHP SG13G2 kit
+under `$PDK_ROOT`, Python 3 and GNU make. Only a last line of `SIGNOFF PASS` from `signoff run`
+is signed off. A last line of `SIGNOFF OPEN` means that everything that failed stands in
+`signoff/pending`, with its reason.
+
+On a fresh machine, the main job (the closed loop on transistors at the typical corner, from the
+predictive preset, at 600 MHz) runs with
+
+    make loop
+
+and the tests pass with
+
+    make test
+
+Both install the Python packages of `requirements.txt` first. `make loop FREF=300` runs the loop
+at 300 MHz, and `make signoff` runs every check. The run folders are under `build/`.
+
+## Documents
+
+| Document | Contents |
+|---|---|
+| `doc/datasheet.rst` | figures, each labelled schematic, model or extracted, with the run that made it |
+| `doc/design_review.rst` | review findings, their fixes and the tests that cover them |
+| `doc/design_failures.rst` | versions that did not work, with cause and fix |
