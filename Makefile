@@ -3,7 +3,9 @@ CONFIG := signoff/levee_strobe.toml
 FREF ?= 600
 CORNER ?= typical
 
-.PHONY: setup test loop dline signoff plots table clean
+.PHONY: setup test loop dline blocks signoff plots table clean
+
+BLOCK_BENCHES := bias_corners rx_cml cml2cmos interp_codes pfd_cp pfd_rst cp_dc cp_preset
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -16,6 +18,10 @@ loop: setup
 
 dline: setup
 	signoff sim $(CONFIG) dline --corner $(CORNER)
+
+blocks: setup
+	for bench in $(BLOCK_BENCHES); do \
+		signoff sim $(CONFIG) $$bench --corner $(CORNER) --out build/blocks/$(CORNER)/$$bench || exit 1; done
 
 signoff: setup
 	signoff run $(CONFIG)

@@ -19,15 +19,15 @@ RING = re.compile(r"^ring lock_mhz=([-+.\deE]+) ring_mhz=([-+.\deE]+)$", re.M)
 def deck_body(name, forced_swing=False):
     """The shared line circuit and one committed deck, without titles and .end lines.
 
-    Only the swing deck drives the line's swing reference from the bench. The others tie it to
-    the bias block's vsw.
+    Only the swing deck drives the line's swing reference from the bench, on its own node.
     """
-    parts = []
-    for file in ("dline_circuit.sp", name):
-        lines = (HERE / file).read_text().splitlines()[1:]
-        parts.append("\n".join(line for line in lines if line.strip().lower() != ".end"))
-    circuit = parts[0] if forced_swing else re.sub(r"\bvsw_line\b", "vsw", parts[0])
-    return circuit + "\n" + parts[1]
+    circuit = (HERE / "dline_circuit.sp").read_text()
+    if forced_swing:
+        circuit = re.sub(r"(?m)^(xline .*) vsw (linp linn)$", r"\1 vsw_line \2", circuit)
+        if "vsw_line" not in circuit:
+            raise measure.MeasurementError("the line instance in dline_circuit.sp has no vsw port to force")
+    lines = (HERE / name).read_text().splitlines()[1:]
+    return circuit + "\n".join(line for line in lines if line.strip().lower() != ".end")
 
 
 def echoed(log, keyword):

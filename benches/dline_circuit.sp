@@ -1,4 +1,4 @@
-delay line with its bias, receiver and top-level loads
+* delay line with its bias, receiver and top-level loads
 .option method=trap noinit
 .param fclk=450meg
 .param period={1/fclk}
@@ -42,7 +42,7 @@ xc_ref vdd 0 inp inn clk_ref clk_refb cml2cmos
 cwire_inp inp 0 12f ; wire estimate, 60 um
 cwire_inn inn 0 12f ; wire estimate, 60 um
 
-xline vdd 0 inp inn ring band2 band1 band0 vctl ib vsw_line linp linn
+xline vdd 0 inp inn ring band2 band1 band0 vctl ib vsw linp linn
 + s1p s1n s2p s2n s3p s3n s4p s4n delay_line
 
 * top-level loads, two converters on the line input and on every stage output
@@ -72,4 +72,3 @@ cwire_s4p s4p 0 20f ; wire estimate, 100 um
 cwire_s4n s4n 0 20f ; wire estimate, 100 um
 cwire_pdref pd_ref 0 4f ; wire estimate
 cwire_pdfb pd_fb 0 4f ; wire estimate
-.end

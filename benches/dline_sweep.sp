@@ -5,8 +5,8 @@ set noaskquit
 save all @n.xline.xtail1.nsg13_lv_nmos[ids] @n.xline.xtail1b0.nsg13_lv_nmos[ids] @n.xline.xtail1b1.nsg13_lv_nmos[ids]
 
 * loop variables live in the constants plot, so they are made before the first run
-let period = 2.2222n
-let band_start = 2.2222n
+let period = 4n
+let band_start = 4n
 let previous = 0
 let band = 0
 let vc = 0.3
@@ -29,6 +29,8 @@ let swing_level = 0
 
 * The stage swing, and with it the delay, depends on the input rate, so every point is
 * repeated at the rate 1/(2 D) it finds until the two agree within 1 %, at most four runs.
+* A run that loses an edge is repeated at a 1.5 times longer period, because a line much
+* slower than its input loses its swing and gives no crossing.
 while band < 8
   let bit2 = floor(band/4)
   let bit1 = floor(band/2) - 2*bit2
@@ -118,8 +120,12 @@ while band < 8
           let period = lock
         end
       else
-        let accepted = 1
-        echo "point band=$&band vctl=$&vc delay_ps=fail"
+        if tries > 3
+          let accepted = 1
+          echo "point band=$&band vctl=$&vc delay_ps=fail"
+        else
+          let period = 1.5*period
+        end
       end
     end
     let vc = vc + 0.3

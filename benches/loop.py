@@ -12,15 +12,15 @@ from benches import spice, stimulus  # noqa: E402
 from model import measure, preset  # noqa: E402
 
 RING_BAND = 4
-RING_CYCLES = 40
-RING_SETTLE_NS = 20.0
-RING_PERIOD_NS = 4.0
+RING_CYCLES = 36
+RING_SETTLE_NS = 16.0
+RING_PERIOD_NS = 3.6
 RING_STEP_NS = 0.04
 RESET_CYCLES = 4
 PRESET_CYCLES = 8
-LOCK_CYCLES = 136
+LOCK_CYCLES = 100
 HOLD_CYCLES = 64
-STEP_CYCLES = 100
+STEP_CYCLES = 80
 
 
 def ring_run(period_ns, vdd):
@@ -29,8 +29,8 @@ def ring_run(period_ns, vdd):
     controls = stimulus.Controls(vdd, ring=[(0, 0), (2.0, 1)], preset=[(0, 1)], rst=[(0, 1)], band=[(0, RING_BAND)])
     body = stimulus.loop_deck(period_ns, vdd, controls, stop_ns, step_ns=RING_STEP_NS, data="ring.dat")
     spice.run("ring", "ring-mode count", body)
-    time, line, _, _, _ = stimulus.read_data(Path(spice.work_folder()) / "ring.dat")
-    rising = measure.crossing_times(time, line, np.zeros_like(line), "rising")
+    trace = stimulus.read_data(Path(spice.work_folder()) / "ring.dat")
+    rising = measure.crossing_times(trace["time"], trace["line"], np.zeros_like(trace["line"]), "rising")
     rising = rising[rising > RING_SETTLE_NS * 1e-9]
     if len(rising) < RING_CYCLES // 2:
         raise spice.SimulationError(f"the ring gave {len(rising)} rising edges after settling")
@@ -51,7 +51,7 @@ def dll_run(period_ns, vdd, band, step_band):
                                  band=[(0, band), (step, step_band)])
     body = stimulus.loop_deck(period_ns, vdd, controls, stop, step_ns=period_ns / 50, data="loop.dat",
                               power_window=(step - HOLD_CYCLES * period_ns, step))
-    log = spice.run("loop", "closed loop from preset", body, timeout_minutes=25)
+    log = spice.run("loop", "closed loop from preset", body, timeout_minutes=28)
     return log, preset_off * 1e-9, step * 1e-9
 
 
@@ -69,13 +69,15 @@ def main():
     print(f"ring at band {RING_BAND}: {ring_hz / 1e6:.2f} MHz, ratio {ratio:.4f} to the reference")
     print(f"preset picks band {band}" + (" (ratio beyond the table)" if beyond else "")
           + f" from thresholds {', '.join(f'{value:.4f}' for value in table.thresholds)}")
-    step_band = band + 1 if band < 4 else band - 1
-    print(f"band step while locked: {band} to {step_band}")
+    step_band = step_target(ratio, band, table)
+    print(f"band step while locked: {band} to {step_band}, the neighbour whose threshold lies nearer the ratio")
 
     log, release, step = dll_run(period_ns, vdd, band, step_band)
-    time, line, last, vctl, _ = stimulus.read_data(Path(spice.work_folder()) / "loop.dat")
+    trace = stimulus.read_data(Path(spice.work_folder()) / "loop.dat")
+    time, vctl = trace["time"], trace["vctl"]
     period = period_ns * 1e-9
-    edges = stage_edges(time, line, last, period)
+    edges = stage_edges(time, trace["line"], trace["s4"], period)
+    spacing = phase_spacing(trace, step - HOLD_CYCLES * period, step - period, period)
     lock, static = 0, 0.0
     for name, (reference, errors) in edges.items():
         before = errors[(reference > release) & (reference < step)]
@@ -93,8 +95,32 @@ def main():
     print(f"static_phase_error_ps = {static * 1e12:.3f}")
     print(f"step_settling_cycles = {settle:.2f}")
     print(f"analog_power_mw = {power:.4f}")
+    print(f"spacing_systematic_ps = {spacing * 1e12:.3f}")
     print(f"vctl_locked_v = {np.interp(step, time, vctl):.4f}")
     stimulus.write_trace(Path(spice.work_folder()) / "lock_trace.csv", edges, time, vctl, release)
+
+
+def step_target(ratio, band, table):
+    """The adjacent band that also covers this reference, the one across the nearer threshold.
+
+    Band steps here exceed the fine range of a band, so a step toward the middle band can leave
+    the reference outside the new band's range.
+    """
+    thresholds = table.thresholds
+    below = abs(np.log(ratio / thresholds[band - 1])) if band > 0 else np.inf
+    above = abs(np.log(ratio / thresholds[band])) if band < len(thresholds) else np.inf
+    return band - 1 if below < above else band + 1
+
+
+def phase_spacing(trace, start, stop, period):
+    """Spacing error of the eight phases over a window of the locked run, no mismatch."""
+    time = trace["time"]
+    phases = []
+    for edge in ("rising", "falling"):
+        for stage in ("s1", "s2", "s3", "s4"):
+            found = measure.crossing_times(time, trace[stage], np.zeros_like(time), edge)
+            phases.append(found[(found > start) & (found < stop)])
+    return measure.phase_spacing_error(phases, period)
 
 
 def stage_edges(time, line, last, period):

@@ -11,6 +11,8 @@ CLOCK_SWING = 0.3
 CLOCK_COMMON = 0.9
 EDGE_PS = 100.0
 CONTROL_EDGE_PS = 50.0
+TRACED_PAIRS = ("lin", "s1", "s2", "s3", "s4")
+TRACED = ("line", "s1", "s2", "s3", "s4", "vctl", "supply")
 
 
 @dataclasses.dataclass
@@ -92,18 +94,19 @@ def clock_lines(period_ns):
 
 
 def load_lines():
-    return [
-        "* logic flip-flops on the converter outputs, and the lane samplers",
-        "xff_ref q_ref clk_ref q_ref tie_high vbench 0 sg13g2_dfrbpq_1",
-        "xff_ph2 q_ph2 clk_line ph2 tie_high vbench 0 sg13g2_dfrbpq_1",
-        "xff_ph4 q_ph4 clk_line ph4 tie_high vbench 0 sg13g2_dfrbpq_1",
-        "xff_ph6 q_ph6 clk_line ph6 tie_high vbench 0 sg13g2_dfrbpq_1",
-        "xff_lane1 q_lane1 strobe tie_low tie_high vbench 0 sg13g2_dfrbpq_1",
-        "xff_lane2 q_lane2 strobe tie_high tie_high vbench 0 sg13g2_dfrbpq_1",
-        "cw_lane strobe 0 10f",
-        "cw_lead lead 0 4f",
-        "cw_near near 0 4f",
-    ]
+    """Pin loads of the logic's flip-flops and of the two lane samplers.
+
+    Kit inverters stand for the flip-flop pins (inv_1 input 2.9 fF against 2.8 fF for the clock
+    pin of dfrbpq_1, buf_1 input 2.3 fF against 1.4 fF for its D pin), because six whole
+    flip-flops made a 20-cycle loop run take 45 s instead of 30 s.
+    """
+    lines = ["* flip-flop pins of the logic and the lane"]
+    lines += ["xpin_ref n_ref clk_ref vbench 0 sg13g2_inv_1"]
+    lines += [f"xpin_line{index} n_line{index} clk_line vbench 0 sg13g2_inv_1" for index in range(3)]
+    lines += [f"xpin_{phase} n_{phase} {phase} vbench 0 sg13g2_buf_1" for phase in ("ph2", "ph4", "ph6")]
+    lines += [f"xpin_lane{index} n_lane{index} strobe vbench 0 sg13g2_inv_1" for index in range(2)]
+    lines += ["cw_lane strobe 0 10f", "cw_lead lead 0 4f", "cw_near near 0 4f"]
+    return lines
 
 
 def loop_deck(period_ns, vdd, controls, stop_ns, step_ns, data, power_window=None):
@@ -118,20 +121,23 @@ def loop_deck(period_ns, vdd, controls, stop_ns, step_ns, data, power_window=Non
     lines += [f".tran {step_ns:.5g}n {stop_ns:.5g}n 0 {step_ns:.5g}n",
               ".control",
               "run",
-              f"wrdata {data} v(xtop.linp)-v(xtop.linn) v(xtop.s4p)-v(xtop.s4n) v(xtop.vctl) i(vip)",
+              f"wrdata {data} " + " ".join(f"v(xtop.{node}p)-v(xtop.{node}n)" for node in TRACED_PAIRS)
+              + " v(xtop.vctl) i(vip)",
               ".endc"]
     return "\n".join(lines)
 
 
 def read_data(path):
-    """Columns of a wrdata file: time, line input, stage 4, vctl, supply current."""
+    """Columns of a wrdata file by name: time, the line input, s1 to s4, vctl and the supply current."""
     path = Path(path)
     if not path.is_file():
         raise FileNotFoundError(f"{path} was not written")
     table = np.loadtxt(path)
-    if table.ndim != 2 or table.shape[1] != 8 or len(table) < 100:
-        raise ValueError(f"{path} has {table.shape} values, not four time-value pairs")
-    return table[:, 0], table[:, 1], table[:, 3], table[:, 5], table[:, 7]
+    if table.ndim != 2 or table.shape[1] != 2 * len(TRACED) or len(table) < 100:
+        raise ValueError(f"{path} has {table.shape} values, not {len(TRACED)} time-value pairs")
+    columns = {"time": table[:, 0]}
+    columns |= {name: table[:, 2 * index + 1] for index, name in enumerate(TRACED)}
+    return columns
 
 
 def write_trace(path, edges, time, vctl, release):

@@ -24,6 +24,38 @@ Swing reference following the ripple
    vmid and the divider tap are bypassed to vss. A 3.7 pF vsw bypass and 0.3 pF from the
    reference gate to vdd brought the ripple of (vdd - vsw) / I to 0.32 % at the typical corner.
 
+Delay line
+----------
+
+Idle feedback pair with a floating source
+   Gating the selector at its tail left the idle pair on s4 as a source follower, so stage 4 ran
+   10 % faster than stage 3 (168 against 188 ps at the typical corner). A live dummy stage alone
+   made s4 about 25 ps slower instead. The idle pair is now steered off at its gates, the dummy
+   stage stays, open matching switches sit on s1 to s3, and cap_cmim loads even out the input
+   and dummy nodes. These figures come from development decks of the line that are not kept.
+
+pMOS loads too wide
+   With 8 um loads the load gate sat near 0.6 V, the loads saturated at the low level, the stage
+   swung only 0.18 V at 450 MHz and the delay hardly followed the tail current. The loads are now
+   two 2 um halves, and band2 switches in the second half, so they stay in triode over the whole
+   current range.
+
+Fixed-rate input hid the range
+   At band 0 the line measured 1110 ps with a 450 MHz input and 1371 ps with a 150 MHz input,
+   because the swing shrinks when the input is faster than the line. The sweep in
+   ``benches/dline_sweep.sp`` now runs every point at its own lock rate.
+
+Load gate at the amplifier floor
+   At the slow corner, band 7 and vctl 0.9 V, the load gate reached 0.09 V and the replica held
+   0.69 V against a vsw of 0.76 V, so band 7 topped out at 584 MHz. The band2 load halves and
+   wider amplifier output devices keep the load gate at 0.19 V, and the top of the range is now
+   644 MHz at that corner.
+
+Replica loop underdamped
+   With 2 um mirror devices in the replica amplifier, the line delay rang by 1.5 % with an 8 ns
+   period for 30 ns after a band step. A length of 1 um and a 0.94 pF bypass on the load gate
+   settle it within 8 ns at the typical corner and 17 ns at the slow corner.
+
 Receiver
 --------
 
@@ -61,6 +93,39 @@ Constant-gm tail
    typical and slow corners. The supply sensitivity follows the total delay more than the tail
    current, so the converter was made faster instead.
 
+Detector and pump
+-----------------
+
+Bulk on a series node
+   The stacked pMOS of the flip-flop NOR gates had its bulk on the series node, so the detector
+   drew 155 uA with rst high. The bulk is now tied to vdd.
+
+Reset pulse of 368 ps
+   A two-gate AND and the rst gate were driven from the heavily loaded outputs. One complex gate
+   (stacked pMOS on both flip-flop states, a parallel rst pull-up) with internal copies kept off
+   the pump load brought the reset pulse to 90 to 130 ps over the corners (``benches/pfd_cp.sp``).
+
+Dummy switch opened before the vctl switch
+   dnb switched one stage earlier than dn, so the sink drain collapsed before the vctl switch
+   closed and then drew its charge from vctl, 8.8 fC a cycle at zero phase offset. Each dummy
+   switch gate is now driven from its vctl switch gate through one inverter.
+
+Overlap gating too slow
+   NAND and NOR gating of the steering pulses could not follow 100 ps pulses, dnb never fell,
+   and the dummy branch took most of the down current (14 fC a cycle at +100 ps). A single
+   inverter replaced it.
+
+Replica mismatch near the top of the vctl range
+   The replica switches were full width while carrying a tenth of the current, and 15 uA
+   amplifier tails left a 75 mV offset at vctl = 0.9 V, which gave about 9 % mismatch at the slow
+   corner. Replica switches scaled to a tenth, 20 uA tails and 6 um pMOS switches brought the
+   static mismatch within 4.6 % (``benches/cp_dc.sp``).
+
+Late lead decision
+   The lead flip-flop's setup was longer than its clock delay, and clocking it from the dn
+   output was too late because up had already been reset. A long-channel first clock inverter
+   moved the decision point to between -10 and 0 ps.
+
 Interpolator
 ------------
 
@@ -79,3 +144,24 @@ Fixed delay taken up by the gate-resistance term
    came back as R_g K of 352 and 436 ohm instead of 310 ohm. The fit keeps an offset term only
    when the rms error is above 0.5 % and the offset at least halves it, and the fitted R_g K is
    compared with the drawn gate resistance only under that condition.
+
+Closed loop
+-----------
+
+Behavioural development decks did not start
+   The behavioural line and pump of ``benches/behavioural`` used conditional expressions, and
+   the operating point failed with a singular matrix at the line and at vctl. Smooth tanh
+   blends replaced the conditionals.
+
+Band step out of the new band's range
+   The first loop bench stepped the band toward band 4 after lock. At 600 MHz and the typical
+   corner the preset picked band 5, and band 4 reaches only about 520 MHz, so the stage-4 error
+   settled at 40 ps with vctl at its limit. Band steps here are larger than the fine range of a
+   band, so the step now crosses the threshold nearer the measured ring ratio, into the
+   neighbour that also covers the reference.
+
+Loop runs too long for CI
+   A 396-cycle run at 300 MHz on transistors did not finish in 25 minutes. Six kit flip-flops on
+   the converter outputs took a third of the run time, so kit inverters of the same pin
+   capacitance now stand for them, and the run was cut to 100 cycles for lock, 64 to hold and
+   80 after the band step.

@@ -242,3 +242,30 @@ def parse_delay_table(text, band_count=BAND_COUNT):
     if np.unique(swings[:, 0]).size != swings.shape[0]:
         raise MeasurementError("a swing value is repeated")
     return DelayTable(points=points, swings=swings)
+
+
+# phase spacing
+
+def phase_spacing_error(phase_edges, period):
+    """Worst departure of the mean spacing of adjacent phases from a period over their count.
+
+    phase_edges holds one array of crossing times for each phase, in phase order, all taken
+    over the same window. Each phase edge is paired with the next phase's first edge after it,
+    and the last phase with the first phase of the next cycle.
+    """
+    if len(phase_edges) < 2:
+        raise MeasurementError("needs the edges of two phases or more")
+    if not period > 0:
+        raise MeasurementError("period must be positive")
+    count = len(phase_edges)
+    edges = [_increasing(f"phase {index}", phase, minimum_count=2) for index, phase in enumerate(phase_edges)]
+    worst = 0.0
+    for index, earlier in enumerate(edges):
+        later = edges[(index + 1) % count]
+        following = np.searchsorted(later, earlier, side="right")
+        usable = following < later.size
+        if usable.sum() < 1:
+            raise MeasurementError(f"phase {index} has no later edge of the next phase")
+        spacing = later[following[usable]] - earlier[usable]
+        worst = max(worst, abs(spacing.mean() - period / count))
+    return worst

@@ -18,14 +18,15 @@ FIGURE = dict(figsize=(6.0, 3.6), dpi=100)
 
 
 def tuning_curves(points_file, output, label):
-    table = parse_delay_table(Path(points_file).read_text())
+    points = parse_delay_table(Path(points_file).read_text()).points
     figure, axis = plt.subplots(**FIGURE)
-    for band in sorted({point.band for point in table.points}):
-        chosen = sorted((point.vctl, point.delay_ps) for point in table.points if point.band == band)
-        vctl, delay = np.array(chosen).T
-        axis.plot(vctl, delay, marker="o", markersize=3, label=f"band {band}")
+    for band in np.unique(points[:, 0]).astype(int):
+        rows = points[points[:, 0] == band]
+        rows = rows[np.argsort(rows[:, 1])]
+        axis.plot(rows[:, 1], 1e6 / (8 * rows[:, 2]), marker="o", markersize=3, label=f"band {band}")
+    axis.axhspan(300, 600, color="grey", alpha=0.12, linewidth=0)
     axis.set_xlabel("vctl (V)")
-    axis.set_ylabel("line delay D = 4 t_d (ps)")
+    axis.set_ylabel("lock frequency 1/(8 t_d) (MHz)")
     axis.set_title(f"Delay line tuning, {label}", fontsize=10)
     axis.grid(alpha=0.3)
     axis.legend(fontsize=7, ncol=2)

@@ -107,3 +107,32 @@ def test_stage_points_need_a_current_for_every_point():
         f"point band={band} vctl={vctl} delay_ps=500" for band in range(8) for vctl in (0.3, 0.9)))
     with pytest.raises(measure.MeasurementError):
         dline.stage_points(table, [("0", "0.3", "40")], [], 0.4)
+
+
+def stage_trace(offset_s2):
+    time = np.arange(0, 12 * PERIOD, 1e-12)
+    trace = {"time": time}
+    for index, stage in enumerate(("s1", "s2", "s3", "s4"), start=1):
+        shift = index * PERIOD / 8 + (offset_s2 if stage == "s2" else 0.0)
+        edges = [0.1e-9 + shift + k * PERIOD / 2 for k in range(22)]
+        trace[stage] = differential(time, edges)
+    return trace
+
+
+def test_phase_spacing_finds_a_late_stage():
+    trace = stage_trace(4e-12)
+    assert loop.phase_spacing(trace, 2e-9, 18e-9, PERIOD) == pytest.approx(4e-12, abs=0.3e-12)
+    assert loop.phase_spacing(stage_trace(0.0), 2e-9, 18e-9, PERIOD) == pytest.approx(0.0, abs=0.3e-12)
+
+
+def test_phase_spacing_fails_on_an_empty_window():
+    with pytest.raises(measure.MeasurementError):
+        loop.phase_spacing(stage_trace(0.0), 30e-9, 40e-9, PERIOD)
+
+
+def test_step_target_crosses_the_nearer_threshold():
+    table = loop.preset.PresetTable(thresholds=(1.2, 1.0, 0.8, 0.7, 0.6, 0.5, 0.45), lowest=0.4, highest=1.4)
+    assert loop.step_target(0.59, 5, table) == 4
+    assert loop.step_target(0.51, 5, table) == 6
+    assert loop.step_target(1.3, 0, table) == 1
+    assert loop.step_target(0.41, 7, table) == 6

@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model.measure import (MeasurementError, crossing_times, lock_cycles, lock_range,
+from model.measure import (MeasurementError, crossing_times, lock_cycles, lock_range, phase_spacing_error,
                            parse_delay_table, phase_errors, settling_time, static_phase_error)
 
 CASES = Path(__file__).parent / "cases"
@@ -294,3 +294,41 @@ def test_parser_rejects_a_missing_band():
 def test_parser_rejects_empty_input(text):
     with pytest.raises(MeasurementError):
         parse_delay_table(text)
+
+
+# phase spacing
+
+def eight_phases(period, offsets, cycles=6):
+    return [np.array([cycle * period + (index * period / 8) + offsets[index] for cycle in range(cycles)])
+            for index in range(8)]
+
+
+def test_spacing_of_ideal_phases_is_zero():
+    period = 1 / 600e6
+    assert phase_spacing_error(eight_phases(period, [0.0] * 8), period) == pytest.approx(0.0, abs=1e-15)
+
+
+def test_spacing_finds_one_late_phase_on_both_sides():
+    period = 1 / 600e6
+    offsets = [0.0] * 8
+    offsets[3] = 5e-12
+    assert phase_spacing_error(eight_phases(period, offsets), period) == pytest.approx(5e-12, rel=1e-6)
+
+
+def test_spacing_picks_the_worst_in_either_order():
+    period = 1 / 600e6
+    first = [0.0, 2e-12, 0.0, 0.0, 0.0, -7e-12, 0.0, 0.0]
+    second = [0.0, -7e-12, 0.0, 0.0, 0.0, 2e-12, 0.0, 0.0]
+    assert phase_spacing_error(eight_phases(period, first), period) == pytest.approx(7e-12, rel=1e-6)
+    assert phase_spacing_error(eight_phases(period, second), period) == pytest.approx(7e-12, rel=1e-6)
+
+
+def test_spacing_catches_a_factor_of_two_in_the_period():
+    period = 1 / 600e6
+    assert phase_spacing_error(eight_phases(period, [0.0] * 8), 2 * period) == pytest.approx(period / 8, rel=1e-6)
+
+
+@pytest.mark.parametrize("edges", [[], [np.array([1e-9, 2e-9])], [np.array([1e-9]), np.array([2e-9])]])
+def test_spacing_rejects_missing_edges(edges):
+    with pytest.raises(MeasurementError):
+        phase_spacing_error(edges, 1e-9)
