@@ -6,18 +6,18 @@ Xb2 vbt ib vss vss sg13_lv_nmos w=3u l=1u ng=2 $ 15 uA for the p tail diode
 Xb3 vbt vbt vdd vdd sg13_lv_pmos w=6u l=1u ng=2 $ p tail diode
 
 * output branch
-Xo1 sp vbp vdd vdd sg13_lv_pmos w=40u l=0.5u ng=10 $ 100 uA, ten units of xr1
+Xo1 sp vbp vdd vdd sg13_lv_pmos w=20u l=0.5u ng=5 $ 50 uA, five units of xr1, set for the line's delay gain
 Xo2 vctl upb sp vdd sg13_lv_pmos w=6u l=0.13u ng=1 $ wide for headroom at vctl = 0.9 V on the slow corner
 Xo3 dummy up sp vdd sg13_lv_pmos w=6u l=0.13u ng=1 $ as xo2
-Xo4 vctl dn sn vss sg13_lv_nmos w=2u l=0.13u ng=1 $ low drop at 100 uA
+Xo4 vctl dn sn vss sg13_lv_nmos w=2u l=0.13u ng=1 $ low drop at 50 uA
 Xo5 dummy dnb sn vss sg13_lv_nmos w=2u l=0.13u ng=1 $ as xo4
-Xo6 sn ib vss vss sg13_lv_nmos w=20u l=1u ng=10 $ 100 uA, five times xb1
+Xo6 sn ib vss vss sg13_lv_nmos w=10u l=1u ng=5 $ 50 uA, five units of xr4
 
 * replica branch at vctl
-Xr1 sr vbp vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 $ one tenth of xo1
-Xr2 rep vss sr vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ always on, one tenth of xo2 for the same drop
-Xr3 rep vdd snr vss sg13_lv_nmos w=0.2u l=0.13u ng=1 $ always on, one tenth of xo4 for the same drop
-Xr4 snr ib vss vss sg13_lv_nmos w=2u l=1u ng=1 $ one tenth of xo6
+Xr1 sr vbp vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 $ one fifth of xo1
+Xr2 rep vss sr vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 $ always on, one fifth of xo2 for the same drop
+Xr3 rep vdd snr vss sg13_lv_nmos w=0.4u l=0.13u ng=1 $ always on, one fifth of xo4 for the same drop
+Xr4 snr ib vss vss sg13_lv_nmos w=2u l=1u ng=1 $ one fifth of xo6
 Xr5 rep vss cap_cmim w=16u l=16u $ dominant pole of the replica loop
 
 * replica amplifier, n and p pairs for the 0.3 to 0.9 V range

@@ -18,19 +18,20 @@ xpbias pbias pbias vdd vdd sg13_lv_pmos w=4u l=1u ng=2 ; long pmos reference for
 
 * fine control, rising branch
 xvctln pfine vctl nfine_src vss sg13_lv_nmos w=4u l=0.5u ng=2 ; wide, so that rppd and not vgs sets the slope
-xrfinen nfine_src vss vss rppd w=1u l=113u ; sets the fine gain with the falling branch, about 0.75 per volt of the unit current
-xpfine pfine pfine vdd vdd sg13_lv_pmos w=3u l=1u ng=1 ; 1:1 mirror
-xpfineout nbias pfine vdd vdd sg13_lv_pmos w=3u l=1u ng=1
+xrfinen nfine_src vss vss rppd w=1u l=40u ; sets the fine gain with xrfinep, about 1.4 per volt of the tail current at vmid
+xpfine pfine pfine vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4 ; 1:1 mirror, short and wide so that xvctln stays saturated up to vctl = 0.9 V at the slow corner
+xpfineout nbias pfine vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4
 
 * fine control, falling branch
 * The pmos sits in its own well, so that body effect does not cut it off below vctl = 0.75 V at the slow corner.
+* This branch is off above about 0.85 V, so the rising branch is the stronger one to keep the top of the range.
 xvctlp nfine vctl pfine_src pfine_src sg13_lv_pmos w=8u l=0.5u ng=2 ; wide, so that rppd and not vsg sets the slope
-xrfinep vdd pfine_src vss rppd w=1u l=113u ; same value as the rising branch
-xnfine nfine nfine vss vss sg13_lv_nmos w=1.5u l=1u ng=1 ; 1:1 mirror
-xnfineout nbias nfine vss vss sg13_lv_nmos w=1.5u l=1u ng=1
+xrfinep vdd pfine_src vss rppd w=1u l=56u ; longer than xrfinen, since the range below vmid needs less current
+xnfine nfine nfine vss vss sg13_lv_nmos w=3u l=1u ng=2 ; 1:1 mirror
+xnfineout nbias nfine vss vss sg13_lv_nmos w=3u l=1u ng=2
 
 * fixed share of the unit current
-xfixed nbias pbias vdd vdd sg13_lv_pmos w=12u l=1u ng=6 ; three times pbias, 60 uA
+xfixed nbias pbias vdd vdd sg13_lv_pmos w=10.8u l=1u ng=6 ; 2.7 times pbias, 54 uA, the fine branches add the rest at vmid
 
 * unit diode, band2 low adds the second segment
 xunit nbias nbias vss vss sg13_lv_nmos w=9u l=0.5u ng=9 ; nine 0.5 um units, the same finger as the tails

@@ -12,15 +12,17 @@ from benches import spice, stimulus  # noqa: E402
 from model import measure, preset  # noqa: E402
 
 RING_BAND = 4
+CENTRE_BAND = 4
 RING_CYCLES = 36
 RING_SETTLE_NS = 16.0
 RING_PERIOD_NS = 3.6
 RING_STEP_NS = 0.04
 RESET_CYCLES = 4
 PRESET_CYCLES = 8
-LOCK_CYCLES = 100
+LOCK_CYCLES = 72
 HOLD_CYCLES = 64
-STEP_CYCLES = 80
+STEP_CYCLES = 120
+SETTLED_CYCLES = 16
 
 
 def ring_run(period_ns, vdd):
@@ -69,8 +71,8 @@ def main():
     print(f"ring at band {RING_BAND}: {ring_hz / 1e6:.2f} MHz, ratio {ratio:.4f} to the reference")
     print(f"preset picks band {band}" + (" (ratio beyond the table)" if beyond else "")
           + f" from thresholds {', '.join(f'{value:.4f}' for value in table.thresholds)}")
-    step_band = step_target(ratio, band, table)
-    print(f"band step while locked: {band} to {step_band}, the neighbour whose threshold lies nearer the ratio")
+    step_band = band + 1 if band < CENTRE_BAND else band - 1
+    print(f"band step while locked: {band} to {step_band}, toward the middle of the band range")
 
     log, release, step = dll_run(period_ns, vdd, band, step_band)
     trace = stimulus.read_data(Path(spice.work_folder()) / "loop.dat")
@@ -86,7 +88,7 @@ def main():
         print(f"stage 4 {name} edges: final mean {before[-HOLD_CYCLES:].mean() * 1e12:.2f} ps")
     reference, errors = edges["falling"]
     after = (reference > step) & np.isfinite(errors)
-    settle = measure.settling_time(reference[after], errors[after], step) / period
+    settle = measure.settling_time(reference[after], errors[after], step, final_count=SETTLED_CYCLES) / period
     power = -spice.values(log)["ip_current"] * vdd * 1e3
 
     print(f"ring_ratio = {ratio:.6f}")
@@ -98,18 +100,6 @@ def main():
     print(f"spacing_systematic_ps = {spacing * 1e12:.3f}")
     print(f"vctl_locked_v = {np.interp(step, time, vctl):.4f}")
     stimulus.write_trace(Path(spice.work_folder()) / "lock_trace.csv", edges, time, vctl, release)
-
-
-def step_target(ratio, band, table):
-    """The adjacent band that also covers this reference, the one across the nearer threshold.
-
-    Band steps here exceed the fine range of a band, so a step toward the middle band can leave
-    the reference outside the new band's range.
-    """
-    thresholds = table.thresholds
-    below = abs(np.log(ratio / thresholds[band - 1])) if band > 0 else np.inf
-    above = abs(np.log(ratio / thresholds[band])) if band < len(thresholds) else np.inf
-    return band - 1 if below < above else band + 1
 
 
 def phase_spacing(trace, start, stop, period):

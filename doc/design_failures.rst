@@ -56,6 +56,25 @@ Replica loop underdamped
    period for 30 ns after a band step. A length of 1 um and a 0.94 pF bypass on the load gate
    settle it within 8 ns at the typical corner and 17 ns at the slow corner.
 
+Fine range narrower than a band step
+   With a fine gain of 0.68 per volt each band tuned only about 12 % either side of its vmid
+   frequency, while adjacent bands sit 13 to 22 % apart. At 300 MHz and the typical corner only
+   band 1 covered the reference, so any band step while locked railed vctl. Shorter degeneration
+   resistors in the fine branches (40 and 56 um of rppd), a stronger rising branch and a smaller
+   fixed share raised the tail-current gain to 1.35 to 1.44 per volt, and every band now spans at
+   least 21.7 % up and 27.3 % down at every corner, with adjacent bands overlapping by 69 % or
+   more.
+
+Rising fine mirror out of headroom
+   With a 6/1 um pMOS mirror the tail current at vctl = 0.9 V on the slow corner was only 1.29
+   times its vmid value, because the diode's source-gate voltage at 1.14 V pushed the vctl device
+   into triode above 0.8 V. An 8/0.5 um mirror of four fingers restored 1.33 to 1.35.
+
+Sweep lost band 0 at the slow corner
+   At band 0 and vctl = 0.3 V the first input of the sweep was far faster than the 153 MHz lock
+   rate, stage 4 lost its swing and the bench printed no delay. The sweep now starts band 0 at
+   250 MHz and repeats a run that loses an edge at a 1.5 times longer period.
+
 Receiver
 --------
 
@@ -121,6 +140,11 @@ Replica mismatch near the top of the vctl range
    corner. Replica switches scaled to a tenth, 20 uA tails and 6 um pMOS switches brought the
    static mismatch within 4.6 % (``benches/cp_dc.sp``).
 
+Pump current after the wider fine range
+   The wider fine range doubled the line's delay gain (969, 613 and 442 ps/V at bands 1, 4 and
+   6 against 458, 288 and 208), which would have doubled the loop bandwidth. The pump current
+   was halved to 50 uA, with the replica branch at a fifth of the output branch.
+
 Late lead decision
    The lead flip-flop's setup was longer than its clock delay, and clocking it from the dn
    output was too late because up had already been reset. A long-channel first clock inverter
@@ -156,9 +180,10 @@ Behavioural development decks did not start
 Band step out of the new band's range
    The first loop bench stepped the band toward band 4 after lock. At 600 MHz and the typical
    corner the preset picked band 5, and band 4 reaches only about 520 MHz, so the stage-4 error
-   settled at 40 ps with vctl at its limit. Band steps here are larger than the fine range of a
-   band, so the step now crosses the threshold nearer the measured ring ratio, into the
-   neighbour that also covers the reference.
+   settled at 40 ps with vctl at its limit, because the fine range of a band was narrower than a
+   band step. The wider fine range of the line (see the delay line) puts every reference from
+   300 to 600 MHz inside the preset band and the neighbour toward the middle of the band range
+   at every corner.
 
 Loop runs too long for CI
    A 396-cycle run at 300 MHz on transistors did not finish in 25 minutes. Six kit flip-flops on

@@ -80,23 +80,26 @@ the part's row stays in ``signoff/pending`` until it exists.
      - high
      - Every stage output carries two converter inputs, used or dummy, and the detector and
        clk_line have converters of their own.
-     - ``analog/levee_strobe.spice`` gives every stage output the same load. The systematic
-       spacing at the typical corner without mismatch is in the datasheet, with its run.
+     - ``analog/levee_strobe.spice`` gives every stage output the same load. The ``loop`` bench
+       prints ``spacing_systematic_ps``, the spacing error of the eight phases over the 64 held
+       cycles without mismatch, given in the datasheet at the typical corner.
    * - DR-10
      - Input pairs of 0.57 um2 give a 7.3 mV pair offset and a spacing error of 15 to 22 ps
        rms at 600 MHz.
      - high
      - Input pairs of at least 4 um2 each, and a duty servo on the selector if the spacing
        bench still misses.
-     - The pair area and the offset it implies are in the datasheet. The spacing bench with
-       10 mismatch samples is pending.
+     - The line's pairs are 16/0.26 um, 4.16 um2 a device, which gives 1.91 mV of threshold
+       sigma a device and 2.70 mV a pair at 3.9 mV um (worked from the sizes, not simulated).
+       The spacing bench with 10 mismatch samples is pending.
    * - DR-11
      - A converter driving 100 fF of wire through two inverters changes its delay by 4.3 ps at
        typical and 6.2 ps at slow for 20 mV of supply.
      - high
      - The strobe travels as CML to the lane and is converted beside the samplers.
-     - ``benches/cml2cmos.sp`` prints the delay change for a 20 mV 50 MHz ripple at every
-       corner. The supply bench on the whole loop is pending.
+     - The ``cml2cmos`` bench prints the strobe shift for a 20 mV 50 MHz ripple (2.69, 3.85 and
+       1.86 ps pk-pk at the typical, slow and fast corners, 600 MHz, with two sampler clock pins
+       and 10 fF). The supply bench on the whole loop is pending.
    * - DR-12
      - A phase step at the input passes through a DLL and is seen by one comparison, so a
        model with twice the true gain still agrees.
@@ -110,7 +113,9 @@ the part's row stays in ``signoff/pending`` until it exists.
      - medium
      - The transistor loop starts in DLL mode from the preset band after a short ring-mode
        run, the 256-cycle windows run in cocotb, and every bench sets minutes.
-     - The wall time of each bench is recorded in the datasheet.
+     - The wall time of each bench in the CI run is recorded in the datasheet. The transistor
+       loop runs 256 reference cycles after a short ring run, and kit inverters stand for the
+       flip-flop pins.
    * - DR-14
      - The random-jitter allocations total 2.4 ps at 600 MHz but about 4.3 ps at 300 MHz.
      - medium

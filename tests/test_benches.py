@@ -129,10 +129,3 @@ def test_phase_spacing_fails_on_an_empty_window():
     with pytest.raises(measure.MeasurementError):
         loop.phase_spacing(stage_trace(0.0), 30e-9, 40e-9, PERIOD)
 
-
-def test_step_target_crosses_the_nearer_threshold():
-    table = loop.preset.PresetTable(thresholds=(1.2, 1.0, 0.8, 0.7, 0.6, 0.5, 0.45), lowest=0.4, highest=1.4)
-    assert loop.step_target(0.59, 5, table) == 4
-    assert loop.step_target(0.51, 5, table) == 6
-    assert loop.step_target(1.3, 0, table) == 1
-    assert loop.step_target(0.41, 7, table) == 6
