@@ -66,7 +66,114 @@ Ports
 Figures
 -------
 
-FIGURES_TABLE
+Loop and line figures come from the sign-off run of commit 19f2a31
+(``signoff run signoff/levee_strobe.toml``), whose ``dline`` and ``loop`` benches ran at the three
+corners (schematic, no mismatch). The loop runs every analog block on transistors, with the
+logic's outputs driven from bench sources through kit buffers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Typical
+     - Slow
+     - Fast
+   * - lowest lock frequency of any band (MHz)
+     - at most 300
+     - 181.5
+     - 153.3
+     - 217.1
+   * - highest lock frequency of any band (MHz)
+     - at least 600
+     - 967.3
+     - 774.7
+     - 1174.8
+   * - least overlap of adjacent bands (%)
+     - at least 10
+     - 72.6
+     - 69.6
+     - 73.8
+   * - lock from preset, 300 / 600 MHz (cycles)
+     - at most 200
+     - 12 / 0
+     - 0 / 8
+     - 8 / 25
+   * - static phase error of stage 4, 300 / 600 MHz (ps)
+     - at most 40
+     - 6.3 / 1.4
+     - 28.8 / 8.6
+     - 2.9 / 7.7
+   * - band-step settling to 10 %, 300 / 600 MHz (cycles)
+     - none
+     - 23.2 / 55.6
+     - 63.7 / 68.3
+     - 18.9 / 13.2
+   * - analog power, 300 / 600 MHz (mW)
+     - 8 at 600 MHz with the logic
+     - 6.93 / 7.49
+     - 5.23 / 5.82
+     - 9.34 / 9.92
+   * - systematic spacing of the eight phases in lock, 300 / 600 MHz (ps)
+     - none
+     - 3.9 / 4.7
+     - 10.7 / 10.5
+     - 7.1 / 3.1
+   * - ring ratio at band 4, vctl at vmid, 300 / 600 MHz
+     - none
+     - 1.122 / 0.561
+     - 0.895 / 0.448
+     - 1.390 / 0.695
+   * - preset band, 300 / 600 MHz
+     - none
+     - 1 / 5
+     - 2 / 7
+     - 0 / 4
+   * - lock frequency at band 4, vctl at vmid (MHz)
+     - none
+     - 499.5
+     - 413.6
+     - 601.8
+   * - stage fit, C (fF) and R_g K (ohm)
+     - none
+     - 38.3, 925
+     - 39.8, 1096
+     - 37.7, 785
+   * - stage fit, rms and worst error (%)
+     - none
+     - 7.7, 18.0
+     - 8.5, 24.2
+     - 8.6, 22.7
+
+The analog power at 600 MHz is 7.49 mW at the typical corner before the logic is added, so the
+power row is pending until the logic's power is known. The twelve converter instances take
+about 4.0 mW of it (0.34 mW each in the ``cml2cmos`` bench), because the four dummy loads on s1
+and s3 are whole converters rather than input stages alone. The systematic spacing at 600 MHz and the typical corner is 4.7 ps, above the 3 ps that the
+design review set for its systematic part. The fit of equation (15) leaves up to 24 % error at
+the lowest tail currents, where band2 switches the second half of the loads and the node
+capacitance changes with the band.
+
+Bench wall times in the same run, one ngspice thread each, eight at a time on eight cores:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Typical
+     - Slow
+     - Fast
+   * - ``dline``
+     - 11.7 min
+     - 10.8 min
+     - 12.0 min
+   * - ``loop`` at 300 MHz
+     - 12.6 min
+     - 11.2 min
+     - 13.0 min
+   * - ``loop`` at 600 MHz
+     - 11.2 min
+     - 10.7 min
+     - 8.5 min
 
 Blocks
 ------

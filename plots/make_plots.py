@@ -43,7 +43,7 @@ def lock_transient(trace_file, output, label):
     error_axis.set_ylabel("stage-4 error (ps)")
     error_axis.grid(alpha=0.3)
     error_axis.legend(fontsize=7)
-    error_axis.set_title(f"Lock from preset, {label}", fontsize=10)
+    error_axis.set_title(f"Lock from preset and band step, {label}", fontsize=10)
     vctl_axis.plot(cycle, rows["vctl_v"], color="black", linewidth=1)
     vctl_axis.set_ylabel("vctl (V)")
     vctl_axis.set_xlabel("reference cycles from the release of vctl")

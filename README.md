@@ -46,7 +46,38 @@ estimates.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is schematic (no layout is extracted yet, and the edge model is not built).
+The run is the sign-off run of commit 19f2a31, `signoff run signoff/levee_strobe.toml`, whose
+`dline` and `loop` benches ran at the three corners: typical (tt, 1.2 V, 27 C), slow (ss,
+1.14 V, 125 C, passives wcs) and fast (ff, 1.26 V, -40 C, passives bcs). The final CI run
+repeats it.
+
+| Row | Limit | Typical | Slow | Fast | Status |
+|---|---|---|---|---|---|
+| lowest lock frequency of any band (MHz) | at most 300 | 181.5 | 153.3 | 217.1 | met |
+| highest lock frequency of any band (MHz) | at least 600 | 967.3 | 774.7 | 1174.8 | met |
+| least overlap of adjacent bands (%) | at least 10 | 72.6 | 69.6 | 73.8 | met |
+| lock from preset on transistors, 300 / 600 MHz (cycles) | at most 200 | 12 / 0 | 0 / 8 | 8 / 25 | met |
+| static phase error of stage 4, 300 / 600 MHz (ps) | at most 40 | 6.3 / 1.4 | 28.8 / 8.6 | 2.9 / 7.7 | met |
+| analog power at 600 MHz, logic not included (mW) | 8 with the logic | 7.49 | 5.82 | 9.92 | pending |
+
+A lock count of 0 means that the stage-4 error was already within 10 ps of its final mean when
+vctl was released, because the preset band at vmid was that close. At the typical corner the
+stage-4 error at the release of vctl was 2.8 ps at 600 MHz and 34 ps at 300 MHz.
+
+Further figures of the same run, which no row of the specification judges:
+
+| Figure | Typical | Slow | Fast |
+|---|---|---|---|
+| ring ratio f_ring / f_ref at band 4, 300 / 600 MHz | 1.122 / 0.561 | 0.895 / 0.448 | 1.390 / 0.695 |
+| preset band, 300 / 600 MHz | 1 / 5 | 2 / 7 | 0 / 4 |
+| settling of a band step while locked, to 10 % (cycles), 300 / 600 MHz | 23.2 / 55.6 | 63.7 / 68.3 | 18.9 / 13.2 |
+| systematic eight-phase spacing error in lock, no mismatch (ps), 300 / 600 MHz | 3.9 / 4.7 | 10.7 / 10.5 | 7.1 / 3.1 |
+| stage fit, rms / worst error (%) | 7.7 / 18.0 | 8.5 / 24.2 | 8.6 / 22.7 |
+
+Every other row of the specification is pending, with its reason in `signoff/pending`: spacing
+under mismatch, supply-ripple jitter, random jitter, power with the logic, the model rows, the
+logic bench and its flow. The block figures and bench wall times are in `doc/datasheet.rst`.
 
 ## Use
 
