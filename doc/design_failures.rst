@@ -177,6 +177,12 @@ Behavioural development decks did not start
    the operating point failed with a singular matrix at the line and at vctl. Smooth tanh
    blends replaced the conditionals.
 
+Behavioural loop slower than the transistor loop
+   The behavioural ring ran, but the behavioural DLL run (XSPICE detector and tanh stages with
+   the kit buffers) was stopped after 17 minutes without finishing, while a 40-cycle run with
+   every block on transistors took 70 s and was already converging. The blocks were therefore
+   put into the loop all at once rather than one at a time, and no swap broke the loop.
+
 Band step out of the new band's range
    The first loop bench stepped the band toward band 4 after lock. At 600 MHz and the typical
    corner the preset picked band 5, and band 4 reaches only about 520 MHz, so the stage-4 error
@@ -188,5 +194,5 @@ Band step out of the new band's range
 Loop runs too long for CI
    A 396-cycle run at 300 MHz on transistors did not finish in 25 minutes. Six kit flip-flops on
    the converter outputs took a third of the run time, so kit inverters of the same pin
-   capacitance now stand for them, and the run was cut to 100 cycles for lock, 64 to hold and
-   80 after the band step.
+   capacitance now stand for them, and the run was cut to 72 cycles for lock, 64 to hold and
+   120 after the band step. A lock later than 72 cycles is reported as no lock.

@@ -113,8 +113,8 @@ the part's row stays in ``signoff/pending`` until it exists.
      - medium
      - The transistor loop starts in DLL mode from the preset band after a short ring-mode
        run, the 256-cycle windows run in cocotb, and every bench sets minutes.
-     - The wall time of each bench in the CI run is recorded in the datasheet. The transistor
-       loop runs 256 reference cycles after a short ring run, and kit inverters stand for the
+     - The wall time of each bench in the sign-off run is recorded in the datasheet. The transistor
+       loop runs about 270 reference cycles after a short ring run, and kit inverters stand for the
        flip-flop pins.
    * - DR-14
      - The random-jitter allocations total 2.4 ps at 600 MHz but about 4.3 ps at 300 MHz.

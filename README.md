@@ -49,8 +49,8 @@ estimates.
 Every figure below is schematic (no layout is extracted yet, and the edge model is not built).
 The run is the sign-off run of commit 19f2a31, `signoff run signoff/levee_strobe.toml`, whose
 `dline` and `loop` benches ran at the three corners: typical (tt, 1.2 V, 27 C), slow (ss,
-1.14 V, 125 C, passives wcs) and fast (ff, 1.26 V, -40 C, passives bcs). The final CI run
-repeats it.
+1.14 V, 125 C, passives wcs) and fast (ff, 1.26 V, -40 C, passives bcs). `.ci/run` on a clean
+clone of commit 9b15944 gave the same figures and ended SIGNOFF OPEN in about 15 minutes.
 
 | Row | Limit | Typical | Slow | Fast | Status |
 |---|---|---|---|---|---|
