@@ -100,6 +100,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, measure.MeasurementError, fit.FitError, preset.PresetError) as error:
+    except (OSError, ValueError, spice.SimulationError) as error:
         print(f"dline bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -42,14 +42,14 @@ def ring_run(period_ns, vdd):
 def dll_run(period_ns, vdd, band, step_band):
     """DLL mode from the preset band, vctl at vmid, then a band step while locked."""
     delay_ns = 0.2 * period_ns
-    release = delay_ns + (RESET_CYCLES + 0.5) * period_ns + 0.25 * period_ns
-    preset_off = release + PRESET_CYCLES * period_ns
+    reset_off = delay_ns + (RESET_CYCLES + 0.5) * period_ns + 0.25 * period_ns
+    preset_off = reset_off + PRESET_CYCLES * period_ns
     step = preset_off + (LOCK_CYCLES + HOLD_CYCLES) * period_ns
     step_reset = step - 0.75 * period_ns
     step_release = step + 2.25 * period_ns
     stop = step + STEP_CYCLES * period_ns
     controls = stimulus.Controls(vdd, ring=[(0, 0)], preset=[(0, 1), (preset_off, 0)],
-                                 rst=[(0, 1), (release, 0), (step_reset, 1), (step_release, 0)],
+                                 rst=[(0, 1), (reset_off, 0), (step_reset, 1), (step_release, 0)],
                                  band=[(0, band), (step, step_band)])
     body = stimulus.loop_deck(period_ns, vdd, controls, stop, step_ns=period_ns / 50, data="loop.dat",
                               power_window=(step - HOLD_CYCLES * period_ns, step))
@@ -74,7 +74,7 @@ def main():
     step_band = band + 1 if band < CENTRE_BAND else band - 1
     print(f"band step while locked: {band} to {step_band}, toward the middle of the band range")
 
-    log, release, step = dll_run(period_ns, vdd, band, step_band)
+    log, vctl_release, step = dll_run(period_ns, vdd, band, step_band)
     trace = stimulus.read_data(Path(spice.work_folder()) / "loop.dat")
     time, vctl = trace["time"], trace["vctl"]
     period = period_ns * 1e-9
@@ -82,7 +82,7 @@ def main():
     spacing = phase_spacing(trace, step - HOLD_CYCLES * period, step - period, period)
     lock, static = 0, 0.0
     for name, (reference, errors) in edges.items():
-        before = errors[(reference > release) & (reference < step)]
+        before = errors[(reference > vctl_release) & (reference < step)]
         lock = max(lock, measure.lock_cycles(before, final_cycles=HOLD_CYCLES))
         static = max(static, measure.static_phase_error(before, final_cycles=HOLD_CYCLES))
         print(f"stage 4 {name} edges: final mean {before[-HOLD_CYCLES:].mean() * 1e12:.2f} ps")
@@ -99,7 +99,7 @@ def main():
     print(f"analog_power_mw = {power:.4f}")
     print(f"spacing_systematic_ps = {spacing * 1e12:.3f}")
     print(f"vctl_locked_v = {np.interp(step, time, vctl):.4f}")
-    stimulus.write_trace(Path(spice.work_folder()) / "lock_trace.csv", edges, time, vctl, release)
+    stimulus.write_trace(Path(spice.work_folder()) / "lock_trace.csv", edges, time, vctl, vctl_release)
 
 
 def phase_spacing(trace, start, stop, period):
@@ -125,6 +125,6 @@ def stage_edges(time, line, last, period):
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, measure.MeasurementError, preset.PresetError) as error:
+    except (OSError, ValueError, spice.SimulationError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)
