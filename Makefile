@@ -5,7 +5,7 @@ CORNER ?= typical
 
 .PHONY: setup test loop dline blocks signoff plots table clean
 
-BLOCK_BENCHES := bias_corners rx_cml cml2cmos interp_codes pfd_cp pfd_rst cp_dc cp_preset
+BLOCK_BENCHES := bias_corners rx_cml cml2cmos interp_codes pfd_cp pfd_rst pfd_near cp_dc cp_preset vctl_monitor
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -39,3 +39,29 @@ plots: setup
 
 clean:
 	rm -rf build
+
+# logic: compile check, synthesis to sg13g2_stdcell with its SPICE netlist, and the logic bench
+
+.PHONY: rtl synth logic
+
+rtl:
+	mkdir -p build/logic
+	iverilog -g2012 -Wall -I rtl -o build/logic/levee_strobe_logic.vvp rtl/*.sv
+
+synth:
+	$(PYTHON) benches/logic/synthesis.py --out build/logic
+
+logic: setup
+	$(PYTHON) benches/logic_bench.py
+
+# block benches at the crossings of process, supply, temperature and passives, outside CI
+
+CROSSINGS := benches/crossings.toml
+CROSSING_CORNERS := slow_cold,fast_hot,slow_bcs,fast_wcs
+CROSSING_BENCHES := bias_corners rx_cml cml2cmos pfd_near cp_dc vctl_monitor
+
+.PHONY: crossings
+
+crossings: setup
+	for bench in $(CROSSING_BENCHES); do \
+		signoff sim $(CROSSINGS) $$bench --corner $(CROSSING_CORNERS) --out build/crossings/$$bench || exit 1; done
