@@ -5,7 +5,7 @@
 
 * supply and bias
 vsupply vdd 0 {vdd}
-xbias vdd 0 en ib_rx ib ib_int ib_cp vsw vmid bias
+xbias vdd 0 en ib_rx ib ib_int ib_cp vsw vmid vwin_low vwin_high bias
 cwire_ib ib 0 20f ; wire estimate, 100 um
 
 * controls through kit buffers
@@ -45,19 +45,20 @@ cwire_inn inn 0 12f ; wire estimate, 60 um
 xline vdd 0 inp inn ring band2 band1 band0 vctl ib vsw linp linn
 + s1p s1n s2p s2n s3p s3n s4p s4n delay_line
 
-* top-level loads, two converters on the line input and on every stage output
+* top-level loads, two converter inputs on the line input and on every stage output
 xc_pd vdd 0 linp linn pd_ref pd_refb cml2cmos
 xc_clk vdd 0 linp linn clk_line clk_lineb cml2cmos
 xc_fb vdd 0 s4n s4p pd_fb pd_fbb cml2cmos
 xc_ph4 vdd 0 s4p s4n ph4 ph4b cml2cmos
 xc_ph2 vdd 0 s2p s2n ph2 ph2b cml2cmos
 xc_ph6 vdd 0 s2n s2p ph6 ph6b cml2cmos
-xd_s1a vdd 0 s1p s1n d1a d1ab cml2cmos
-xd_s1b vdd 0 s1n s1p d1b d1bb cml2cmos
-xd_s3a vdd 0 s3p s3n d3a d3ab cml2cmos
-xd_s3b vdd 0 s3n s3p d3b d3bb cml2cmos
+xd_s1a vdd 0 s1p s1n cml_dummy
+xd_s1b vdd 0 s1n s1p cml_dummy
+xd_s3a vdd 0 s3p s3n cml_dummy
+xd_s3b vdd 0 s3n s3p cml_dummy
 xint vdd 0 s1p s1n s2p s2n s3p s3n s4p s4n low low low high low low low high
 + low low low low low low low low low low low low low low low low ib_int lanep lanen interp
+xc_strobe vdd 0 lanep lanen strobe strobeb cml2cmos_strobe
 cwire_lanep lanep 0 20f ; wire estimate, 100 um
 cwire_lanen lanen 0 20f ; wire estimate, 100 um
 cwire_linp linp 0 10f ; wire estimate, 50 um

@@ -1,4 +1,6 @@
-delay line closed into a ring, band 4 at vctl 0.6 V
+delay line closed into a ring, band 4 at vctl = vmid
+
+.csparam vmid_level={vdd/2}
 
 .control
 set noaskquit
@@ -11,14 +13,15 @@ let high = 0
 let settle = 0
 let stop = 0
 let step = 0
+alter vcontrol dc = vmid_level
 
-* line delay at its own lock rate, as in the sweep, before the switch at 30 ns
+* line delay at its own lock rate, as in the sweep, before the switch
 while accepted < 1
   let high = period/2 - 100p
   alter @vclockp[pulse] = [ 0.75 1.05 0 100p 100p $&high $&period ]
   alter @vclockn[pulse] = [ 1.05 0.75 0 100p 100p $&high $&period ]
-  let settle = 6*period
-  let stop = 8*period
+  let settle = 2.5*period
+  let stop = 4.5*period
   let step = period/50
   tran $&step $&stop 0 $&step
   let dlin = v(linp)-v(linn)
@@ -66,31 +69,30 @@ while accepted < 1
   if t4r > 0 & t4f > 0
     let delay = ((t4r-tlr)+(t4f-tlf))/2
     let lock = 2*delay
-    if abs(lock/period - 1) < 0.01 | tries > 3
+    if abs(lock/period - 1) < 0.01
       let accepted = 1
     else
-      let period = lock
+      let period = period + (lock - period)/0.68
     end
-  else
+  end
+  if accepted < 1 & (t4r < 0 | t4f < 0 | tries > 5)
     let accepted = 1
     let delay = 0
   end
 end
 
-* ring period over ten cycles, from 70 ns, after the switch at 30 ns
-alter @vcode_ring[pwl] = [ 0 0 30n 0 30.1n 1 ]
-tran 40p 120n 0 40p
+* ring period over ten cycles from 30 ns, after the switch at 10 ns
+alter @vcode_ring[pwl] = [ 0 0 10n 0 10.1n 1 ]
+tran 40p 80n 0 40p
 let d4 = v(s4p)-v(s4n)
 let first = -1
 let last = -1
-meas tran first when d4=0 rise=1 td=70n
-meas tran last when d4=0 rise=11 td=70n
+meas tran first when d4=0 rise=1 td=30n
+meas tran last when d4=0 rise=11 td=30n
 
 if delay > 0 & first > 0 & last > first
   let lock_mhz = nint(1e-5/(2*delay))/10
   let ring_mhz = nint(1e-5*10/(last-first))/10
-  let ratio = nint(1000*ring_mhz/lock_mhz)/1000
-  let delay_ps = nint(1e13*delay)/10
   echo "ring lock_mhz=$&lock_mhz ring_mhz=$&ring_mhz"
 else
   echo "ring failed"

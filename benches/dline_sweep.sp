@@ -1,22 +1,31 @@
 delay line over bands and fine control
 
+* seven vctl points across the monitor window vdd/3 to 2 vdd/3, for bands first_band to last_band,
+* which dline.py sets with start_period, the input period of the first point
+.csparam window_low={vdd/3}
+.csparam window_high={2*vdd/3}
+.csparam first_band={first_band}
+.csparam last_band={last_band}
+.csparam start_period={start_period}
+
 .control
 set noaskquit
 save all @n.xline.xtail1.nsg13_lv_nmos[ids] @n.xline.xtail1b0.nsg13_lv_nmos[ids] @n.xline.xtail1b1.nsg13_lv_nmos[ids]
 
 * loop variables live in the constants plot, so they are made before the first run
-let period = 4n
-let band_start = 4n
-let previous = 0
-let band = 0
-let vc = 0.3
+let band = first_band
+let band_start = start_period
+let period = start_period
+let index = 0
+let vc = 0
 let tries = 0
 let accepted = 0
 let lock = 0
+let previous = 0
 let delay = 0
 let delay_ps = 0
-let stage1_ps = 0
-let input_mhz = 0
+let current_ua = 0
+let swing_v = 0
 let high = 0
 let settle = 0
 let stop = 0
@@ -24,14 +33,15 @@ let step = 0
 let bit2 = 0
 let bit1 = 0
 let bit0 = 0
-let swing_drop = 0.3
-let swing_level = 0
+let next_band = 0
+let fingers = 0
+let next_fingers = 0
 
-* The stage swing, and with it the delay, depends on the input rate, so every point is
-* repeated at the rate 1/(2 D) it finds until the two agree within 1 %, at most four runs.
-* A run that loses an edge is repeated at a 1.5 times longer period, because a line much
-* slower than its input loses its swing and gives no crossing.
-while band < 8
+* The stage swing, and with it the delay, depends on the input rate, so a point is repeated
+* until the rate agrees with 1/(2 D) within 1 %. Near lock the delay moves by about 0.16 of a
+* period change, so each repeat takes a Newton step on 2 D - T rather than T = 2 D.
+* A lost edge or six runs without agreement end the point as failed.
+while band < last_band + 1
   let bit2 = floor(band/4)
   let bit1 = floor(band/2) - 2*bit2
   let bit0 = band - 2*floor(band/2)
@@ -40,8 +50,9 @@ while band < 8
   alter vcode0 dc = bit0
   let period = band_start
   let previous = 0
-  let vc = 0.3
-  while vc < 0.95
+  let index = 0
+  while index < 7
+    let vc = window_low + index*(window_high - window_low)/6
     alter vcontrol dc = vc
     let tries = 0
     let accepted = 0
@@ -49,8 +60,8 @@ while band < 8
       let high = period/2 - 100p
       alter @vclockp[pulse] = [ 0.75 1.05 0 100p 100p $&high $&period ]
       alter @vclockn[pulse] = [ 1.05 0.75 0 100p 100p $&high $&period ]
-      let settle = 6*period
-      let stop = 8*period
+      let settle = 2.5*period
+      let stop = 4.5*period
       let step = period/50
       tran $&step $&stop 0 $&step
       let dlin = v(linp)-v(linn)
@@ -98,37 +109,40 @@ while band < 8
       if t4r > 0 & t4f > 0
         let delay = ((t4r-tlr)+(t4f-tlf))/2
         let lock = 2*delay
-        if abs(lock/period - 1) < 0.01 | tries > 3
+        if abs(lock/period - 1) < 0.01
           let accepted = 1
           let delay_ps = nint(1e13*delay)/10
-          let stage1_ps = nint(1e13*((t1r-tlr)+(t1f-tlf))/2)/10
-          let input_mhz = nint(1e-5/period)/10
           echo "point band=$&band vctl=$&vc delay_ps=$&delay_ps"
           let itail = @n.xline.xtail1.nsg13_lv_nmos[ids] + @n.xline.xtail1b0.nsg13_lv_nmos[ids] + @n.xline.xtail1b1.nsg13_lv_nmos[ids]
           meas tran tail_average avg itail from=$&settle to=$&stop
           let current_ua = nint(1e7*tail_average)/10
-          echo "tail band=$&band vctl=$&vc current_ua=$&current_ua"
-          echo "stage1 band=$&band vctl=$&vc delay_ps=$&stage1_ps input_mhz=$&input_mhz runs=$&tries"
+          let replica_swing = v(vdd) - v(xline.replica)
+          meas tran swing_average avg replica_swing from=$&settle to=$&stop
+          let swing_v = nint(1e4*swing_average)/1e4
+          echo "tail band=$&band vctl=$&vc current_ua=$&current_ua swing_v=$&swing_v runs=$&tries"
+
+          * next point from the trend of the last two, the next band from this band's first
+          * and the ratio of tail fingers, which the delay follows to about the power 0.65
           if previous > 0
-            let period = 2*lock - previous
+            let period = lock*lock/previous
           else
-            let period = lock
-            let band_start = 0.88*lock
+            let period = 0.92*lock
+            let next_band = band + 1
+            let fingers = 9 + 3*bit0 + 6*bit1
+            let next_fingers = 9 + 3*(next_band - 2*floor(next_band/2)) + 6*(floor(next_band/2) - 2*floor(next_band/4))
+            let band_start = lock*(fingers/next_fingers)^0.65
           end
           let previous = lock
         else
-          let period = lock
-        end
-      else
-        if tries > 3
-          let accepted = 1
-          echo "point band=$&band vctl=$&vc delay_ps=fail"
-        else
-          let period = 1.5*period
+          let period = period + (lock - period)/0.68
         end
       end
+      if accepted < 1 & (t4r < 0 | t4f < 0 | tries > 5)
+        let accepted = 1
+        echo "point band=$&band vctl=$&vc delay_ps=fail"
+      end
     end
-    let vc = vc + 0.3
+    let index = index + 1
   end
   let band = band + 1
 end

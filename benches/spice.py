@@ -10,7 +10,7 @@ STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.sp
 ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|"
                    r"unable to open|undefined parameter|could not find|unknown subckt|too (few|many) parameters", re.I | re.M)
 FAILED_MEASURE = re.compile(r"^\s*(?:error: measure\s+(\S+)|\.?meas\w*\s+\w+\s+(\S+).*failed!)", re.I | re.M)
-VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)(?:\s.*)?$", re.M)
+VALUE = re.compile(r"^[ \t]*([A-Za-z_]\w*)[ \t]*=[ \t]*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)(?:[ \t].*)?$", re.M)
 
 
 class SimulationError(RuntimeError):
@@ -42,14 +42,18 @@ def deck_text(title, body, parameters=None):
     return "\n".join(lines + [body.strip(), ".end", ""])
 
 
-def run(name, title, body, parameters=None, timeout_minutes=15):
-    """Run one deck in the work folder and return its log. A failed or incomplete run raises."""
+def run(name, title, body, parameters=None, timeout_minutes=None):
+    """Run one deck in the work folder and return its log. A failed or incomplete run raises.
+
+    signoff enforces the bench's minutes, so by default no time-out is set here.
+    """
     folder = work_folder()
     deck = folder / f"{name}.sp"
     deck.write_text(os.path.expandvars(deck_text(title, body, parameters)))
+    seconds = None if timeout_minutes is None else timeout_minutes * 60
     try:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                              timeout=timeout_minutes * 60)
+                              timeout=seconds)
     except subprocess.TimeoutExpired:
         raise SimulationError(f"{name}: ngspice ran over {timeout_minutes} minutes") from None
     log = done.stdout + done.stderr

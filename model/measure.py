@@ -6,6 +6,7 @@ import numpy as np
 LOCK_TOLERANCE_S = 10e-12
 FINAL_CYCLES = 64
 SETTLING_BAND = 0.10
+DRIFT_LIMIT_S = 2e-12
 LINE_TAPS = 8
 BAND_COUNT = 8
 
@@ -74,18 +75,43 @@ def phase_errors(reference_edges, feedback_edges):
 
 # lock and static error
 
-def _final_window(errors, final_cycles):
+def check_vctl_window(vctl_v, vdd):
+    """Refuse a run whose vctl left the monitor window, vdd/3 to 2 vdd/3."""
+    vctl = _samples("vctl", vctl_v)
+    if not vdd > 0:
+        raise MeasurementError(f"vdd must be positive, got {vdd}")
+    low, high = vdd / 3, 2 * vdd / 3
+    if vctl.min() < low or vctl.max() > high:
+        raise MeasurementError(f"vctl spans {vctl.min():.3f} to {vctl.max():.3f} V, outside the window "
+                               f"{low:.3f} to {high:.3f} V")
+
+
+def final_drift(values, final_count):
+    """Change of the straight-line fit over the last final_count values, first to last."""
+    window = np.asarray(values, dtype=float)[-final_count:]
+    index = np.arange(window.size)
+    slope = np.polyfit(index, window, 1)[0]
+    return slope * (window.size - 1)
+
+
+def _final_window(errors, final_cycles, drift_limit_s):
     errors = np.asarray(errors, dtype=float)
     if errors.ndim != 1 or errors.size < final_cycles:
         raise MeasurementError(f"run has {errors.size} cycles, at least {final_cycles} are needed")
     window = errors[-final_cycles:]
     if not np.all(np.isfinite(window)):
         raise MeasurementError("a cycle in the final window has no phase error")
+    drift = final_drift(window, final_cycles)
+    if abs(drift) > drift_limit_s:
+        raise MeasurementError(f"the error still moves by {drift * 1e12:.2f} ps over the last {final_cycles} cycles")
     return errors, window.mean()
 
 
-def lock_cycles(errors_s, tolerance_s=LOCK_TOLERANCE_S, final_cycles=FINAL_CYCLES):
-    errors, final_mean = _final_window(errors_s, final_cycles)
+def lock_cycles(errors_s, vctl_v, vdd, tolerance_s=LOCK_TOLERANCE_S, final_cycles=FINAL_CYCLES,
+                drift_limit_s=DRIFT_LIMIT_S):
+    """Cycles until the error stays within tolerance_s of its final mean to the end of the run."""
+    check_vctl_window(vctl_v, vdd)
+    errors, final_mean = _final_window(errors_s, final_cycles, drift_limit_s)
 
     outside = ~(np.abs(errors - final_mean) <= tolerance_s)
     lock = int(np.flatnonzero(outside)[-1]) + 1 if outside.any() else 0
@@ -97,18 +123,37 @@ def lock_cycles(errors_s, tolerance_s=LOCK_TOLERANCE_S, final_cycles=FINAL_CYCLE
     return lock
 
 
-def static_phase_error(errors_s, final_cycles=FINAL_CYCLES):
-    return abs(_final_window(errors_s, final_cycles)[1])
+def static_phase_error(errors_s, vctl_v, vdd, final_cycles=FINAL_CYCLES, drift_limit_s=DRIFT_LIMIT_S):
+    check_vctl_window(vctl_v, vdd)
+    return abs(_final_window(errors_s, final_cycles, drift_limit_s)[1])
+
+
+def flag_cycle(flag, final_cycles=FINAL_CYCLES):
+    """First cycle from which a per-cycle flag stays high to the end, held for final_cycles at least."""
+    values = np.asarray(flag)
+    if values.ndim != 1 or values.size == 0:
+        raise MeasurementError("flag: expected a non-empty one-dimensional sequence")
+    if not np.all(np.isin(values, (0, 1))):
+        raise MeasurementError("flag: values must be 0 or 1")
+    low = np.flatnonzero(values == 0)
+    first = int(low[-1]) + 1 if low.size else 0
+    if values.size - first < final_cycles:
+        raise MeasurementError(f"flag high for the last {values.size - first} cycles, {final_cycles} are needed")
+    return first
 
 
 # settling
 
-def settling_time(time, values, step_time, band=SETTLING_BAND, final_count=FINAL_CYCLES):
+def settling_time(time, values, step_time, vctl_v, vdd, band=SETTLING_BAND, final_count=FINAL_CYCLES,
+                  drift_limit=None):
     """Time from step_time until the values stay within band times the step of their final mean.
 
     The step is the largest distance from the final mean at or after step_time, which serves
-    for a level change and for a disturbance that the loop removes again alike.
+    for a level change and for a disturbance that the loop removes again alike. The values
+    must have stopped moving over the last final_count samples, by at most drift_limit or a
+    fifth of the band when it is not given.
     """
+    check_vctl_window(vctl_v, vdd)
     time = _increasing("time", time, minimum_count=2)
     values = _samples("values", values)
     if values.size != time.size:
@@ -120,9 +165,14 @@ def settling_time(time, values, step_time, band=SETTLING_BAND, final_count=FINAL
     time, values = time[start:], values[start:]
 
     deviation = np.abs(values - values[-final_count:].mean())
-    limit = band * deviation.max()
+    step = deviation.max()
+    limit = band * step
     if limit == 0:
         raise MeasurementError("no step in the values")
+    allowed = limit / 5 if drift_limit is None else drift_limit
+    drift = final_drift(values, final_count)
+    if abs(drift) > allowed:
+        raise MeasurementError(f"values still move by {abs(drift):.3g} over the last {final_count} samples")
 
     last = np.flatnonzero(deviation > limit)[-1]
     if last + 1 >= time.size:
@@ -133,7 +183,21 @@ def settling_time(time, values, step_time, band=SETTLING_BAND, final_count=FINAL
     return time[last] + fraction * (time[last + 1] - time[last]) - step_time
 
 
+def bandwidth_hz(settling_cycles, reference_hz, band=SETTLING_BAND):
+    """Bandwidth g f_ref / 2 pi of a first-order loop that settles to band in settling_cycles."""
+    if not (np.isfinite(settling_cycles) and settling_cycles > 0):
+        raise MeasurementError(f"settling must be a positive number of cycles, got {settling_cycles}")
+    if not (np.isfinite(reference_hz) and reference_hz > 0):
+        raise MeasurementError(f"reference must be a positive frequency, got {reference_hz}")
+    share = 1 - band ** (1 / settling_cycles)
+    return share * reference_hz / (2 * np.pi)
+
+
 # lock range
+
+# a point this close to a window end counts as lying on it
+WINDOW_TOLERANCE_V = 1e-4
+
 
 @dataclass(frozen=True)
 class LockRange:
@@ -142,32 +206,67 @@ class LockRange:
     overlap_pct: float
 
 
-def band_spans_mhz(points, band_count):
-    """Lowest and highest lock frequency f = 1/(8 t_d) of each band from (band, vctl, delay_ps)."""
+def _check_window(window_v):
+    try:
+        low, high = (float(value) for value in window_v)
+    except (TypeError, ValueError):
+        raise MeasurementError(f"vctl window must be a (low, high) pair, got {window_v!r}") from None
+    if not (np.isfinite(low) and np.isfinite(high)):
+        raise MeasurementError("vctl window ends must be finite")
+    if low >= high:
+        raise MeasurementError(f"vctl window {low} to {high} V is empty or its ends are exchanged")
+    return low, high
+
+
+def _window_delays(band, vctl, delays, low, high):
+    """Delays at the points inside the window and, interpolated where needed, at its two ends."""
+    order = np.argsort(vctl)
+    vctl, delays = vctl[order], delays[order]
+    if vctl[0] > low + WINDOW_TOLERANCE_V or vctl[-1] < high - WINDOW_TOLERANCE_V:
+        raise MeasurementError(f"band {band} points cover {vctl[0]} to {vctl[-1]} V, "
+                               f"not the window {low} to {high} V")
+    inside = (vctl > low + WINDOW_TOLERANCE_V) & (vctl < high - WINDOW_TOLERANCE_V)
+    return np.concatenate([np.interp([low, high], vctl, delays), delays[inside]])
+
+
+def band_spans_mhz(points, band_count, window_v):
+    """Lowest and highest lock frequency f = 1/(8 t_d) of each band over the vctl window.
+
+    points holds (band, vctl, delay_ps) rows, and only vctl from window_v[0] to window_v[1]
+    counts, because the logic locks only inside the window.
+    """
+    low_v, high_v = _check_window(window_v)
     table = np.asarray(points, dtype=float)
     if table.ndim != 2 or table.shape[1] != 3 or table.shape[0] == 0:
         raise MeasurementError("expected (band, vctl, delay_ps) rows")
+    if not np.all(np.isfinite(table)):
+        raise MeasurementError("a band, vctl or delay is not finite")
 
     if set(np.unique(table[:, 0])) != set(range(band_count)):
         raise MeasurementError(f"expected exactly bands 0 to {band_count - 1}")
 
     spans = []
     for band in range(band_count):
-        delays = table[table[:, 0] == band, 2]
-        if delays.size < 2:
+        rows = table[table[:, 0] == band]
+        if rows.shape[0] < 2:
             raise MeasurementError(f"band {band} needs at least two vctl points")
-        if np.any(delays <= 0) or not np.all(np.isfinite(delays)):
+        if np.unique(rows[:, 1]).size != rows.shape[0]:
+            raise MeasurementError(f"band {band} repeats a vctl value")
+        if np.any(rows[:, 2] <= 0):
             raise MeasurementError(f"band {band} has a delay that is not positive")
+        delays = _window_delays(band, rows[:, 1], rows[:, 2], low_v, high_v)
         frequency_mhz = 1e6 / (LINE_TAPS * delays)
         spans.append((frequency_mhz.min(), frequency_mhz.max()))
     return np.array(spans)
 
 
-def lock_range(points, band_count=BAND_COUNT):
-    spans = band_spans_mhz(points, band_count)
+def lock_range(points, window_v, band_count=BAND_COUNT):
+    """Lowest and highest lock frequency of all bands, and the least overlap of adjacent bands,
+    as a share of the narrower one, all over the vctl window."""
+    spans = band_spans_mhz(points, band_count, window_v)
     low, high = spans[:, 0], spans[:, 1]
     if np.any(high <= low):
-        raise MeasurementError("a band has no frequency span over vctl")
+        raise MeasurementError("a band has no frequency span over the vctl window")
 
     overlap = np.minimum(high[:-1], high[1:]) - np.maximum(low[:-1], low[1:])
     narrower = np.minimum(high[:-1] - low[:-1], high[1:] - low[1:])

@@ -99,11 +99,17 @@ def band_for_ratio(ratio, table):
 # delays from the band table
 
 def fitted_band_delays_ps(stage_fit, band_currents_ua, swing_v):
-    """Stage delay of each band at vmid from the fitted equation (15), given its tail current there."""
+    """Stage delay of each band at vmid from the fitted equation (15), given its tail current there.
+
+    A load-half fit gives each band the delay of the half it runs on.
+    """
     currents = np.asarray(band_currents_ua, dtype=float)
     if currents.shape != (BAND_COUNT,) or not np.all(np.isfinite(currents)) or np.any(currents <= 0):
         raise PresetError(f"expected {BAND_COUNT} positive band currents, got {band_currents_ua!r}")
-    return fit.fitted_delay_ps(stage_fit, currents, np.full(BAND_COUNT, swing_v))
+    swings = np.full(BAND_COUNT, swing_v)
+    if isinstance(stage_fit, fit.LoadHalfFit):
+        return fit.fitted_band_delay_ps(stage_fit, np.arange(BAND_COUNT), currents, swings)
+    return fit.fitted_delay_ps(stage_fit, currents, swings)
 
 
 def read_band_currents(text):
@@ -123,7 +129,11 @@ def read_band_currents(text):
 
 
 def end_band_reach_ps(points, band_count=BAND_COUNT):
-    """Longest delay of the slow end band and shortest delay of the fast end band."""
+    """Longest delay of the slow end band and shortest delay of the fast end band.
+
+    The dline bench sweeps vctl over the monitor window alone, so its points give the reach
+    inside the window.
+    """
     points = np.asarray(points, dtype=float)
     first = points[points[:, 0] == 0, 2]
     last = points[points[:, 0] == band_count - 1, 2]
@@ -209,7 +219,7 @@ def main(arguments=None):
 
     folder = options.folder.rstrip("/")
     with open(f"{folder}/stage_points.txt") as handle:
-        stage_fit = fit.fit_stage_delay(fit.parse_stage_points(handle.read()))
+        stage_fit = fit.fit_load_halves(*fit.parse_stage_points(handle.read(), with_bands=True))
     with open(f"{folder}/band_currents.txt") as handle:
         currents = read_band_currents(handle.read())
     with open(f"{folder}/selector_share.txt") as handle:
@@ -222,6 +232,7 @@ def main(arguments=None):
     with open(options.output, "w") as handle:
         handle.write(header_text(table, "the stage fit of the dline bench at the typical corner"))
     return 0
+
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -77,6 +77,11 @@ def test_log_values_are_read_and_failed_measures_raise():
     assert spice.values("meas tran tx when v(a)=0 rise=1 failed!\n", allowed_failures=["tx"]) == {}
 
 
+def test_log_values_on_consecutive_lines_are_all_read():
+    log = "first = 1\nsecond = 2.5e-12 s\nthird = -3\n"
+    assert spice.values(log) == {"first": 1.0, "second": 2.5e-12, "third": -3.0}
+
+
 def test_run_needs_the_header_and_netlist(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
@@ -95,18 +100,18 @@ def test_stage_points_quarter_the_line_delay_and_pair_currents():
     table = measure.parse_delay_table("\n".join(
         f"point band={band} vctl={vctl} delay_ps={1000 - 100 * band - 200 * vctl}"
         for band in range(8) for vctl in (0.3, 0.9)))
-    tails = [(str(band), str(vctl), str(40 + 10 * band + 20 * vctl)) for band in range(8) for vctl in (0.3, 0.9)]
-    text = dline.stage_points(table, tails, [(0.35, 900.0, 70.0)], 0.4)
+    tails = [(str(band), str(vctl), str(40 + 10 * band + 20 * vctl), "0.39") for band in range(8) for vctl in (0.3, 0.9)]
+    text = dline.stage_points(table, tails, [(5, 0.35, 900.0, 70.0, 0.3497)])
     rows = [line for line in text.splitlines() if line]
-    assert rows[0] == "stage current_ua=46.000 swing_v=0.4000 delay_ps=235.000"
-    assert rows[-1] == "stage current_ua=70.000 swing_v=0.350 delay_ps=225.000"
+    assert rows[0] == "stage band=0 current_ua=46.000 swing_v=0.3900 delay_ps=235.000"
+    assert rows[-1] == "stage band=5 current_ua=70.000 swing_v=0.3497 delay_ps=225.000"
 
 
 def test_stage_points_need_a_current_for_every_point():
     table = measure.parse_delay_table("\n".join(
         f"point band={band} vctl={vctl} delay_ps=500" for band in range(8) for vctl in (0.3, 0.9)))
     with pytest.raises(measure.MeasurementError):
-        dline.stage_points(table, [("0", "0.3", "40")], [], 0.4)
+        dline.stage_points(table, [("0", "0.3", "40", "0.4")], [])
 
 
 def stage_trace(offset_s2):

@@ -3,8 +3,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model.measure import (MeasurementError, crossing_times, lock_cycles, lock_range, phase_spacing_error,
-                           parse_delay_table, phase_errors, settling_time, static_phase_error)
+from model.measure import (MeasurementError, bandwidth_hz, crossing_times, flag_cycle, lock_cycles, lock_range,
+                           parse_delay_table, phase_errors, phase_spacing_error, settling_time,
+                           static_phase_error)
 
 CASES = Path(__file__).parent / "cases"
 PS = 1e-12
@@ -94,6 +95,10 @@ def test_phase_errors_reject_bad_edges(reference, feedback):
 
 # lock and static error
 
+VDD = 1.2
+VMID = np.full(10, 0.6)
+
+
 def settled_run(lead, tail_count=80, level=2.0):
     tail = level + np.where(np.arange(tail_count) % 2, 1.0, -1.0)
     return np.concatenate([lead, tail]) * PS
@@ -101,47 +106,109 @@ def settled_run(lead, tail_count=80, level=2.0):
 
 def test_lock_counts_cycles_before_the_settled_tail():
     errors = settled_run([50, -40, 30, 25, -20, 15, 13, -12, 9, -7])
-    assert lock_cycles(errors) == 8
+    assert lock_cycles(errors, VMID, VDD) == 8
 
 
 def test_lock_tolerance_is_ten_picoseconds():
     inside = settled_run([60, 11.9, 11.95])
     outside = settled_run([60, 11.9, 12.1])
-    assert lock_cycles(inside) == 1
-    assert lock_cycles(outside) == 3
+    assert lock_cycles(inside, VMID, VDD) == 1
+    assert lock_cycles(outside, VMID, VDD) == 3
 
 
 def test_late_excursion_restarts_the_count():
     errors = settled_run([40, 5], tail_count=120)
     errors[30] = -10 * PS
-    assert lock_cycles(errors) == 31
+    assert lock_cycles(errors, VMID, VDD) == 31
 
 
 def test_lock_needs_64_cycles_after_lock():
     with pytest.raises(MeasurementError):
-        lock_cycles(settled_run([90] * 10, tail_count=63))
-    assert lock_cycles(settled_run([90] * 10, tail_count=64)) == 10
+        lock_cycles(settled_run([90] * 10, tail_count=63), VMID, VDD)
+    assert lock_cycles(settled_run([90] * 10, tail_count=64), VMID, VDD) == 10
 
 
 def test_lock_rejects_short_run_and_missing_cycles():
     with pytest.raises(MeasurementError):
-        lock_cycles(np.zeros(40))
+        lock_cycles(np.zeros(40), VMID, VDD)
     errors = settled_run([30])
     errors[-5] = np.nan
     with pytest.raises(MeasurementError):
-        lock_cycles(errors)
+        lock_cycles(errors, VMID, VDD)
+
+
+def drifting_run(total_ps, count=140):
+    return settled_run([40, 20], tail_count=count) + np.linspace(0, total_ps, count + 2) * PS
+
+
+def test_drifting_error_is_refused_in_both_directions():
+    for total in (12.0, -12.0):
+        errors = drifting_run(total)
+        with pytest.raises(MeasurementError):
+            lock_cycles(errors, VMID, VDD)
+        with pytest.raises(MeasurementError):
+            static_phase_error(errors, VMID, VDD)
+
+
+def test_drift_limit_is_two_picoseconds_over_the_window():
+    # the final 64 cycles carry 63/141 of the ramp, 1.7 and 2.2 ps
+    assert static_phase_error(drifting_run(3.9), VMID, VDD) > 0
+    with pytest.raises(MeasurementError):
+        static_phase_error(drifting_run(5.0), VMID, VDD)
+
+
+@pytest.mark.parametrize("vctl", [
+    [0.6, 0.39, 0.6],
+    [0.6, 0.81, 0.6],
+    [0.6, np.nan],
+    [],
+])
+def test_vctl_outside_the_window_is_refused(vctl):
+    errors = settled_run([30])
+    with pytest.raises(MeasurementError):
+        lock_cycles(errors, vctl, VDD)
+    with pytest.raises(MeasurementError):
+        static_phase_error(errors, vctl, VDD)
+
+
+def test_window_scales_with_the_supply():
+    errors = settled_run([30])
+    assert lock_cycles(errors, [0.39, 0.81], 1.2 * 0.39 / 0.4) == 1
+    with pytest.raises(MeasurementError):
+        lock_cycles(errors, [0.39, 0.81], 1.2)
+    with pytest.raises(MeasurementError):
+        lock_cycles(errors, [0.5, 0.7], -1.2)
 
 
 def test_static_error_is_the_magnitude_of_the_final_mean():
     tail = np.where(np.arange(64) % 2, 5.0, -9.0)
     errors = np.concatenate([np.full(40, 100.0), tail]) * PS
-    assert static_phase_error(errors) == pytest.approx(2 * PS)
-    assert static_phase_error(-errors) == pytest.approx(2 * PS)
+    assert static_phase_error(errors, VMID, VDD) == pytest.approx(2 * PS)
+    assert static_phase_error(-errors, VMID, VDD) == pytest.approx(2 * PS)
 
 
 def test_static_error_rejects_short_run():
     with pytest.raises(MeasurementError):
-        static_phase_error(np.zeros(63))
+        static_phase_error(np.zeros(63), VMID, VDD)
+
+
+# lock flag
+
+def test_flag_cycle_is_the_first_of_the_held_run():
+    flag = np.r_[np.zeros(30), np.ones(5), np.zeros(2), np.ones(70)].astype(int)
+    assert flag_cycle(flag) == 37
+    assert flag_cycle(np.ones(64, dtype=int)) == 0
+
+
+@pytest.mark.parametrize("flag", [
+    np.r_[np.zeros(30), np.ones(63)],
+    np.r_[np.ones(80), np.zeros(1)],
+    np.r_[np.zeros(10), np.full(70, 2)],
+    [],
+])
+def test_flag_not_held_or_garbled_is_refused(flag):
+    with pytest.raises(MeasurementError):
+        flag_cycle(np.asarray(flag))
 
 
 # settling
@@ -156,90 +223,176 @@ def decay_run(step_index=100, count=400, size=40.0, ratio=0.8, base=2.0):
 def test_disturbance_settles_at_known_time():
     time, values = decay_run()
     expected_cycles = 10 + (40 * 0.8 ** 10 - 4) / (40 * 0.8 ** 10 - 40 * 0.8 ** 11)
-    assert settling_time(time, values, 200.0) == pytest.approx(2.0 * expected_cycles, abs=1e-9)
+    assert settling_time(time, values, 200.0, VMID, VDD) == pytest.approx(2.0 * expected_cycles, abs=1e-9)
 
 
 def test_negative_disturbance_settles_alike():
     time, values = decay_run(size=-40.0)
     positive_time, positive_values = decay_run()
-    assert settling_time(time, values, 200.0) == pytest.approx(
-        settling_time(positive_time, positive_values, 200.0))
+    assert settling_time(time, values, 200.0, VMID, VDD) == pytest.approx(
+        settling_time(positive_time, positive_values, 200.0, VMID, VDD))
 
 
 def test_level_step_settles_like_the_disturbance():
     time, values = decay_run()
     level = np.where(time >= 200.0, 42.0 - values + 2.0, 2.0)
-    assert settling_time(time, level, 200.0) == pytest.approx(settling_time(time, values, 200.0))
+    assert settling_time(time, level, 200.0, VMID, VDD) == pytest.approx(
+        settling_time(time, values, 200.0, VMID, VDD))
 
 
 def test_slower_loop_settles_later():
     time, fast = decay_run(ratio=0.8)
     _, slow = decay_run(ratio=0.9)
-    assert settling_time(time, slow, 200.0) > 1.9 * settling_time(time, fast, 200.0)
+    assert settling_time(time, slow, 200.0, VMID, VDD) > 1.9 * settling_time(time, fast, 200.0, VMID, VDD)
 
 
 def test_settling_rejects_flat_short_and_unsettled_runs():
     time, values = decay_run()
     with pytest.raises(MeasurementError):
-        settling_time(time, np.full(time.size, 3.0), 200.0)
+        settling_time(time, np.full(time.size, 3.0), 200.0, VMID, VDD)
     with pytest.raises(MeasurementError):
-        settling_time(time, values, time[-10])
+        settling_time(time, values, time[-10], VMID, VDD)
     ringing = values + np.where(np.arange(time.size) >= 350, 30.0 * (-1) ** np.arange(time.size), 0)
     with pytest.raises(MeasurementError):
-        settling_time(time, ringing, 200.0)
+        settling_time(time, ringing, 200.0, VMID, VDD)
     with pytest.raises(MeasurementError):
-        settling_time([], [], 0.0)
+        settling_time([], [], 0.0, VMID, VDD)
+
+
+def test_settling_refuses_a_slow_tail_in_either_direction():
+    time, values = decay_run()
+    for sign in (1, -1):
+        tail = values + sign * np.clip(time - 200.0, 0, None) * 0.01
+        with pytest.raises(MeasurementError):
+            settling_time(time, tail, 200.0, VMID, VDD)
+
+
+def test_settling_refuses_vctl_outside_the_window():
+    time, values = decay_run()
+    with pytest.raises(MeasurementError):
+        settling_time(time, values, 200.0, [0.6, 0.85], VDD)
+    with pytest.raises(MeasurementError):
+        settling_time(time, values, 200.0, [0.35, 0.6], VDD)
+
+
+# bandwidth
+
+def test_bandwidth_of_a_known_decay():
+    # a share of 0.16 per cycle settles to 10 % in 13.2 cycles, 15.3 MHz at 600 MHz
+    cycles = np.log(0.1) / np.log(1 - 0.16)
+    assert bandwidth_hz(cycles, 600e6) == pytest.approx(0.16 * 600e6 / (2 * np.pi))
+
+
+def test_bandwidth_scales_with_the_reference_and_the_settling():
+    assert bandwidth_hz(30.0, 600e6) == pytest.approx(2 * bandwidth_hz(30.0, 300e6))
+    assert 1.9 < bandwidth_hz(30.0, 300e6) / bandwidth_hz(60.0, 300e6) < 2.1
+
+
+@pytest.mark.parametrize("cycles, reference", [(0.0, 600e6), (-5.0, 600e6), (np.nan, 600e6), (20.0, 0.0),
+                                               (20.0, np.inf)])
+def test_bandwidth_rejects_garbled_input(cycles, reference):
+    with pytest.raises(MeasurementError):
+        bandwidth_hz(cycles, reference)
 
 
 # lock range
 
-def band_table(delays):
-    return [(band, vctl, delay) for band, pair in enumerate(delays)
-            for vctl, delay in zip((0.3, 0.9), pair)]
+SWEEP_V = (0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9)
+WINDOW_V = (0.4, 0.8)
+
+
+def band_table(centres_ps, gain=0.5, sweep=SWEEP_V):
+    """Stage delays falling linearly with vctl, each band at its centre delay at 0.6 V."""
+    return [(band, vctl, centre * (1 - gain * (vctl - 0.6)))
+            for band, centre in enumerate(centres_ps) for vctl in sweep]
 
 
 def mhz(delay_ps):
     return 1e6 / (8 * delay_ps)
 
 
-def test_lock_range_of_three_bands():
-    result = lock_range(band_table([(400, 300), (330, 250), (270, 200)]), band_count=3)
-    assert result.lowest_mhz == pytest.approx(312.5)
-    assert result.highest_mhz == pytest.approx(625.0)
-    assert result.overlap_pct == pytest.approx(30.556, abs=1e-3)
+def test_lock_range_of_three_bands_over_the_window():
+    result = lock_range(band_table([360, 300, 250]), WINDOW_V, band_count=3)
+    assert result.lowest_mhz == pytest.approx(mhz(396))
+    assert result.highest_mhz == pytest.approx(mhz(225))
+    assert result.lowest_mhz == pytest.approx(315.657, abs=1e-3)
+    assert result.highest_mhz == pytest.approx(555.556, abs=1e-3)
+    assert result.overlap_pct == pytest.approx(
+        100 * (mhz(324) - mhz(330)) / (mhz(324) - mhz(396)))
+
+
+def test_points_outside_the_window_do_not_count():
+    points = band_table([360, 300, 250])
+    points[0] = (0, 0.3, 2000.0)
+    points[-1] = (2, 0.9, 20.0)
+    assert lock_range(points, WINDOW_V, band_count=3) == lock_range(band_table([360, 300, 250]), WINDOW_V,
+                                                                     band_count=3)
+
+
+def test_window_ends_between_points_are_interpolated():
+    result = lock_range(band_table([360, 300, 250]), (0.45, 0.75), band_count=3)
+    assert result.lowest_mhz == pytest.approx(mhz(360 * 1.075))
+    assert result.highest_mhz == pytest.approx(mhz(250 * 0.925))
+
+
+def test_window_scales_with_the_supply():
+    sweep = [1.14 / 3 + index * 1.14 / 18 for index in range(7)]
+    window = (1.14 / 3, 2 * 1.14 / 3)
+    result = lock_range(band_table([360, 300, 250], sweep=sweep), window, band_count=3)
+    assert result.lowest_mhz == pytest.approx(mhz(360 * (1 + 0.5 * (0.6 - 0.38))))
+    assert result.highest_mhz == pytest.approx(mhz(250 * (1 - 0.5 * (0.76 - 0.6))))
 
 
 def test_least_overlap_found_in_either_pair():
-    upper_pair = lock_range(band_table([(400, 300), (330, 250), (270, 200)]), band_count=3)
-    lower_pair = lock_range(band_table([(400, 300), (330, 270), (300, 200)]), band_count=3)
+    upper_pair = lock_range(band_table([360, 330, 280]), WINDOW_V, band_count=3)
+    lower_pair = lock_range(band_table([360, 300, 280]), WINDOW_V, band_count=3)
     assert upper_pair.overlap_pct == pytest.approx(
-        100 * (mhz(250) - mhz(270)) / (mhz(250) - mhz(330)))
+        100 * (mhz(0.9 * 330) - mhz(1.1 * 280)) / (mhz(0.9 * 330) - mhz(1.1 * 330)))
     assert lower_pair.overlap_pct == pytest.approx(
-        100 * (mhz(300) - mhz(330)) / (mhz(270) - mhz(330)))
-    assert lower_pair.overlap_pct == pytest.approx(45.0)
+        100 * (mhz(0.9 * 360) - mhz(1.1 * 300)) / (mhz(0.9 * 360) - mhz(1.1 * 360)))
+    assert upper_pair.overlap_pct == pytest.approx(19.643, abs=1e-3)
+    assert lower_pair.overlap_pct == pytest.approx(10.0)
 
 
 def test_lowest_and_highest_found_at_either_end():
-    reversed_bands = lock_range(band_table([(270, 200), (330, 250), (400, 300)]), band_count=3)
-    assert reversed_bands.lowest_mhz == pytest.approx(312.5)
-    assert reversed_bands.highest_mhz == pytest.approx(625.0)
+    forward = lock_range(band_table([360, 300, 250]), WINDOW_V, band_count=3)
+    reversed_bands = lock_range(band_table([250, 300, 360]), WINDOW_V, band_count=3)
+    assert reversed_bands == forward
 
 
 def test_gap_between_bands_is_negative_overlap():
-    result = lock_range(band_table([(400, 300), (280, 250)]), band_count=2)
+    result = lock_range(band_table([400, 300]), WINDOW_V, band_count=2)
     assert result.overlap_pct < 0
+
+
+@pytest.mark.parametrize("window", [(0.8, 0.4), (0.6, 0.6), (0.2, 0.8), (0.4, 0.95), (np.nan, 0.8),
+                                    (0.4,), "0.4 0.8", None])
+def test_lock_range_rejects_a_swapped_or_uncovered_window(window):
+    with pytest.raises(MeasurementError):
+        lock_range(band_table([360, 300, 250]), window, band_count=3)
+
+
+def garbled(index, row):
+    points = band_table([360, 300, 250])
+    points[index] = row
+    return points
 
 
 @pytest.mark.parametrize("points", [
     [],
-    band_table([(400, 300), (330, 250)]),
-    band_table([(400, 300), (330, 250), (270, 270)]),
-    band_table([(400, 300), (330, 250), (270, -200)]),
-    band_table([(400, 300), (330, 250), (270, 200), (230, 170)]),
+    band_table([360, 300]),
+    band_table([360, 300, 250, 200]),
+    band_table([360, 300, 250], gain=0.0),
+    band_table([360, 300, 250], sweep=(0.4, 0.8))[:-1],
+    garbled(10, (1, 0.6, -300.0)),
+    garbled(10, (1, 0.6, np.nan)),
+    garbled(10, (1, 0.5, 300.0)),
+    garbled(10, (5, 0.6, 300.0)),
+    [row[:2] for row in band_table([360, 300, 250])],
 ])
-def test_lock_range_rejects_incomplete_tables(points):
+def test_lock_range_rejects_incomplete_or_garbled_tables(points):
     with pytest.raises(MeasurementError):
-        lock_range(points, band_count=3)
+        lock_range(points, WINDOW_V, band_count=3)
 
 
 # bench printout

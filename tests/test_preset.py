@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from model.measure import parse_delay_table
-from model.fit import StageFit, stage_delay_ps
+from model.fit import LoadHalfFit, StageFit, stage_delay_ps
 from model.preset import (PresetError, PresetTable, band_for_ratio, build_table, end_band_reach_ps,
                           fitted_band_delays_ps, header_text, lock_ratio, main, read_band_currents, read_table)
 
@@ -120,6 +120,28 @@ def test_fitted_band_delays_move_with_current_not_swing_alone():
     assert np.all(doubled < 0.6 * base)
 
 
+LOWER_FIT = StageFit(capacitance_ff=21.0, resistance_ohm=1800.0, offset_ps=0.0, offset_used=False,
+                     rms_error_pct=0.0, worst_error_pct=0.0, charge_fc=5.5)
+UPPER_FIT = StageFit(capacitance_ff=22.0, resistance_ohm=900.0, offset_ps=0.0, offset_used=False,
+                     rms_error_pct=0.0, worst_error_pct=0.0, charge_fc=7.0)
+HALVES_FIT = LoadHalfFit(lower=LOWER_FIT, upper=UPPER_FIT, rms_error_pct=0.0, worst_error_pct=0.0)
+HALF_CURRENTS_UA = [30.0, 36.0, 43.0, 51.0, 60.0, 72.0, 86.0, 103.0]
+
+
+def half_delays(currents, swing_v=0.4):
+    return np.array([stage_delay_ps(current, swing_v, 21.0, 1800.0, charge_fc=5.5) if band < 4 else
+                     stage_delay_ps(current, swing_v, 22.0, 900.0, charge_fc=7.0)
+                     for band, current in enumerate(currents)])
+
+
+def test_fitted_band_delays_take_each_half_from_its_own_fit():
+    delays = fitted_band_delays_ps(HALVES_FIT, BAND_CURRENTS_UA, 0.4)
+    assert delays == pytest.approx(half_delays(BAND_CURRENTS_UA))
+    same_current = fitted_band_delays_ps(HALVES_FIT, [100.0] * 8, 0.4)
+    assert same_current[:4] == pytest.approx([stage_delay_ps(100, 0.4, 21.0, 1800.0, charge_fc=5.5)] * 4)
+    assert same_current[4:] == pytest.approx([stage_delay_ps(100, 0.4, 22.0, 900.0, charge_fc=7.0)] * 4)
+
+
 @pytest.mark.parametrize("currents", [BAND_CURRENTS_UA[:7], BAND_CURRENTS_UA[:7] + [-1.0],
                                       BAND_CURRENTS_UA[:7] + [float("nan")]])
 def test_fitted_band_delays_reject_bad_currents(currents):
@@ -214,22 +236,33 @@ def test_reader_rejects_empty_files(text):
         read_table(text)
 
 
-def test_command_writes_a_readable_table(tmp_path):
-    (tmp_path / "stage_points.txt").write_text((CASES / "stage_points_synthetic.txt").read_text())
-    (tmp_path / "band_currents.txt").write_text(currents_text())
+def command_folder(tmp_path, stage_case="stage_points_halves_fit.txt"):
+    (tmp_path / "stage_points.txt").write_text((CASES / stage_case).read_text())
+    (tmp_path / "band_currents.txt").write_text(currents_text(HALF_CURRENTS_UA))
     (tmp_path / "selector_share.txt").write_text("0.25 0.4\n")
     (tmp_path / "dline_points.txt").write_text((CASES / "delay_table_synthetic.txt").read_text())
+    return tmp_path
+
+
+def test_command_writes_a_readable_table(tmp_path):
     output = tmp_path / "preset_table.svh"
-    assert main([str(tmp_path), "--output", str(output)]) == 0
+    assert main([str(command_folder(tmp_path)), "--output", str(output)]) == 0
 
     table = read_table(output.read_text())
-    delays = np.array([stage_delay_ps(current, 0.4, 80.0, 300.0) for current in BAND_CURRENTS_UA])
+    delays = half_delays(HALF_CURRENTS_UA)
     centres = lock_ratio(delays, delays[4], 0.25 * delays[4])
     assert [band_for_ratio(ratio, table)[0] for ratio in centres] == list(range(8))
+    assert table.thresholds[3] == pytest.approx(np.sqrt(centres[3] * centres[4]), abs=0.5 / 4096)
+
+
+def test_command_needs_the_band_of_every_stage_point(tmp_path):
+    folder = command_folder(tmp_path, stage_case="stage_points_synthetic.txt")
+    with pytest.raises(ValueError):
+        main([str(folder), "--output", str(tmp_path / "table.svh")])
 
 
 def test_command_fails_without_the_currents(tmp_path):
-    (tmp_path / "stage_points.txt").write_text((CASES / "stage_points_synthetic.txt").read_text())
+    (tmp_path / "stage_points.txt").write_text((CASES / "stage_points_halves_fit.txt").read_text())
     (tmp_path / "selector_share.txt").write_text("0.25 0.4\n")
     with pytest.raises(FileNotFoundError):
         main([str(tmp_path), "--output", str(tmp_path / "table.svh")])
