@@ -1,0 +1,201 @@
+"""Model bench: block parameters at the corner, random-jitter estimate, loop bandwidth, and the
+calibrations of the RTL closed around the edge model through cocotb."""
+
+import json
+import math
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from benches import spice  # noqa: E402
+from benches.logic import runner  # noqa: E402
+from model import noise, parameters  # noqa: E402
+from model.edge import Line, ModelError  # noqa: E402
+
+RATES_MHZ = (300, 350, 400, 450, 500, 550, 600)
+OUTSIDE_MHZ = (250, 290, 620, 700)
+LINE_SCALES = (0.94, 1.06)
+RESIDUAL_ERRORS_PS = (40, 100, 170)
+RESIDUAL_BAND = 4
+PRESET_LIMIT = 5000
+SEARCH_LIMIT = 9000
+START_LIMIT = 12000
+HARMONIC_LIMIT = 6000
+RESIDUAL_LIMIT = 2500
+RANGE_LIMIT = 4000
+WINDOW_POINTS = 17
+CASE_MODULE = "benches.model.cases"
+PARALLEL_RUNS = 2
+
+
+# loop bandwidth
+
+def bandwidth_points(model_parameters):
+    """f_bw = g f_ref / 2 pi at every band and vctl of the window whose lock rate lies in 300 to 600 MHz."""
+    line = Line(model_parameters)
+    low, high = min(RATES_MHZ) * 1e6, max(RATES_MHZ) * 1e6
+    points = []
+    for band in range(8):
+        for vctl in np.linspace(model_parameters.vctl_low_v, model_parameters.vctl_high_v, WINDOW_POINTS):
+            rate = 1 / (2 * line.line_delay_s(band, vctl))
+            if low * 0.999 <= rate <= high * 1.001:
+                gain = line.loop_gain(band, vctl, 1 / rate)
+                points.append((rate, band, float(vctl), gain * rate / (2 * math.pi)))
+    if not points:
+        raise ModelError("no band locks any rate of 300 to 600 MHz inside the vctl window")
+    return points
+
+
+# cases
+
+def case_list(model_parameters):
+    line = Line(model_parameters)
+    cases = []
+    for rate in RATES_MHZ:
+        for mode, limit in (("preset", PRESET_LIMIT), ("search", SEARCH_LIMIT)):
+            cases.append({"name": f"{mode}_{rate}", "group": mode, "key": f"{rate}", "mode": mode,
+                          "fref_mhz": rate, "limit": limit, "expect": "lock"})
+    for rate in (RATES_MHZ[0], RATES_MHZ[-1]):
+        for scale in LINE_SCALES:
+            for mode, limit in (("preset", PRESET_LIMIT), ("search", SEARCH_LIMIT)):
+                cases.append({"name": f"{mode}_{rate}_line{scale:.2f}", "group": mode, "key": f"{rate}_{scale}",
+                              "mode": mode, "fref_mhz": rate, "line_scale": scale, "limit": limit,
+                              "expect": "lock"})
+        for state in ("up", "down"):
+            cases.append({"name": f"preset_{rate}_detector_{state}", "group": "preset", "mode": "preset",
+                          "fref_mhz": rate, "detector_state": state, "limit": PRESET_LIMIT, "expect": "lock"})
+    for rate in OUTSIDE_MHZ:
+        for mode in ("preset", "search"):
+            cases.append({"name": f"{mode}_{rate}_outside", "group": "outside", "mode": mode, "fref_mhz": rate,
+                          "limit": RANGE_LIMIT, "expect": "cal_fail"})
+
+    # Zero thresholds preset band 0 and full ones band 7. At 600 MHz band 0 can settle at one and a
+    # half periods, and the table is never restored, so that case must never flag lock.
+    cases.append({"name": "harmonic_start_600", "group": "start", "mode": "preset", "fref_mhz": 600,
+                  "thresholds": [0] * 7, "limit": HARMONIC_LIMIT, "expect": "reject"})
+    cases.append({"name": "stuck_start_slow_450", "group": "start", "mode": "preset", "fref_mhz": 450,
+                  "thresholds": [0] * 7, "limit": START_LIMIT, "expect": "lock"})
+    cases.append({"name": "stuck_start_fast_300", "group": "start", "mode": "preset", "fref_mhz": 300,
+                  "thresholds": [0xFFFF] * 7, "limit": START_LIMIT, "expect": "lock"})
+
+    # the band cannot reach the rate inside the window, by the residual error at its end
+    for error_ps in RESIDUAL_ERRORS_PS:
+        for end, vctl, sign in (("high", model_parameters.vctl_high_v, 1), ("low", model_parameters.vctl_low_v, -1)):
+            period = 2 * (line.line_delay_s(RESIDUAL_BAND, vctl) - sign * error_ps * 1e-12)
+            cases.append({"name": f"residual_{error_ps}ps_{end}", "group": "residual", "mode": "fixed",
+                          "band": RESIDUAL_BAND, "fref_mhz": round(1e-6 / period, 3), "start_vctl": vctl,
+                          "limit": RESIDUAL_LIMIT, "expect": "lock"})
+    return cases
+
+
+def run_cases(cases, folder, parameter_file):
+    """Two cocotb runs, each on its own share of the cases and its own build."""
+    shares = [cases[index::PARALLEL_RUNS] for index in range(PARALLEL_RUNS)]
+
+    def one(index):
+        work = folder / f"cocotb{index}"
+        work.mkdir(parents=True, exist_ok=True)
+        case_file = work / "cases.json"
+        case_file.write_text(json.dumps(shares[index], indent=1))
+        results = runner.run(CASE_MODULE, work, environment={
+            "MODEL_PARAMETERS": str(parameter_file), "MODEL_CASES": str(case_file)})
+        return [json.loads(line) for line in results.read_text().splitlines() if line.strip()]
+
+    with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
+        found = [row for rows in pool.map(one, range(PARALLEL_RUNS)) for row in rows]
+    by_name = {row["name"]: row for row in found}
+    missing = [case["name"] for case in cases if case["name"] not in by_name]
+    if missing:
+        raise runner.RunError(f"no result for {', '.join(missing)}")
+    return by_name
+
+
+def judge(cases, results):
+    """The bench figures from the case results. A case that did not lock counts its whole run."""
+    figures = {"preset": 0, "search": 0}
+    bands = {"preset": {}, "search": {}}
+    false_locks = range_misses = start_failures = 0
+    lines = []
+    for case in cases:
+        result = results[case["name"]]
+        failed = "error" in result
+        if case["expect"] == "lock":
+            cycles = result.get("lock_cycles")
+            if failed or cycles is None:
+                cycles = case["limit"]
+            if case["group"] in figures:
+                figures[case["group"]] = max(figures[case["group"]], cycles)
+                if "key" in case and not failed and result.get("lock_cycles") is not None:
+                    bands[case["group"]][case["key"]] = result["band"]
+                if result.get("cal_fail"):
+                    range_misses += 1
+            if case["group"] == "start" and (failed or result.get("lock_cycles") is None):
+                start_failures += 1
+        elif case["expect"] == "reject":
+            if failed or result.get("lock_seen"):
+                start_failures += 1
+        elif failed or not result.get("cal_fail"):
+            range_misses += 1
+        false_locks += int(bool(result.get("false_lock")))
+        state = result.get("error") or (f"lock after {result.get('lock_cycles')} cycles, band {result.get('band')}"
+                                        if result.get("lock_cycles") is not None else
+                                        f"no held lock in {result.get('cycles')} cycles, band {result.get('band')}")
+        lines.append(f"case {case['name']} at {case['fref_mhz']} MHz: {state}; cal_fail {result.get('cal_fail')}, "
+                     f"false lock {result.get('false_lock')}, restarts {result.get('restarts')}"
+                     + (f" ({result['detail']})" if result.get("detail") else ""))
+
+    # a rate at which either calibration did not lock counts as the whole band range
+    band_error = 0
+    keys = {case["key"] for case in cases if "key" in case}
+    for key in keys:
+        if key in bands["preset"] and key in bands["search"]:
+            band_error = max(band_error, abs(bands["preset"][key] - bands["search"][key]))
+        else:
+            band_error = max(band_error, 8)
+    return {"preset_lock_cycles": figures["preset"], "search_lock_cycles": figures["search"],
+            "preset_band_error": band_error, "false_locks": false_locks, "range_misses": range_misses,
+            "start_failures": start_failures}, lines
+
+
+def main():
+    folder = spice.work_folder()
+    model_parameters = parameters.measure(folder / "blocks")
+    parameter_file = folder / "parameters.json"
+    model_parameters.to_json(parameter_file)
+    print("block parameters at this corner (schematic, ngspice):")
+    print("\n".join(parameters.report_lines(model_parameters)))
+
+    jitter = noise.estimate(folder / "noise", model_parameters)
+    print("\n".join(jitter.report_lines()))
+
+    points = bandwidth_points(model_parameters)
+    worst = max(points, key=lambda point: point[3])
+    least = min(points, key=lambda point: point[3])
+    print(f"loop bandwidth (model): highest {worst[3] / 1e6:.2f} MHz at {worst[0] / 1e6:.0f} MHz, band {worst[1]}, "
+          f"vctl {worst[2]:.3f} V; lowest {least[3] / 1e6:.2f} MHz at {least[0] / 1e6:.0f} MHz, band {least[1]}, "
+          f"vctl {least[2]:.3f} V")
+
+    cases = case_list(model_parameters)
+    results = run_cases(cases, folder, parameter_file)
+    figures, lines = judge(cases, results)
+    print("\n".join(lines))
+
+    print(f"rj_ps_rms = {jitter.total_ps:.4f}")
+    for block, value in jitter.blocks_ps.items():
+        print(f"rj_{block}_ps = {value:.4f}")
+    for name, value in figures.items():
+        print(f"{name} = {value}")
+    print(f"bandwidth_mhz = {worst[3] / 1e6:.4f}")
+    print(f"bandwidth_lowest_mhz = {least[3] / 1e6:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (OSError, ValueError, RuntimeError, KeyError) as error:
+        print(f"model bench failed: {type(error).__name__}: {error}", file=sys.stderr)
+        sys.exit(1)

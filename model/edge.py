@@ -1,0 +1,613 @@
+"""Edge-by-edge model of the loop, one reference period a call.
+
+Stage delay is equation (15) of Docking and Sachdev, "An Analytical Equation for the Oscillation
+Frequency of High-Frequency Ring Oscillators", section IV, as fitted by model/fit.py:
+
+    t_d = V_sw C / (I [1 - (I R_g / V_sw) K]),   I = I_band(vctl)
+
+The line delay is D = 4 t_d, the selector delay t_sel = s t_d, and in ring mode the line runs at
+f_ring = 1 / (2 (4 t_d + t_sel)). Every edge of the selector output (linp) is an event that takes
+the delay of the line at the moment it enters, so edges in flight keep the delay they started with.
+"""
+
+import dataclasses
+import heapq
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import PchipInterpolator
+from scipy.optimize import brentq
+
+from model import fit, measure
+
+STAGES = 4
+BAND_COUNT = 8
+DETECTOR_STATES = ("idle", "up", "down")
+
+
+class ModelError(ValueError):
+    pass
+
+
+@dataclasses.dataclass
+class LoopParameters:
+    vdd_v: float
+    vmid_v: float
+    vctl_low_v: float
+    vctl_high_v: float
+    hysteresis_v: float
+    swing_v: float
+    stage_fit: dict
+    vctl_points_v: list
+    tail_currents_ua: list
+    selector_share: float
+    reference_path_s: float
+    feedback_path_s: float
+    control_delay_s: float
+    pump_vctl_v: list
+    pump_up_ua: list
+    pump_down_ua: list
+    charge_vctl_v: list
+    charge_offsets_s: list
+    charge_fc: list
+    loop_capacitance_f: float
+    preset_time_constant_s: float
+    reset_delay_s: float
+    near_window_s: float
+    lead_threshold_s: float
+    sampler_offset_s: float
+    edge_jitter_s: float = 0.0
+    source: str = ""
+
+    @classmethod
+    def nominal(cls):
+        """Typical corner, typed from the first loop's sign-off run (schematic).
+
+        Stage fit 38.3 fF and 925 ohm at 0.4 V of swing. Band lock frequencies at vmid of 252, 325,
+        392, 454, 500, 617, 712 and 786 MHz, from the band-4 lock at 499.5 MHz, the band-4 ring
+        ratio of 1.122 at 300 MHz and the thresholds of the typical preset table, give the band
+        currents below through the fit. The fine range is set to the lowest and highest lock
+        frequencies (181.5 and 967.3 MHz at vctl 0.3 and 0.9 V). Pump 50 uA with the cp_dc
+        mismatch ends of 1.7 and -1.3 %, reset pulse 100 ps (pfd_cp 104 and 99 ps), converter
+        delay 113 ps (cml2cmos 117 and 109 ps). The near window is the 40 ps that the detector
+        is designed to, and the sampler offset lies within the 34 to 112 ps of the kit flip-flop.
+        """
+        capacitance_ff, resistance_ohm = 38.3, 925.0
+        offsets = [-300e-12, -100e-12, 0.0, 100e-12, 300e-12]
+        charge = [[50.0 * (offset + 3.4e-12) * 1e9 for offset in offsets] for _ in range(3)]
+        currents = np.array([60, 80, 100, 130, 160, 200], dtype=float)
+        points = [(current, swing, fit.stage_delay_ps(current, swing, capacitance_ff, resistance_ohm))
+                  for current in currents for swing in (0.35, 0.4, 0.45)]
+        stage_fit = fit.fit_stage_delay(np.array(points, dtype=float))
+        band_ua = [33.5, 44.3, 55.1, 65.6, 73.8, 97.7, 121.4, 145.0]
+        factors = [0.70, 1.0, 1.38]
+        return cls(
+            vdd_v=1.2, vmid_v=0.6, vctl_low_v=0.4, vctl_high_v=0.8, hysteresis_v=0.01,
+            swing_v=0.4, stage_fit=dataclasses.asdict(stage_fit),
+            vctl_points_v=[0.3, 0.6, 0.9],
+            tail_currents_ua=[[current * factor for factor in factors] for current in band_ua],
+            selector_share=1.936,
+            reference_path_s=113e-12, feedback_path_s=113e-12, control_delay_s=200e-12,
+            pump_vctl_v=[0.3, 0.6, 0.9], pump_up_ua=[50.43, 50.0, 49.67], pump_down_ua=[49.58, 50.0, 50.32],
+            charge_vctl_v=[0.3, 0.6, 0.9], charge_offsets_s=offsets, charge_fc=charge,
+            loop_capacitance_f=1.206e-12, preset_time_constant_s=2.5e-9,
+            reset_delay_s=100e-12, near_window_s=40e-12, lead_threshold_s=0.0,
+            sampler_offset_s=70e-12, edge_jitter_s=0.0,
+            source="nominal: typical corner of the first loop's sign-off run, schematic")
+
+    def to_json(self, path):
+        Path(path).write_text(json.dumps(dataclasses.asdict(self), indent=1) + "\n")
+
+    @classmethod
+    def from_json(cls, path):
+        try:
+            data = json.loads(Path(path).read_text())
+        except json.JSONDecodeError as error:
+            raise ModelError(f"{path}: {error}") from None
+        names = {field.name for field in dataclasses.fields(cls)}
+        if not isinstance(data, dict) or set(data) - names:
+            raise ModelError(f"{path}: unexpected fields {sorted(set(data) - names) if isinstance(data, dict) else data}")
+        parameters = cls(**data)
+        parameters.check()
+        return parameters
+
+    def check(self):
+        rows = np.asarray(self.tail_currents_ua, dtype=float)
+        points = np.asarray(self.vctl_points_v, dtype=float)
+        if rows.shape != (BAND_COUNT, points.size) or points.size < 2:
+            raise ModelError(f"tail currents need {BAND_COUNT} rows of {points.size} vctl points")
+        if np.any(np.diff(points) <= 0) or not np.all(np.isfinite(rows)) or np.any(rows <= 0):
+            raise ModelError("vctl points must rise and tail currents must be positive")
+        pump_points = np.asarray(self.pump_vctl_v, dtype=float)
+        if pump_points.size < 2 or np.any(np.diff(pump_points) <= 0):
+            raise ModelError("pump vctl points must rise")
+        for name in ("pump_up_ua", "pump_down_ua"):
+            values = np.asarray(getattr(self, name), dtype=float)
+            if values.shape != pump_points.shape or np.any(values <= 0) or not np.all(np.isfinite(values)):
+                raise ModelError(f"{name} needs one positive current for each pump vctl point")
+        grid = np.asarray(self.charge_fc, dtype=float)
+        charge_points = np.asarray(self.charge_vctl_v, dtype=float)
+        charge_offsets = np.asarray(self.charge_offsets_s, dtype=float)
+        if grid.shape != (charge_points.size, charge_offsets.size) or charge_offsets.size < 2:
+            raise ModelError("charge table needs one row of every offset for each vctl point")
+        if np.any(np.diff(charge_points) <= 0) or np.any(np.diff(charge_offsets) <= 0) or not np.all(np.isfinite(grid)):
+            raise ModelError("charge table points must rise and its values be finite")
+        positive = ("vdd_v", "swing_v", "loop_capacitance_f", "preset_time_constant_s", "reset_delay_s")
+        for name in positive:
+            if not getattr(self, name) > 0:
+                raise ModelError(f"{name} must be positive")
+        if not 0 < self.vctl_low_v < self.vmid_v < self.vctl_high_v < self.vdd_v:
+            raise ModelError("expected 0 < vctl_low < vmid < vctl_high < vdd")
+        if self.selector_share < 0 or self.edge_jitter_s < 0 or self.near_window_s < 0:
+            raise ModelError("selector share, edge jitter and near window must not be negative")
+        fit.StageFit(**self.stage_fit)
+        return self
+
+
+# line and pump
+
+class Line:
+    """Line and pump characteristics of one parameter set."""
+
+    def __init__(self, parameters, line_scale=1.0):
+        parameters.check()
+        self.parameters = parameters
+        self.scale = line_scale
+        self.stage_fit = fit.StageFit(**parameters.stage_fit)
+        points = np.asarray(parameters.vctl_points_v, dtype=float)
+        rows = np.asarray(parameters.tail_currents_ua, dtype=float)
+        pump_points = np.asarray(parameters.pump_vctl_v, dtype=float)
+        self._tail = [self._curve(points, row) for row in rows]
+        self._up = self._curve(pump_points, parameters.pump_up_ua)
+        self._down = self._curve(pump_points, parameters.pump_down_ua)
+        self._charge_points = np.asarray(parameters.charge_vctl_v, dtype=float)
+        self._charge_offsets = np.asarray(parameters.charge_offsets_s, dtype=float)
+        self._charge = np.asarray(parameters.charge_fc, dtype=float) * 1e-15
+
+    @staticmethod
+    def _curve(points, values):
+        """Monotone cubic through the points, straight on with the end slopes beyond them."""
+        values = np.asarray(values, dtype=float)
+        if points.size == 2:
+            slope = (values[1] - values[0]) / (points[1] - points[0])
+            return (lambda v: values[0] + slope * (v - points[0])), (slope, slope), (points[0], points[-1])
+        shape = PchipInterpolator(points, values)
+        slopes = shape.derivative()(points[[0, -1]])
+        return shape, (float(slopes[0]), float(slopes[1])), (points[0], points[-1])
+
+    @staticmethod
+    def _evaluate(curve, vctl):
+        shape, (low_slope, high_slope), (low, high) = curve
+        if vctl < low:
+            return float(shape(low)) + low_slope * (vctl - low)
+        if vctl > high:
+            return float(shape(high)) + high_slope * (vctl - high)
+        return float(shape(vctl))
+
+    def tail_ua(self, band, vctl):
+        # a starved tail keeps a tenth of its vmid current
+        value = self._evaluate(self._tail[band], vctl)
+        return max(value, 0.1 * self._evaluate(self._tail[band], self.parameters.vmid_v))
+
+    def stage_delay_s(self, band, vctl):
+        current = self.tail_ua(band, vctl)
+        return 1e-12 * self.scale * float(fit.fitted_delay_ps(self.stage_fit, current, self.parameters.swing_v))
+
+    def line_delay_s(self, band, vctl):
+        return STAGES * self.stage_delay_s(band, vctl)
+
+    def selector_delay_s(self, band, vctl):
+        return self.parameters.selector_share * self.stage_delay_s(band, vctl)
+
+    def ring_frequency_hz(self, band, vctl):
+        return 1.0 / (2 * (self.line_delay_s(band, vctl) + self.selector_delay_s(band, vctl)))
+
+    def pump_ua(self, vctl):
+        return self._evaluate(self._up, vctl), self._evaluate(self._down, vctl)
+
+    def comparison_correction_c(self, error_s, vctl):
+        """Measured charge of one comparison less the charge of ideal pulses, in coulombs.
+
+        The ideal pulses are error plus reset delay on the leading side and the reset delay on
+        the other. Beyond the table the correction of its nearer end is kept.
+        """
+        offsets = self._charge_offsets
+        error = min(max(error_s, offsets[0]), offsets[-1])
+        vctl = min(max(vctl, self._charge_points[0]), self._charge_points[-1])
+        row = [np.interp(error, offsets, values) for values in self._charge]
+        measured = float(np.interp(vctl, self._charge_points, row))
+        up_ua, down_ua = self.pump_ua(vctl)
+        reset = self.parameters.reset_delay_s
+        ideal = 1e-6 * (up_ua * (max(error, 0.0) + reset) - down_ua * (max(-error, 0.0) + reset))
+        return measured - ideal
+
+    def lock_vctl(self, band, delay_s):
+        """vctl at which the line delay equals delay_s, or the nearer end of 0 to vdd."""
+        vdd = self.parameters.vdd_v
+        gap = lambda v: self.line_delay_s(band, v) - delay_s  # noqa: E731
+        low, high = gap(0.0), gap(vdd)
+        if low * high > 0:
+            return 0.0 if abs(low) < abs(high) else vdd
+        return brentq(gap, 0.0, vdd, xtol=1e-7)
+
+    def detector_gain_a(self, vctl, span_s=20e-12):
+        """Charge per second of error near lock, the slope of the comparison charge about zero."""
+        up_ua, down_ua = self.pump_ua(vctl)
+        def charge(error):
+            ideal = 1e-6 * (up_ua * (max(error, 0.0) + self.parameters.reset_delay_s)
+                            - down_ua * (max(-error, 0.0) + self.parameters.reset_delay_s))
+            return ideal + self.comparison_correction_c(error, vctl)
+        return max((charge(span_s) - charge(0.0)) / span_s, (charge(0.0) - charge(-span_s)) / span_s)
+
+    def loop_gain(self, band, vctl, period_s):
+        """Share g of the phase error corrected per cycle, I_cp K_DL / C, with K_DL = (T/2) dlnD/dvctl."""
+        step = 1e-3
+        slope = (math.log(self.line_delay_s(band, vctl + step))
+                 - math.log(self.line_delay_s(band, vctl - step))) / (2 * step)
+        return self.detector_gain_a(vctl) * abs(slope) * period_s / 2 / self.parameters.loop_capacitance_f
+
+
+# events
+
+@dataclasses.dataclass(order=True)
+class _Event:
+    time: float
+    order: int
+    kind: str = dataclasses.field(compare=False)
+    level: int = dataclasses.field(compare=False, default=0)
+    cancelled: bool = dataclasses.field(compare=False, default=False)
+    children: list = dataclasses.field(compare=False, default_factory=list)
+    stage_delay: float = dataclasses.field(compare=False, default=0.0)
+    exit_time: float = dataclasses.field(compare=False, default=math.nan)
+
+
+@dataclasses.dataclass
+class Period:
+    """One reference period, times as offsets from its rising reference edge.
+
+    clk_line holds the (offset, level) toggles of the line input in DLL mode and of the ring in
+    ring mode, and phases the (offset, ph2, ph4, ph6) levels the samplers take just before each.
+    lead and near hold their values after the last update of the period, at detector_offset_s (0
+    when nothing updated). error_s is the stage-4 error of the rising edge against T/2.
+    """
+
+    clk_line: list
+    phases: list
+    lead: int
+    near: int
+    detector_offset_s: float
+    vctl_low: int
+    vctl_high: int
+    error_s: float
+    vctl: float
+    line_delay_s: float
+    falling_error_s: float = math.nan
+    up_time_s: float = 0.0
+    down_time_s: float = 0.0
+
+
+class EdgeLoop:
+    def __init__(self, parameters, fref_hz, line_scale=1.0, start_vctl=None, start_delay_s=None,
+                 detector_state="idle", seed=0):
+        if detector_state not in DETECTOR_STATES:
+            raise ModelError(f"detector_state must be one of {DETECTOR_STATES}, got {detector_state!r}")
+        if start_vctl is not None and start_delay_s is not None:
+            raise ModelError("give start_vctl or start_delay_s, not both")
+        if not fref_hz > 0 or not line_scale > 0:
+            raise ModelError("reference frequency and line scale must be positive")
+        self.parameters = parameters
+        self.line = Line(parameters, line_scale)
+        self.period_s = 1.0 / fref_hz
+        self.start_vctl = parameters.vmid_v if start_vctl is None else float(start_vctl)
+        self.start_delay_s = start_delay_s
+        self.detector_state = detector_state
+        self.random = np.random.default_rng(seed)
+        self.started = False
+
+        self.now = 0.0
+        self.time = 0.0
+        self.start_time = 0.0
+        self.vctl = self.start_vctl
+        self.events = []
+        self.count = 0
+        self.history = []
+        self.mode_ring = False
+        self.band = 0
+        self.preset = False
+        self.mux_level = 0
+        self.last_linp = None
+        self.reference_level = 0
+
+        self.up = self.down = False
+        self.up_since = self.down_since = math.nan
+        self.last_reference = self.feedback_time = -math.inf
+        self.reset_event = None
+        self.held = False
+        self.release_armed = False
+        self.lead = self.near = 0
+        self.update_time = math.nan
+        self.up_time = self.down_time = 0.0
+        self.vctl_low = int(self.vctl < parameters.vctl_low_v)
+        self.vctl_high = int(self.vctl > parameters.vctl_high_v)
+
+    # event queue
+
+    def _push(self, time, kind, level=0):
+        self.count += 1
+        event = _Event(time, self.count, kind, level)
+        heapq.heappush(self.events, event)
+        return event
+
+    def _frozen(self):
+        return self.time < self.start_time
+
+    # vctl
+
+    def _advance(self, time):
+        span = time - self.time
+        if span <= 0:
+            return
+        if not self._frozen():
+            up_ua, down_ua = self.line.pump_ua(self.vctl)
+            current = 1e-6 * (up_ua * self.up - down_ua * self.down)
+            capacitance = self.parameters.loop_capacitance_f
+            if self.preset:
+                tau = self.parameters.preset_time_constant_s
+                target = self.parameters.vmid_v + current * tau / capacitance
+                self.vctl = target + (self.vctl - target) * math.exp(-span / tau)
+            else:
+                self.vctl += current * span / capacitance
+            self.vctl = min(max(self.vctl, 0.0), self.parameters.vdd_v)
+            self.up_time += span * self.up
+            self.down_time += span * self.down
+        self.time = time
+
+    # selector output
+
+    def _schedule_linp(self, time, level):
+        # a pulse shorter than one stage delay does not survive the line
+        last = self.last_linp
+        shortest = self.line.stage_delay_s(self.band, self.vctl)
+        if last is not None and not last.cancelled and last.level != level and time - last.time < shortest:
+            self._cancel_linp(last)
+            return
+        self.last_linp = self._push(time, "linp", level)
+        self.mux_level = level
+
+    def _cancel_linp(self, event):
+        event.cancelled = True
+        for child in event.children:
+            child.cancelled = True
+        if event in self.history:
+            self.history.remove(event)
+        self.mux_level = 1 - event.level
+        self.last_linp = self.history[-1] if self.history else None
+
+    def stage_level(self, stage, time):
+        for event in reversed(self.history):
+            if event.time + stage * event.stage_delay <= time:
+                return event.level
+        return 1 - self.history[0].level if self.history else 0
+
+    # detector
+
+    def _set_up(self):
+        if self.held:
+            return
+        self.last_reference = self.time
+        if self.up:
+            return
+        self.up, self.up_since = True, self.time
+        if self.down:
+            self._start_reset()
+
+    def _set_down(self):
+        if self.held or self.down:
+            return
+        self.down, self.down_since = True, self.time
+        self.feedback_time = self.time
+        self._push(self.time + max(0.0, -self.parameters.lead_threshold_s), "lead")
+        if self.up:
+            self._start_reset()
+
+    def _start_reset(self):
+        if self.reset_event is None:
+            self.reset_event = self._push(self.time + self.parameters.reset_delay_s, "reset")
+
+    def _clear(self):
+        self.up = self.down = False
+        if self.reset_event is not None:
+            self.reset_event.cancelled = True
+            self.reset_event = None
+
+    # controls
+
+    def _apply(self, ring, band, preset, rst):
+        if not 0 <= band < BAND_COUNT:
+            raise ModelError(f"band {band} outside 0 to {BAND_COUNT - 1}")
+        self.band, self.preset = band, bool(preset)
+        if rst:
+            self.held, self.release_armed = True, False
+            self._clear()
+            self.lead = self.near = 0
+        elif self.held:
+            self.release_armed = True
+
+        if bool(ring) != self.mode_ring:
+            self.mode_ring = bool(ring)
+            source = 1 - self.stage_level(STAGES, self.time) if ring else self.reference_level
+            if source != self.mux_level:
+                self._schedule_linp(self.time + self.line.selector_delay_s(band, self.vctl), source)
+
+    # one event
+
+    def _handle(self, event):
+        kind = event.kind
+        if kind == "reference":
+            self.reference_level = event.level
+            if not self.mode_ring:
+                self._schedule_linp(self.time + self.line.selector_delay_s(self.band, self.vctl), event.level)
+        elif kind == "control":
+            self._apply(*event.level)
+        elif kind == "linp":
+            stage = self.line.stage_delay_s(self.band, self.vctl)
+            jitter = self.parameters.edge_jitter_s
+            exit_time = self.time + STAGES * stage + (self.random.normal(0.0, jitter) if jitter > 0 else 0.0)
+            event.stage_delay, event.exit_time = stage, exit_time
+            self.history.append(event)
+            del self.history[:-48]
+            event.children.append(self._push(exit_time, "s4", event.level))
+            event.children.append(self._push(self.time + self.parameters.reference_path_s, "pd_ref", event.level))
+        elif kind == "s4":
+            if self.mode_ring:
+                self._schedule_linp(self.time + self.line.selector_delay_s(self.band, self.vctl), 1 - event.level)
+            if event.level == 0:
+                self._push(self.time + self.parameters.feedback_path_s, "pd_fb", 1)
+        elif kind == "pd_ref":
+            if self._frozen():
+                return
+            if event.level:
+                self._set_up()
+            elif self.release_armed:
+                self.held = self.release_armed = False
+        elif kind == "pd_fb":
+            if not self._frozen():
+                self._set_down()
+        elif kind == "lead":
+            # lead is high when the last ref edge came more than the threshold before the fb edge
+            if not self.held and not self._frozen():
+                gap = self.feedback_time - self.last_reference
+                self.lead = int(self.parameters.lead_threshold_s < gap < self.period_s / 2)
+                self.update_time = self.time
+        elif kind == "reset":
+            if event is self.reset_event:
+                error = self.down_since - self.up_since
+                self.near = int(abs(error) < self.parameters.near_window_s)
+                if not self._frozen():
+                    correction = self.line.comparison_correction_c(error, self.vctl)
+                    self.vctl += correction / self.parameters.loop_capacitance_f
+                    self.vctl = min(max(self.vctl, 0.0), self.parameters.vdd_v)
+                self.update_time = self.time
+                self.reset_event = None
+                self.up = self.down = False
+
+    def _run_until(self, stop):
+        while self.events and self.events[0].time < stop:
+            event = heapq.heappop(self.events)
+            if event.cancelled:
+                continue
+            self._advance(event.time)
+            self._handle(event)
+        self._advance(stop)
+
+    def _start(self, band):
+        """Run the line in DLL mode with the detector and vctl frozen, so edges are in flight."""
+        self.band = band
+        if self.start_delay_s is not None:
+            self.vctl = self.line.lock_vctl(band, self.start_delay_s)
+        warm = math.ceil((self.line.line_delay_s(band, self.vctl) * (1 + self.parameters.selector_share / STAGES))
+                         / self.period_s) + 2
+        self.start_time = self.now
+        self.time = self.now - warm * self.period_s
+        for index in range(warm):
+            start = self.time
+            self._push(start, "reference", 1)
+            self._push(start + self.period_s / 2, "reference", 0)
+            self._run_until(start + self.period_s)
+        self.time = self.now
+        self.vctl_low = int(self.vctl < self.parameters.vctl_low_v)
+        self.vctl_high = int(self.vctl > self.parameters.vctl_high_v)
+        if self.detector_state == "up":
+            self.up, self.up_since = True, self.now - self.period_s / 4
+            self.last_reference = self.up_since
+        elif self.detector_state == "down":
+            self.down, self.down_since = True, self.now - self.period_s / 4
+        self.started = True
+
+    # window comparators
+
+    def _window(self):
+        half = self.parameters.hysteresis_v / 2
+        low, high = self.parameters.vctl_low_v, self.parameters.vctl_high_v
+        if self.vctl < low - half:
+            self.vctl_low = 1
+        elif self.vctl > low + half:
+            self.vctl_low = 0
+        if self.vctl > high + half:
+            self.vctl_high = 1
+        elif self.vctl < high - half:
+            self.vctl_high = 0
+
+    # one reference period
+
+    def period(self, ring, band, preset, pfd_rst):
+        if not 0 <= int(band) < BAND_COUNT:
+            raise ModelError(f"band {band} outside 0 to {BAND_COUNT - 1}")
+        if not self.started:
+            self._start(int(band))
+        start, period = self.now, self.period_s
+        self.update_time = math.nan
+        self.up_time = self.down_time = 0.0
+
+        self._push(start, "reference", 1)
+        self._push(start + period / 2, "reference", 0)
+        self._push(start + self.parameters.control_delay_s, "control",
+                   (int(bool(ring)), int(band), int(bool(preset)), int(bool(pfd_rst))))
+        self._run_until(start + period)
+        self._window()
+
+        inside = [event for event in self.history if start <= event.time < start + period]
+        clk_line = [(event.time - start, event.level) for event in inside]
+        phases = []
+        for event in inside:
+            moment = event.time - self.parameters.sampler_offset_s
+            ph2 = self.stage_level(2, moment)
+            phases.append((event.time - start, ph2, self.stage_level(4, moment), 1 - ph2))
+
+        errors = {level: math.nan for level in (0, 1)}
+        if not self.mode_ring:
+            for event in inside:
+                errors[event.level] = event.exit_time - event.time - period / 2
+        offset = self.update_time - start if math.isfinite(self.update_time) else 0.0
+        self.now = start + period
+        return Period(clk_line=clk_line, phases=phases, lead=self.lead, near=self.near,
+                      detector_offset_s=min(max(offset, 0.0), period),
+                      vctl_low=self.vctl_low, vctl_high=self.vctl_high, error_s=errors[1],
+                      vctl=self.vctl, line_delay_s=self.line.line_delay_s(self.band, self.vctl),
+                      falling_error_s=errors[0], up_time_s=self.up_time, down_time_s=self.down_time)
+
+
+# band step while locked
+
+SETTLE_CYCLES = 400
+STEP_CYCLES = 120
+SETTLED_COUNT = 16
+
+
+def band_step_settling_cycles(parameters, fref_hz, band_from, band_to):
+    """Reference cycles for a band step made while locked to stay within 10 % of the step.
+
+    The sequence follows the transistor loop bench: the detector is held in reset from before the
+    step, the band changes, rst is released two cycles later (retimed to a falling reference edge),
+    and the stage-4 errors of the falling edges are judged by model.measure.settling_time.
+    """
+    period = 1.0 / fref_hz
+    loop = EdgeLoop(parameters, fref_hz, start_delay_s=period / 2)
+    for _ in range(SETTLE_CYCLES):
+        loop.period(0, band_from, 0, 0)
+    loop.period(0, band_from, 0, 1)
+    step_time = loop.now + parameters.control_delay_s
+    times, errors, vctl = [], [], []
+    sequence = [(band_to, 1), (band_to, 1)] + [(band_to, 0)] * STEP_CYCLES
+    for band, rst in sequence:
+        start = loop.now
+        result = loop.period(0, band, 0, rst)
+        falling = [offset for offset, level in result.clk_line if level == 0]
+        if falling and math.isfinite(result.falling_error_s):
+            times.append(start + falling[0] + period / 2)
+            errors.append(result.falling_error_s)
+            vctl.append(result.vctl)
+    return measure.settling_time(np.array(times), np.array(errors), step_time, vctl_v=np.array(vctl),
+                                 vdd=parameters.vdd_v, final_count=SETTLED_COUNT) / period

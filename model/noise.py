@@ -1,0 +1,347 @@
+"""Random-jitter estimate at the strobe from ngspice .noise and edge slopes.
+
+This is an estimate and never a simulated jitter: ngspice has no periodic noise analysis and its
+devices are silent in transient. Each block's noise is taken from .noise at the operating point
+of its crossing (inputs balanced), divided by the slope of its edge from a transient at the same
+bias, integrated over the whole noise bandwidth, folded at the edge rate into 0 to f_ref/2, and
+then integrated from 1 MHz to 300 MHz or f_ref/2, whichever is lower. Noise that moves the stage
+current (bias, fine control, tails) is referred to vctl, turned into delay by the line's gain and
+shaped by the loop's high-pass, because the loop removes its slow part.
+"""
+
+import dataclasses
+import math
+import re
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from model.edge import Line
+from model.parameters import BENCHES, NUMBER, ParameterError, run_deck
+
+BAND_LOW_HZ = 1e6
+BAND_HIGH_HZ = 300e6
+RATES_HZ = (300e6, 600e6)
+GRID_POINTS = 4001
+BOLTZMANN = 1.380649e-23
+BLOCKS = {"xbias": "bias", "xrx": "rx_cml", "xline": "delay_line", "xint": "interp", "xcp": "charge_pump"}
+STAGE_PAIR = re.compile(r"^xline\.x(pair|load)2")
+STAGE_TAIL = re.compile(r"^xline\.xtail2")
+LINE_CURRENT = re.compile(r"^xline\.x(ibdiode|pbias|vctl|rfine|pfine|nfine|fixed|unit|on|off)")
+LINE_STAGES = 4
+CROSSING_RUNS = {
+    # run: (column of edges.txt, counted blocks, copies)
+    "rx": ("drx", ("rx_cml", "bias"), 1),
+    "selector": ("dlin", ("delay_line", "line_current"), 1),
+    "stage": ("dstage", ("stage", "stage_tail"), LINE_STAGES),
+    "interp": ("dlane", ("interp",), 1),
+    "converter": ("dclock", ("cml2cmos",), 1),
+}
+OWNER = {"stage": "delay_line", "stage_tail": "delay_line", "line_current": "delay_line"}
+EDGE_COLUMNS = ("drx", "dlin", "dstage", "dlane", "dclock")
+
+
+class NoiseError(ValueError):
+    pass
+
+
+# spectra
+
+def fold(frequency_hz, psd, rate_hz, points=GRID_POINTS):
+    """One-sided psd folded at a sampling rate into 0 to rate/2 by the sum of its images.
+
+    The psd is interpolated in log-log between its points, held flat below the first and taken
+    as zero above the last.
+    """
+    frequency = np.asarray(frequency_hz, dtype=float)
+    density = np.asarray(psd, dtype=float)
+    if frequency.ndim != 1 or frequency.size < 2 or density.shape != frequency.shape:
+        raise NoiseError("expected matching one-dimensional frequency and psd arrays")
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0 or not np.all(np.isfinite(density)):
+        raise NoiseError("frequencies must rise from above zero and the psd must be finite")
+    if np.any(density < 0) or not rate_hz > 0:
+        raise NoiseError("the psd must not be negative and the rate must be positive")
+
+    log_frequency = np.log(frequency)
+    log_density = np.log(np.maximum(density, 1e-300))
+
+    def value(at):
+        at = np.asarray(at, dtype=float)
+        inside = np.interp(np.log(np.maximum(at, frequency[0])), log_frequency, log_density)
+        return np.where(at <= frequency[-1], np.exp(inside), 0.0)
+
+    grid = np.linspace(0.0, rate_hz / 2, points)
+    folded = value(grid)
+    for image in range(1, int(math.ceil(frequency[-1] / rate_hz)) + 1):
+        folded = folded + value(image * rate_hz - grid) + value(image * rate_hz + grid)
+    return grid, folded
+
+
+def band_power(grid, psd, low_hz, high_hz):
+    grid = np.asarray(grid, dtype=float)
+    psd = np.asarray(psd, dtype=float)
+    if not 0 <= low_hz < high_hz <= grid[-1] * (1 + 1e-9):
+        raise NoiseError(f"band {low_hz:g} to {high_hz:g} Hz does not lie in 0 to {grid[-1]:g} Hz")
+    inside = (grid >= low_hz) & (grid <= high_hz)
+    points = np.concatenate([[low_hz], grid[inside], [high_hz]])
+    values = np.interp(points, grid, psd)
+    return float(np.trapezoid(values, points))
+
+
+def loop_highpass(grid_hz, rate_hz, gain):
+    """|E/D|^2 of a first-order loop that corrects the share gain of the error each cycle."""
+    if not 0 < gain < 2:
+        raise NoiseError(f"loop gain {gain} per cycle is not stable")
+    z = np.exp(-2j * np.pi * np.asarray(grid_hz, dtype=float) / rate_hz)
+    return np.abs((1 - z) / (1 - (1 - gain) * z)) ** 2
+
+
+def measurement_band(rate_hz):
+    return BAND_LOW_HZ, min(BAND_HIGH_HZ, rate_hz / 2)
+
+
+# ngspice output
+
+def read_spectrum(path):
+    path = Path(path)
+    if not path.is_file():
+        raise NoiseError(f"{path} was not written")
+    table = np.loadtxt(path, ndmin=2)
+    if table.shape[1] < 2 or table.shape[0] < 10:
+        raise NoiseError(f"{path} holds {table.shape} values, not a spectrum")
+    return table[:, 0], table[:, 1] ** 2
+
+
+def read_referred_spectrum(path):
+    """Output psd over the low-frequency gain squared, from columns of output and input-referred noise.
+
+    The gain from vctl to the tail node falls above its pole, and dividing by it there would
+    inflate the high-frequency noise, so the gain of the lowest frequency serves throughout.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise NoiseError(f"{path} was not written")
+    table = np.loadtxt(path, ndmin=2)
+    if table.shape[1] < 4 or table.shape[0] < 10 or not table[0, 3] > 0:
+        raise NoiseError(f"{path} holds {table.shape} values, not output and input-referred spectra")
+    gain = table[0, 1] / table[0, 3]
+    return table[:, 0], (table[:, 1] / gain) ** 2
+
+
+def read_totals(path, prefix):
+    """Leaf noise sources of an integrated-noise listing, rms by source path."""
+    path = Path(path)
+    if not path.is_file():
+        raise NoiseError(f"{path} was not written")
+    pattern = re.compile(rf"^{prefix}(\S.*?)\s*=\s*{NUMBER}\s*$", re.M)
+    values = {}
+    for name, value in pattern.findall(path.read_text()):
+        values[name] = values.get(name, 0.0) + float(value) ** 2
+    if not values:
+        raise NoiseError(f"{path} lists no {prefix} sources")
+    # a device's own line is the sum of the source lines that follow it
+    parents = {name[:index] for name in values for index, letter in enumerate(name) if letter == "_"}
+    return {name: power for name, power in values.items() if name not in parents}
+
+
+def block_of(source):
+    """Block of a noise source named like n.xline.xpair2p.nsg13_lv_nmos_idid."""
+    parts = source.split(".")
+    top = parts[1] if len(parts) > 2 else parts[0]
+    if top.startswith(("xc_", "xd_")):
+        return "cml2cmos"
+    inner = ".".join(parts[1:])
+    for pattern, name in ((STAGE_PAIR, "stage"), (STAGE_TAIL, "stage_tail"), (LINE_CURRENT, "line_current")):
+        if pattern.match(inner):
+            return name
+    return BLOCKS.get(top, "bench")
+
+
+def shares(leaves):
+    total = sum(leaves.values())
+    if not total > 0:
+        raise NoiseError("the noise listing has no power")
+    found = {}
+    for name, power in leaves.items():
+        block = block_of(name)
+        found[block] = found.get(block, 0.0) + power / total
+    return found
+
+
+def crossing_slopes(path):
+    """Slope of each traced signal at its first rising crossing of zero in the last quarter of the run,
+    a straight line through the two samples each side of it."""
+    path = Path(path)
+    if not path.is_file():
+        raise NoiseError(f"{path} was not written")
+    table = np.loadtxt(path, ndmin=2)
+    if table.shape[1] != 2 * len(EDGE_COLUMNS):
+        raise NoiseError(f"{path} has {table.shape[1]} columns, expected {2 * len(EDGE_COLUMNS)}")
+    time = table[:, 0]
+    start = time[-1] * 0.75
+    slopes = {}
+    for index, name in enumerate(EDGE_COLUMNS):
+        values = table[:, 2 * index + 1]
+        rising = np.flatnonzero((values[:-1] < 0) & (values[1:] >= 0) & (time[:-1] > start))
+        if rising.size == 0:
+            raise NoiseError(f"{name} has no rising crossing in the last quarter of the run")
+        near = slice(max(rising[0] - 1, 0), rising[0] + 3)
+        slopes[name] = float(np.polyfit(time[near], values[near], 1)[0])
+        if not slopes[name] > 0:
+            raise NoiseError(f"{name}: slope {slopes[name]} at a rising crossing")
+    return slopes
+
+
+# estimate
+
+@dataclasses.dataclass
+class Estimate:
+    rate_hz: float
+    band: int
+    vctl: float
+    blocks_ps: dict
+    total_ps: float
+    parts_ps: dict = dataclasses.field(default_factory=dict)
+
+
+@dataclasses.dataclass
+class JitterReport:
+    estimates: list
+
+    @property
+    def worst(self):
+        return max(self.estimates, key=lambda estimate: estimate.total_ps)
+
+    @property
+    def total_ps(self):
+        return self.worst.total_ps
+
+    @property
+    def blocks_ps(self):
+        return self.worst.blocks_ps
+
+    def report_lines(self):
+        lines = ["random jitter, an estimate from .noise and edge slopes (ngspice has no periodic noise "
+                 "analysis and its devices are silent in transient), 1 MHz to 300 MHz or f_ref/2:"]
+        for estimate in self.estimates:
+            parts = ", ".join(f"{block} {value:.3f}" for block, value in estimate.blocks_ps.items())
+            lines.append(f"  {estimate.rate_hz / 1e6:.0f} MHz, band {estimate.band}, vctl {estimate.vctl:.3f} V: "
+                         f"{estimate.total_ps:.3f} ps rms ({parts} ps)")
+            sources = ", ".join(f"{part} {value:.3f}" for part, value in estimate.parts_ps.items())
+            lines.append(f"    by source: {sources} ps (current is the noise that moves the stage current, "
+                         f"after the loop's high-pass)")
+        return lines
+
+
+def jitter_at(folder, rate_hz, band, vctl, parameters):
+    """Per-block jitter in ps rms at one rate, from the noise deck's files in folder."""
+    folder = Path(folder)
+    line = Line(parameters)
+    low, high = measurement_band(rate_hz)
+    slopes = crossing_slopes(folder / "edges.txt")
+    power, parts = {}, {}
+
+    def add(block, value, part):
+        power[block] = power.get(block, 0.0) + value
+        parts[part] = parts.get(part, 0.0) + value
+
+    for run, (column, counted, copies) in CROSSING_RUNS.items():
+        frequency, psd = read_spectrum(folder / f"spectrum_{run}.txt")
+        found = shares(read_totals(folder / f"totals_{run}.txt", "onoise_total_"))
+        for block in counted:
+            grid, folded = fold(frequency, psd * found.get(block, 0.0) * copies, rate_hz)
+            add(OWNER.get(block, block), band_power(grid, folded, low, high) / slopes[column] ** 2, run)
+
+    # current noise referred to vctl, as delay, shaped by the loop
+    frequency, psd = read_referred_spectrum(folder / "spectrum_tail.txt")
+    found = shares(read_totals(folder / "totals_tail.txt", "onoise_total_"))
+    step = 1e-3
+    gain_s_per_v = abs(line.line_delay_s(band, vctl + step) - line.line_delay_s(band, vctl - step)) / (2 * step)
+    loop_gain = line.loop_gain(band, vctl, 1 / rate_hz)
+    # A stage's own tail moves that stage alone, so four of them add a quarter of the line's gain
+    # squared. An edge takes the mean of its tail current over its own transition, about one stage
+    # delay t_d, so the current noise is weighted by sinc squared of f t_d before it is folded. The
+    # smooth 1 / (1 + (pi f t_d)^2 / 3) stands in for it, equal at low frequency and above it beyond,
+    # because the nulls of sinc squared would cut notches into the log-log interpolation.
+    averaging = 1 / (1 + (np.pi * frequency * line.stage_delay_s(band, vctl)) ** 2 / 3)
+    for block, weight in (("bias", 1.0), ("line_current", 1.0), ("stage_tail", 1.0 / LINE_STAGES)):
+        grid, folded = fold(frequency, psd * averaging * found.get(block, 0.0) * weight * gain_s_per_v ** 2,
+                            rate_hz)
+        shaped = folded * loop_highpass(grid, rate_hz, loop_gain)
+        add(OWNER.get(block, block), band_power(grid, shaped, low, high), "current")
+
+    add("charge_pump", pump_power(folder / "totals_pump.txt", parameters, gain_s_per_v, loop_gain), "pump")
+    blocks = {block: 1e12 * math.sqrt(value) for block, value in sorted(power.items())}
+    return Estimate(rate_hz, band, vctl, blocks, 1e12 * math.sqrt(sum(power.values())),
+                    {part: 1e12 * math.sqrt(value) for part, value in parts.items()})
+
+
+SENSE_OHM = 10e3
+PUMP_INSTANCE = "xc"
+
+
+def pump_power(path, parameters, gain_s_per_v, loop_gain):
+    """Delay variance from the pump's current noise during the reset pulse of every comparison.
+
+    The pump's own sources, read across the 10 kohm sense resistor and its pole with the loop
+    capacitor, give a white current density. Each comparison adds half that density times the
+    pulse to the charge, and the loop holds the sum at that over 1 - (1 - g)^2.
+    """
+    leaves = read_totals(path, "onoise_total_")
+    pump = sum(value for name, value in leaves.items() if name.split(".")[1:2] == [PUMP_INSTANCE])
+    if not pump > 0:
+        raise NoiseError("the pump noise listing has no pump sources")
+    capacitance = parameters.loop_capacitance_f
+    pole_hz = 1 / (2 * math.pi * SENSE_OHM * capacitance)
+    current_density = pump / (SENSE_OHM ** 2 * math.pi / 2 * pole_hz)
+    step_variance = current_density / 2 * parameters.reset_delay_s / capacitance ** 2
+    vctl_variance = step_variance / (1 - (1 - loop_gain) ** 2)
+    return vctl_variance * gain_s_per_v ** 2
+
+
+def bias_point(parameters, rate_hz):
+    """Band and vctl at which the line locks to the rate, the band whose lock vctl is nearest vmid."""
+    line = Line(parameters)
+    choices = []
+    for band in range(8):
+        vctl = line.lock_vctl(band, 0.5 / rate_hz)
+        if parameters.vctl_low_v <= vctl <= parameters.vctl_high_v:
+            choices.append((abs(vctl - parameters.vmid_v), band, vctl))
+    if not choices:
+        raise NoiseError(f"no band locks {rate_hz / 1e6:.0f} MHz inside the vctl window")
+    _, band, vctl = min(choices)
+    return band, vctl
+
+
+def noise_deck(band, vctl, rate_hz):
+    lines = (BENCHES / "model_noise.sp").read_text().splitlines()
+    body = "\n".join(lines[1:])
+    for key, value in (("BAND_BIT2", band >> 2 & 1), ("BAND_BIT1", band >> 1 & 1), ("BAND_BIT0", band & 1),
+                       ("CONTROL_V", f"{vctl:.5f}"), ("PERIOD_NS", f"{1e9 / rate_hz:.6f}")):
+        body = body.replace(key, str(value))
+    circuit = (BENCHES / "dline_circuit.sp").read_text()
+    return lines[0], circuit + "\n" + body
+
+
+def estimate(folder, parameters):
+    folder = Path(folder)
+    points = {rate: bias_point(parameters, rate) for rate in RATES_HZ}
+    folders = {rate: folder / f"rate{rate / 1e6:.0f}" for rate in RATES_HZ}
+    for path in folders.values():
+        path.mkdir(parents=True, exist_ok=True)
+    pump_title, pump_body = (BENCHES / "model_pump_noise.sp").read_text().split("\n", 1)
+
+    def run(rate):
+        band, vctl = points[rate]
+        log = run_deck(folders[rate], "model_noise", *noise_deck(band, vctl, rate))
+        if "noise runs done" not in log:
+            raise ParameterError(f"the noise deck at {rate / 1e6:.0f} MHz stopped early")
+        pump = run_deck(folders[rate], "model_pump_noise", pump_title, pump_body)
+        if "pump noise done" not in pump:
+            raise ParameterError("the pump noise deck stopped early")
+        return jitter_at(folders[rate], rate, band, vctl, parameters)
+
+    with ThreadPoolExecutor(max_workers=len(RATES_HZ)) as pool:
+        estimates = list(pool.map(run, RATES_HZ))
+    return JitterReport(estimates)

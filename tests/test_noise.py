@@ -1,0 +1,177 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import noise
+
+CASES = Path(__file__).parent / "cases"
+
+
+def lorentzian(level, pole_hz):
+    frequency = np.logspace(3, 12, 1081)
+    return frequency, level / (1 + (frequency / pole_hz) ** 2)
+
+
+def sampled_lorentzian(level, pole_hz, rate_hz, low_hz, high_hz):
+    """Power of a first-order process sampled at rate_hz between low and high, from its AR(1) form."""
+    variance = level * pole_hz * math.pi / 2
+    rho = math.exp(-2 * math.pi * pole_hz / rate_hz)
+    grid = np.linspace(low_hz, high_hz, 200001)
+    psd = 2 / rate_hz * variance * (1 - rho ** 2) / (1 - 2 * rho * np.cos(2 * np.pi * grid / rate_hz) + rho ** 2)
+    return float(np.trapezoid(psd, grid))
+
+
+# fold
+
+@pytest.mark.parametrize("pole_hz, rate_hz", [(265e6, 300e6), (265e6, 600e6), (2e9, 300e6)])
+def test_fold_of_white_noise_through_a_pole_matches_the_sampled_process(pole_hz, rate_hz):
+    frequency, psd = lorentzian(4e-12, pole_hz)
+    grid, folded = noise.fold(frequency, psd, rate_hz)
+    low, high = noise.measurement_band(rate_hz)
+    expected = sampled_lorentzian(4e-12, pole_hz, rate_hz, low, high)
+    assert noise.band_power(grid, folded, low, high) == pytest.approx(expected, rel=0.01)
+
+
+def test_fold_keeps_the_whole_power():
+    frequency, psd = lorentzian(1e-12, 265e6)
+    grid, folded = noise.fold(frequency, psd, 300e6)
+    assert noise.band_power(grid, folded, 0, 150e6) == pytest.approx(1e-12 * 265e6 * math.pi / 2, rel=0.01)
+
+
+def test_fold_is_not_the_band_limited_integral():
+    # a pole near the rate leaves about half its power above 300 MHz, which the fold brings back
+    frequency, psd = lorentzian(1e-12, 265e6)
+    grid, folded = noise.fold(frequency, psd, 300e6)
+    unfolded = np.trapezoid(psd[(frequency >= 1e6) & (frequency <= 150e6)], frequency[(frequency >= 1e6) & (frequency <= 150e6)])
+    assert noise.band_power(grid, folded, 1e6, 150e6) > 2.5 * unfolded
+
+
+def test_fold_catches_a_factor_of_two_in_the_rate():
+    frequency, psd = lorentzian(1e-12, 100e6)
+    grid, folded = noise.fold(frequency, psd, 600e6)
+    wrong = sampled_lorentzian(1e-12, 100e6, 300e6, 1e6, 150e6)
+    right = sampled_lorentzian(1e-12, 100e6, 600e6, 1e6, 150e6)
+    assert noise.band_power(grid, folded, 1e6, 150e6) == pytest.approx(right, rel=0.01)
+    assert abs(right / wrong - 1) > 0.2
+
+
+def test_band_power_doubles_with_the_psd():
+    frequency, psd = lorentzian(1e-12, 265e6)
+    grid, folded = noise.fold(frequency, psd, 300e6)
+    grid2, folded2 = noise.fold(frequency, 2 * psd, 300e6)
+    assert noise.band_power(grid2, folded2, 1e6, 150e6) == pytest.approx(2 * noise.band_power(grid, folded, 1e6, 150e6))
+
+
+@pytest.mark.parametrize("frequency, psd", [
+    ([1e3, 1e3, 1e4], [1, 1, 1]), ([1e3, 1e4, 1e5], [1, -1, 1]), ([1e3, 1e4, 1e5], [1, np.nan, 1]),
+    ([0, 1e4, 1e5], [1, 1, 1]), ([1e3, 1e4], [1, 1, 1])])
+def test_fold_refuses_garbled_spectra(frequency, psd):
+    with pytest.raises(noise.NoiseError):
+        noise.fold(frequency, psd, 300e6)
+
+
+def test_band_beyond_the_fold_is_refused():
+    grid, folded = noise.fold(*lorentzian(1e-12, 1e8), 300e6)
+    with pytest.raises(noise.NoiseError):
+        noise.band_power(grid, folded, 1e6, 300e6)
+
+
+def test_measurement_band_stops_at_half_the_rate():
+    assert noise.measurement_band(300e6) == (1e6, 150e6)
+    assert noise.measurement_band(600e6) == (1e6, 300e6)
+    assert noise.measurement_band(800e6) == (1e6, 300e6)
+
+
+# loop
+
+def test_loop_highpass_by_hand():
+    grid = np.array([0.0, 150e6])
+    shaped = noise.loop_highpass(grid, 300e6, 0.05)
+    assert shaped[0] == pytest.approx(0.0)
+    assert shaped[1] == pytest.approx((2 / 1.95) ** 2)
+    corner = noise.loop_highpass(np.array([0.05 * 300e6 / (2 * math.pi)]), 300e6, 0.05)[0]
+    assert corner == pytest.approx(0.5, rel=0.05)
+
+
+@pytest.mark.parametrize("gain", [0.0, -0.1, 2.0])
+def test_loop_highpass_refuses_an_unstable_gain(gain):
+    with pytest.raises(noise.NoiseError):
+        noise.loop_highpass(np.array([1e6]), 300e6, gain)
+
+
+# ngspice files
+
+def test_totals_keep_the_leaf_sources_by_block():
+    leaves = noise.read_totals(CASES / "noise_totals_synthetic.txt", "onoise_total_")
+    found = noise.shares(leaves)
+    assert sum(found.values()) == pytest.approx(1.0)
+    assert found["stage"] == pytest.approx(0.09 / 0.25)
+    assert found["stage_tail"] == pytest.approx(0.04 / 0.25)
+    assert found["bias"] == pytest.approx(0.04 / 0.25)
+    assert found["cml2cmos"] == pytest.approx(0.08 / 0.25)
+    assert "n.xline.xpair2p.nsg13_lv_nmos" not in leaves
+
+
+def test_totals_refuse_a_listing_without_sources(tmp_path):
+    path = tmp_path / "totals.txt"
+    path.write_text("onoise_total = 1e-3\nsomething else\n")
+    with pytest.raises(noise.NoiseError):
+        noise.read_totals(path, "onoise_total_")
+    with pytest.raises(noise.NoiseError):
+        noise.read_totals(tmp_path / "missing.txt", "onoise_total_")
+
+
+def test_block_of_source_names():
+    assert noise.block_of("n.xline.xpair2n.nsg13_lv_nmos_idid") == "stage"
+    assert noise.block_of("n.xline.xtail2b1.nsg13_lv_nmos_flicker") == "stage_tail"
+    assert noise.block_of("n.xline.xpair3n.nsg13_lv_nmos_idid") == "delay_line"
+    assert noise.block_of("n.xline.xunit2.nsg13_lv_nmos_idid") == "line_current"
+    assert noise.block_of("n.xc_ref.xin_a1.nsg13_lv_nmos_idid") == "cml2cmos"
+    assert noise.block_of("n.xbias.xdiv1.nr1_body 1/f noise") == "bias"
+    assert noise.block_of("n.xbufring.xn0.nsg13_lv_nmos_idid") == "bench"
+
+
+def test_crossing_slopes_of_known_ramps(tmp_path):
+    path = tmp_path / "edges.txt"
+    time = np.arange(0, 4e-9, 2e-12)
+    ramp = lambda slope: slope * (0.25e-9 - np.abs(np.mod(time, 1e-9) - 0.5e-9))  # noqa: E731
+    slopes = [1e9, 2e9, 3e8, 5e9, 4e10]
+    np.savetxt(path, np.column_stack([column for slope in slopes for column in (time, ramp(slope))]))
+    found = noise.crossing_slopes(path)
+    for name, slope in zip(noise.EDGE_COLUMNS, slopes):
+        assert found[name] == pytest.approx(slope, rel=0.02)
+
+
+def test_crossing_slopes_refuse_a_flat_signal_and_missing_columns(tmp_path):
+    time = np.arange(0, 4e-9, 2e-12)
+    path = tmp_path / "edges.txt"
+    np.savetxt(path, np.column_stack([column for _ in range(5) for column in (time, np.ones_like(time))]))
+    with pytest.raises(noise.NoiseError):
+        noise.crossing_slopes(path)
+    np.savetxt(path, np.column_stack([time, time]))
+    with pytest.raises(noise.NoiseError):
+        noise.crossing_slopes(path)
+
+
+def test_referred_spectrum_uses_the_low_frequency_gain(tmp_path):
+    frequency = np.logspace(3, 10, 50)
+    gain = 2.0 / np.sqrt(1 + (frequency / 1e8) ** 2)
+    output = np.full_like(frequency, 1e-7)
+    path = tmp_path / "spectrum.txt"
+    np.savetxt(path, np.column_stack([frequency, output, frequency, output / gain]))
+    found, psd = noise.read_referred_spectrum(path)
+    assert np.allclose(psd, (1e-7 / 2.0) ** 2, rtol=1e-4)
+    np.savetxt(path, np.column_stack([frequency, output]))
+    with pytest.raises(noise.NoiseError):
+        noise.read_referred_spectrum(path)
+
+
+def test_report_takes_the_worse_rate_in_both_orders():
+    low = noise.Estimate(300e6, 1, 0.5, {"delay_line": 1.0}, 1.0)
+    high = noise.Estimate(600e6, 5, 0.55, {"delay_line": 2.0}, 2.0)
+    assert noise.JitterReport([low, high]).total_ps == 2.0
+    assert noise.JitterReport([high, low]).total_ps == 2.0
+    assert noise.JitterReport([low, high]).blocks_ps == {"delay_line": 2.0}
+    assert "estimate" in noise.JitterReport([low]).report_lines()[0]
