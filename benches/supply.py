@@ -1,0 +1,188 @@
+"""Strobe displacement by a supply sine on the closed transistor loop, against a run without it."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from benches import loop, spice, stimulus  # noqa: E402
+from model import measure, preset  # noqa: E402
+
+RESET_CYCLES = 4
+PRESET_CYCLES = 8
+SETTLE_CYCLES = 48
+RIPPLE_PERIODS = 5
+STEPS_PER_CYCLE = 200
+EDGES = ("rising", "falling")
+TAPS = {"receiver": "rx", "line_input": "lin", "stage4": "s4", "lane": "lane"}
+
+
+class JitterError(ValueError):
+    pass
+
+
+def supply_deck(period_ns, vdd, controls, ripple, stop_ns, data):
+    """The loop deck with a sine in series with the supply of the IP.
+
+    ripple is (amplitude V, frequency Hz, start ns); amplitude 0 gives the quiet run with the
+    same netlist.
+    """
+    amplitude, frequency, start_ns = ripple
+    lines = [f".include {spice.ROOT}/analog/levee_strobe.spice",
+             ".option method=trap",
+             "vsupply vip_dc 0 {vdd}",
+             f"vripple vip vip_dc sin(0 {amplitude:.6g} {frequency:.6g} {start_ns:.6g}n 0 0)",
+             "vbench vbench 0 {vdd}"]
+    lines += stimulus.clock_lines(period_ns) + stimulus.controls_text(controls)
+    lines += stimulus.top_instance(controls) + stimulus.load_lines()
+    step_ns = period_ns / STEPS_PER_CYCLE
+    lines += [f".tran {step_ns:.5g}n {stop_ns:.5g}n 0 {step_ns:.5g}n",
+              ".control",
+              "run",
+              f"wrdata {data} v(srcp)-v(srcn) v(strobe) v(xtop.vctl) v(vip) "
+              + " ".join(f"v(xtop.{node}p)-v(xtop.{node}n)" for node in TAPS.values()),
+              ".endc"]
+    return "\n".join(lines)
+
+
+def read_run(path, vdd):
+    """Reference edges, strobe edges at half the nominal supply, time, vctl and the tap edges."""
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path} was not written")
+    table = np.loadtxt(path)
+    columns = 4 + len(TAPS)
+    if table.ndim != 2 or table.shape[1] != 2 * columns or len(table) < 100:
+        raise JitterError(f"{path} has {table.shape} values, not {columns} time-value pairs")
+    time = table[:, 0]
+    zero = np.zeros_like(time)
+    reference = measure.crossing_times(time, table[:, 1], zero, "rising")
+    strobe = {edge: measure.crossing_times(time, table[:, 3], np.full_like(time, vdd / 2), edge) for edge in EDGES}
+    taps = {name: {edge: measure.crossing_times(time, table[:, 9 + 2 * index], zero, edge) for edge in EDGES}
+            for index, name in enumerate(TAPS)}
+    return reference, strobe, time, table[:, 5], taps
+
+
+# displacement
+
+def strobe_offsets(reference, strobe, start, stop):
+    """Strobe edge minus its reference edge for every reference cycle from start to stop.
+
+    The strobe sits at a fixed place in the cycle, so each reference edge in the window must
+    have exactly one strobe edge within half a period of reference plus that place.
+    """
+    reference = measure._increasing("reference", reference, minimum_count=3)
+    strobe = measure._increasing("strobe", strobe, minimum_count=3)
+    period = float(np.median(np.diff(reference)))
+    chosen = reference[(reference >= start) & (reference <= stop)]
+    if chosen.size < 3:
+        raise JitterError(f"{chosen.size} reference edges between {start:.4g} and {stop:.4g} s")
+    inside = strobe[(strobe >= start) & (strobe <= stop + period)]
+    if inside.size < 3:
+        raise JitterError(f"{inside.size} strobe edges between {start:.4g} and {stop:.4g} s")
+
+    # circular mean, since the strobe may sit near a reference edge
+    angle = np.angle(np.mean(np.exp(2j * np.pi * (inside - chosen[0]) / period)))
+    place = float(angle % (2 * np.pi)) * period / (2 * np.pi)
+    targets = chosen + place
+    nearest = np.clip(np.searchsorted(strobe, targets), 1, strobe.size - 1)
+    earlier_closer = targets - strobe[nearest - 1] <= strobe[nearest] - targets
+    partner = np.where(earlier_closer, nearest - 1, nearest)
+    offsets = strobe[partner] - chosen
+    if np.any(np.abs(offsets - place) >= period / 2) or np.unique(partner).size != partner.size:
+        raise JitterError("a reference cycle in the window has no strobe edge of its own")
+    return chosen, offsets
+
+
+def displacement(reference, ripple_strobe, quiet_reference, quiet_strobe, start, stop):
+    """Strobe offsets of the ripple run less those of the quiet run, cycle by cycle.
+
+    Positive when the ripple makes the strobe late.
+    """
+    cycles, rippled = strobe_offsets(reference, ripple_strobe, start, stop)
+    quiet_cycles, quiet = strobe_offsets(quiet_reference, quiet_strobe, start, stop)
+    if cycles.size != quiet_cycles.size or np.any(np.abs(cycles - quiet_cycles) > 1e-12):
+        raise JitterError("the two runs do not have the same reference edges in the window")
+    return cycles, rippled - quiet
+
+
+def peak_to_peak(values):
+    values = measure._samples("displacement", values)
+    return float(values.max() - values.min())
+
+
+def strobe_jitter(ripple_run, quiet_run, start, stop):
+    """Pk-pk displacement of each strobe edge, and the worse of the two."""
+    reference, strobe = ripple_run
+    quiet_reference, quiet_strobe = quiet_run
+    found = {}
+    for edge in EDGES:
+        if edge not in strobe or edge not in quiet_strobe:
+            raise JitterError(f"no {edge} strobe edges")
+        _, moved = displacement(reference, strobe[edge], quiet_reference, quiet_strobe[edge], start, stop)
+        found[edge] = peak_to_peak(moved)
+    return found, max(found.values())
+
+
+# runs
+
+def loop_run(name, period_ns, vdd, band, ripple, timing):
+    reset_off, preset_off, stop = timing
+    controls = stimulus.Controls(vdd, ring=[(0, 0)], preset=[(0, 1), (preset_off, 0)],
+                                 rst=[(0, 1), (reset_off, 0)], band=[(0, band)])
+    spice.run(name, f"closed loop at band {band}, supply sine {ripple[0] * 2e3:.3g} mV pk-pk",
+              supply_deck(period_ns, vdd, controls, ripple, stop, f"{name}.dat"))
+    return read_run(Path(spice.work_folder()) / f"{name}.dat", vdd)
+
+
+def main():
+    fref_mhz = float(os.environ.get("SIGNOFF_FREF_MHZ", "0"))
+    vdd = float(os.environ.get("SIGNOFF_VDD", "0"))
+    ripple_mvpp = float(os.environ.get("SIGNOFF_RIPPLE_MVPP", "0"))
+    ripple_mhz = float(os.environ.get("SIGNOFF_RIPPLE_MHZ", "0"))
+    if not (fref_mhz > 0 and vdd > 0 and ripple_mvpp > 0 and ripple_mhz > 0):
+        raise SystemExit("SIGNOFF_FREF_MHZ, SIGNOFF_VDD, SIGNOFF_RIPPLE_MVPP and SIGNOFF_RIPPLE_MHZ must be set")
+    period_ns = 1e3 / fref_mhz
+    table = preset.read_table((spice.ROOT / "rtl" / "preset_table.svh").read_text())
+
+    ring_hz = loop.ring_run(period_ns, vdd)
+    ratio = ring_hz / (fref_mhz * 1e6)
+    band, beyond = preset.band_for_ratio(ratio, table)
+    print(f"ring at band {loop.RING_BAND}: ratio {ratio:.4f}, preset band {band}" + (" (beyond the table)" if beyond else ""))
+
+    delay_ns = 0.2 * period_ns
+    reset_off = delay_ns + (RESET_CYCLES + 0.75) * period_ns
+    preset_off = reset_off + PRESET_CYCLES * period_ns
+    ripple_start = preset_off + SETTLE_CYCLES * period_ns
+    ripple_stop = ripple_start + RIPPLE_PERIODS * 1e3 / ripple_mhz
+    stop = ripple_stop + period_ns
+    timing = (reset_off, preset_off, stop)
+    ripple = (ripple_mvpp / 2e3, ripple_mhz * 1e6, ripple_start)
+
+    rippled = loop_run("ripple", period_ns, vdd, band, ripple, timing)
+    quiet = loop_run("quiet", period_ns, vdd, band, (0.0, ripple[1], ripple_start), timing)
+    reference, strobe, time, vctl, taps = rippled
+    start, stop = ripple_start * 1e-9, ripple_stop * 1e-9
+    found, worst = strobe_jitter(rippled[:2], quiet[:2], start, stop)
+
+    window = (time >= start) & (time <= stop)
+    quiet_vctl = np.interp(time[window], quiet[2], quiet[3])
+    print(f"preset_band = {band}")
+    print(f"vctl_ripple_mv = {np.ptp(vctl[window] - quiet_vctl) * 1e3:.4f}")
+    for name in TAPS:
+        _, tap_worst = strobe_jitter((reference, taps[name]), (quiet[0], quiet[4][name]), start, stop)
+        print(f"{name}_dj_ps = {tap_worst * 1e12:.3f}")
+    for edge, value in found.items():
+        print(f"strobe_{edge}_dj_ps = {value * 1e12:.3f}")
+    print(f"strobe_dj_ps = {worst * 1e12:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (OSError, ValueError, RuntimeError) as error:
+        print(f"supply bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
