@@ -5,19 +5,56 @@ Xb1 ib ib vss vss sg13_lv_nmos w=4u l=1u ng=2 $ 20 uA diode, long for matching
 Xb2 vbt ib vss vss sg13_lv_nmos w=3u l=1u ng=2 $ 15 uA for the p tail diode
 Xb3 vbt vbt vdd vdd sg13_lv_pmos w=6u l=1u ng=2 $ p tail diode
 
+* output reference, a fixed part and a quarter-scale copy of the line's fine control
+* The pump current follows the line's fine current, so the loop gain I_cp K_DL / C stays level
+* across the vctl window, where K_DL alone falls by 1.4 times from the low end to the high end.
+Xq1 qa ib vss vss sg13_lv_nmos w=2u l=1u ng=1 $ 10 uA from ib
+Xq2 qa qa vdd vdd sg13_lv_pmos w=4u l=1u ng=1 $ fixed part diode
+Xq3 ibo qa vdd vdd sg13_lv_pmos w=10.4u l=1u ng=2 $ 26 uA into the reference diode
+Xq4 qn vctl qns vss sg13_lv_nmos w=1u l=0.5u ng=1 $ quarter of the line's xvctln
+Xq5 qns vss vss rppd w=1u l=160u $ four times xrfinen
+Xq6 qn qn vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 $ quarter of xpfine
+Xq7 ibo qn vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 $ 1:1 mirror
+Xq8 qf vctl qps qps sg13_lv_pmos w=2u l=0.5u ng=1 $ quarter of the line's xvctlp, own well
+Xq9 vdd qps vss rppd w=1u l=224u $ four times xrfinep
+Xq10 qf qf vss vss sg13_lv_nmos w=0.75u l=1u ng=1 $ quarter of xnfine
+Xq11 ibo qf vss vss sg13_lv_nmos w=0.75u l=1u ng=1 $ 1:1 mirror
+Xq12 ibo ibo vss vss sg13_lv_nmos w=6u l=1u ng=3 $ three units of xo6, about 30 uA at vmid
+
 * output branch
-Xo1 sp vbp vdd vdd sg13_lv_pmos w=20u l=0.5u ng=5 $ 50 uA, five units of xr1, set for the line's delay gain
-Xo2 vctl upb sp vdd sg13_lv_pmos w=6u l=0.13u ng=1 $ wide for headroom at vctl = 0.9 V on the slow corner
-Xo3 dummy up sp vdd sg13_lv_pmos w=6u l=0.13u ng=1 $ as xo2
-Xo4 vctl dn sn vss sg13_lv_nmos w=2u l=0.13u ng=1 $ low drop at 50 uA
-Xo5 dummy dnb sn vss sg13_lv_nmos w=2u l=0.13u ng=1 $ as xo4
-Xo6 sn ib vss vss sg13_lv_nmos w=10u l=1u ng=5 $ 50 uA, five units of xr4
+Xo1 sp vbp vdd vdd sg13_lv_pmos w=48u l=0.5u ng=12 $ twelve units of xr1, about 120 uA at vmid and typical
+Xo2 vctl upg sp vdd sg13_lv_pmos w=12u l=0.13u ng=2 $ twelve units of xr2
+Xo3 dummy upl sp vdd sg13_lv_pmos w=12u l=0.13u ng=2 $ as xo2
+Xo4 vctl dng sn vss sg13_lv_nmos w=4.8u l=0.13u ng=1 $ twelve units of xr3
+Xo5 dummy dnbl sn vss sg13_lv_nmos w=4.8u l=0.13u ng=1 $ as xo4
+Xo6 sn ibo vss vss sg13_lv_nmos w=24u l=1u ng=12 $ twelve units of xr4
+
+* switch gates, held off while preset is high
+* With preset high the pump current goes to the dummy, because vctl is tied to vmid then and the
+* detector's pulses would otherwise move the bias divider that vmid is a tap of. The dummy switches
+* take their gates one inverter after the vctl switches, so each opens after the other closes.
+Xg1 upn1 upb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ nor, stacked p doubled
+Xg2 upn preset upn1 vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ nor, stacked p doubled
+Xg3 upn upb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ nor
+Xg4 upn preset vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ nor
+Xg5 upg upn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ drives xo2
+Xg6 upg upn vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ drives xo2
+Xg7 upl upg vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ drives xo3
+Xg8 upl upg vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ drives xo3
+Xg9 dnn dn dnn1 vss sg13_lv_nmos w=2u l=0.13u ng=1 $ nand, stacked n doubled
+Xg10 dnn1 presetb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ nand, stacked n doubled
+Xg11 dnn dn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ nand
+Xg12 dnn presetb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ nand
+Xg13 dng dnn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ drives xo4
+Xg14 dng dnn vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ drives xo4
+Xg15 dnbl dng vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ drives xo5
+Xg16 dnbl dng vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ drives xo5
 
 * replica branch at vctl
-Xr1 sr vbp vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 $ one fifth of xo1
-Xr2 rep vss sr vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 $ always on, one fifth of xo2 for the same drop
-Xr3 rep vdd snr vss sg13_lv_nmos w=0.4u l=0.13u ng=1 $ always on, one fifth of xo4 for the same drop
-Xr4 snr ib vss vss sg13_lv_nmos w=2u l=1u ng=1 $ one fifth of xo6
+Xr1 sr vbp vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 $ one twelfth of xo1
+Xr2 rep vss sr vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ always on, one twelfth of xo2 for the same drop
+Xr3 rep vdd snr vss sg13_lv_nmos w=0.4u l=0.13u ng=1 $ always on, one twelfth of xo4 for the same drop
+Xr4 snr ibo vss vss sg13_lv_nmos w=2u l=1u ng=1 $ one twelfth of xo6
 Xr5 rep vss cap_cmim w=16u l=16u $ dominant pole of the replica loop
 
 * replica amplifier, n and p pairs for the 0.3 to 0.9 V range
@@ -45,8 +82,8 @@ Xf10 tq vbt vdd vdd sg13_lv_pmos w=8u l=1u ng=2 $ as xf5
 Xf11 dummy vss cap_cmim w=26u l=26u $ 1 pF, a 100 ps single pulse moves dummy by about 10 mV
 
 * preset
-Xp1 presetb preset vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ static input
-Xp2 presetb preset vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ static input
+Xp1 presetb preset vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 $ drives the preset switch and the nand
+Xp2 presetb preset vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ as xp1
 Xp3 vctl preset vmid vss sg13_lv_nmos w=1u l=0.13u ng=1 $ a few kohm against 1.2 pF
 Xp4 vctl presetb vmid vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ as xp3
 
@@ -58,4 +95,5 @@ Cw1 sp vss 2f $ wire estimate
 Cw2 sn vss 2f $ wire estimate
 Cw3 vbp vss 4f $ wire estimate, 20 um
 Cw4 dummy vss 2f $ wire estimate
+Cw5 ibo vss 2f $ wire estimate
 .ends

@@ -58,9 +58,11 @@ xselfbpoff selbp ringb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xselfbnoff selbn ringb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * selector
-xseltail seltail nbias vss vss sg13_lv_nmos w=9u l=0.5u ng=9 ; nine units on nbias, moderate length against flicker
-xseltail0 seltail gate0 vss vss sg13_lv_nmos w=3u l=0.5u ng=3 ; band0 adds three units
-xseltail1 seltail gate1 vss vss sg13_lv_nmos w=6u l=0.5u ng=6 ; band1 adds six units
+* The selector tail fingers are 9 % wider than a stage unit. With the stage current, the full
+* swing of the receiver left stage 1 about 3.5 ps slower than stages 2 to 4 at 600 MHz.
+xseltail seltail nbias vss vss sg13_lv_nmos w=9.8u l=0.5u ng=9 ; nine fingers on nbias, moderate length against flicker
+xseltail0 seltail gate0 vss vss sg13_lv_nmos w=3.27u l=0.5u ng=3 ; band0 adds three fingers
+xseltail1 seltail gate1 vss vss sg13_lv_nmos w=6.53u l=0.5u ng=6 ; band1 adds six fingers
 xselap linn selap seltail vss sg13_lv_nmos w=16u l=0.26u ng=4 ; 4.16 um2 of gate, since pair offset becomes line duty error
 xselan linp selan seltail vss sg13_lv_nmos w=16u l=0.26u ng=4
 xselbp linn selbp seltail vss sg13_lv_nmos w=16u l=0.26u ng=4
@@ -69,8 +71,11 @@ xselloadp linp vpl vdd vdd sg13_lv_pmos w=2u l=0.26u ng=1 ; triode at the low le
 xselloadp_band2 linp vplhigh vdd vdd sg13_lv_pmos w=2u l=0.26u ng=1 ; doubles the load conductance in the upper four bands
 xselloadn linn vpl vdd vdd sg13_lv_pmos w=2u l=0.26u ng=1
 xselloadn_band2 linn vplhigh vdd vdd sg13_lv_pmos w=2u l=0.26u ng=1
-xselcapp linp vss cap_cmim w=3.8u l=3.8u ; slows the selector edges to a stage edge rate, so stage 1 matches stages 2 and 3
-xselcapn linn vss cap_cmim w=3.8u l=3.8u
+* The line input and dummy loads are nmos gates rather than cap_cmim, so that they follow the gate
+* loads of the taps. A MIM load moves 10 % with the passive corner and let the delay of stage 1 or 4
+* swing by up to 2.8 ps against the other stages between the slow and fast corners.
+xselcapp vss linp vss vss sg13_lv_nmos w=2u l=0.9u ng=1 ; 23 fF, slows the selector edge so that c_pd sees the edge c_fb sees
+xselcapn vss linn vss vss sg13_lv_nmos w=2u l=0.9u ng=1
 
 * open switches on s1 to s3, matching the feedback switches on s4
 xmatch1p s1p vdd vss vdd sg13_lv_pmos w=8u l=0.13u ng=2 ; the size of the feedback switch on s4
@@ -136,8 +141,8 @@ xload5p dummyp vpl vdd vdd sg13_lv_pmos w=2u l=0.26u ng=1
 xload5p_band2 dummyp vplhigh vdd vdd sg13_lv_pmos w=2u l=0.26u ng=1
 xload5n dummyn vpl vdd vdd sg13_lv_pmos w=2u l=0.26u ng=1
 xload5n_band2 dummyn vplhigh vdd vdd sg13_lv_pmos w=2u l=0.26u ng=1
-xdummycapp dummyp vss cap_cmim w=9.3u l=9.3u ; stands in for the tap loads, which sets stage 4 equal to stages 2 and 3
-xdummycapn dummyn vss cap_cmim w=9.3u l=9.3u
+xdummycapp vss dummyp vss vss sg13_lv_nmos w=8u l=1.3u ng=4 ; 130 fF gate load for the tap loads, so stage 4 matches stages 2 and 3
+xdummycapn vss dummyn vss vss sg13_lv_nmos w=8u l=1.3u ng=4
 
 * replica half stage
 xreptail reptail nbias vss vss sg13_lv_nmos w=9u l=0.5u ng=9

@@ -1,7 +1,10 @@
-"""Closed loop on transistors: ring-mode count, preset band, lock from vmid, band step while locked."""
+"""Closed loop on transistors with the logic acting in it: ring count, preset band, lock, band step."""
 
 import os
+import re
+import subprocess
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -11,18 +14,22 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import spice, stimulus  # noqa: E402
 from model import measure, preset  # noqa: E402
 
+HERE = Path(__file__).resolve().parent
 RING_BAND = 4
-CENTRE_BAND = 4
 RING_CYCLES = 36
 RING_SETTLE_NS = 16.0
 RING_PERIOD_NS = 3.6
 RING_STEP_NS = 0.04
-RESET_CYCLES = 4
-PRESET_CYCLES = 8
-LOCK_CYCLES = 72
+GAIN_CYCLES = 10
+GAIN_SETTLE_CYCLES = 6
+LOOP_CAPACITANCE_F = 1.2e-12
+STEP_CYCLE = 170
+STEP_CYCLES = 100
+STEP_MARGIN = 0.1
+SETTLED_CYCLES = 48
 HOLD_CYCLES = 64
-STEP_CYCLES = 120
-SETTLED_CYCLES = 16
+PRESET_HOLD_CYCLES = 8
+NUMBER = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
 
 
 def ring_run(period_ns, vdd):
@@ -39,22 +46,250 @@ def ring_run(period_ns, vdd):
     return (len(rising) - 1) / (rising[-1] - rising[0])
 
 
+# delay gain and pump current
+
+def gain_deck(period_ns, vdd, points):
+    """Line delay at (band, vctl) points at the loop rate, and the pump currents, on the corner's bias."""
+    step = period_ns / 50
+    settle = GAIN_SETTLE_CYCLES * period_ns
+    lines = [(HERE / "dline_circuit.sp").read_text().replace(".param fclk=450meg", f".param fclk={1e3 / period_ns:.6g}meg"),
+             "* pump on the corner's bias, output held",
+             "vgup gup 0 {vdd}", "vgupb gupb 0 0", "vgdn gdn 0 0", "vgdnb gdnb 0 {vdd}", "vgpre gpre 0 0",
+             "xgup up gup vdd 0 sg13g2_buf_1", "xgupb upb gupb vdd 0 sg13g2_buf_1",
+             "xgdn dn gdn vdd 0 sg13g2_buf_1", "xgdnb dnb gdnb vdd 0 sg13g2_buf_1",
+             "xgpre pumppreset gpre vdd 0 sg13g2_buf_1",
+             "xpump vdd 0 up upb dn dnb ib_cp pumppreset vmid pumpout charge_pump",
+             "vpump pumpout 0 {vdd/2}",
+             ".control",
+             "save all"]
+    for vctl in sorted({round(vctl, 4) for _, vctl in points}):
+        lines += [f"alter vpump dc = {vctl}",
+                  f"alter vgup dc = {vdd}", "alter vgupb dc = 0", "alter vgdn dc = 0", f"alter vgdnb dc = {vdd}",
+                  "op", "let current = 1e6*i(vpump)", f'echo "pump direction=1 vctl={vctl} current_ua=$&current"',
+                  "alter vgup dc = 0", f"alter vgupb dc = {vdd}", f"alter vgdn dc = {vdd}", "alter vgdnb dc = 0",
+                  "op", "let current = -1e6*i(vpump)", f'echo "pump direction=-1 vctl={vctl} current_ua=$&current"']
+    for band, vctl in points:
+        lines += [f"alter vcode2 dc = {band >> 2 & 1}", f"alter vcode1 dc = {band >> 1 & 1}",
+                  f"alter vcode0 dc = {band & 1}", f"alter vcontrol dc = {vctl}",
+                  f"tran {step:.5g}n {GAIN_CYCLES * period_ns:.5g}n 0 {step:.5g}n",
+                  "let dlin = v(linp)-v(linn)", "let dlast = v(s4p)-v(s4n)",
+                  f"meas tran tlr when dlin=0 rise=1 td={settle:.5g}n", "meas tran tsr when dlast=0 rise=1 td=tlr",
+                  f"meas tran tlf when dlin=0 fall=1 td={settle:.5g}n", "meas tran tsf when dlast=0 fall=1 td=tlf",
+                  "let delay_ps = 1e12*((tsr-tlr)+(tsf-tlf))/2",
+                  f'echo "delay band={band} vctl={vctl} delay_ps=$&delay_ps"']
+    lines += [".endc"]
+    return "\n".join(lines)
+
+
+def line_gain(period_ns, vdd, points):
+    """Delays by (band, vctl) in seconds and pump currents by vctl in amperes (up, down)."""
+    log = spice.run("gain", "line delay gain and pump current at the loop rate", gain_deck(period_ns, vdd, points))
+    spice.values(log)
+    delays = {(int(band), round(float(vctl), 4)): float(value) * 1e-12 for band, vctl, value in
+              re.findall(rf"^delay band=(\d+) vctl={NUMBER} delay_ps={NUMBER}\s*$", log, re.M)}
+    pump = {}
+    for direction, vctl, value in re.findall(rf"^pump direction=(-?1) vctl={NUMBER} current_ua={NUMBER}\s*$", log, re.M):
+        pump.setdefault(round(float(vctl), 4), {})[int(direction)] = float(value) * 1e-6
+    wanted = {(band, round(vctl, 4)) for band, vctl in points}
+    if set(delays) != wanted or any(not value > 0 for value in delays.values()):
+        raise measure.MeasurementError(f"the gain deck gave delays for {sorted(delays)}, not {sorted(wanted)}")
+    if any(len(pair) != 2 or min(pair.values()) <= 0 for pair in pump.values()):
+        raise measure.MeasurementError("the gain deck gave no positive up and down current at every vctl")
+    return delays, pump
+
+
+def window_points(vdd):
+    return [round(vdd * share, 4) for share in (1 / 3, 5 / 12, 1 / 2, 7 / 12, 2 / 3)]
+
+
+def lock_vctl(delays, band, vctls, half_period):
+    """vctl where the band's delay equals half a period, None when the window does not reach it."""
+    values = np.array([delays[(band, vctl)] for vctl in vctls])
+    if not (values.min() <= half_period <= values.max()):
+        return None
+    return float(np.interp(half_period, values[::-1], np.asarray(vctls)[::-1]))
+
+
+def step_band_toward_vmid(band, lock_at, vdd, margin):
+    """The neighbour band that moves vctl back toward vmid, among those that reach the reference.
+
+    A faster band (one up) needs less fine current, so it lowers vctl, and a slower band raises it.
+    margin(band) is how far inside the window that band is expected to lock, as a share of the
+    window. The band toward vmid is taken when it locks a tenth of the window inside, because the
+    short line bench and the loop differ by a few tens of millivolts.
+    """
+    preferred = band + 1 if lock_at > vdd / 2 else band - 1
+    candidates = [candidate for candidate in (preferred, 2 * band - preferred) if 0 <= candidate <= 7]
+    for candidate in candidates:
+        if margin(candidate) >= STEP_MARGIN:
+            return candidate, candidate == preferred
+    best = max(candidates, key=margin)
+    if margin(best) <= 0:
+        raise measure.MeasurementError(f"neither neighbour of band {band} reaches the reference inside the window")
+    return best, best == preferred
+
+
+def linear_bandwidths(delays, pump, band, vctls, capacitance):
+    """I_cp K_DL f / (2 pi C) for a loop locked at each window point, D = T/2 there."""
+    values = np.array([delays[(band, vctl)] for vctl in vctls])
+    middle = (np.asarray(vctls[1:]) + np.asarray(vctls[:-1])) / 2
+    sensitivity = -np.diff(values) / np.diff(vctls) / ((values[1:] + values[:-1]) / 2)
+    current = np.array([np.interp(point, sorted(pump), [min(pump[key].values()) for key in sorted(pump)])
+                        for point in middle])
+    return middle, sensitivity, current * sensitivity / (4 * np.pi * capacitance)
+
+
+# logic
+
+def compile_logic(folder, band, step_band):
+    program = Path(folder) / "loop_logic"
+    sources = [str(HERE / "loop_logic.sv")] + sorted(str(path) for path in (spice.ROOT / "rtl").glob("*.sv"))
+    command = ["iverilog", "-g2012", "-I", str(spice.ROOT / "rtl"), "-s", "loop_logic", "-o", str(program),
+               f"-Ploop_logic.BAND={band}", f"-Ploop_logic.STEP_BAND={step_band}",
+               f"-Ploop_logic.STEP_CYCLE={STEP_CYCLE}"]
+    done = subprocess.run(command + sources, capture_output=True, text=True)
+    if done.returncode != 0 or not program.is_file():
+        raise spice.SimulationError(f"tool: iverilog could not compile the logic: {(done.stdout + done.stderr).strip()[:400]}")
+    return program.name
+
+
 def dll_run(period_ns, vdd, band, step_band):
-    """DLL mode from the preset band, vctl at vmid, then a band step while locked."""
-    delay_ns = 0.2 * period_ns
-    reset_off = delay_ns + (RESET_CYCLES + 0.5) * period_ns + 0.25 * period_ns
-    preset_off = reset_off + PRESET_CYCLES * period_ns
-    step = preset_off + (LOCK_CYCLES + HOLD_CYCLES) * period_ns
-    step_reset = step - 0.75 * period_ns
-    step_release = step + 2.25 * period_ns
-    stop = step + STEP_CYCLES * period_ns
-    controls = stimulus.Controls(vdd, ring=[(0, 0)], preset=[(0, 1), (preset_off, 0)],
-                                 rst=[(0, 1), (reset_off, 0), (step_reset, 1), (step_release, 0)],
-                                 band=[(0, band), (step, step_band)])
-    body = stimulus.loop_deck(period_ns, vdd, controls, stop, step_ns=period_ns / 50, data="loop.dat",
-                              power_window=(step - HOLD_CYCLES * period_ns, step))
-    log = spice.run("loop", "closed loop from preset", body, timeout_minutes=28)
-    return log, preset_off * 1e-9, step * 1e-9
+    """The loop from reset with the logic in fixed-band mode, and the bench's band step while locked."""
+    program = compile_logic(spice.work_folder(), band, step_band)
+    # the logic's fast bias wait and the last core cycles of it on the line's reference
+    release_ns = 10.0 + 51.2 + (18 + 4 + PRESET_HOLD_CYCLES) * period_ns
+    stop_ns = release_ns + (STEP_CYCLE + STEP_CYCLES + 8) * period_ns
+    window_ns = (release_ns + (STEP_CYCLE - HOLD_CYCLES) * period_ns, release_ns + (STEP_CYCLE - 2) * period_ns)
+    body, watched = stimulus.logic_deck(period_ns, vdd, program, stop_ns, step_ns=period_ns / 50, data="loop.dat",
+                                        power_window=window_ns)
+    log = spice.run("loop", "closed loop with the logic from the preset band", body)
+    if "d_cosim" in log.lower() and re.search(r"cannot|failed|unable", log, re.I) and "loop_logic" in log:
+        raise spice.SimulationError("tool: d_cosim did not load the logic")
+    return log, watched
+
+
+# the run's events
+
+def level_changes(time, values, vdd, edge):
+    crossings = measure.crossing_times(time, values, np.full_like(values, vdd / 2), edge)
+    return crossings
+
+
+def band_trace(logic, vdd):
+    bits = [(logic[f"band{bit}"] > vdd / 2).astype(int) for bit in (2, 1, 0)]
+    return 4 * bits[0] + 2 * bits[1] + bits[2]
+
+
+def events(logic, vdd, band, step_band, period):
+    """Release of vctl (preset falling) and the band step, from the logic's buffered outputs."""
+    time = logic["time"]
+    released = level_changes(time, logic["preset"], vdd, "falling")
+    if released.size != 1:
+        raise measure.MeasurementError(f"preset fell {released.size} times, once is expected")
+    if not logic["d_bias_en"][time > released[0]].min() > vdd / 2:
+        raise measure.MeasurementError("the logic's bias enable was not up at the release")
+    bands = band_trace(logic, vdd)
+    after = time > released[0]
+    if not np.all(bands[after & (time < released[0] + 4 * period)] == band):
+        raise measure.MeasurementError(f"the logic did not hold band {band} at the release")
+    changed = np.flatnonzero(after & (bands != band))
+    if changed.size == 0:
+        raise measure.MeasurementError(f"the band did not step from {band}")
+    step = time[changed[0]]
+    if not np.all(bands[time > step + 1e-9] == step_band):
+        raise measure.MeasurementError(f"the band did not step once from {band} to {step_band}")
+    return released[0], step
+
+
+def per_cycle(time, values, moments):
+    return np.interp(moments, time, values)
+
+
+# logic power
+
+LOGIC_POWER_SETTLE_CYCLES = 8
+LOGIC_POWER_CYCLES = 8
+LOGIC_POWER_STEPS = 10
+
+
+def logic_power_deck(netlist, period_ns, vdd):
+    """The synthesised logic on kit cells, clocks at rate, inputs of the locked state."""
+    half = period_ns / 2
+    quarter = period_ns / 4
+    edge = stimulus.CONTROL_EDGE_PS / 1e3
+    ports = re.search(r"^\.subckt levee_strobe_logic (.*)$", Path(netlist).read_text(), re.M)
+    if ports is None:
+        raise measure.MeasurementError(f"{netlist} has no levee_strobe_logic subcircuit")
+    names = ports.group(1).split()
+    level = {"rst_n": "s_rst", "clk_ref": "s_ref", "clk_line": "s_line", "cfg_clk": "s_cfg", "ph2": "s_ph2",
+             "ph4": "s_ph4", "ph6": "s_ph6", "lead": "s_low", "near": "s_high", "VDD": "vlogic", "VSS": "0"}
+    lines = [f".include {netlist}",
+             "vlogic vlogic 0 {vdd}",
+             "vbench vbench 0 {vdd}",
+             f"vs_ref s_ref_in 0 pulse(0 {{vdd}} 0 {edge}n {edge}n {half - edge:.5g}n {period_ns:.5g}n)",
+             f"vs_line s_line_in 0 pulse(0 {{vdd}} 0.1n {edge}n {edge}n {half - edge:.5g}n {period_ns:.5g}n)",
+             f"vs_ph2 s_ph2_in 0 pulse(0 {{vdd}} {0.1 + quarter:.5g}n {edge}n {edge}n {half - edge:.5g}n {period_ns:.5g}n)",
+             f"vs_ph4 s_ph4_in 0 pulse(0 {{vdd}} {0.1 + half:.5g}n {edge}n {edge}n {half - edge:.5g}n {period_ns:.5g}n)",
+             f"vs_ph6 s_ph6_in 0 pulse({{vdd}} 0 {0.1 + quarter:.5g}n {edge}n {edge}n {half - edge:.5g}n {period_ns:.5g}n)",
+             f"vs_cfg s_cfg_in 0 pulse(0 {{vdd}} 0.3n {edge}n {edge}n {5 - edge:.5g}n 10n)",
+             f"vs_rst s_rst_in 0 pwl(0 0 {2 * period_ns:.5g}n 0 {2 * period_ns + edge:.5g}n {{vdd}})",
+             "vs_high s_high_in 0 {vdd}",
+             "vs_low s_low_in 0 0"]
+    for name in ("ref", "line", "ph2", "ph4", "ph6", "cfg", "rst", "high", "low"):
+        lines.append(f"xb_{name} s_{name} s_{name}_in vbench 0 sg13g2_buf_1")
+    pins = []
+    for name in names:
+        if name in level:
+            pins.append(level[name])
+        elif name.startswith(("cfg_addr", "cfg_wdata", "cfg_write", "vctl_")):
+            pins.append("s_low")
+        else:
+            pins.append(f"out_{name}")
+            lines.append(f"c_{name} out_{name} 0 2f")
+    lines.append("xlogic " + " ".join(pins) + " levee_strobe_logic")
+    start = LOGIC_POWER_SETTLE_CYCLES * period_ns
+    stop = start + LOGIC_POWER_CYCLES * period_ns
+    lines += [".option method=trap",
+              f".meas tran logic_current avg i(vlogic) from={start:.6g}n to={stop:.6g}n",
+              f".tran {period_ns / LOGIC_POWER_STEPS:.5g}n {stop:.6g}n 0 {period_ns / LOGIC_POWER_STEPS:.5g}n"]
+    return "\n".join(lines)
+
+
+def logic_power(folder, period_ns, vdd):
+    """Logic power in W from a short run of its synthesised netlist on the kit's cells."""
+    out = Path(folder).resolve() / "logic"
+    done = subprocess.run([sys.executable, str(HERE / "logic" / "synthesis.py"), "--out", str(out)],
+                          capture_output=True, text=True)
+    netlist = out / "levee_strobe_logic.spice"
+    if done.returncode != 0 or not netlist.is_file():
+        raise spice.SimulationError(f"synthesis of the logic failed: {(done.stdout + done.stderr).strip()[-400:]}")
+    log = spice.run("logic_power", "synthesised logic at rate, locked-state inputs",
+                    logic_power_deck(netlist, period_ns, vdd))
+    return -spice.values(log)["logic_current"] * vdd
+
+
+# model comparison
+
+def side_runs(folder, fref_hz, band, step_band, found):
+    """The model's block benches and band step beside the loop deck, one deck at a time."""
+    try:
+        from model import edge, parameters
+    except ImportError as error:
+        found["model_error"] = f"model not available: {error}"
+        edge = parameters = None
+    thread = threading.Thread(target=side_steps, args=(edge, parameters, folder, fref_hz, band, step_band, found))
+    thread.start()
+    return thread
+
+
+def side_steps(edge, parameters, folder, fref_hz, band, step_band, found):
+    if parameters is not None:
+        try:
+            parameters.PARALLEL_RUNS = 1
+            loop_parameters = parameters.measure(folder / "model")
+            found["cycles"] = edge.band_step_settling_cycles(loop_parameters, fref_hz, band, step_band)
+        except Exception as error:  # noqa: BLE001 - reported as a failed figure
+            found["model_error"] = f"{type(error).__name__}: {error}"
 
 
 def main():
@@ -63,43 +298,129 @@ def main():
     if not (fref_mhz > 0 and vdd > 0):
         raise SystemExit("SIGNOFF_FREF_MHZ and SIGNOFF_VDD must be set")
     period_ns = 1e3 / fref_mhz
+    period = period_ns * 1e-9
+    folder = Path(spice.work_folder())
     table = preset.read_table((spice.ROOT / "rtl" / "preset_table.svh").read_text())
 
+    # preset band from the ring
     ring_hz = ring_run(period_ns, vdd)
     ratio = ring_hz / (fref_mhz * 1e6)
     band, beyond = preset.band_for_ratio(ratio, table)
     print(f"ring at band {RING_BAND}: {ring_hz / 1e6:.2f} MHz, ratio {ratio:.4f} to the reference")
     print(f"preset picks band {band}" + (" (ratio beyond the table)" if beyond else "")
           + f" from thresholds {', '.join(f'{value:.4f}' for value in table.thresholds)}")
-    step_band = band + 1 if band < CENTRE_BAND else band - 1
-    print(f"band step while locked: {band} to {step_band}, toward the middle of the band range")
 
-    log, vctl_release, step = dll_run(period_ns, vdd, band, step_band)
-    trace = stimulus.read_data(Path(spice.work_folder()) / "loop.dat")
+    # delay gain of the preset band and the reach of its neighbours
+    vctls = window_points(vdd)
+    neighbours = [candidate for candidate in (band - 1, band + 1) if 0 <= candidate <= 7]
+    points = [(band, vctl) for vctl in vctls] + [(other, vctl) for other in neighbours for vctl in (vctls[0], vctls[-1])]
+    delays, pump = line_gain(period_ns, vdd, points)
+    half = period / 2
+    ends = (vctls[0], vctls[-1])
+    def margin(other):
+        low, high = (delays[(other, v)] for v in ends)
+        if not min(low, high) <= half <= max(low, high):
+            return -1.0
+        share = (low - half) / (low - high)
+        return min(share, 1 - share)
+    lock_at = lock_vctl(delays, band, vctls, half)
+    if lock_at is None:
+        raise measure.MeasurementError(f"band {band} does not reach {fref_mhz:g} MHz inside the window")
+    step_band, toward = step_band_toward_vmid(band, lock_at, vdd, margin)
+    middle, sensitivity, linear = linear_bandwidths(delays, pump, band, vctls, LOOP_CAPACITANCE_F)
+    kdl = np.interp(lock_at, middle, sensitivity) * half
+    print(f"band {band} locks at vctl {lock_at:.3f} V by its delay, K_DL {kdl * 1e12:.0f} ps/V there")
+    print("linear bandwidth I_cp K_DL f / (2 pi C) across the window, C = 1.2 pF: "
+          + ", ".join(f"{value / 1e6:.2f} MHz at {point:.3f} V" for point, value in zip(middle, linear)))
+    print(f"band step while locked: {band} to {step_band}"
+          + (", toward vmid" if toward else ", away from vmid because the band toward it locks too near the window end"))
+
+    # model of the same band step, beside the transistor run
+    found = {}
+    typical_600 = os.environ.get("SIGNOFF_CORNER") == "typical" and abs(fref_mhz - 600) < 1
+    side = side_runs(folder, fref_mhz * 1e6, band, step_band, found)
+
+    log, watched = dll_run(period_ns, vdd, band, step_band)
+    trace = stimulus.read_data(folder / "loop.dat")
+    logic = stimulus.read_logic(folder / "logic.dat")
+    if not watched:
+        print("tool: the top level has no vctl_low and vctl_high ports, so the logic sees vctl inside the window")
     time, vctl = trace["time"], trace["vctl"]
-    period = period_ns * 1e-9
+    release, step = events(logic, vdd, band, step_band, period)
     edges = stage_edges(time, trace["line"], trace["s4"], period)
-    spacing = phase_spacing(trace, step - HOLD_CYCLES * period, step - period, period)
-    lock, static = 0, 0.0
-    for name, (reference, errors) in edges.items():
-        before = errors[(reference > vctl_release) & (reference < step)]
-        lock = max(lock, measure.lock_cycles(before, final_cycles=HOLD_CYCLES))
-        static = max(static, measure.static_phase_error(before, final_cycles=HOLD_CYCLES))
-        print(f"stage 4 {name} edges: final mean {before[-HOLD_CYCLES:].mean() * 1e12:.2f} ps")
-    reference, errors = edges["falling"]
-    after = (reference > step) & np.isfinite(errors)
-    settle = measure.settling_time(reference[after], errors[after], step, final_count=SETTLED_CYCLES) / period
-    power = -spice.values(log)["ip_current"] * vdd * 1e3
 
+    figures, failures = {}, []
+
+    # lock and static error before the step
+    try:
+        settled, static = 0, 0.0
+        for name, (reference, errors) in edges.items():
+            usable = (reference > release) & (reference < step - 2 * period)
+            before = errors[usable]
+            if np.isfinite(before[-HOLD_CYCLES:]).sum() == HOLD_CYCLES:
+                drift = measure.final_drift(before, HOLD_CYCLES)
+                print(f"stage 4 {name} edges: final mean {before[-HOLD_CYCLES:].mean() * 1e12:.2f} ps, "
+                      f"moves {drift * 1e12:+.2f} ps over the last {HOLD_CYCLES} cycles")
+            window = per_cycle(time, vctl, reference[usable])
+            settled = max(settled, measure.lock_cycles(before, window, vdd, final_cycles=HOLD_CYCLES))
+            static = max(static, measure.static_phase_error(before, window, vdd, final_cycles=HOLD_CYCLES))
+        figures["static_phase_error_ps"] = f"{static * 1e12:.3f}"
+        reference, _ = edges["rising"]
+        usable = (reference > release) & (reference < step - 2 * period)
+        flag = (per_cycle(logic["time"], logic["d_lock"], reference[usable]) > vdd / 2).astype(int)
+        flagged = measure.flag_cycle(flag, final_cycles=HOLD_CYCLES)
+        print(f"error settled after {settled} cycles, lock flag up from cycle {flagged} and held to the step")
+        figures["lock_cycles"] = str(max(settled, flagged))
+    except measure.MeasurementError as error:
+        failures.append(f"lock before the step: {error}")
+
+    # band step
+    try:
+        reference, errors = edges["falling"]
+        after = (reference > step) & np.isfinite(errors)
+        settle = measure.settling_time(reference[after], errors[after], step, per_cycle(time, vctl, reference[after]),
+                                       vdd, final_count=SETTLED_CYCLES) / period
+        figures["step_settling_cycles"] = f"{settle:.2f}"
+        figures["bandwidth_mhz"] = f"{measure.bandwidth_hz(settle, fref_mhz * 1e6) / 1e6:.3f}"
+    except measure.MeasurementError as error:
+        settle = None
+        failures.append(f"band step: {error}")
+
+    codes = [per_cycle(logic["time"], logic[f"d_{name}"], [time[-1]])[0] > vdd / 2
+             for name in stimulus.LOGIC_OUTPUTS[7:31]]
+    expected = stimulus.interpolator_lines(0)
+    if any(level != bool(expected[name]) for name, level in zip(stimulus.LOGIC_OUTPUTS[7:31], codes)):
+        failures.append("the logic's interpolator lines are not those of code 0")
+    power = -spice.values(log)["ip_current"] * vdd * 1e3
+    spacing = phase_spacing(trace, step - HOLD_CYCLES * period, step - 2 * period, period)
+
+    side.join()
+    for line in failures:
+        print(f"loop bench: {line}, so its figures are not printed")
     print(f"ring_ratio = {ratio:.6f}")
     print(f"preset_band = {band}")
-    print(f"lock_cycles = {lock}")
-    print(f"static_phase_error_ps = {static * 1e12:.3f}")
-    print(f"step_settling_cycles = {settle:.2f}")
+    print(f"step_band = {step_band}")
+    for name in ("lock_cycles", "static_phase_error_ps", "step_settling_cycles", "bandwidth_mhz"):
+        if name in figures:
+            print(f"{name} = {figures[name]}")
+    print(f"linear_bandwidth_low_mhz = {linear.min() / 1e6:.3f}")
+    print(f"linear_bandwidth_high_mhz = {linear.max() / 1e6:.3f}")
+    print(f"delay_gain_ps_per_v = {abs(kdl) * 1e12:.1f}")
+    print(f"pump_current_ua = {np.interp(lock_at, sorted(pump), [min(pump[key].values()) for key in sorted(pump)]) * 1e6:.2f}")
     print(f"analog_power_mw = {power:.4f}")
+    if typical_600:
+        print("power_mw not measured: the transistor run of the synthesised logic (benches/loop.py "
+              "--logic-power) takes longer than the bench's minutes")
     print(f"spacing_systematic_ps = {spacing * 1e12:.3f}")
-    print(f"vctl_locked_v = {np.interp(step, time, vctl):.4f}")
-    stimulus.write_trace(Path(spice.work_folder()) / "lock_trace.csv", edges, time, vctl, vctl_release)
+    print(f"vctl_locked_v = {np.interp(step - period, time, vctl):.4f}")
+    if "cycles" in found and settle is not None:
+        model_cycles = found["cycles"]
+        print(f"model_step_settling_cycles = {model_cycles:.2f}")
+        print(f"settling_error_pct = {100 * abs(model_cycles - settle) / settle:.3f}")
+    else:
+        print(f"model comparison failed, settling_error_pct not measured: "
+              f"{found.get('model_error', 'no transistor settling' if settle is None else 'no result')}")
+    stimulus.write_trace(folder / "lock_trace.csv", edges, time, vctl, release)
 
 
 def phase_spacing(trace, start, stop, period):
@@ -122,9 +443,19 @@ def stage_edges(time, line, last, period):
         found[edge] = (reference, measure.phase_errors(reference, measure.crossing_times(time, last, zero, edge)))
     return found
 
+
+def logic_power_main():
+    """The logic's power alone at the corner and rate of the environment, outside the loop bench."""
+    fref_mhz = float(os.environ.get("SIGNOFF_FREF_MHZ", "600"))
+    vdd = float(os.environ.get("SIGNOFF_VDD", "0"))
+    if not vdd > 0:
+        raise SystemExit("SIGNOFF_VDD must be set")
+    print(f"logic_power_mw = {logic_power(spice.work_folder(), 1e3 / fref_mhz, vdd) * 1e3:.4f}")
+
+
 if __name__ == "__main__":
     try:
-        main()
+        logic_power_main() if sys.argv[1:] == ["--logic-power"] else main()
     except (OSError, ValueError, spice.SimulationError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -13,6 +13,16 @@ EDGE_PS = 100.0
 CONTROL_EDGE_PS = 50.0
 TRACED_PAIRS = ("lin", "s1", "s2", "s3", "s4")
 TRACED = ("line", "s1", "s2", "s3", "s4", "vctl", "supply")
+LOGIC_INPUTS = ("clk_ref", "clk_line", "ph2", "ph4", "ph6", "lead", "near", "vctl_low", "vctl_high")
+LOGIC_OUTPUTS = ("bias_en", "ring", "band2", "band1", "band0", "preset", "rst",
+                 "sela3", "sela2", "sela1", "sela0", "selb3", "selb2", "selb1", "selb0",
+                 *(f"w{index}" for index in range(15, -1, -1)), "lock", "loss_of_lock", "cal_fail")
+LOGIC_BUFFERED = ("ring", "band2", "band1", "band0", "preset", "rst")
+LOGIC_TRACED = ("preset", "rst", "band2", "band1", "band0", "d_lock", "d_loss_of_lock", "d_cal_fail", "d_bias_en")
+BRIDGE_DELAY_PS = 1
+POWER_ON_NS = 2.0
+PROBES = ("xline.vpl", "xline.nbias", "xline.pfine", "xline.nfine", "xcp.vbp", "xcp.rep", "xcp.dummy",
+          "vmid", "vsw", "xbias.vref", "xbias.pgate")
 
 
 @dataclasses.dataclass
@@ -74,7 +84,7 @@ def top_instance(controls):
     weights = " ".join(tie[f"w{index}"] for index in range(15, -1, -1))
     return [f"xtop vip 0 en clkp clkn ring band2 band1 band0 preset rst {select}",
             f"+ {weights}",
-            "+ clk_ref clk_line ph2 ph4 ph6 lead near strobe strobeb levee_strobe"]
+            "+ clk_ref clk_line ph2 ph4 ph6 lead near strobe strobeb vctl_low vctl_high levee_strobe"]
 
 
 def clock_lines(period_ns):
@@ -109,21 +119,99 @@ def load_lines():
     return lines
 
 
-def loop_deck(period_ns, vdd, controls, stop_ns, step_ns, data, power_window=None):
+def monitored(controls):
+    """True when the top level brings out the vctl monitor's flags."""
+    ports = " ".join(top_instance(controls)).split()
+    return "vctl_low" in ports and "vctl_high" in ports
+
+
+def logic_lines(vdd, program, watch_monitor):
+    """The logic through d_cosim on Icarus, its control outputs through kit buffers.
+
+    The interpolator lines stay on the tie cells, because the code is never written here. The
+    logic's own interpolator lines go to unloaded nodes and are checked after the run.
+    """
+    # one threshold, because a bridge output passes through unknown between two, and 0 to x to 1
+    # is two rising edges to every flip-flop behind it
+    low = high = vdd / 2
+    inputs = [name if watch_monitor or not name.startswith("vctl_") else "tie_low" for name in LOGIC_INPUTS]
+    lines = ["* logic on Icarus",
+             f'.model logic_model d_cosim simulation="ivlng" sim_args=["{program}"]',
+             f".model to_logic adc_bridge(in_low={low:.4g} in_high={high:.4g} "
+             f"rise_delay={BRIDGE_DELAY_PS}p fall_delay={BRIDGE_DELAY_PS}p)",
+             f".model from_logic dac_bridge(out_low=0 out_high={vdd:.4g} t_rise={CONTROL_EDGE_PS:g}p "
+             f"t_fall={CONTROL_EDGE_PS:g}p)",
+             "a_in [" + " ".join(inputs) + "] [" + " ".join(f"d_{name}" for name in LOGIC_INPUTS) + "] to_logic",
+             "a_logic [" + " ".join(f"d_{name}" for name in LOGIC_INPUTS) + "] ["
+             + " ".join(f"q_{name}" for name in LOGIC_OUTPUTS) + "] logic_model",
+             "a_out [" + " ".join(f"q_{name}" for name in LOGIC_OUTPUTS) + "] ["
+             + " ".join(f"s_{name}" if name in LOGIC_BUFFERED else f"d_{name}" for name in LOGIC_OUTPUTS)
+             + "] from_logic"]
+    # d_cosim outputs are low until the logic's first event, so the detector reset and the preset
+    # are also held by a power-on pulse; otherwise the pump runs free at the operating point
+    lines.append(f"vs_por s_por 0 pwl(0 {vdd:.4g} {POWER_ON_NS}n {vdd:.4g} {POWER_ON_NS + CONTROL_EDGE_PS / 1e3:.4g}n 0)")
+    for name in LOGIC_BUFFERED:
+        if name in ("preset", "rst"):
+            lines.append(f"xb_{name} {name} s_{name} s_por vbench 0 sg13g2_or2_1")
+        else:
+            lines.append(f"xb_{name} {name} s_{name} vbench 0 sg13g2_buf_1")
+    lines += ["vs_high s_high 0 {vdd}",
+              "xb_high tie_high s_high vbench 0 sg13g2_buf_1",
+              "vs_low s_low 0 0",
+              "xb_low tie_low s_low vbench 0 sg13g2_buf_1",
+              "xb_en en s_high vbench 0 sg13g2_buf_1"]
+    return lines
+
+
+def logic_deck(period_ns, vdd, program, stop_ns, step_ns, data, power_window=None):
+    """The loop deck with the logic acting in it; the code stays 0."""
+    controls = Controls(vdd, ring=[(0, 0)], preset=[(0, 1)], rst=[(0, 1)], band=[(0, 4)])
+    watch = monitored(controls)
+    body = loop_deck(period_ns, vdd, controls, stop_ns, step_ns, data, power_window,
+                     control_lines=logic_lines(vdd, program, watch),
+                     extra_data=("logic.dat", [f"v({name})" for name in LOGIC_TRACED]
+                                 + [f"v(d_{name})" for name in LOGIC_OUTPUTS[7:31]]))
+    return body, watch
+
+
+def read_logic(path):
+    """Columns of the logic trace by name."""
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path} was not written")
+    table = np.loadtxt(path)
+    names = list(LOGIC_TRACED) + [f"d_{name}" for name in LOGIC_OUTPUTS[7:31]]
+    if table.ndim != 2 or table.shape[1] != 2 * len(names) or len(table) < 100:
+        raise ValueError(f"{path} has {table.shape} values, not {len(names)} time-value pairs")
+    columns = {"time": table[:, 0]}
+    columns |= {name: table[:, 2 * index + 1] for index, name in enumerate(names)}
+    return columns
+
+
+def loop_deck(period_ns, vdd, controls, stop_ns, step_ns, data, power_window=None, control_lines=None,
+              extra_data=None):
     lines = [f".include {ROOT}/analog/levee_strobe.spice",
              ".option method=trap",
              "vip vip 0 {vdd}",
              "vbench vbench 0 {vdd}"]
-    lines += clock_lines(period_ns) + controls_text(controls) + top_instance(controls) + load_lines()
+    lines += clock_lines(period_ns) + (control_lines or controls_text(controls))
+    lines += top_instance(controls) + load_lines()
     if power_window:
         start, stop = power_window
         lines.append(f".meas tran ip_current avg i(vip) from={start:.6g}n to={stop:.6g}n")
     lines += [f".tran {step_ns:.5g}n {stop_ns:.5g}n 0 {step_ns:.5g}n",
-              ".control",
-              "run",
+              ".control"]
+    # ngspice cuts trtol from 7 to 1 for the whole circuit once an XSPICE device is present, which
+    # made the loop run 1.6 times longer; the analog blocks keep the control of the other benches
+    if control_lines:
+        lines.append("set xtrtol=7")
+    lines += ["run",
               f"wrdata {data} " + " ".join(f"v(xtop.{node}p)-v(xtop.{node}n)" for node in TRACED_PAIRS)
               + " v(xtop.vctl) i(vip)",
-              ".endc"]
+              "wrdata probes.dat " + " ".join(f"v(xtop.{node})" for node in PROBES)]
+    if extra_data:
+        lines.append(f"wrdata {extra_data[0]} " + " ".join(extra_data[1]))
+    lines.append(".endc")
     return "\n".join(lines)
 
 
