@@ -1,4 +1,4 @@
-.subckt bias vdd vss en ib_rx ib_line ib_int ib_cp vsw vmid
+.subckt bias vdd vss en ib_rx ib_line ib_int ib_cp vsw vmid vwin_low vwin_high
 
 * divider, six equal units
 xdiv1 vdd upper vss rppd w=1u l=155u ; 40 kohm unit, 5 uA through the string
@@ -13,6 +13,11 @@ xdiv6 lower vss vss rppd w=1u l=155u
 xcsw vdd vsw cap_cmim w=50u l=50u ; 3.7 pF
 xcref vref vss cap_cmim w=36u l=36u ; 1.9 pF
 xcmid vmid vss cap_cmim w=26u l=26u ; 1 pF
+
+* window references for the vctl monitor, vdd/3 and 2 vdd/3
+* The taps pass through resistors so that comparator kickback stays off vsw and the amplifier input.
+xwinlow vref vwin_low vss rppd w=0.5u l=40u ; about 20 kohm, carries no current
+xwinhigh vsw vwin_high vss rppd w=0.5u l=40u ; as xwinlow
 
 * reference resistor, two units in parallel
 xref1 sense vss vss rppd w=1u l=155u ; same unit as the divider, so 20 uA is (vdd/3)/20 kohm

@@ -10,7 +10,7 @@ vripple vdd supply sin(0 10m 50meg 4u)
 ven en_in 0 pwl(0 0 100n {vdd} 2u {vdd} 2.05u 0 3u 0 3.05u {vdd})
 xen en en_in vdd 0 sg13g2_buf_1
 
-xdut vdd 0 en ib_rx ib_line ib_int ib_cp vsw vmid bias
+xdut vdd 0 en ib_rx ib_line ib_int ib_cp vsw vmid vwin_low vwin_high bias
 
 * consumer diodes from 0.38 to 0.6 V, behind current sensors
 vmrx ib_rx load_rx 0
