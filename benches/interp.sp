@@ -7,7 +7,7 @@ interpolator strobe delay against code at 600 MHz
 .param tstep={tper/100}
 .param tstop={tstart+5*tper}
 .include ../analog/interp.spice
-.include ../analog/cml2cmos.spice
+.include ../analog/cml2cmos_strobe.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * code to selector and thermometer bits
@@ -103,7 +103,7 @@ coutp outp vss 20f ; wire estimate, 100 um strobe route
 coutn outn vss 20f ; wire estimate, 100 um strobe route
 
 * strobe converter and samplers at the lane
-xlane vdd vss outp outn strobe strobeb cml2cmos
+xlane vdd vss outp outn strobe strobeb cml2cmos_strobe
 xff1 q1 strobe vss vdd vdd vss sg13g2_dfrbpq_1
 xff2 q2 strobe vss vdd vdd vss sg13g2_dfrbpq_1
 cstrobe strobe vss 10f ; wire estimate
