@@ -31,18 +31,24 @@ xnfine nfine nfine vss vss sg13_lv_nmos w=3u l=1u ng=2 ; 1:1 mirror
 xnfineout nbias nfine vss vss sg13_lv_nmos w=3u l=1u ng=2
 
 * fixed share of the unit current
-xfixed nbias pbias vdd vdd sg13_lv_pmos w=10.8u l=1u ng=6 ; 2.7 times pbias, 54 uA, the fine branches add the rest at vmid
+* The fixed share copies a filtered pbias. The 0.5 MHz pole keeps the thermal noise of the ib input
+* chain out of the tails, and vctl does not pass through it, so the loop keeps its bandwidth.
+* pquiet settles in about 1 us after the bias is enabled, well inside the range check ahead of the ring count.
+xpfilter1 pbias pfilter vss rppd w=0.5u l=155u ; 80 kohm
+xpfilter2 pfilter pquiet vss rppd w=0.5u l=155u ; 80 kohm, 160 kohm in all
+xpquiet vdd pquiet cap_cmim w=36u l=36u ; 1.9 pF to vdd, so vsg holds under supply ripple
+xfixed nbias pquiet vdd vdd sg13_lv_pmos w=10.8u l=1u ng=6 ; 2.7 times pbias, 54 uA, the fine branches add the rest at vmid
 
 * unit diode, band2 low adds the second segment
 xunit nbias nbias vss vss sg13_lv_nmos w=9u l=0.5u ng=9 ; nine 0.5 um units, the same finger as the tails
 xunit2 nbias gate2 vss vss sg13_lv_nmos w=13u l=0.5u ng=13 ; thirteen units, band2 low divides every tail by 2.44
 
 * band gate switches
-xon0 gate0 band0 nbias vss sg13_lv_nmos w=1u l=0.13u ng=1 ; passes nbias at about 0.8 V of vgs, settles the finger gates in a few ns
+xon0 gate0 band0 nbias vss sg13_lv_nmos w=4u l=0.13u ng=2 ; passes nbias at about 0.8 V of vgs, wide because its channel noise reaches every tail of the band
 xoff0 gate0 band0b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; holds unused fingers off
-xon1 gate1 band1 nbias vss sg13_lv_nmos w=1u l=0.13u ng=1
+xon1 gate1 band1 nbias vss sg13_lv_nmos w=4u l=0.13u ng=2
 xoff1 gate1 band1b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xon2 gate2 band2b nbias vss sg13_lv_nmos w=1u l=0.13u ng=1
+xon2 gate2 band2b nbias vss sg13_lv_nmos w=4u l=0.13u ng=2
 xoff2 gate2 band2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * selector inputs
@@ -164,7 +170,7 @@ xshiftrepbias replow ib vss vss sg13_lv_nmos w=2u l=1u ng=1 ; 10 uA from ib
 xshiftswbias swlow ib vss vss sg13_lv_nmos w=2u l=1u ng=1
 
 * replica amplifier
-xamptail amptail pbias vdd vdd sg13_lv_pmos w=4u l=1u ng=2 ; 20 uA from pbias
+xamptail amptail pquiet vdd vdd sg13_lv_pmos w=4u l=1u ng=2 ; 20 uA from the filtered pbias
 xampin mirror replow amptail amptail sg13_lv_pmos w=4u l=1u ng=2 ; long for dc gain
 xampref vpl swlow amptail amptail sg13_lv_pmos w=4u l=1u ng=2
 xampmirror mirror mirror vss vss sg13_lv_nmos w=4u l=1u ng=2 ; wide, so that vpl can fall below 0.2 V

@@ -207,8 +207,8 @@ def per_cycle(time, values, moments):
 
 # logic power
 
-LOGIC_POWER_SETTLE_CYCLES = 8
-LOGIC_POWER_CYCLES = 8
+LOGIC_POWER_SETTLE_CYCLES = 3
+LOGIC_POWER_CYCLES = 6
 LOGIC_POWER_STEPS = 10
 
 
@@ -249,7 +249,8 @@ def logic_power_deck(netlist, period_ns, vdd):
     lines.append("xlogic " + " ".join(pins) + " levee_strobe_logic")
     start = LOGIC_POWER_SETTLE_CYCLES * period_ns
     stop = start + LOGIC_POWER_CYCLES * period_ns
-    lines += [".option method=trap",
+    # KLU, because 2,236 cells of PSP devices take about twice as long with the default solver
+    lines += [".option method=trap klu",
               f".meas tran logic_current avg i(vlogic) from={start:.6g}n to={stop:.6g}n",
               f".tran {period_ns / LOGIC_POWER_STEPS:.5g}n {stop:.6g}n 0 {period_ns / LOGIC_POWER_STEPS:.5g}n"]
     return "\n".join(lines)
@@ -270,16 +271,26 @@ def logic_power(folder, period_ns, vdd):
 
 # model comparison
 
-def side_runs(folder, fref_hz, band, step_band, found):
-    """The model's block benches and band step beside the loop deck, one deck at a time."""
+def side_runs(folder, fref_hz, band, step_band, found, logic_vdd=None):
+    """The model's block benches and band step, and the logic's power where asked, beside the loop deck."""
     try:
         from model import edge, parameters
     except ImportError as error:
         found["model_error"] = f"model not available: {error}"
         edge = parameters = None
-    thread = threading.Thread(target=side_steps, args=(edge, parameters, folder, fref_hz, band, step_band, found))
-    thread.start()
-    return thread
+    threads = [threading.Thread(target=side_steps, args=(edge, parameters, folder, fref_hz, band, step_band, found))]
+    if logic_vdd is not None:
+        threads.append(threading.Thread(target=logic_step, args=(folder, fref_hz, logic_vdd, found)))
+    for thread in threads:
+        thread.start()
+    return threads
+
+
+def logic_step(folder, fref_hz, vdd, found):
+    try:
+        found["logic_w"] = logic_power(folder, 1e9 / fref_hz, vdd)
+    except (OSError, ValueError, spice.SimulationError) as error:
+        found["logic_error"] = f"{type(error).__name__}: {error}"
 
 
 def side_steps(edge, parameters, folder, fref_hz, band, step_band, found):
@@ -326,7 +337,13 @@ def main():
     lock_at = lock_vctl(delays, band, vctls, half)
     if lock_at is None:
         raise measure.MeasurementError(f"band {band} does not reach {fref_mhz:g} MHz inside the window")
-    step_band, toward = step_band_toward_vmid(band, lock_at, vdd, margin)
+    try:
+        step_band, toward = step_band_toward_vmid(band, lock_at, vdd, margin)
+    except measure.MeasurementError as error:
+        # At the ends of the range only the preset band may reach the reference. The step is then
+        # still made, so the lock before it is measured, and its settling is refused.
+        step_band, toward = max(neighbours, key=margin), False
+        print(f"{error}, so the step to band {step_band} cannot settle and only the lock before it is measured")
     middle, sensitivity, linear = linear_bandwidths(delays, pump, band, vctls, LOOP_CAPACITANCE_F)
     kdl = np.interp(lock_at, middle, sensitivity) * half
     print(f"band {band} locks at vctl {lock_at:.3f} V by its delay, K_DL {kdl * 1e12:.0f} ps/V there")
@@ -338,7 +355,7 @@ def main():
     # model of the same band step, beside the transistor run
     found = {}
     typical_600 = os.environ.get("SIGNOFF_CORNER") == "typical" and abs(fref_mhz - 600) < 1
-    side = side_runs(folder, fref_mhz * 1e6, band, step_band, found)
+    side = side_runs(folder, fref_mhz * 1e6, band, step_band, found, logic_vdd=vdd if typical_600 else None)
 
     log, watched = dll_run(period_ns, vdd, band, step_band)
     trace = stimulus.read_data(folder / "loop.dat")
@@ -394,7 +411,8 @@ def main():
     power = -spice.values(log)["ip_current"] * vdd * 1e3
     spacing = phase_spacing(trace, step - HOLD_CYCLES * period, step - 2 * period, period)
 
-    side.join()
+    for thread in side:
+        thread.join()
     for line in failures:
         print(f"loop bench: {line}, so its figures are not printed")
     print(f"ring_ratio = {ratio:.6f}")
@@ -408,9 +426,11 @@ def main():
     print(f"delay_gain_ps_per_v = {abs(kdl) * 1e12:.1f}")
     print(f"pump_current_ua = {np.interp(lock_at, sorted(pump), [min(pump[key].values()) for key in sorted(pump)]) * 1e6:.2f}")
     print(f"analog_power_mw = {power:.4f}")
-    if typical_600:
-        print("power_mw not measured: the transistor run of the synthesised logic (benches/loop.py "
-              "--logic-power) takes longer than the bench's minutes")
+    if typical_600 and "logic_w" in found:
+        print(f"logic_power_mw = {found['logic_w'] * 1e3:.4f}")
+        print(f"power_mw = {power + found['logic_w'] * 1e3:.4f}")
+    elif typical_600:
+        print(f"power_mw not measured: the transistor run of the synthesised logic failed: {found.get('logic_error', 'no result')}")
     print(f"spacing_systematic_ps = {spacing * 1e12:.3f}")
     print(f"vctl_locked_v = {np.interp(step - period, time, vctl):.4f}")
     if "cycles" in found and settle is not None:

@@ -2,6 +2,7 @@ line, receiver, interpolator and converter noise at the crossing, and the slopes
 
 .control
 set noaskquit
+set filetype=ascii
 option itl1=1000 gminsteps=50
 alter vcode2 dc = BAND_BIT2
 alter vcode1 dc = BAND_BIT1
@@ -33,30 +34,35 @@ alter @vclockn[pulse] = [ 0.9 0.9 0 100p 100p 1n 2n ]
 noise v(inp,inn) vcontrol dec 10 1e3 1e11 1
 setplot noise1
 wrdata spectrum_rx.txt onoise_spectrum
+write sources_rx.raw
 setplot noise2
 print all > totals_rx.txt
 
 noise v(linp,linn) vcontrol dec 10 1e3 1e11 1
 setplot noise3
 wrdata spectrum_selector.txt onoise_spectrum
+write sources_selector.raw
 setplot noise4
 print all > totals_selector.txt
 
 noise v(s2p,s2n) vcontrol dec 10 1e3 1e11 1
 setplot noise5
 wrdata spectrum_stage.txt onoise_spectrum
+write sources_stage.raw
 setplot noise6
 print all > totals_stage.txt
 
 noise v(lanep,lanen) vcontrol dec 10 1e3 1e11 1
 setplot noise7
 wrdata spectrum_interp.txt onoise_spectrum
+write sources_interp.raw
 setplot noise8
 print all > totals_interp.txt
 
 noise v(clk_ref) vcontrol dec 10 1e3 1e11 1
 setplot noise9
 wrdata spectrum_converter.txt onoise_spectrum
+write sources_converter.raw
 setplot noise10
 print all > totals_converter.txt
 
@@ -64,6 +70,7 @@ print all > totals_converter.txt
 noise v(xline.tail2) vcontrol dec 10 1e3 1e11 1
 setplot noise11
 wrdata spectrum_tail.txt onoise_spectrum inoise_spectrum
+write sources_tail.raw
 setplot noise12
 print all > totals_tail.txt
 echo "noise runs done"

@@ -75,6 +75,24 @@ Sweep lost band 0 at the slow corner
    rate, stage 4 lost its swing and the bench printed no delay. The sweep now starts band 0 at
    250 MHz and repeats a run that loses an edge at a 1.5 times longer period.
 
+Stage 1 slow against the taps
+   Stage 1 ran about 3.4 ps slow at typical and 4.3 ps at slow, because the selector swings
+   246 mV against 192 mV at a stage output, and the MIM loads on the line input and the dummy
+   stage moved 10 % with the passive corner while the tap loads are transistor gates. Removing
+   the selector capacitor gave 0.82 ps of systematic spacing but sped c_pd up by 12 ps against
+   c_fb, a selector tail cut to two thirds gave 6.4 ps, and one raised by a third gave 7.7 ps.
+   A selector tail 9 % wider with nMOS gate loads (2/0.9 um on the selector, 8/1.3 um on the
+   dummy stage) gives 0.99, 0.88 and 1.91 ps at the typical, slow and fast corners (``spacing``
+   bench without mismatch, 600 MHz).
+
+Stage duty skew under mismatch
+   With fixed-seed mismatch at 600 MHz the eight-phase spacing error is 9.6 to 63.6 ps over ten
+   samples, because each stage skews its rising against its falling edge by 14.3 ps rms. At the
+   measured crossing slope of 0.68 mV/ps that is about 5 mV of offset a stage, against the
+   2.7 mV that the input pairs alone give. This is not fixed. An ideal duty servo on the
+   selector, estimated from the measured edges and not simulated, would still leave six of ten
+   samples over 15 ps.
+
 Receiver
 --------
 
@@ -111,6 +129,13 @@ Constant-gm tail
    A constant-gm tail gave delays of 235 to 378 ps and a ripple shift of 5.7 to 9.4 ps at the
    typical and slow corners. The supply sensitivity follows the total delay more than the tail
    current, so the converter was made faster instead.
+
+Dummy loads as whole converters
+   Twelve whole converters, four of them dummy loads on s1 and s3, drew 4.0 mW at typical and
+   600 MHz. The dummies are now the converter's input amplifiers alone (``cml_dummy``), the strobe
+   keeps its own converter (``cml2cmos_strobe``), and the logic and detector converters run at
+   about 100 uA. A first tail of 0.5/4 um drew 130 to 145 uA a converter (2.15 mW in all), and
+   0.5/7.5 um gives 1.58 mW for all converters and dummies.
 
 Detector and pump
 -----------------
@@ -150,6 +175,43 @@ Late lead decision
    output was too late because up had already been reset. A long-channel first clock inverter
    moved the decision point to between -10 and 0 ps.
 
+Slow release retimer
+   The first retimer released rst through two clock inverters, a slave gate, a nor and an
+   inverter that drove eight reset inputs, 261 ps after the falling ref edge at typical, so a
+   feedback edge 208 ps after that edge was missed. The slave now takes ref on its pMOS gate and
+   drives the reset path directly, and the release comes 92 to 175 ps after the edge.
+
+Near window loading the flip-flops
+   Window flip-flops hung on ui and di slowed ui by 15 ps and collapsed the up pulse at the pump.
+   The window now runs from copies of ui and di made from yu and yd. A long-channel delay
+   inverter driving the transmission gates directly never flipped the master, so a sharp
+   inverter pair follows it, and a delay inverter of 0.38 um gives a window of about 20 ps at
+   fast and 50 ps at slow.
+
+Unequal detector inputs
+   The retimer's clock gates on ref with a rough dummy on fb skewed c_pd against c_fb by 2.5 ps.
+   An exact copy of the retimer clocked by fb brings the skew to 0.001 ps.
+
+Dummy switches driven from the detector's complements
+   The detector's up and dnb inverters follow upb and dn by 60 to 80 ps, most of a 100 ps reset
+   pulse, so the dummy and vctl switches conducted together. The pump now makes its own
+   complements, which halves the zero-offset charge at typical.
+
+Pump current into vmid during preset
+   vmid jumped to 0.787 V at 5 ns and took about 1 us to recover, which moved vsw, the window
+   references and the reference current under the loop. The d_cosim outputs are low at the
+   operating point, so preset and rst were low and the pump ran free, and during the 8 preset
+   cycles the detector's pulses went into vmid, a tap of the reference divider. The bench now
+   ORs a power-on pulse into preset and rst, and the pump steers its current into the dummy while
+   preset is high.
+
+Gated pump inputs against the detector's drivers
+   The gates added on upb and dn for the preset steering load the detector's output drivers more
+   than they were sized for. The up and dn pulses grew to 133 and 117 ps at typical and 178 and
+   150 ps at slow, and the zero of the net charge moved from about 5 ps to -21.0 and -26.7 ps
+   (``pfd_cp`` bench). This is not fixed. The static phase error at slow and 300 MHz rose to
+   36.1 ps in the loop bench.
+
 Interpolator
 ------------
 
@@ -168,6 +230,25 @@ Fixed delay taken up by the gate-resistance term
    came back as R_g K of 352 and 436 ohm instead of 310 ohm. The fit keeps an offset term only
    when the rms error is above 0.5 % and the offset at least halves it, and the fitted R_g K is
    compared with the drawn gate resistance only under that condition.
+
+Equation (15) alone over the window
+   With one C and R_g K the fit left 5.1 to 5.6 % rms and 16 to 21 % worst error over the vctl
+   window. The delay grows only 12 to 14 % for 1.65 times the forced swing, and bands 0 to 3 run
+   about 10 % slower than bands 4 to 7 at the same tail current. The junction swing term of
+   section III gave 3.07 % rms with each load half fitted on its own, and a fixed offset 3.27 %.
+   Each load half is now fitted on its own with a fixed charge added to V_sw C, which gives 1.7
+   to 1.9 % rms and 5.3 to 5.9 % worst error.
+
+Swing sweep at the circuit defaults
+   The swing deck set its band, vctl and clock before a loop of alterparam and reset, and reset
+   drops every alter, so it ran at the circuit's defaults. The alters now follow each reset, and
+   every swing point runs at its own lock rate.
+
+Sweep points accepted unconverged
+   Each sweep point was rerun at T = 2D until the two agreed within 1 %, at most four runs, and
+   with dD/dT near 0.16 most points stopped at the limit. A Newton step on each repeat, a
+   prediction from the last two points and 4.5-period runs converge in 60 runs for 56 points, in
+   about 3 minutes a corner.
 
 Closed loop
 -----------
@@ -196,3 +277,73 @@ Loop runs too long for CI
    the converter outputs took a third of the run time, so kit inverters of the same pin
    capacitance now stand for them, and the run was cut to 72 cycles for lock, 64 to hold and
    120 after the band step. A lock later than 72 cycles is reported as no lock.
+
+Band step into a band that cannot reach the reference
+   The first loop's 15 MHz bandwidth at fast and 600 MHz came from a step into band 3, which does
+   not reach 600 MHz inside the window, so vctl ran out of the window and the short settling was
+   not a bandwidth. The step now goes toward vmid and needs a tenth of the window of margin in the
+   target band, and the settling and lock measurements refuse a run whose vctl leaves the window
+   or whose error still moves over its last cycles.
+
+Logic clocked twice through the bridges
+   With two different adc_bridge thresholds every edge passes through an unknown state, and
+   0 to x to 1 is two rising edges in Verilog, so the whole logic was clocked twice. Equal
+   thresholds fix it.
+
+Transistor run of the synthesised logic
+   The synthesised logic (2236 kit cells) simulates at about 65 CPU-seconds per ns with KLU and
+   somewhat slower without it, so a 13 ns run at 600 MHz does not fit the loop bench, and the
+   power row stays pending. This is not fixed.
+
+Logic
+-----
+
+Ring closed with two edges in the line
+   Closing the ring straight from DLL mode with the line longer than half a period left two
+   edges in the loop, the ring ran at three times its frequency, and the count picked band 1 for
+   band 7. The line is now flushed for one core cycle at band 7 before the ring closes, and the
+   count runs at band 4 from the next core cycle.
+
+Endless harmonic restarts
+   With the line 1.6 times slow at 600 MHz even the band-7 line holds two edges when the ring
+   closes, and each restart repeated the same wrong count and harmonic lock without cal_fail. A
+   false lock now restarts calibration as a band search, and the fourth false lock without a lock
+   between sets cal_fail.
+
+Free-running clocks
+   The first synthesis had 481 flip-flops on free-running clocks, about 1.6 mW at 600 MHz. The
+   register bank, sequencer, interpolator lines, ring-count copy, code transfer and range counter
+   now run on clock gates (a falling-edge enable flip-flop and an AND, because the kit's latch
+   clock gate is dont_use). 444 flip-flops remain, and the free-running ones draw an estimated
+   0.74 mW from Liberty clock energy.
+
+Watchdog false trip
+   With the alive signal changing every two core cycles, a level could fall between two
+   register clock samples once the first synchroniser stage resolved late, and the watchdog
+   tripped about once in six starts at 550 MHz. Alive now changes every four core cycles, and
+   the range check waits for an old window to close before it counts.
+
+Edge model
+----------
+
+Ideal pump pulses
+   The model first charged vctl with the pump current times the pulse difference. The detector's
+   charge per comparison rises two to three times faster than that near zero error, so the model
+   carries the measured charge against error.
+
+Current noise referred through the tail node
+   Noise taken at the tail node and referred to vctl with ngspice's input referral rose without
+   bound above 1 GHz, because the gain from vctl to the tail falls above its pole, and pair and
+   load noise counted as current noise (188 ps). The low-frequency gain is used throughout, and
+   only the bias, the line's current path and the stage's own tail count there.
+
+Converter noise at its trip point
+   The output noise of a CMOS converter at its balanced point divided by its output slope gave
+   30 ps, because the small-signal gain there is huge. Only the converter's own sources are
+   counted, which gives 0.06 ps.
+
+Selector share from the lock rate
+   The selector share taken as 4 f_lock / f_ring - 4 put the model's ring off by the fit error at
+   band 4, which the preset reads directly. The share is now set so that the model's ring at
+   band 4 and vmid runs at the measured ring rate.
+

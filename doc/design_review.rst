@@ -126,3 +126,182 @@ the part's row stays in ``signoff/pending`` until it exists.
      - low
      - Calibration counters are clock-gated once locked, and the logic is allocated 1.2 mW.
      - The power row, which adds the logic's power once it is synthesised.
+
+Second review, after the first loop
+-----------------------------------
+
+The plan was read again against the requirements after the first transistor loop. Each case
+below was worked by hand against the first loop's figures, the plan was changed as stated, and
+no limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-16
+     - With a 250 ps near window, a line held at the top of its fine range and 100 ps long
+       gives a 200 ps up pulse, keeps near high and the right phase pattern, and is flagged as
+       locked with 2.5 times the static-phase-error limit.
+     - high
+     - A vctl monitor marks the ends of the usable range (vdd/3 and 2 vdd/3). Lock is acquired
+       only inside that window, and stuck lock is near low or vctl outside it for 256 cycles.
+       near accepts 20 ps and refuses 60 ps.
+     - The project's rows ``near_accept`` and ``near_refuse`` on ``pfd_near`` at every corner,
+       the ``vctl_monitor`` bench, the logic bench's case with a vctl end held and near high, and
+       the model bench's starts with residual errors of 40 to 170 ps at both window ends.
+   * - DR-17
+     - A schematic loop can pass the static-phase-error row while unequal routing of the p and n
+       sides of the real line moves falling edges against rising ones.
+     - high
+     - The line and its replica bias are drawn, with a configuration of kind analog, and every
+       bench that holds the line simulates the extracted netlist.
+     - Not built yet. The drawn line's locked limits file is copied, and the layout stands in
+       ``signoff/pending``.
+   * - DR-18
+     - A stage pole near 265 MHz leaves 46 % of its noise power above 300 MHz. Integrating only
+       up to 300 MHz prints about 3.1 ps for a true 5.0 ps.
+     - high
+     - Each block's noise is integrated over its whole bandwidth, folded at the edge rate into
+       0 to f_ref/2, shaped by the loop for the line's slow part, then limited to 1 to 300 MHz.
+     - ``tests/test_noise.py`` folds white noise through a known pole against its exact sampled
+       spectrum. ``model.rj_ps_rms`` at every corner.
+   * - DR-19
+     - A band search that ends at band 7 with the sign at vmid still pointing up sets cal_fail,
+       although a line 6 % slow still reaches 600 MHz with 1.4 % of fine control.
+     - high
+     - An end band with an outward sign runs in closed loop, and cal_fail is set only if vctl
+       then leaves the window.
+     - The logic bench's end-band cases at 300 and 600 MHz, and the model bench's calibrations
+       with the line scaled by plus and minus 6 %, where any cal_fail inside the range counts.
+   * - DR-20
+     - At 600 MHz with the line short by T/8, a release of the detector reset from a logic
+       flip-flop 700 ps after its clock falls between the feedback and reference edges, and the
+       detector then pumps up for most of every cycle.
+     - high
+     - The release is retimed inside the detector by a transistor flip-flop clocked on a falling
+       edge of ref.
+     - ``benches/pfd_rst.sp`` releases rst at eight phases from both detector states and counts
+       wrong first pairs (none at the three corners). The loop bench runs the RTL through
+       d_cosim, so the release comes from the logic in its real sequence.
+   * - DR-21
+     - The first loop's band steps implied 1.7 MHz at slow and 300 MHz and 15 MHz at fast and
+       600 MHz, outside the 3 to 8 MHz the lock budget and the 10 MHz limit allow.
+     - high
+     - The pump reference follows the line's fine control, so I_cp K_DL / C is flat across the
+       window. The 15 MHz figure was a step into a band that could not reach the reference.
+     - The loop bench's gain bench and ``bandwidth_mhz``, and ``model.bandwidth_mhz``. The model
+       still prints 31 MHz, because the detector's charge near zero error is two to three times
+       the pump current, so the row stays pending.
+   * - DR-22
+     - A count over 256 prescaled ring cycles takes 737 to 2,286 reference cycles, so the preset
+       would lock later than the search.
+     - high
+     - The ring count runs over WINDOW reference cycles (64) through a divide-by-two prescaler,
+       and lock from preset is counted from the start of the ring count.
+     - ``model.preset_lock_cycles`` and ``model.preset_band_error`` at every corner.
+   * - DR-23
+     - With 8-bit registers the CEIL default of 388 reads 132, below FLOOR, and every reference
+       fails the range check.
+     - medium
+     - Registers are 16 bits wide, one address each.
+     - The logic bench's case that reads every default back, and its range checks at 300 and
+       600 MHz.
+   * - DR-24
+     - The first loop's benches add up to about 244 CPU-minutes before the model, the logic
+       and the extracted line, and the dline sweep's own 14-minute time-out fired on a loaded
+       machine.
+     - high
+     - No bench sets a wall-clock time-out of its own, the dline bench runs seven points a
+       band over the window in about 3 minutes a corner, and calibration runs in the model.
+     - The bench wall times of the sign-off run, in the datasheet.
+   * - DR-25
+     - A band step on drift moves the strobe by 100 to 140 ps at 600 MHz for tens of cycles
+       while the lanes run.
+     - medium
+     - After lock, vctl outside the window sets a drift field in STATUS. The band is re-centred
+       only when CTRL.recentre is written.
+     - The logic bench's drift cases through each window end, with and without recentre.
+
+Review of the changes made while building
+-----------------------------------------
+
+The changes made to the plan while the logic, the model and the blocks were built (the ring flush
+before the count, restart as a band search after a false lock, fixed-band mode without the range
+check, the pump reference that follows the fine control, the two-flip-flop near window, the
+converter split and the load-half fit with a fixed charge) were reviewed against the requirements
+and the plan alone, by hand calculation. None of these findings is fixed yet. Each stays open in
+``signoff/pending`` under its id until it is.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-26
+     - At 600 MHz with the 3.05 MHz floor, a preset one band off and a 20 ps near window, the
+       flush (4 cycles), the 92 cycles from the first ring cycle to the vctl release, about 47
+       cycles of decay, 8 of synchronisers and 64 of qualification make 215 cycles, over 200.
+     - high
+     - Open. Release preset one or two cycles after the detector release, because the pump
+       already steers into its dummy while preset is high, qualify lock over 8 core cycles, and
+       count preset lock from the first flush cycle.
+     - ``model.preset_lock_cycles`` at every corner with the preset forced one band off, and a
+       logic bench case that counts the cycles from the flush to the vctl release.
+   * - DR-27
+     - Near zero error the detector's charge rises two to three times faster than I_cp times the
+       error, so the small-signal bandwidth at lock is 15 to 23 MHz at the fastest corner, and
+       scaling I_cp down to fit puts the floor near 1.3 MHz and lock from preset near 266 cycles.
+     - high
+     - Open. Remove the extra gain near zero error first, then size I_cp against the measured
+       slope at the lock point, and use a two-bit pump code with the band if the spread stays
+       above about 2.5.
+     - ``model.bandwidth_mhz`` from a small phase step in lock at every corner, rate, band and
+       window end, and a short transistor run in lock with 5 and 60 ps steps.
+   * - DR-28
+     - The flush works only while the band-7 loop delay is under T/2. At slow and 600 MHz it is
+       1020 to 1280 ps against 833 ps, so 22 to 54 % of closure phases leave two edges in the
+       ring and the count reads about three times high above 390 to 490 MHz.
+     - high
+     - Open. Hold the line input static in the selector for one core cycle before the ring
+       closes, and treat a count above the highest fundamental ratio as a harmonic ring.
+     - A transistor ring-start run at slow and at slow and cold, at 420, 500 and 600 MHz, with
+       the closure moved across one period in eight steps.
+   * - DR-29
+     - In fixed-band mode, which skips the range check, a false lock starts a band search. At
+       fast and 620 MHz with BAND 0 the search reaches band 7, locks, and leaves cal_fail clear.
+     - medium
+     - Open. In fixed-band mode a false lock sets false_lock_seen and holds BAND, and any restart
+       that searches runs the range check first.
+     - Logic bench cases in mode 2 with BAND 0 at 620 MHz and BAND 7 at 290 MHz.
+   * - DR-30
+     - With the swing held at 0.4 V by the replica, the fixed charge Q and V_sw C are
+       proportional columns of the fit, so (150 fF, 12 fC) and (180 fF, 0) give the same curve
+       and the fitted capacitance says nothing.
+     - medium
+     - Open. Fit the junction term over a swing sweep instead of Q, or keep Q only with swing
+       sweeps and report its correlation with C.
+     - Synthetic curves with a known junction term and no Q at three swings, and a single-swing
+       set that the fit must refuse as ill-conditioned.
+   * - DR-31
+     - The last accepted near offset is 20 ps at fast and 50 ps at slow, so accepting 20 ps has
+       no margin at fast and refusing 60 ps has 10 ps at slow, and mismatch was not applied.
+     - low
+     - Open. Derive the window from a delay biased by the reference current so that it tracks
+       R C, or widen it at fast.
+     - The near bench in 2 ps steps at the corners, the crossings and the mismatch samples.
+   * - DR-32
+     - BAND and the state field reach the register clock bit by bit, so a read while BAND moves
+       from 3 to 4 can return any value from 0 to 7.
+     - low
+     - Open. Cross band and state in Gray code, or snapshot them and cross with a handshake.
+     - A logic bench case that reads BAND and STATUS every cfg_clk cycle through a search and a
+       recentre.

@@ -48,11 +48,12 @@ class NoiseError(ValueError):
 
 # spectra
 
-def fold(frequency_hz, psd, rate_hz, points=GRID_POINTS):
+def fold(frequency_hz, psd, rate_hz, points=GRID_POINTS, weight=None):
     """One-sided psd folded at a sampling rate into 0 to rate/2 by the sum of its images.
 
     The psd is interpolated in log-log between its points, held flat below the first and taken
-    as zero above the last.
+    as zero above the last. weight, a function of frequency, multiplies the interpolated psd, so
+    that a weight with nulls is not smeared by the interpolation.
     """
     frequency = np.asarray(frequency_hz, dtype=float)
     density = np.asarray(psd, dtype=float)
@@ -69,7 +70,8 @@ def fold(frequency_hz, psd, rate_hz, points=GRID_POINTS):
     def value(at):
         at = np.asarray(at, dtype=float)
         inside = np.interp(np.log(np.maximum(at, frequency[0])), log_frequency, log_density)
-        return np.where(at <= frequency[-1], np.exp(inside), 0.0)
+        found = np.where(at <= frequency[-1], np.exp(inside), 0.0)
+        return found * weight(at) if weight else found
 
     grid = np.linspace(0.0, rate_hz / 2, points)
     folded = value(grid)
@@ -127,6 +129,44 @@ def read_referred_spectrum(path):
         raise NoiseError(f"{path} holds {table.shape} values, not output and input-referred spectra")
     gain = table[0, 1] / table[0, 3]
     return table[:, 0], (table[:, 1] / gain) ** 2
+
+
+def read_sources(path):
+    """Leaf noise sources of an ascii raw file of a noise run, psd by source path, with its frequencies."""
+    path = Path(path)
+    if not path.is_file():
+        raise NoiseError(f"{path} was not written")
+    lines = path.read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        names = [lines[start + index].strip().split("\t")[1] for index in range(count)]
+        numbers = " ".join(lines[lines.index("Values:") + 1:]).split()
+        table = np.array([float(numbers[row * (count + 1) + 1 + column].split(",")[0])
+                          for row in range(points) for column in range(count)]).reshape(points, count)
+    except (StopIteration, ValueError, IndexError) as error:
+        raise NoiseError(f"{path} is not a raw file of a noise run: {error}") from error
+    if points < 10:
+        raise NoiseError(f"{path} holds {points} frequencies, not a spectrum")
+    sources = {}
+    for index, name in enumerate(names):
+        if name.startswith("onoise_") and name != "onoise_spectrum":
+            sources[name[len("onoise_"):]] = sources.get(name[len("onoise_"):], 0.0) + table[:, index] ** 2
+    parents = {name[:index] for name in sources for index, letter in enumerate(name) if letter == "_"}
+    leaves = {name: psd for name, psd in sources.items() if name not in parents}
+    if not leaves:
+        raise NoiseError(f"{path} lists no noise sources")
+    return table[:, 0], leaves
+
+
+def block_spectra(path):
+    """Output psd of each block, the sum of its own sources' spectra."""
+    frequency, leaves = read_sources(path)
+    found = {}
+    for name, psd in leaves.items():
+        found[block_of(name)] = found.get(block_of(name), 0.0) + psd
+    return frequency, found
 
 
 def read_totals(path, prefix):
@@ -246,28 +286,34 @@ def jitter_at(folder, rate_hz, band, vctl, parameters):
         power[block] = power.get(block, 0.0) + value
         parts[part] = parts.get(part, 0.0) + value
 
+    # Each block's own spectrum, because the sources differ in shape and a share of the total
+    # integrated to 100 GHz puts the flicker and white parts of other blocks into the counted ones.
     for run, (column, counted, copies) in CROSSING_RUNS.items():
-        frequency, psd = read_spectrum(folder / f"spectrum_{run}.txt")
-        found = shares(read_totals(folder / f"totals_{run}.txt", "onoise_total_"))
+        frequency, found = block_spectra(folder / f"sources_{run}.raw")
         for block in counted:
-            grid, folded = fold(frequency, psd * found.get(block, 0.0) * copies, rate_hz)
+            if block not in found:
+                continue
+            grid, folded = fold(frequency, found[block] * copies, rate_hz)
             add(OWNER.get(block, block), band_power(grid, folded, low, high) / slopes[column] ** 2, run)
 
     # current noise referred to vctl, as delay, shaped by the loop
     frequency, psd = read_referred_spectrum(folder / "spectrum_tail.txt")
-    found = shares(read_totals(folder / "totals_tail.txt", "onoise_total_"))
+    gain_squared = read_spectrum(folder / "spectrum_tail.txt")[1][0] / psd[0]
+    _, found = block_spectra(folder / "sources_tail.raw")
     step = 1e-3
     gain_s_per_v = abs(line.line_delay_s(band, vctl + step) - line.line_delay_s(band, vctl - step)) / (2 * step)
     loop_gain = line.loop_gain(band, vctl, 1 / rate_hz)
     # A stage's own tail moves that stage alone, so four of them add a quarter of the line's gain
-    # squared. An edge takes the mean of its tail current over its own transition, about one stage
-    # delay t_d, so the current noise is weighted by sinc squared of f t_d before it is folded. The
-    # smooth 1 / (1 + (pi f t_d)^2 / 3) stands in for it, equal at low frequency and above it beyond,
-    # because the nulls of sinc squared would cut notches into the log-log interpolation.
-    averaging = 1 / (1 + (np.pi * frequency * line.stage_delay_s(band, vctl)) ** 2 / 3)
-    for block, weight in (("bias", 1.0), ("line_current", 1.0), ("stage_tail", 1.0 / LINE_STAGES)):
-        grid, folded = fold(frequency, psd * averaging * found.get(block, 0.0) * weight * gain_s_per_v ** 2,
-                            rate_hz)
+    # squared. An edge takes the mean of the current over its transition, so a stage's own tail is
+    # weighted by sinc squared of f t_d. Noise on the shared bias reaches the four stages one after
+    # the other, so the line's delay takes its mean over the whole line, four stage delays.
+    stage_s = line.stage_delay_s(band, vctl)
+    for block, weight, window in (("bias", 1.0, LINE_STAGES * stage_s), ("line_current", 1.0, LINE_STAGES * stage_s),
+                                  ("stage_tail", 1.0 / LINE_STAGES, stage_s)):
+        if block not in found:
+            continue
+        grid, folded = fold(frequency, found[block] / gain_squared * weight * gain_s_per_v ** 2, rate_hz,
+                            weight=lambda at, window=window: np.sinc(at * window) ** 2)
         shaped = folded * loop_highpass(grid, rate_hz, loop_gain)
         add(OWNER.get(block, block), band_power(grid, shaped, low, high), "current")
 

@@ -175,3 +175,45 @@ def test_report_takes_the_worse_rate_in_both_orders():
     assert noise.JitterReport([high, low]).total_ps == 2.0
     assert noise.JitterReport([low, high]).blocks_ps == {"delay_line": 2.0}
     assert "estimate" in noise.JitterReport([low]).report_lines()[0]
+
+
+def test_fold_weight_applies_at_the_image_frequencies():
+    frequency = np.logspace(3, 11, 81)
+    psd = np.full_like(frequency, 1e-20)
+    window = 1e-9
+    grid, folded = noise.fold(frequency, psd, 300e6, weight=lambda at: np.sinc(at * window) ** 2)
+    # white noise through a mean over 1 ns keeps 1 / (2 window) of bandwidth
+    assert noise.band_power(grid, folded, 0, 150e6) == pytest.approx(1e-20 / (2 * window), rel=0.03)
+
+
+def raw_text(names, rows):
+    head = ["Title: test", "Plotname: Noise Spectral Density Curves", "Flags: real",
+            f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
+    head += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    body = ["Values:"]
+    for point, row in enumerate(rows):
+        body.append(f" {point}\t{row[0]:.10e}")
+        body += [f"\t{value:.10e}" for value in row[1:]]
+    return "\n".join(head + body) + "\n"
+
+
+def test_sources_sum_by_block_and_drop_device_lines(tmp_path):
+    names = ["frequency", "onoise_spectrum", "onoise_n.xline.xtail2.nsg13_lv_nmos",
+             "onoise_n.xline.xtail2.nsg13_lv_nmos_idid", "onoise_n.xline.xunit.nsg13_lv_nmos_idid",
+             "onoise_n.xline.xunit.nsg13_lv_nmos_flicker"]
+    rows = [[1e3 * 10 ** point, 9.0, 99.0, 2.0, 3.0, 1.0] for point in range(12)]
+    path = tmp_path / "sources_tail.raw"
+    path.write_text(raw_text(names, rows))
+    frequency, found = noise.block_spectra(path)
+    assert frequency[1] == pytest.approx(1e4)
+    assert found["stage_tail"][0] == pytest.approx(4.0)
+    assert found["line_current"][0] == pytest.approx(10.0)
+
+
+def test_sources_refuse_a_garbled_or_missing_file(tmp_path):
+    path = tmp_path / "sources_tail.raw"
+    path.write_text("Title: test\nNo. Variables: 3\n")
+    with pytest.raises(noise.NoiseError):
+        noise.read_sources(path)
+    with pytest.raises(noise.NoiseError):
+        noise.read_sources(tmp_path / "absent.raw")

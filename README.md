@@ -40,9 +40,18 @@ estimates.
 | rx_cml | `analog/rx_cml.spice` | two CML stages with rppd loads |
 | delay_line | `analog/delay_line.spice` | ring selector, four stages with pMOS triode loads, replica bias, 3-bit coarse DAC, fine control |
 | pfd | `analog/pfd.spice` | tristate detector of two resettable flip-flops, reset input, lead and near outputs |
-| charge_pump | `analog/charge_pump.spice` | replica-feedback pump, 1.2 pF MIM loop capacitor, preset switch |
+| charge_pump | `analog/charge_pump.spice` | replica-feedback pump whose current follows the line's fine control, 1.2 pF MIM loop capacitor, preset switch |
+| vctl_monitor | `analog/vctl_monitor.spice` | two comparators with hysteresis at vdd/3 and 2 vdd/3, the ends of the usable vctl range |
 | interp | `analog/interp.spice` | two 4:1 CML selectors and 16 steered unit cells |
-| cml2cmos | `analog/cml2cmos.spice` | differential-to-CMOS converter |
+| cml2cmos | `analog/cml2cmos.spice` | light differential-to-CMOS converter for the logic's clocks, the phase samplers and the detector |
+| cml2cmos_strobe | `analog/cml2cmos_strobe.spice` | strobe converter beside the lane samplers |
+| cml_dummy | `analog/cml_dummy.spice` | converter input stage alone, the dummy load on s1 and s3 |
+
+The logic is synthesisable SystemVerilog in `rtl/` (top `levee_strobe_logic`): start-up sequencer,
+range check, ring count and preset, band search, lock, false-lock and stuck-lock detection, the
+reference watchdog and 16-bit registers. The edge model is in `model/` (`edge.py`, with the block
+parameters of `parameters.py` and the jitter estimate of `noise.py`), and its cocotb harness around
+the RTL is in `benches/logic/`.
 
 ## Results
 
@@ -82,7 +91,8 @@ logic bench and its flow. The block figures and bench wall times are in `doc/dat
 ## Use
 
 The project needs the `signoff` command of this machine, ngspice 45 with the IHP SG13G2 kit
-under `$PDK_ROOT`, Python 3 and GNU make. Only a last line of `SIGNOFF PASS` from `signoff run`
+under `$PDK_ROOT`, Icarus Verilog 13, Yosys with read_slang, Python 3 and GNU make. The Python
+packages, cocotb among them, are in `requirements.txt`. Only a last line of `SIGNOFF PASS` from `signoff run`
 is signed off. A last line of `SIGNOFF OPEN` means that everything that failed stands in
 `signoff/pending`, with its reason.
 
