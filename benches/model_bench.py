@@ -169,8 +169,14 @@ def main():
     print("block parameters at this corner (schematic, ngspice):")
     print("\n".join(parameters.report_lines(model_parameters)))
 
-    jitter = noise.estimate(folder / "noise", model_parameters)
-    print("\n".join(jitter.report_lines()))
+    # A line with no operating point for the estimate gives no jitter figure, and the lock and
+    # calibration figures are still measured.
+    try:
+        jitter = noise.estimate(folder / "noise", model_parameters)
+        print("\n".join(jitter.report_lines()))
+    except noise.NoiseError as error:
+        jitter = None
+        print(f"rj_ps_rms not measured: {error}")
 
     points = bandwidth_points(model_parameters)
     worst = max(points, key=lambda point: point[3])
@@ -184,9 +190,10 @@ def main():
     figures, lines = judge(cases, results)
     print("\n".join(lines))
 
-    print(f"rj_ps_rms = {jitter.total_ps:.4f}")
-    for block, value in jitter.blocks_ps.items():
-        print(f"rj_{block}_ps = {value:.4f}")
+    if jitter is not None:
+        print(f"rj_ps_rms = {jitter.total_ps:.4f}")
+        for block, value in jitter.blocks_ps.items():
+            print(f"rj_{block}_ps = {value:.4f}")
     for name, value in figures.items():
         print(f"{name} = {value}")
     print(f"bandwidth_mhz = {worst[3] / 1e6:.4f}")

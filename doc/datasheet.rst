@@ -5,20 +5,95 @@ Levee-Strobe is a receive-side delay-locked loop for forwarded-clock die-to-die 
 SG13G2 at 1.2 V. It locks a line of four CML stages to half the period of a 300 to 600 MHz
 forwarded clock and gives eight phases 45 degrees apart, from which a 128-step interpolator
 places the lane strobe. Every figure below is labelled schematic, model or extracted, and names
-the run that made it. No figure here is extracted or from the model yet, because the layout and
-the edge model are not built.
+the run that made it. No figure is extracted yet, because the line is not drawn.
 
 Operation
 ---------
 
-At start-up the line runs as a ring at band 4 with vctl held at vmid. The ratio of ring to
-reference frequency measures the reference period in units of the line's own delay, and the
-preset table in ``rtl/preset_table.svh`` turns it into the coarse band. The table holds seven
-thresholds made by ``model/preset.py`` from the stage fit of the ``dline`` bench at the typical
-corner (equation (15) of Docking and Sachdev, "An Analytical Equation for the Oscillation
-Frequency of High-Frequency Ring Oscillators", section IV). The line then returns to DLL mode at
-that band, the detector reset is released on a falling edge of the line input, and vctl is
-released eight cycles later.
+After reset the logic holds the bias for 64 core cycles (clk_core is clk_ref divided by 4) and
+checks the reference against cfg_clk: a count of clk_core cycles during 256 cfg_clk cycles must
+lie between FLOOR and CEIL, or cal_fail is set. In preset mode the line is flushed for one core
+cycle at band 7, closed into a ring, and counted at band 4 with vctl held at vmid over WINDOW
+reference cycles through a divide-by-two prescaler. The ratio of ring to reference frequency
+measures the reference period in units of the line's own delay, and seven thresholds made by
+``model/preset.py`` from the stage fit of the ``dline`` bench at the typical corner (equation (15)
+of Docking and Sachdev, "An Analytical Equation for the Oscillation Frequency of High-Frequency
+Ring Oscillators", section IV, fitted for each load half) turn it into the band. The line then
+returns to DLL mode at that band, the detector reset is released inside the detector on a falling
+edge of ref, and vctl is released eight cycles later.
+
+Lock is flagged after 16 core cycles with phase 2 low and phase 6 high at the rising edge of
+clk_line, near high and vctl inside the window of the vctl monitor (vdd/3 to 2 vdd/3). Near lock
+no decision uses the phase-4 sample. A false lock (the harmonic pattern) restarts calibration as
+a band search, and the fourth false lock without a lock between them sets cal_fail. Stuck lock,
+near low or vctl outside the window for 256 cycles after the release, steps the band toward the
+side that frees it. After lock, vctl outside the window sets a drift field, and the band is
+re-centred only when CTRL.recentre is written. A watchdog on cfg_clk clears lock and sets
+loss_of_lock when clk_core stops for 16 cfg_clk cycles.
+
+Band search sets the band bit by bit from the most significant, each trial 64 cycles in DLL mode
+with vctl at vmid, the sign taken from the detector's lead output and a high phase-2 sample
+counted as too long. An end band with the sign still pointing outward runs in closed loop, and
+cal_fail follows only if vctl then leaves the window. Fixed-band mode skips the range check.
+
+Registers
+---------
+
+Registers are 16 bits wide, one address each, on the cfg_clk port. CODE reaches the interpolator
+through a request and acknowledge handshake, so the interpolator sees only the old or the new
+code, and restart and recentre cross as toggles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Register
+     - Fields
+     - Default
+   * - 0
+     - CTRL
+     - bit 0 enable, bits 2:1 mode (0 preset, 1 search, 2 and 3 fixed band), bit 3 restart,
+       bit 4 recentre (bits 3 and 4 read 0)
+     - enable, preset
+   * - 1
+     - BAND
+     - bits 2:0, the fixed band when written, the band in use when read
+     - 0
+   * - 2
+     - CODE
+     - bits 6:0, interpolator code
+     - 0
+   * - 3
+     - STATUS
+     - bit 0 lock, bit 1 loss_of_lock (write 1 to clear), bit 2 cal_fail, bit 3
+       false_lock_seen, bit 4 reference lost, bit 5 drift low, bit 6 drift high, bits 11:8
+       state
+     -
+   * - 4
+     - RATIO
+     - last prescaled ring count
+     -
+   * - 5
+     - FLOOR
+     - range-check count, lower limit
+     - 190 (297 MHz with a 100 MHz cfg_clk)
+   * - 6
+     - CEIL
+     - range-check count, upper limit
+     - 388 (606 MHz)
+   * - 7
+     - WINDOW
+     - ring count window in reference cycles, used rounded down to a power of two
+     - 64
+   * - 8 to 14
+     - THRESH1 to THRESH7
+     - preset band boundaries, ratio f_ring / f_ref in units of 2^-12
+     - from ``rtl/preset_table.svh``
+
+The state field reads 0 idle, 1 bias, 2 range, 3 ring, 4 search, 5 switch, 6 release, 7 track,
+8 locked and 9 fail. Register-port inputs must be stable at the falling edge of cfg_clk before
+the rising edge that samples them. Because status reaches cfg_clk bit by bit, a read in the cycle
+where the band or state changes can mix old and new bits.
 
 Ports
 -----
@@ -46,7 +121,8 @@ Ports
      - ties vctl to vmid
    * - rst
      - in
-     - holds both detector flip-flops clear
+     - clears both detector flip-flops at once, and its release takes effect at the next falling
+       edge of the detector's reference input
    * - sela3..sela0, selb3..selb0, w15..w0
      - in
      - interpolator phase selects (one-hot) and thermometer weights
@@ -58,7 +134,11 @@ Ports
      - CMOS phases for the false-lock samplers (ph6 is s2 inverted)
    * - lead, near
      - out
-     - the input that came first, and both detector pulses shorter than about 250 ps
+     - the input that came first, and both detector pulses started within about 20 ps (fast
+       corner) to 50 ps (slow corner) of each other
+   * - vctl_low, vctl_high
+     - out
+     - vctl below vdd/3, or above 2 vdd/3, with about 10 to 17 mV of hysteresis
    * - strobe, strobeb
      - out
      - CMOS strobe at the lane
@@ -66,94 +146,145 @@ Ports
 Figures
 -------
 
-Loop and line figures come from the sign-off run of commit 19f2a31
-(``signoff run signoff/levee_strobe.toml``), whose ``dline`` and ``loop`` benches ran at the three
-corners (schematic, no mismatch). The loop runs every analog block on transistors, with the
-logic's outputs driven from bench sources through kit buffers.
+Every figure in this section comes from the sign-off run of ``.ci/run`` on a clean clone of commit
+9565506 (``signoff run signoff/levee_strobe.toml``), schematic with estimated wire loads and no
+layout. Transistor figures run every analog block on transistors with the RTL acting in the loop
+through d_cosim. Model figures come from the edge model fitted to block benches at the same
+corner and closed around the RTL through cocotb. Random jitter is an estimate from .noise and
+simulated sensitivities, because ngspice has no periodic noise analysis and its devices are
+silent in transient.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
+     - Source
      - Limit
      - Typical
      - Slow
      - Fast
-   * - lowest lock frequency of any band (MHz)
+   * - lowest lock frequency of any band over the vctl window (MHz)
+     - schematic
      - at most 300
-     - 181.5
-     - 153.3
-     - 217.1
-   * - highest lock frequency of any band (MHz)
+     - 212.2
+     - 172.2
+     - 264.2
+   * - highest lock frequency of any band over the vctl window (MHz)
+     - schematic
      - at least 600
-     - 967.3
-     - 774.7
-     - 1174.8
+     - 944.1
+     - 747.6
+     - 1162.5
    * - least overlap of adjacent bands (%)
+     - schematic
      - at least 10
-     - 72.6
-     - 69.6
-     - 73.8
+     - 50.5
+     - 46.3
+     - 52.8
    * - lock from preset, 300 / 600 MHz (cycles)
+     - schematic
      - at most 200
-     - 12 / 0
-     - 0 / 8
-     - 8 / 25
+     - 76 / 64
+     - 64 / not measured
+     - 76 / 64
    * - static phase error of stage 4, 300 / 600 MHz (ps)
+     - schematic
      - at most 40
-     - 6.3 / 1.4
-     - 28.8 / 8.6
-     - 2.9 / 7.7
-   * - band-step settling to 10 %, 300 / 600 MHz (cycles)
-     - none
-     - 23.2 / 55.6
-     - 63.7 / 68.3
-     - 18.9 / 13.2
-   * - analog power, 300 / 600 MHz (mW)
-     - 8 at 600 MHz with the logic
-     - 6.93 / 7.49
-     - 5.23 / 5.82
-     - 9.34 / 9.92
-   * - systematic spacing of the eight phases in lock, 300 / 600 MHz (ps)
-     - none
-     - 3.9 / 4.7
-     - 10.7 / 10.5
-     - 7.1 / 3.1
-   * - ring ratio at band 4, vctl at vmid, 300 / 600 MHz
-     - none
-     - 1.122 / 0.561
-     - 0.895 / 0.448
-     - 1.390 / 0.695
-   * - preset band, 300 / 600 MHz
-     - none
-     - 1 / 5
-     - 2 / 7
-     - 0 / 4
-   * - lock frequency at band 4, vctl at vmid (MHz)
-     - none
-     - 499.5
-     - 413.6
-     - 601.8
-   * - stage fit, C (fF) and R_g K (ohm)
-     - none
-     - 38.3, 925
-     - 39.8, 1096
-     - 37.7, 785
-   * - stage fit, rms and worst error (%)
-     - none
-     - 7.7, 18.0
-     - 8.5, 24.2
-     - 8.6, 22.7
+     - 28.2 / 27.3
+     - 36.0 / about 40.3, refused
+     - 9.1 / 31.7
+   * - band-step settling, model against transistors, 300 / 600 MHz (%)
+     - schematic and model
+     - at most 20
+     - 31.1 / 19.4
+     - 35.2 / not measured
+     - not measured
+   * - power at 600 MHz with the logic (mW)
+     - schematic
+     - at most 8
+     - 4.98
+     -
+     -
+   * - deterministic jitter at the strobe, 20 mV at 50 MHz on vdd (ps pk-pk)
+     - schematic
+     - at most 10
+     - 9.69
+     - 8.17
+     - 5.47
+   * - eight-phase spacing error, 600 MHz, 10 mismatch samples (ps)
+     - schematic
+     - at most 15
+     - 6.8 to 75.2
+     -
+     -
+   * - added random jitter, 1 to 300 MHz, worse of 300 and 600 MHz (ps rms)
+     - model, estimate
+     - at most 4 (2 stretch)
+     - 6.55
+     - 6.58
+     - 6.06
+   * - lock from preset, worst over 300 to 600 MHz (cycles)
+     - model
+     - at most 200
+     - 176
+     - 172
+     - 176
+   * - lock by band search, worst over 300 to 600 MHz (cycles)
+     - model
+     - at most 1000
+     - 539
+     - 535
+     - 575
+   * - preset band against the search result (bands)
+     - model
+     - at most 1
+     - 1
+     - 1
+     - 1
+   * - false locks, out-of-range references missed (runs)
+     - model
+     - 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - loop bandwidth, worst over 300 to 600 MHz (MHz)
+     - model
+     - at most 10
+     - 36.0
+     - 34.9
+     - 32.7
+   * - near accepts 20 ps and refuses 60 ps
+     - schematic
+     - both
+     - yes
+     - yes
+     - yes
 
-The analog power at 600 MHz is 7.49 mW at the typical corner before the logic is added, so the
-power row is pending until the logic's power is known. The twelve converter instances take
-about 4.0 mW of it (0.34 mW each in the ``cml2cmos`` bench), because the four dummy loads on s1
-and s3 are whole converters rather than input stages alone. The systematic spacing at 600 MHz and the typical corner is 4.7 ps, above the 3 ps that the
-design review set for its systematic part. The fit of equation (15) leaves up to 24 % error at
-the lowest tail currents, where band2 switches the second half of the loads and the node
-capacitance changes with the band.
+At the slow corner and 600 MHz the locked stage-4 error is about 40.3 ps and vctl overshoots to
+0.795 V after the release, outside the window, so the loop bench refuses the run and prints no
+lock count or static error there. The cause is the detector's offset, which moved from about
+5 ps to -21.0 ps at typical and -26.7 ps at slow when gates were added to the pump's upb and dn
+inputs. Where no neighbour band reaches the reference (fast corner, 300 MHz) or the step leaves
+the window, the band step's settling is refused and model agreement is not measured.
 
-Bench wall times in the same run, one ngspice thread each, eight at a time on eight cores:
+The power row adds the analog supply current over the 64 locked cycles before the band step
+(4.42 mW) to a transistor-level run of the synthesised logic on kit cells at 600 MHz (0.557 mW,
+averaged over 10 ns that start three reference cycles after reset, so the logic is in its bias
+wait with every clock running, not in lock).
+
+The logic bench ran 25 cases, and one failed: with the line 1.32 times slow at 600 MHz the preset
+takes band 6 (locked at vctl 0.762 V) where the case expects band 7. The Icarus reset test found
+no unknown output. Synthesis gives 2,262 cells and 444 flip-flops, 39,397 um2 of cell area on
+sg13g2_stdcell (``make synth`` in the same run).
+
+The model's bandwidth is over the limit because the detector's charge near zero error rises
+about three times faster than the pump current. The transistor band steps that settle imply 4.4
+to 8.6 MHz, and the linear gain I_cp K_DL / C alone gives 3.4 to 5.1 MHz. Random jitter shares at
+300 MHz and typical, before the fixed-share filter, were 7.55 ps for the delay line, 2.08 ps for
+the bias and about 1 ps for the interpolator.
+
+Bench wall times in the same run, one ngspice thread a run, with signoff running every bench of
+every corner at once on eight cores (the load average stayed near 15):
 
 .. list-table::
    :header-rows: 1
@@ -163,23 +294,41 @@ Bench wall times in the same run, one ngspice thread each, eight at a time on ei
      - Slow
      - Fast
    * - ``dline``
-     - 11.7 min
-     - 10.8 min
-     - 12.0 min
-   * - ``loop`` at 300 MHz
-     - 12.6 min
-     - 11.2 min
-     - 13.0 min
-   * - ``loop`` at 600 MHz
-     - 11.2 min
-     - 10.7 min
-     - 8.5 min
+     - 3.9 min
+     - 3.9 min
+     - 3.8 min
+   * - ``loop`` at 300 / 600 MHz
+     - 35.3 / 30.0 min
+     - 30.9 / 28.6 min
+     - 35.7 / 34.0 min
+   * - ``supply``
+     - 26.2 min
+     - 25.6 min
+     - 16.8 min
+   * - ``model``
+     - 6.6 min
+     - 7.0 min
+     - 7.2 min
+   * - ``spacing``, each of 10 samples
+     - 2.2 to 4.8 min
+     -
+     -
+   * - ``logic``
+     - 2.6 min
+     -
+     -
+
+The whole specification check took 50 minutes, and the loop bench runs over the 15 minutes that
+the plan allows a run, because the RTL acts through d_cosim and the model's block benches and the
+logic's power run beside the loop deck.
 
 Blocks
 ------
 
-Block figures come from ``make blocks CORNER=...``, which runs each block bench through
-``signoff sim`` at one corner (schematic, no mismatch). The corners are typical (tt, 1.2 V,
+Block figures in this table come from ``make blocks CORNER=...`` on the first loop's blocks, before
+commit 510957e, which runs each block bench through ``signoff sim`` at one corner (schematic, no
+mismatch). The converters, the detector and the pump have changed since, and their figures for
+the second loop follow in the next section. The corners are typical (tt, 1.2 V,
 27 C), slow (ss, 1.14 V, 125 C, passives wcs) and fast (ff, 1.26 V, -40 C, passives bcs).
 
 .. list-table::
@@ -281,11 +430,135 @@ corner and 21 % at the slow corner, at vctl = 0.9 V), although the static curren
 4.6 %. The interpolator bench steps 30 codes at 600 MHz only, and its worst step (0.51 LSB at
 the fast corner, code 1) is the first step of an octant.
 
+Blocks after the second loop
+----------------------------
+
+The detector, monitor and converter figures below come from development runs of their block
+benches through ``signoff sim`` at one corner each (schematic, no mismatch), on the tree of commit
+510957e. The ``pfd_cp`` figures were taken with the charge pump before its last change, and with
+the final pump the zero of the net charge moves to -21.0 ps at typical and -26.7 ps at slow
+(``pfd_cp`` at those two corners on the same tree).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block and bench
+     - Figure
+     - Typical
+     - Slow
+     - Fast
+   * - vctl_monitor, ``vctl_monitor``
+     - hysteresis low / high (mV)
+     - 11.0 / 13.5
+     - 10.3 / 12.7
+     - 13.2 / 16.8
+   * -
+     - offset low / high (mV)
+     - +1.6 / -3.3
+     - +0.8 / -1.5
+     - +2.6 / -5.7
+   * -
+     - kickback on vctl (mV), power (uW)
+     - 0.043, 21.7
+     - 0.036, 16.5
+     - 0.051, 29.4
+   * - pfd, ``pfd_rst``
+     - wrong first pairs, errors of 208 and 312 ps of both signs from both states
+     - 0
+     - 0
+     - 0
+   * -
+     - release after the falling ref edge (ps)
+     - 124 to 158
+     - 173 to 176
+     - 92 to 93
+   * - pfd, ``pfd_near``
+     - last accepted offset (ps), near_accept_20ps, near_refuse_60ps
+     - 30, 1, 1
+     - 50, 1, 1
+     - 20, 1, 1
+   * - pfd and pump, ``pfd_cp``
+     - up / dn pulse (ps), pump before its last change
+     - 114 / 104
+     - 148 / 133
+     - 90 / 78.6
+   * - converters, ``cml2cmos``
+     - all converters and dummies (mW)
+     - 1.578
+     - 1.194
+     - 2.134
+   * -
+     - strobe shift for 20 mV at 50 MHz (ps pk-pk)
+     - 2.69
+     - 3.85
+     - 1.86
+   * -
+     - c_pd against c_fb skew into the detector (ps)
+     - 0.001
+     - 0.000
+     - 0.000
+
+Crossings
+---------
+
+``make crossings`` runs the short block benches at slow and cold (ss, 1.14 V, -40 C, wcs
+passives), fast and hot at low supply (ff, 1.14 V, 125 C, bcs), and with the passives against the
+transistors (ss at 1.14 V and 125 C with bcs passives, ff at 1.26 V and -40 C with wcs passives).
+The figures are from development runs of those benches on the tree of commit 510957e. The delay
+line and the interpolator are not in the target yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Slow, cold
+     - Fast, hot, 1.14 V
+     - Slow, bcs
+     - Fast, wcs
+   * - bias unit current (uA)
+     - 17.26
+     - 21.00
+     - 20.45
+     - 19.72
+   * - bias enable (ns)
+     - 63.7
+     - 64.2
+     - 84.8
+     - 43.9
+   * - rx_cml swing (V) and rise at 600 MHz (ps)
+     - 0.358, 95.0
+     - 0.377, 86.4
+     - 0.351, 83.2
+     - 0.460, 95.2
+   * - strobe shift for 20 mV at 50 MHz (ps pk-pk)
+     - 5.82
+     - 1.98
+     - 3.56
+     - 2.01
+   * - near, last accepted offset (ps)
+     - 20
+     - 40
+     - 50
+     - 20
+   * - cp_dc static mismatch over 0.3 to 0.9 V (%)
+     - -4.4 to +0.8
+     - -4.7 to +3.8
+     - -6.5 to +2.6
+     - -2.1 to +3.3
+   * - vctl monitor hysteresis low / high (mV)
+     - 8.2 / 4.9
+     - 14.1 / 24.0
+     - 10.7 / 13.1
+     - 12.8 / 16.6
+
+The strobe converter's 5.82 ps at slow and cold is over its 4.5 ps share of the supply-jitter
+budget, and its sizing is unchanged from the first loop. Near accepts 20 ps and refuses 60 ps at
+all four crossings.
+
 Not yet measured
 ----------------
 
-The rows and parts in ``signoff/pending`` are not measured or not met, each with its reason.
-They include the spacing under mismatch, the supply-ripple jitter of the whole loop, the
-interpolator over all 128 codes, random jitter, the logic and its bench and flow, the edge model
-and every model row, the layout and extraction of the line, and lock at the slow and fast
-corners.
+The rows and parts in ``signoff/pending`` are not measured or not met, each with its reason. They
+include the spacing under mismatch, random jitter, the loop bandwidth, model agreement, the
+static phase error and lock at slow and 600 MHz, one logic bench case, the interpolator over all
+128 codes, the logic's OpenROAD flow, and the layout and extraction of the line.

@@ -347,3 +347,9 @@ Selector share from the lock rate
    band 4, which the preset reads directly. The share is now set so that the model's ring at
    band 4 and vmid runs at the measured ring rate.
 
+
+Jitter estimate stopped the whole bench
+   With the coarse DAC's band-2 segment cut (the circuit fault), no band locked 300 MHz inside the
+   window at the fast corner, the jitter estimate found no operating point, and the model bench
+   exited before it printed its lock figures, so signoff saw a crash rather than a moved row. The
+   bench now leaves only rj_ps_rms out, with its reason, and prints the rest.

@@ -55,38 +55,39 @@ the RTL is in `benches/logic/`.
 
 ## Results
 
-Every figure below is schematic (no layout is extracted yet, and the edge model is not built).
-The run is the sign-off run of commit 19f2a31, `signoff run signoff/levee_strobe.toml`, whose
-`dline` and `loop` benches ran at the three corners: typical (tt, 1.2 V, 27 C), slow (ss,
-1.14 V, 125 C, passives wcs) and fast (ff, 1.26 V, -40 C, passives bcs). `.ci/run` on a clean
-clone of commit 9b15944 gave the same figures and ended SIGNOFF OPEN in about 15 minutes.
+Every figure below comes from the sign-off run of `.ci/run` on a clean clone of commit 9565506
+(`signoff run signoff/levee_strobe.toml`) at the three corners: typical (tt, 1.2 V, 27 C), slow
+(ss, 1.14 V, 125 C, passives wcs) and fast (ff, 1.26 V, -40 C, passives bcs). Schematic figures
+run every analog block on transistors, with the RTL acting in the loop through d_cosim. Model
+figures come from the edge model fitted to block benches at the same corner and closed around the
+RTL through cocotb. No layout is extracted yet. That run ended SIGNOFF FAIL only on the pending list, which still
+held the power and supply-jitter rows that it met and lacked the regressions below, and the list
+was brought in line with its results afterwards.
 
-| Row | Limit | Typical | Slow | Fast | Status |
-|---|---|---|---|---|---|
-| lowest lock frequency of any band (MHz) | at most 300 | 181.5 | 153.3 | 217.1 | met |
-| highest lock frequency of any band (MHz) | at least 600 | 967.3 | 774.7 | 1174.8 | met |
-| least overlap of adjacent bands (%) | at least 10 | 72.6 | 69.6 | 73.8 | met |
-| lock from preset on transistors, 300 / 600 MHz (cycles) | at most 200 | 12 / 0 | 0 / 8 | 8 / 25 | met |
-| static phase error of stage 4, 300 / 600 MHz (ps) | at most 40 | 6.3 / 1.4 | 28.8 / 8.6 | 2.9 / 7.7 | met |
-| analog power at 600 MHz, logic not included (mW) | 8 with the logic | 7.49 | 5.82 | 9.92 | pending |
+| Row | Source | Limit | Typical | Slow | Fast | Status |
+|---|---|---|---|---|---|---|
+| lowest lock frequency over the vctl window (MHz) | schematic | at most 300 | 212.2 | 172.2 | 264.2 | met |
+| highest lock frequency over the vctl window (MHz) | schematic | at least 600 | 944.1 | 747.6 | 1162.5 | met |
+| least overlap of adjacent bands (%) | schematic | at least 10 | 50.5 | 46.3 | 52.8 | met |
+| lock from preset, 300 / 600 MHz (cycles) | schematic | at most 200 | 76 / 64 | 64 / none | 76 / 64 | not met at slow, 600 MHz |
+| static phase error of stage 4, 300 / 600 MHz (ps) | schematic | at most 40 | 28.2 / 27.3 | 36.0 / none | 9.1 / 31.7 | not met at slow, 600 MHz |
+| power at 600 MHz with the logic (mW) | schematic | at most 8 | 4.98 | | | met |
+| strobe jitter for 20 mV at 50 MHz on vdd (ps pk-pk) | schematic | at most 10 | 9.69 | 8.17 | 5.47 | met |
+| eight-phase spacing, 10 mismatch samples (ps) | schematic | at most 15 | 6.8 to 75.2 | | | not met |
+| band-step settling, model against transistors, 300 / 600 MHz (%) | both | at most 20 | 31.1 / 19.4 | 35.2 / none | none | not met |
+| added random jitter, 1 to 300 MHz (ps rms) | model, estimate | at most 4 | 6.55 | 6.58 | 6.06 | not met |
+| lock from preset, worst (cycles) | model | at most 200 | 176 | 172 | 176 | met |
+| lock by band search, worst (cycles) | model | at most 1000 | 539 | 535 | 575 | met |
+| preset band against search (bands) | model | at most 1 | 1 | 1 | 1 | met |
+| false locks, missed out-of-range references | model | 0 | 0, 0 | 0, 0 | 0, 0 | met |
+| loop bandwidth (MHz) | model | at most 10 | 36.0 | 34.9 | 32.7 | not met |
+| logic bench failures of 25 cases, unknown outputs after reset | RTL | 0 | 1, 0 | | | one listed miss |
 
-A lock count of 0 means that the stage-4 error was already within 10 ps of its final mean when
-vctl was released, because the preset band at vmid was that close. At the typical corner the
-stage-4 error at the release of vctl was 2.8 ps at 600 MHz and 34 ps at 300 MHz.
-
-Further figures of the same run, which no row of the specification judges:
-
-| Figure | Typical | Slow | Fast |
-|---|---|---|---|
-| ring ratio f_ring / f_ref at band 4, 300 / 600 MHz | 1.122 / 0.561 | 0.895 / 0.448 | 1.390 / 0.695 |
-| preset band, 300 / 600 MHz | 1 / 5 | 2 / 7 | 0 / 4 |
-| settling of a band step while locked, to 10 % (cycles), 300 / 600 MHz | 23.2 / 55.6 | 63.7 / 68.3 | 18.9 / 13.2 |
-| systematic eight-phase spacing error in lock, no mismatch (ps), 300 / 600 MHz | 3.9 / 4.7 | 10.7 / 10.5 | 7.1 / 3.1 |
-| stage fit, rms / worst error (%) | 7.7 / 18.0 | 8.5 / 24.2 | 8.6 / 22.7 |
-
-Every other row of the specification is pending, with its reason in `signoff/pending`: spacing
-under mismatch, supply-ripple jitter, random jitter, power with the logic, the model rows, the
-logic bench and its flow. The block figures and bench wall times are in `doc/datasheet.rst`.
+At the slow corner and 600 MHz vctl overshoots the window after the release and the locked error
+is about 40 ps, so the loop bench refuses the run. This is a regression from the first loop
+(8.6 ps there), caused by the detector's offset after gates were added to the pump's inputs, and
+it stands first in `signoff/pending`. Every open row and part is in `signoff/pending` with its
+reason and figures. The block figures, crossings and bench wall times are in `doc/datasheet.rst`.
 
 ## Use
 
