@@ -26,10 +26,12 @@ blocks: setup
 signoff: setup
 	signoff run $(CONFIG)
 
-# preset thresholds from the stage fit at the typical corner
+# preset thresholds from the stage fit at the typical corner, and the logic bench's line from the same run
 table: setup
 	signoff sim $(CONFIG) dline --corner typical --out build/table
 	$(PYTHON) -m model.preset $$(ls -d build/table/spec/dline/typical* | head -n 1) --output rtl/preset_table.svh
+	$(PYTHON) benches/logic/line_parameters.py $$(ls -d build/table/spec/dline/typical* | head -n 1) \
+		--output benches/logic/line_parameters.json
 
 plots: setup
 	signoff sim $(CONFIG) dline --corner typical --out build/plots/dline

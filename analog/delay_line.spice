@@ -43,10 +43,16 @@ xfixed nbias pquiet vdd vdd sg13_lv_pmos w=10.8u l=1u ng=6 ; 2.7 times pbias, 54
 xunit nbias nbias vss vss sg13_lv_nmos w=9u l=0.5u ng=9 ; nine 0.5 um units, the same finger as the tails
 xunit2 nbias gate2 vss vss sg13_lv_nmos w=13u l=0.5u ng=13 ; thirteen units, band2 low divides every tail by 2.44
 
+* nbias filter
+* The cap and the unit diodes' 1/gm put a pole of at least 30 MHz on nbias, lowest in the upper bands
+* at the slow corner, which cuts the thermal noise of the diodes, fine mirrors and fixed share at every
+* tail. vctl passes through the same pole, so it is kept near four times the loop's highest bandwidth.
+xnbiasfilter nbias vss cap_cmim w=31u l=31u ; 1.4 pF
+
 * band gate switches
-xon0 gate0 band0 nbias vss sg13_lv_nmos w=4u l=0.13u ng=2 ; passes nbias at about 0.8 V of vgs, wide because its channel noise reaches every tail of the band
+xon0 gate0 band0 nbias vss sg13_lv_nmos w=8u l=0.13u ng=4 ; passes nbias at about 0.8 V of vgs, wide because its channel noise reaches every tail of the band
 xoff0 gate0 band0b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; holds unused fingers off
-xon1 gate1 band1 nbias vss sg13_lv_nmos w=4u l=0.13u ng=2
+xon1 gate1 band1 nbias vss sg13_lv_nmos w=8u l=0.13u ng=4
 xoff1 gate1 band1b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xon2 gate2 band2b nbias vss sg13_lv_nmos w=4u l=0.13u ng=2
 xoff2 gate2 band2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -73,10 +79,10 @@ xselap linn selap seltail vss sg13_lv_nmos w=16u l=0.26u ng=4 ; 4.16 um2 of gate
 xselan linp selan seltail vss sg13_lv_nmos w=16u l=0.26u ng=4
 xselbp linn selbp seltail vss sg13_lv_nmos w=16u l=0.26u ng=4
 xselbn linp selbn seltail vss sg13_lv_nmos w=16u l=0.26u ng=4
-xselloadp linp vpl vdd vdd sg13_lv_pmos w=2u l=0.26u ng=1 ; triode at the low level with vpl between 0.2 and 0.6 V
-xselloadp_band2 linp vplhigh vdd vdd sg13_lv_pmos w=2u l=0.26u ng=1 ; doubles the load conductance in the upper four bands
-xselloadn linn vpl vdd vdd sg13_lv_pmos w=2u l=0.26u ng=1
-xselloadn_band2 linn vplhigh vdd vdd sg13_lv_pmos w=2u l=0.26u ng=1
+xselloadp linp vpl vdd vdd sg13_lv_pmos w=2.83u l=0.37u ng=1 ; at the edge of saturation at the low level, vpl between 0.2 and 0.6 V
+xselloadp_band2 linp vplhigh vdd vdd sg13_lv_pmos w=2.83u l=0.37u ng=1 ; doubles the load conductance in the upper four bands
+xselloadn linn vpl vdd vdd sg13_lv_pmos w=2.83u l=0.37u ng=1
+xselloadn_band2 linn vplhigh vdd vdd sg13_lv_pmos w=2.83u l=0.37u ng=1
 * The line input and dummy loads are nmos gates rather than cap_cmim, so that they follow the gate
 * loads of the taps. A MIM load moves 10 % with the passive corner and let the delay of stage 1 or 4
 * swing by up to 2.8 ps against the other stages between the slow and fast corners.
@@ -97,10 +103,13 @@ xtail1b0 tail1 gate0 vss vss sg13_lv_nmos w=3u l=0.5u ng=3
 xtail1b1 tail1 gate1 vss vss sg13_lv_nmos w=6u l=0.5u ng=6
 xpair1p s1n linp tail1 vss sg13_lv_nmos w=16u l=0.26u ng=4
 xpair1n s1p linn tail1 vss sg13_lv_nmos w=16u l=0.26u ng=4
-xload1p s1p vpl vdd vdd sg13_lv_pmos w=2u l=0.26u ng=1
-xload1p_band2 s1p vplhigh vdd vdd sg13_lv_pmos w=2u l=0.26u ng=1
-xload1n s1n vpl vdd vdd sg13_lv_pmos w=2u l=0.26u ng=1
-xload1n_band2 s1n vplhigh vdd vdd sg13_lv_pmos w=2u l=0.26u ng=1
+* Up to band 5 a load sits at the edge of saturation at the low level, so its current mismatch
+* moves that level through a small drain conductance, and the cycle average of the tap carries
+* it as duty error. The loads are sized for gate area at the W/L that the replica needs.
+xload1p s1p vpl vdd vdd sg13_lv_pmos w=2.83u l=0.37u ng=1 ; 1.05 um2 of gate
+xload1p_band2 s1p vplhigh vdd vdd sg13_lv_pmos w=2.83u l=0.37u ng=1
+xload1n s1n vpl vdd vdd sg13_lv_pmos w=2.83u l=0.37u ng=1
+xload1n_band2 s1n vplhigh vdd vdd sg13_lv_pmos w=2.83u l=0.37u ng=1
 
 * stage 2, sized as stage 1
 xtail2 tail2 nbias vss vss sg13_lv_nmos w=9u l=0.5u ng=9
@@ -108,10 +117,10 @@ xtail2b0 tail2 gate0 vss vss sg13_lv_nmos w=3u l=0.5u ng=3
 xtail2b1 tail2 gate1 vss vss sg13_lv_nmos w=6u l=0.5u ng=6
 xpair2p s2n s1p tail2 vss sg13_lv_nmos w=16u l=0.26u ng=4
 xpair2n s2p s1n tail2 vss sg13_lv_nmos w=16u l=0.26u ng=4
-xload2p s2p vpl vdd vdd sg13_lv_pmos w=2u l=0.26u ng=1
-xload2p_band2 s2p vplhigh vdd vdd sg13_lv_pmos w=2u l=0.26u ng=1
-xload2n s2n vpl vdd vdd sg13_lv_pmos w=2u l=0.26u ng=1
-xload2n_band2 s2n vplhigh vdd vdd sg13_lv_pmos w=2u l=0.26u ng=1
+xload2p s2p vpl vdd vdd sg13_lv_pmos w=2.83u l=0.37u ng=1
+xload2p_band2 s2p vplhigh vdd vdd sg13_lv_pmos w=2.83u l=0.37u ng=1
+xload2n s2n vpl vdd vdd sg13_lv_pmos w=2.83u l=0.37u ng=1
+xload2n_band2 s2n vplhigh vdd vdd sg13_lv_pmos w=2.83u l=0.37u ng=1
 
 * stage 3, sized as stage 1
 xtail3 tail3 nbias vss vss sg13_lv_nmos w=9u l=0.5u ng=9
@@ -119,10 +128,10 @@ xtail3b0 tail3 gate0 vss vss sg13_lv_nmos w=3u l=0.5u ng=3
 xtail3b1 tail3 gate1 vss vss sg13_lv_nmos w=6u l=0.5u ng=6
 xpair3p s3n s2p tail3 vss sg13_lv_nmos w=16u l=0.26u ng=4
 xpair3n s3p s2n tail3 vss sg13_lv_nmos w=16u l=0.26u ng=4
-xload3p s3p vpl vdd vdd sg13_lv_pmos w=2u l=0.26u ng=1
-xload3p_band2 s3p vplhigh vdd vdd sg13_lv_pmos w=2u l=0.26u ng=1
-xload3n s3n vpl vdd vdd sg13_lv_pmos w=2u l=0.26u ng=1
-xload3n_band2 s3n vplhigh vdd vdd sg13_lv_pmos w=2u l=0.26u ng=1
+xload3p s3p vpl vdd vdd sg13_lv_pmos w=2.83u l=0.37u ng=1
+xload3p_band2 s3p vplhigh vdd vdd sg13_lv_pmos w=2.83u l=0.37u ng=1
+xload3n s3n vpl vdd vdd sg13_lv_pmos w=2.83u l=0.37u ng=1
+xload3n_band2 s3n vplhigh vdd vdd sg13_lv_pmos w=2.83u l=0.37u ng=1
 
 * stage 4, sized as stage 1
 xtail4 tail4 nbias vss vss sg13_lv_nmos w=9u l=0.5u ng=9
@@ -130,10 +139,10 @@ xtail4b0 tail4 gate0 vss vss sg13_lv_nmos w=3u l=0.5u ng=3
 xtail4b1 tail4 gate1 vss vss sg13_lv_nmos w=6u l=0.5u ng=6
 xpair4p s4n s3p tail4 vss sg13_lv_nmos w=16u l=0.26u ng=4
 xpair4n s4p s3n tail4 vss sg13_lv_nmos w=16u l=0.26u ng=4
-xload4p s4p vpl vdd vdd sg13_lv_pmos w=2u l=0.26u ng=1
-xload4p_band2 s4p vplhigh vdd vdd sg13_lv_pmos w=2u l=0.26u ng=1
-xload4n s4n vpl vdd vdd sg13_lv_pmos w=2u l=0.26u ng=1
-xload4n_band2 s4n vplhigh vdd vdd sg13_lv_pmos w=2u l=0.26u ng=1
+xload4p s4p vpl vdd vdd sg13_lv_pmos w=2.83u l=0.37u ng=1
+xload4p_band2 s4p vplhigh vdd vdd sg13_lv_pmos w=2.83u l=0.37u ng=1
+xload4n s4n vpl vdd vdd sg13_lv_pmos w=2.83u l=0.37u ng=1
+xload4n_band2 s4n vplhigh vdd vdd sg13_lv_pmos w=2.83u l=0.37u ng=1
 
 * dummy stage, sized as stage 1
 * Stage 4 drives this live pair in place of a next stage, because the idle feedback pair alone
@@ -143,10 +152,10 @@ xtail5b0 tail5 gate0 vss vss sg13_lv_nmos w=3u l=0.5u ng=3
 xtail5b1 tail5 gate1 vss vss sg13_lv_nmos w=6u l=0.5u ng=6
 xpair5p dummyn s4p tail5 vss sg13_lv_nmos w=16u l=0.26u ng=4
 xpair5n dummyp s4n tail5 vss sg13_lv_nmos w=16u l=0.26u ng=4
-xload5p dummyp vpl vdd vdd sg13_lv_pmos w=2u l=0.26u ng=1
-xload5p_band2 dummyp vplhigh vdd vdd sg13_lv_pmos w=2u l=0.26u ng=1
-xload5n dummyn vpl vdd vdd sg13_lv_pmos w=2u l=0.26u ng=1
-xload5n_band2 dummyn vplhigh vdd vdd sg13_lv_pmos w=2u l=0.26u ng=1
+xload5p dummyp vpl vdd vdd sg13_lv_pmos w=2.83u l=0.37u ng=1
+xload5p_band2 dummyp vplhigh vdd vdd sg13_lv_pmos w=2.83u l=0.37u ng=1
+xload5n dummyn vpl vdd vdd sg13_lv_pmos w=2.83u l=0.37u ng=1
+xload5n_band2 dummyn vplhigh vdd vdd sg13_lv_pmos w=2.83u l=0.37u ng=1
 xdummycapp vss dummyp vss vss sg13_lv_nmos w=8u l=1.3u ng=4 ; 130 fF gate load for the tap loads, so stage 4 matches stages 2 and 3
 xdummycapn vss dummyn vss vss sg13_lv_nmos w=8u l=1.3u ng=4
 
@@ -155,8 +164,8 @@ xreptail reptail nbias vss vss sg13_lv_nmos w=9u l=0.5u ng=9
 xreptail0 reptail gate0 vss vss sg13_lv_nmos w=3u l=0.5u ng=3
 xreptail1 reptail gate1 vss vss sg13_lv_nmos w=6u l=0.5u ng=6
 xrepin replica vdd reptail vss sg13_lv_nmos w=16u l=0.26u ng=4 ; the size of a pair device, gate at the cml high level
-xrepload replica vpl vdd vdd sg13_lv_pmos w=2u l=0.26u ng=1
-xrepload_band2 replica vplhigh vdd vdd sg13_lv_pmos w=2u l=0.26u ng=1
+xrepload replica vpl vdd vdd sg13_lv_pmos w=2.83u l=0.37u ng=1
+xrepload_band2 replica vplhigh vdd vdd sg13_lv_pmos w=2.83u l=0.37u ng=1
 
 * band2 switches in the second half of every load
 xhighn vplhigh band2 vpl vss sg13_lv_nmos w=1u l=0.13u ng=1 ; transmission gate, vpl spans 0.2 to 0.6 V

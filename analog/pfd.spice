@@ -1,45 +1,48 @@
 .subckt pfd vdd vss rst ref fb up upb dn dnb lead near
 
 * ref flip-flop
-Xu1 ua ref vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ; precharge, wide so that a release from rst is ready before the next edge
+Xu1 ua ref vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 ; precharge, wide so that a release from rst is ready before the next edge
 Xu2 xu rr ua vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ; as xu1
-Xu3 xu rr vss vss sg13_lv_nmos w=1.4u l=0.13u ng=1 ; in the reset loop, sized for speed
-Xu4 yu xu vdd vdd sg13_lv_pmos w=2.8u l=0.13u ng=1 ; in the reset loop, sized for speed
-Xu5 yu ref ub vss sg13_lv_nmos w=1.6u l=0.13u ng=1 ; stacked, sets the clock to up delay
-Xu6 ub xu vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1 ; stacked, sets the clock to up delay
-Xu7 ui yu vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ; internal up, kept off the pump load
-Xu8 ui yu vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ; as xu7
-Xu9 upb ui vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 ; drives the pump switch and wire
-Xu10 upb ui vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ; wide so the upb low time matches the dn high time
-Xu11 up upb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; follows upb, so the dummy switch opens after the vctl switch closes
+Xu3 xu rr vss vss sg13_lv_nmos w=4.2u l=0.13u ng=1 ; in the reset loop, sized for speed
+Xu4 yu xu vdd vdd sg13_lv_pmos w=7u l=0.13u ng=1 ; in the reset loop, sized for speed
+Xu5 yu ref ub vss sg13_lv_nmos w=4u l=0.13u ng=1 ; stacked, sets the clock to up delay
+Xu6 ub xu vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ; stacked, sets the clock to up delay
+Xu7 ui yu vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ; internal up, kept off the pump load
+Xu8 ui yu vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ; as xu7
+Xu9 upb ui vdd vdd sg13_lv_pmos w=2.1u l=0.13u ng=1 ; drives the pump input and wire
+Xu10 upb ui vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ; as xu9
+Xu11 up upb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; complement output, wire load only
 Xu12 up upb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; as xu11
 
 * fb flip-flop
-Xd1 da fb vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ; copy of ref side
+Xd1 da fb vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 ; copy of ref side
 Xd2 xd rr da vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ; copy of ref side
-Xd3 xd rr vss vss sg13_lv_nmos w=1.4u l=0.13u ng=1 ; copy of ref side
-Xd4 yd xd vdd vdd sg13_lv_pmos w=2.8u l=0.13u ng=1 ; copy of ref side
-Xd5 yd fb db vss sg13_lv_nmos w=1.6u l=0.13u ng=1 ; copy of ref side
-Xd6 db xd vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1 ; copy of ref side
-Xd7 di yd vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ; copy of ref side
-Xd8 di yd vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ; copy of ref side
-Xd9 din di vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; predriver
-Xd10 din di vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; predriver
-Xd11 dn din vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 ; drives the pump switch and wire
-Xd12 dn din vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ; wide so the dn high time matches the upb low time
-Xd13 dnb dn vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 ; follows upb, so the dummy switch opens after the vctl switch closes
+Xd3 xd rr vss vss sg13_lv_nmos w=4.2u l=0.13u ng=1 ; copy of ref side
+Xd4 yd xd vdd vdd sg13_lv_pmos w=7u l=0.13u ng=1 ; copy of ref side
+Xd5 yd fb db vss sg13_lv_nmos w=4u l=0.13u ng=1 ; copy of ref side
+Xd6 db xd vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ; copy of ref side
+Xd7 di yd vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ; copy of ref side
+Xd8 di yd vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ; copy of ref side
+Xd9 din di vdd vdd sg13_lv_pmos w=2.1u l=0.13u ng=1 ; predriver
+Xd10 din di vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ; predriver
+Xd11 dn din vdd vdd sg13_lv_pmos w=2.1u l=0.13u ng=1 ; drives the pump input and wire
+Xd12 dn din vss vss sg13_lv_nmos w=1.4u l=0.13u ng=1 ; wide so the dn high time matches the upb low time
+Xd13 dnb dn vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 ; complement output, wire load only
 Xd14 dnb dn vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ; as xd13
 
 * reset path
+* The loop gives pulses of about 80 ps at fast and 148 ps at slow, most of the 80 to 150 ps window.
+* A wider stack shortens them, but the later flip-flop then sees more of rx rising on its y node,
+* which narrows the later pulse and raises the detector gain near zero.
 Xr1 rx tq vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; clears both flip-flops, held by the retimed rst
-Xr2 rx yu ra vdd sg13_lv_pmos w=2.1u l=0.13u ng=1 ; stacked pull-up, the timed edge of the reset
-Xr3 ra yd vdd vdd sg13_lv_pmos w=2.1u l=0.13u ng=1 ; as xr2
-Xr7 rx yd rb vdd sg13_lv_pmos w=2.1u l=0.13u ng=1 ; mirrored stack, so the delay does not depend on which input came first
-Xr8 rb yu vdd vdd sg13_lv_pmos w=2.1u l=0.13u ng=1 ; as xr7
+Xr2 rx yu ra vdd sg13_lv_pmos w=4u l=0.13u ng=1 ; stacked pull-up, the timed edge of the reset
+Xr3 ra yd vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ; as xr2
+Xr7 rx yd rb vdd sg13_lv_pmos w=4u l=0.13u ng=1 ; mirrored stack, so the delay does not depend on which input came first
+Xr8 rb yu vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ; as xr7
 Xr4 rx yu rn vss sg13_lv_nmos w=1u l=0.13u ng=1 ; release edge, timed only after rst
 Xr5 rx yd rn vss sg13_lv_nmos w=1u l=0.13u ng=1 ; as xr4
-Xr6 rn tq vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ; as xr4
-Xrd rx rr vss rppd w=0.5u l=1u ; trim point for the reset delay, about 0.6 kohm
+Xr6 rn tq vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1 ; wide, so rr falls and both flip-flops precharge soon after a release
+Xrd rx rr vss rppd w=0.5u l=0.5u ; trim point for the reset delay, about 0.3 kohm
 
 * rst retimed to a falling edge of ref
 * Asserting rst forces both latches, so the detector clears at once. The release passes only when
@@ -61,8 +64,8 @@ Xtm9 tm1 refn tm9 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; feedback, minimum
 Xtm10 tm9 tmo vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; feedback, minimum
 Xts1 tmo refn ts1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ; slave gate, open while ref is low, wide for the release
 Xts2 tmo ref ts1 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; as xts1
-Xts3 tq ts1 ts3 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ; nor with rst, stacked p doubled, drives the release
-Xts4 ts3 rst vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ; as xts3
+Xts3 tq ts1 ts3 vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 ; nor with rst, stacked p doubled, drives the release
+Xts4 ts3 rst vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 ; as xts3
 Xts5 tq ts1 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ; nor with rst
 Xts6 tq rst vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ; nor with rst
 Xts7 ts7 tq vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ; feedback, minimum
@@ -87,8 +90,8 @@ Xfm9 ftm1 fbn ftm9 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; as xtm9
 Xfm10 ftm9 ftmo vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; as xtm10
 Xfs1 ftmo fbn fts1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ; as xts1
 Xfs2 ftmo fb fts1 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; as xts2
-Xfs3 ftq fts1 fts3 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ; as xts3
-Xfs4 fts3 rst vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ; as xts4
+Xfs3 ftq fts1 fts3 vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 ; as xts3
+Xfs4 fts3 rst vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 ; as xts4
 Xfs5 ftq fts1 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ; as xts5
 Xfs6 ftq rst vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ; as xts6
 Xfs7 fts7 ftq vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ; as xts7
@@ -113,14 +116,18 @@ Xlm9 lm1 lck lm9 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; feedback, minimum
 Xlm10 lm9 lmo vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; feedback, minimum
 Xls1 lmo lck ls1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; slave gate, minimum
 Xls2 lmo lckb ls1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; slave gate, minimum
-Xls3 lead ls1 ls3 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; nor, stacked p doubled
+Xls3 lq ls1 ls3 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; nor, stacked p doubled, feedback load only, as xns3
 Xls4 ls3 rsti vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; as xls3
-Xls5 lead ls1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; drives the logic input
-Xls6 lead rsti vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; as xls5
-Xls7 ls7 lead vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ; feedback, minimum
+Xls5 lq ls1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; as xls3
+Xls6 lq rsti vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; as xls3
+Xls7 ls7 lq vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ; feedback, minimum
 Xls8 ls1 lck ls7 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ; feedback, minimum
 Xls9 ls1 lckb ls9 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; feedback, minimum
-Xls10 ls9 lead vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; feedback, minimum
+Xls10 ls9 lq vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; feedback, minimum
+Xlo1 lead ls1 lo1 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ; output nor, as xno1
+Xlo2 lo1 rsti vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ; as xlo1
+Xlo3 lead ls1 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ; as xlo1
+Xlo4 lead rsti vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ; as xlo1
 
 * end of both pulses
 Xo1 no1 ui vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; nor, stacked p doubled
@@ -212,14 +219,21 @@ Xnm9 nm1 nck nm9 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; feedback, minimum
 Xnm10 nm9 nmo vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; feedback, minimum
 Xns1 nmo nck ns1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; slave gate, minimum
 Xns2 nmo nckb ns1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; slave gate, minimum
-Xns3 near ns1 ns3 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; nor, stacked p doubled
+* The slave's own nor carries only its feedback, because the slave is open only while a pulse
+* lasts (about 80 ps at fast), and with the logic wire on it the output rose too slowly to turn
+* the feedback over before the slave closed, so near never rose at fast in the loop.
+Xns3 nq ns1 ns3 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; nor, stacked p doubled, feedback load only
 Xns4 ns3 rsti vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; as xns3
-Xns5 near ns1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; drives the logic input
-Xns6 near rsti vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; as xns5
-Xns7 ns7 near vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ; feedback, minimum
+Xns5 nq ns1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; as xns3
+Xns6 nq rsti vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; as xns3
+Xns7 ns7 nq vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ; feedback, minimum
 Xns8 ns1 nck ns7 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ; feedback, minimum
 Xns9 ns1 nckb ns9 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; feedback, minimum
-Xns10 ns9 near vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; feedback, minimum
+Xns10 ns9 nq vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; feedback, minimum
+Xno1 near ns1 no1 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ; output nor, a copy of xns3 to xns6 that drives the logic input and wire
+Xno2 no1 rsti vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ; as xno1
+Xno3 near ns1 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ; as xno1
+Xno4 near rsti vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ; as xno1
 
 * wire estimates
 Cw1 up vss 4f ; wire estimate, 20 um to the pump

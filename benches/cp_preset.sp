@@ -1,9 +1,9 @@
-charge pump preset, vctl settling to vmid through the transmission gate
+charge pump preset, vctl settling to vmid through the transmission gate and the pump steered off vctl
 
 .include ../analog/charge_pump.spice
 
 .option method=trap
-.param v0=0.3 tpre=1n
+.param v0=0.3 tpre=1n au=0 per=1.6667n
 
 vsup vdd 0 {vdd}
 iib vdd ib 20u
@@ -13,11 +13,12 @@ xm1 vdd vmid 0 rppd w=0.5u l=190u
 xm2 vmid 0 0 rppd w=0.5u l=190u
 xm3 vmid 0 cap_cmim w=36u l=36u
 
-* pump idle, detector outputs low
+* detector outputs low, or up pulses of 200 ps every cycle while preset is high
 vlo lo 0 0
-xbu up lo vdd 0 sg13g2_buf_1
+vupin upin 0 pulse(0 {au*vdd} 2n 40p 40p 200p {per})
+xbu up upin vdd 0 sg13g2_buf_1
 xbd dn lo vdd 0 sg13g2_buf_1
-xiu upb lo vdd 0 sg13g2_inv_1
+xiu upb upin vdd 0 sg13g2_inv_1
 xid dnb lo vdd 0 sg13g2_inv_1
 
 vprein prein 0 pwl(0 0 {tpre} 0 {tpre+40p} {vdd})
@@ -49,6 +50,22 @@ foreach v 0.3 0.9
   let settle_ns = 1e9*(tin - tpre)
   print settle_ns error_mv
 end
+
+* up pulses with preset high, at the same start and with the pump idle
+* Unsteered, 200 ps of about 120 uA every cycle is about 14 uA into the divider and moves vmid by
+* about 0.1 V within the run, so a shift of a few mV shows that the current goes to the dummy.
+alterparam v0 = 0.6
+alterparam au = 0
+reset
+tran 10p $&tend 0 50p
+meas tran vmid_idle find v(vmid) at=$&tend
+set vmid_idle_v = "$&vmid_idle"
+alterparam au = 1
+reset
+tran 10p $&tend 0 50p
+meas tran vmid_pulsed find v(vmid) at=$&tend
+let preset_pulse_shift_mv = 1e3*abs(vmid_pulsed - $vmid_idle_v)
+print preset_pulse_shift_mv
 .endc
 
 .end

@@ -1,4 +1,4 @@
-"""Closed loop on transistors with the logic acting in it: ring count, preset band, lock, band step."""
+"""Closed loop on transistors with the logic acting in it: ring count, preset band, lock, period step."""
 
 import os
 import re
@@ -25,6 +25,7 @@ GAIN_SETTLE_CYCLES = 6
 LOOP_CAPACITANCE_F = 1.2e-12
 STEP_CYCLE = 170
 STEP_CYCLES = 100
+STEP_SHARE = 0.05
 STEP_MARGIN = 0.1
 SETTLED_CYCLES = 48
 HOLD_CYCLES = 64
@@ -110,23 +111,76 @@ def lock_vctl(delays, band, vctls, half_period):
     return float(np.interp(half_period, values[::-1], np.asarray(vctls)[::-1]))
 
 
-def step_band_toward_vmid(band, lock_at, vdd, margin):
-    """The neighbour band that moves vctl back toward vmid, among those that reach the reference.
+def period_step(delays, band, vctls, period, vdd, share=STEP_SHARE):
+    """Stepped reference period and the vctl the band is expected to lock at after it.
 
-    A faster band (one up) needs less fine current, so it lowers vctl, and a slower band raises it.
-    margin(band) is how far inside the window that band is expected to lock, as a share of the
-    window. The band toward vmid is taken when it locks a tenth of the window inside, because the
-    short line bench and the loop differ by a few tens of millivolts.
+    A longer period needs a longer delay and so a lower vctl. The step that moves vctl toward vmid
+    is taken when the band still locks a tenth of the window inside its ends after it, because the
+    short line bench and the loop differ by a few tens of millivolts, and the other sign otherwise.
     """
-    preferred = band + 1 if lock_at > vdd / 2 else band - 1
-    candidates = [candidate for candidate in (preferred, 2 * band - preferred) if 0 <= candidate <= 7]
-    for candidate in candidates:
-        if margin(candidate) >= STEP_MARGIN:
-            return candidate, candidate == preferred
-    best = max(candidates, key=margin)
-    if margin(best) <= 0:
-        raise measure.MeasurementError(f"neither neighbour of band {band} reaches the reference inside the window")
-    return best, best == preferred
+    lock_at = lock_vctl(delays, band, vctls, period / 2)
+    if lock_at is None:
+        raise measure.MeasurementError(f"band {band} does not lock the reference inside the window")
+    low, high = vctls[0], vctls[-1]
+    preferred = toward_vmid(lock_at, vdd, share)
+    for factor in (preferred, 2 - preferred):
+        after = lock_vctl(delays, band, vctls, factor * period / 2)
+        if after is not None and min(after - low, high - after) >= STEP_MARGIN * (high - low):
+            return factor * period, after
+    raise measure.MeasurementError(f"a {100 * share:.0f} % step of the period takes band {band} "
+                                   "too near a window end in either direction")
+
+
+def toward_vmid(lock_at, vdd, share=STEP_SHARE):
+    """Factor on the period that moves the lock point toward vmid: a longer period lowers vctl."""
+    return 1 + share if lock_at > vdd / 2 else 1 - share
+
+
+def stepped_clock_lines(period_ns, step_period_ns, step_cycle, stop_ns):
+    """The bench's forwarded clock with the period changed from cycle step_cycle on."""
+    edge = stimulus.EDGE_PS / 1e3
+    low = stimulus.CLOCK_COMMON - stimulus.CLOCK_SWING / 2
+    high = stimulus.CLOCK_COMMON + stimulus.CLOCK_SWING / 2
+    start = 0.2 * period_ns
+    points, cycle = [(0.0, low)], 0
+    while start < stop_ns:
+        length = period_ns if cycle < step_cycle else step_period_ns
+        points += [(start, low), (start + edge, high), (start + length / 2, high), (start + length / 2 + edge, low)]
+        start += length
+        cycle += 1
+    # edge times to 10 fs, because rounding to a picosecond repeats a pattern of input jitter
+    positive = " ".join(f"{time:.5f}n {level:.4g}" for time, level in points)
+    negative = " ".join(f"{time:.5f}n {low + high - level:.4g}" for time, level in points)
+    return [f"vclkp srcp 0 pwl({positive})", f"vclkn srcn 0 pwl({negative})"]
+
+
+def with_stepped_clock(body, lines):
+    """Deck body with its two clock sources replaced by the stepped ones."""
+    out = body.splitlines()
+    for line in lines:
+        name = line.split()[0]
+        found = [index for index, text in enumerate(out) if text.startswith(name + " ")]
+        if len(found) != 1:
+            raise measure.MeasurementError(f"the loop deck has {len(found)} sources named {name}, one is expected")
+        out[found[0]] = line
+    return "\n".join(out)
+
+
+def period_step_time(rising, period, step_period, least_cycles=SETTLED_CYCLES):
+    """The line input's rising edge that opens the first cycle at the stepped period.
+
+    That is the edge after the last cycle nearer the first period, because the first cycles of a
+    run, before the receiver and selector settle, may be of any length.
+    """
+    if abs(step_period - period) < 1e-15:
+        raise measure.MeasurementError("the stepped period equals the first one")
+    gaps = np.diff(rising)
+    old = np.flatnonzero(np.abs(gaps - step_period) >= np.abs(gaps - period))
+    first = int(old[-1]) + 1 if old.size else 0
+    if gaps.size - first < least_cycles:
+        raise measure.MeasurementError(f"the line input ran {gaps.size - first} cycles at the stepped period, "
+                                       f"{least_cycles} are needed")
+    return rising[first]
 
 
 def linear_bandwidths(delays, pump, band, vctls, capacitance):
@@ -141,27 +195,29 @@ def linear_bandwidths(delays, pump, band, vctls, capacitance):
 
 # logic
 
-def compile_logic(folder, band, step_band):
+def compile_logic(folder, band):
     program = Path(folder) / "loop_logic"
     sources = [str(HERE / "loop_logic.sv")] + sorted(str(path) for path in (spice.ROOT / "rtl").glob("*.sv"))
     command = ["iverilog", "-g2012", "-I", str(spice.ROOT / "rtl"), "-s", "loop_logic", "-o", str(program),
-               f"-Ploop_logic.BAND={band}", f"-Ploop_logic.STEP_BAND={step_band}",
-               f"-Ploop_logic.STEP_CYCLE={STEP_CYCLE}"]
+               f"-Ploop_logic.BAND={band}"]
     done = subprocess.run(command + sources, capture_output=True, text=True)
     if done.returncode != 0 or not program.is_file():
         raise spice.SimulationError(f"tool: iverilog could not compile the logic: {(done.stdout + done.stderr).strip()[:400]}")
     return program.name
 
 
-def dll_run(period_ns, vdd, band, step_band):
-    """The loop from reset with the logic in fixed-band mode, and the bench's band step while locked."""
-    program = compile_logic(spice.work_folder(), band, step_band)
+def dll_run(period_ns, vdd, band, step_period_ns):
+    """The loop from reset with the logic in fixed-band mode, and the bench's period step while locked."""
+    program = compile_logic(spice.work_folder(), band)
     # the logic's fast bias wait and the last core cycles of it on the line's reference
     release_ns = 10.0 + 51.2 + (18 + 4 + PRESET_HOLD_CYCLES) * period_ns
-    stop_ns = release_ns + (STEP_CYCLE + STEP_CYCLES + 8) * period_ns
+    change_ns = release_ns + STEP_CYCLE * period_ns
+    stop_ns = change_ns + (STEP_CYCLES + 8) * step_period_ns
     window_ns = (release_ns + (STEP_CYCLE - HOLD_CYCLES) * period_ns, release_ns + (STEP_CYCLE - 2) * period_ns)
-    body, watched = stimulus.logic_deck(period_ns, vdd, program, stop_ns, step_ns=period_ns / 50, data="loop.dat",
-                                        power_window=window_ns)
+    body, watched = stimulus.logic_deck(period_ns, vdd, program, stop_ns, step_ns=min(period_ns, step_period_ns) / 50,
+                                        data="loop.dat", power_window=window_ns)
+    step_cycle = int(np.ceil((change_ns - 0.2 * period_ns) / period_ns))
+    body = with_stepped_clock(body, stepped_clock_lines(period_ns, step_period_ns, step_cycle, stop_ns))
     log = spice.run("loop", "closed loop with the logic from the preset band", body)
     if "d_cosim" in log.lower() and re.search(r"cannot|failed|unable", log, re.I) and "loop_logic" in log:
         raise spice.SimulationError("tool: d_cosim did not load the logic")
@@ -180,8 +236,8 @@ def band_trace(logic, vdd):
     return 4 * bits[0] + 2 * bits[1] + bits[2]
 
 
-def events(logic, vdd, band, step_band, period):
-    """Release of vctl (preset falling) and the band step, from the logic's buffered outputs."""
+def events(logic, vdd, band, period):
+    """Release of vctl (preset falling) from the logic's buffered outputs, the band held after it."""
     time = logic["time"]
     released = level_changes(time, logic["preset"], vdd, "falling")
     if released.size != 1:
@@ -192,13 +248,9 @@ def events(logic, vdd, band, step_band, period):
     after = time > released[0]
     if not np.all(bands[after & (time < released[0] + 4 * period)] == band):
         raise measure.MeasurementError(f"the logic did not hold band {band} at the release")
-    changed = np.flatnonzero(after & (bands != band))
-    if changed.size == 0:
-        raise measure.MeasurementError(f"the band did not step from {band}")
-    step = time[changed[0]]
-    if not np.all(bands[time > step + 1e-9] == step_band):
-        raise measure.MeasurementError(f"the band did not step once from {band} to {step_band}")
-    return released[0], step
+    if not np.all(bands[after] == band):
+        raise measure.MeasurementError(f"the logic left band {band} after the release")
+    return released[0]
 
 
 def per_cycle(time, values, moments):
@@ -271,14 +323,14 @@ def logic_power(folder, period_ns, vdd):
 
 # model comparison
 
-def side_runs(folder, fref_hz, band, step_band, found, logic_vdd=None):
+def side_runs(folder, fref_hz, band, step_period, found, logic_vdd=None, lock_at=None):
     """The model's block benches and band step, and the logic's power where asked, beside the loop deck."""
     try:
         from model import edge, parameters
     except ImportError as error:
         found["model_error"] = f"model not available: {error}"
         edge = parameters = None
-    threads = [threading.Thread(target=side_steps, args=(edge, parameters, folder, fref_hz, band, step_band, found))]
+    threads = [threading.Thread(target=side_steps, args=(edge, parameters, folder, fref_hz, band, step_period, found, lock_at))]
     if logic_vdd is not None:
         threads.append(threading.Thread(target=logic_step, args=(folder, fref_hz, logic_vdd, found)))
     for thread in threads:
@@ -293,12 +345,15 @@ def logic_step(folder, fref_hz, vdd, found):
         found["logic_error"] = f"{type(error).__name__}: {error}"
 
 
-def side_steps(edge, parameters, folder, fref_hz, band, step_band, found):
+def side_steps(edge, parameters, folder, fref_hz, band, step_period, found, lock_at=None):
+    """The model's parameters with the detector's charge measured behind the line at this band and
+    rate, and the model's own period step."""
     if parameters is not None:
         try:
             parameters.PARALLEL_RUNS = 1
-            loop_parameters = parameters.measure(folder / "model")
-            found["cycles"] = edge.band_step_settling_cycles(loop_parameters, fref_hz, band, step_band)
+            charge_line = None if lock_at is None else (band, round(lock_at, 4))
+            loop_parameters = parameters.measure(folder / "model", charge_line=charge_line, lock_period_s=1 / fref_hz)
+            found["cycles"] = edge.period_step_settling_cycles(loop_parameters, fref_hz, band, step_period)
         except Exception as error:  # noqa: BLE001 - reported as a failed figure
             found["model_error"] = f"{type(error).__name__}: {error}"
 
@@ -321,50 +376,44 @@ def main():
     print(f"preset picks band {band}" + (" (ratio beyond the table)" if beyond else "")
           + f" from thresholds {', '.join(f'{value:.4f}' for value in table.thresholds)}")
 
-    # delay gain of the preset band and the reach of its neighbours
+    # delay gain of the preset band and the period step
     vctls = window_points(vdd)
-    neighbours = [candidate for candidate in (band - 1, band + 1) if 0 <= candidate <= 7]
-    points = [(band, vctl) for vctl in vctls] + [(other, vctl) for other in neighbours for vctl in (vctls[0], vctls[-1])]
-    delays, pump = line_gain(period_ns, vdd, points)
+    delays, pump = line_gain(period_ns, vdd, [(band, vctl) for vctl in vctls])
     half = period / 2
-    ends = (vctls[0], vctls[-1])
-    def margin(other):
-        low, high = (delays[(other, v)] for v in ends)
-        if not min(low, high) <= half <= max(low, high):
-            return -1.0
-        share = (low - half) / (low - high)
-        return min(share, 1 - share)
     lock_at = lock_vctl(delays, band, vctls, half)
     if lock_at is None:
         raise measure.MeasurementError(f"band {band} does not reach {fref_mhz:g} MHz inside the window")
     try:
-        step_band, toward = step_band_toward_vmid(band, lock_at, vdd, margin)
+        step_period, step_lock = period_step(delays, band, vctls, period, vdd)
     except measure.MeasurementError as error:
-        # At the ends of the range only the preset band may reach the reference. The step is then
-        # still made, so the lock before it is measured, and its settling is refused.
-        step_band, toward = max(neighbours, key=margin), False
-        print(f"{error}, so the step to band {step_band} cannot settle and only the lock before it is measured")
+        # The step is then still made toward vmid, so the lock before it is measured, and the
+        # settling after it is refused if vctl leaves the window.
+        step_period, step_lock = period * toward_vmid(lock_at, vdd), None
+        print(f"{error}, so only the lock before the step may be measured")
     middle, sensitivity, linear = linear_bandwidths(delays, pump, band, vctls, LOOP_CAPACITANCE_F)
     kdl = np.interp(lock_at, middle, sensitivity) * half
     print(f"band {band} locks at vctl {lock_at:.3f} V by its delay, K_DL {kdl * 1e12:.0f} ps/V there")
     print("linear bandwidth I_cp K_DL f / (2 pi C) across the window, C = 1.2 pF: "
           + ", ".join(f"{value / 1e6:.2f} MHz at {point:.3f} V" for point, value in zip(middle, linear)))
-    print(f"band step while locked: {band} to {step_band}"
-          + (", toward vmid" if toward else ", away from vmid because the band toward it locks too near the window end"))
+    print(f"period step while locked: {period_ns:.4f} to {step_period * 1e9:.4f} ns, the line's error steps by "
+          f"{(step_period - period) / 2 * 1e12:+.1f} ps"
+          + (f" and band {band} is expected to lock at vctl {step_lock:.3f} V after it" if step_lock else ""))
 
-    # model of the same band step, beside the transistor run
+    # model of the same period step, beside the transistor run
     found = {}
     typical_600 = os.environ.get("SIGNOFF_CORNER") == "typical" and abs(fref_mhz - 600) < 1
-    side = side_runs(folder, fref_mhz * 1e6, band, step_band, found, logic_vdd=vdd if typical_600 else None)
+    side = side_runs(folder, fref_mhz * 1e6, band, step_period, found, logic_vdd=vdd if typical_600 else None,
+                     lock_at=lock_at)
 
-    log, watched = dll_run(period_ns, vdd, band, step_band)
+    log, watched = dll_run(period_ns, vdd, band, step_period * 1e9)
     trace = stimulus.read_data(folder / "loop.dat")
     logic = stimulus.read_logic(folder / "logic.dat")
     if not watched:
         print("tool: the top level has no vctl_low and vctl_high ports, so the logic sees vctl inside the window")
     time, vctl = trace["time"], trace["vctl"]
-    release, step = events(logic, vdd, band, step_band, period)
+    release = events(logic, vdd, band, period)
     edges = stage_edges(time, trace["line"], trace["s4"], period)
+    step = period_step_time(edges["rising"][0] - period / 2, period, step_period)
 
     figures, failures = {}, []
 
@@ -391,17 +440,14 @@ def main():
     except measure.MeasurementError as error:
         failures.append(f"lock before the step: {error}")
 
-    # band step
+    # period step
     try:
-        reference, errors = edges["falling"]
-        after = (reference > step) & np.isfinite(errors)
-        settle = measure.settling_time(reference[after], errors[after], step, per_cycle(time, vctl, reference[after]),
-                                       vdd, final_count=SETTLED_CYCLES) / period
+        settle = step_settling_cycles(time, trace["line"], trace["s4"], vctl, step, step_period, vdd)
         figures["step_settling_cycles"] = f"{settle:.2f}"
-        figures["bandwidth_mhz"] = f"{measure.bandwidth_hz(settle, fref_mhz * 1e6) / 1e6:.3f}"
+        figures["bandwidth_mhz"] = f"{measure.bandwidth_hz(settle, 1 / step_period) / 1e6:.3f}"
     except measure.MeasurementError as error:
         settle = None
-        failures.append(f"band step: {error}")
+        failures.append(f"period step: {error}")
 
     codes = [per_cycle(logic["time"], logic[f"d_{name}"], [time[-1]])[0] > vdd / 2
              for name in stimulus.LOGIC_OUTPUTS[7:31]]
@@ -417,7 +463,7 @@ def main():
         print(f"loop bench: {line}, so its figures are not printed")
     print(f"ring_ratio = {ratio:.6f}")
     print(f"preset_band = {band}")
-    print(f"step_band = {step_band}")
+    print(f"step_period_ns = {step_period * 1e9:.5f}")
     for name in ("lock_cycles", "static_phase_error_ps", "step_settling_cycles", "bandwidth_mhz"):
         if name in figures:
             print(f"{name} = {figures[name]}")
@@ -441,6 +487,18 @@ def main():
         print(f"model comparison failed, settling_error_pct not measured: "
               f"{found.get('model_error', 'no transistor settling' if settle is None else 'no result')}")
     stimulus.write_trace(folder / "lock_trace.csv", edges, time, vctl, release)
+
+
+def step_settling_cycles(time, line, last, vctl, step, step_period, vdd):
+    """Cycles from the period step until the falling-edge error stays within 10 % of the step.
+
+    The errors are taken against the new half period, from the first line input edge at the new
+    period on, and the run is refused when vctl left the window or the error still moves.
+    """
+    reference, errors = stage_edges(time, line, last, step_period)["falling"]
+    after = (reference - step_period / 2 >= step) & np.isfinite(errors)
+    return measure.settling_time(reference[after], errors[after], step, per_cycle(time, vctl, reference[after]),
+                                 vdd, final_count=SETTLED_CYCLES) / step_period
 
 
 def phase_spacing(trace, start, stop, period):

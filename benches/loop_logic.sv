@@ -1,13 +1,11 @@
 `timescale 1ps/1ps
 
-// The logic in the transistor loop, with a fixed register sequence and the band step of the bench.
+// The logic in the transistor loop, with a fixed register sequence.
 // During the bias wait the logic runs on a fast clock of its own, because the analog bias starts
 // settled from the operating point and 256 reference cycles of waiting would double the run.
 
 module loop_logic #(
     parameter int BAND = 4,
-    parameter int STEP_BAND = 4,
-    parameter int STEP_CYCLE = 200,
     parameter int FAST_CYCLES = 256,
     parameter int FAST_HALF_PS = 100,
     parameter int CFG_HALF_PS = 5000
@@ -42,13 +40,7 @@ module loop_logic #(
     logic cfg_write = 1'b0;
     logic [15:0] cfg_wdata = 16'd0;
     logic [15:0] cfg_rdata;
-    logic [2:0] logic_band;
-    logic logic_pfd_rst;
-    logic step_rst = 1'b0;
-    logic stepped = 1'b0;
     int fast_count = 0;
-    int release_count = 0;
-    logic released = 1'b0;
 
     always #(CFG_HALF_PS) cfg_clk = !cfg_clk;
 
@@ -79,28 +71,10 @@ module loop_logic #(
 
     wire logic_clk = use_fast ? fast_clk : clk_ref;
 
-    // band step while locked: detector reset one cycle ahead, band two cycles before the release
-    always @(negedge preset)
-        released <= 1'b1;
-
-    always @(posedge clk_ref) begin
-        if (released)
-            release_count <= release_count + 1;
-        if (released && release_count == STEP_CYCLE - 1)
-            step_rst <= 1'b1;
-        if (released && release_count == STEP_CYCLE)
-            stepped <= 1'b1;
-        if (released && release_count == STEP_CYCLE + 2)
-            step_rst <= 1'b0;
-    end
-
-    assign band = stepped ? 3'(STEP_BAND) : logic_band;
-    assign pfd_rst = logic_pfd_rst || step_rst;
-
     levee_strobe_logic dut (
         .rst_n, .clk_ref(logic_clk), .clk_line, .cfg_clk, .cfg_addr, .cfg_write, .cfg_wdata,
         .ph2, .ph4, .ph6, .lead, .near, .vctl_low, .vctl_high,
-        .cfg_rdata, .bias_en, .ring, .band(logic_band), .preset, .pfd_rst(logic_pfd_rst),
+        .cfg_rdata, .bias_en, .ring, .band, .preset, .pfd_rst,
         .sela, .selb, .weight, .lock, .loss_of_lock, .cal_fail);
 
 endmodule

@@ -2,7 +2,6 @@
 calibrations of the RTL closed around the edge model through cocotb."""
 
 import json
-import math
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -14,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import spice  # noqa: E402
 from benches.logic import runner  # noqa: E402
 from model import noise, parameters  # noqa: E402
-from model.edge import Line, ModelError  # noqa: E402
+from model.edge import Line, ModelError, sampled_bandwidth_hz  # noqa: E402
 
 RATES_MHZ = (300, 350, 400, 450, 500, 550, 600)
 OUTSIDE_MHZ = (250, 290, 620, 700)
@@ -35,7 +34,12 @@ PARALLEL_RUNS = 2
 # loop bandwidth
 
 def bandwidth_points(model_parameters):
-    """f_bw = g f_ref / 2 pi at every band and vctl of the window whose lock rate lies in 300 to 600 MHz."""
+    """Small-signal bandwidth at every band and vctl of the window whose lock rate lies in 300 to 600 MHz.
+
+    The loop gain g is the detector's charge slope at its lock error times the line's delay gain at
+    the lock rate over the loop capacitance, and the bandwidth is the -3 dB frequency of the sampled
+    first-order loop with that g.
+    """
     line = Line(model_parameters)
     low, high = min(RATES_MHZ) * 1e6, max(RATES_MHZ) * 1e6
     points = []
@@ -44,7 +48,7 @@ def bandwidth_points(model_parameters):
             rate = 1 / (2 * line.line_delay_s(band, vctl))
             if low * 0.999 <= rate <= high * 1.001:
                 gain = line.loop_gain(band, vctl, 1 / rate)
-                points.append((rate, band, float(vctl), gain * rate / (2 * math.pi)))
+                points.append((rate, band, float(vctl), sampled_bandwidth_hz(gain, rate)))
     if not points:
         raise ModelError("no band locks any rate of 300 to 600 MHz inside the vctl window")
     return points
@@ -74,9 +78,10 @@ def case_list(model_parameters):
                           "limit": RANGE_LIMIT, "expect": "cal_fail"})
 
     # Zero thresholds preset band 0 and full ones band 7. At 600 MHz band 0 can settle at one and a
-    # half periods, and the table is never restored, so that case must never flag lock.
+    # half periods. The false lock restarts calibration as a band search, so the case must end in a
+    # held lock at half a period, and a lock flagged anywhere else counts in false_locks.
     cases.append({"name": "harmonic_start_600", "group": "start", "mode": "preset", "fref_mhz": 600,
-                  "thresholds": [0] * 7, "limit": HARMONIC_LIMIT, "expect": "reject"})
+                  "thresholds": [0] * 7, "limit": HARMONIC_LIMIT, "expect": "lock"})
     cases.append({"name": "stuck_start_slow_450", "group": "start", "mode": "preset", "fref_mhz": 450,
                   "thresholds": [0] * 7, "limit": START_LIMIT, "expect": "lock"})
     cases.append({"name": "stuck_start_fast_300", "group": "start", "mode": "preset", "fref_mhz": 300,
@@ -134,9 +139,6 @@ def judge(cases, results):
                 if result.get("cal_fail"):
                     range_misses += 1
             if case["group"] == "start" and (failed or result.get("lock_cycles") is None):
-                start_failures += 1
-        elif case["expect"] == "reject":
-            if failed or result.get("lock_seen"):
                 start_failures += 1
         elif failed or not result.get("cal_fail"):
             range_misses += 1

@@ -1,5 +1,9 @@
 line, receiver, interpolator and converter noise at the crossing, and the slopes of their edges
 
+* Bench current into vpl. It is zero except in the two runs that move the load gates, where the
+* replica loop stays closed, so vpl moves by a few mV and the tails hold.
+iload 0 xline.vpl dc 0
+
 .control
 set noaskquit
 set filetype=ascii
@@ -73,5 +77,19 @@ wrdata spectrum_tail.txt onoise_spectrum inoise_spectrum
 write sources_tail.raw
 setplot noise12
 print all > totals_tail.txt
+
+noise v(xline.vpl) vcontrol dec 10 1e3 1e11 1
+setplot noise13
+write sources_load.raw
+
+* line delay against the load gates
+alter @vclockp[pulse] = [ 0.75 1.05 0 100p 100p $&high $&period ]
+alter @vclockn[pulse] = [ 1.05 0.75 0 100p 100p $&high $&period ]
+alter iload dc = 2u
+tran $&step $&stop 0 $&step
+wrdata load_up.txt v(s4p)-v(s4n) v(xline.vpl)
+alter iload dc = -2u
+tran $&step $&stop 0 $&step
+wrdata load_down.txt v(s4p)-v(s4n) v(xline.vpl)
 echo "noise runs done"
 .endc

@@ -55,11 +55,12 @@ set noaskquit
 setplot const
 let per = 1.6667e-9
 let t0 = 1e-9
-let cycles = 10
-let t1 = t0 + 4*per + 0.85e-9
+let cycles = 4
+let t1 = t0 + 5*per + 0.85e-9
 let t2 = t1 + cycles*per
 let tstop = t2 + 0.1e-9
-let tmax = per/50
+* a step of per/50 scatters the charge per comparison by about 0.3 fC, a slope error near zero
+let tmax = per/200
 let trel = t0 + 2.5*per
 alterparam per = $&per
 alterparam t0 = $&t0

@@ -12,22 +12,24 @@ Operation
 
 After reset the logic holds the bias for 64 core cycles (clk_core is clk_ref divided by 4) and
 checks the reference against cfg_clk: a count of clk_core cycles during 256 cfg_clk cycles must
-lie between FLOOR and CEIL, or cal_fail is set. In preset mode the line is flushed for one core
-cycle at band 7, closed into a ring, and counted at band 4 with vctl held at vmid over WINDOW
+lie between FLOOR and CEIL, or cal_fail is set. In preset mode the line is flushed at band 7
+during the range check, closed into a ring, and counted at band 4 with vctl held at vmid over WINDOW
 reference cycles through a divide-by-two prescaler. The ratio of ring to reference frequency
 measures the reference period in units of the line's own delay, and seven thresholds made by
 ``model/preset.py`` from the stage fit of the ``dline`` bench at the typical corner (equation (15)
 of Docking and Sachdev, "An Analytical Equation for the Oscillation Frequency of High-Frequency
 Ring Oscillators", section IV, fitted for each load half) turn it into the band. The line then
-returns to DLL mode at that band, the detector reset is released inside the detector on a falling
-edge of ref, and vctl is released eight cycles later.
+returns to DLL mode at that band, the detector reset is released in the same core cycle (inside
+the detector, on a falling edge of ref), and vctl is released one core cycle later. After a band
+search or in fixed-band mode the band is set one core cycle before the detector is released.
 
 Lock is flagged after 16 core cycles with phase 2 low and phase 6 high at the rising edge of
 clk_line, near high and vctl inside the window of the vctl monitor (vdd/3 to 2 vdd/3). Near lock
-no decision uses the phase-4 sample. A false lock (the harmonic pattern) restarts calibration as
-a band search, and the fourth false lock without a lock between them sets cal_fail. Stuck lock,
+no decision uses the phase-4 sample. A false lock (the harmonic pattern) restarts calibration
+through the range check as a band search, and the fourth false lock without a lock between them
+sets cal_fail. In fixed-band mode a false lock holds BAND and sets false_lock_seen. Stuck lock,
 near low or vctl outside the window for 256 cycles after the release, steps the band toward the
-side that frees it. After lock, vctl outside the window sets a drift field, and the band is
+side that frees it, and up whenever the phase-2 sample shows the line longer than a period. After lock, vctl outside the window sets a drift field, and the band is
 re-centred only when CTRL.recentre is written. A watchdog on cfg_clk clears lock and sets
 loss_of_lock when clk_core stops for 16 cfg_clk cycles.
 
@@ -92,8 +94,8 @@ code, and restart and recentre cross as toggles.
 
 The state field reads 0 idle, 1 bias, 2 range, 3 ring, 4 search, 5 switch, 6 release, 7 track,
 8 locked and 9 fail. Register-port inputs must be stable at the falling edge of cfg_clk before
-the rising edge that samples them. Because status reaches cfg_clk bit by bit, a read in the cycle
-where the band or state changes can mix old and new bits.
+the rising edge that samples them. State and band cross into cfg_clk as one word through a
+handshake, so a read returns a value the core held, at most one change behind it.
 
 Ports
 -----
@@ -147,12 +149,14 @@ Figures
 -------
 
 Every figure in this section comes from the sign-off run of ``.ci/run`` on a clean clone of commit
-9565506 (``signoff run signoff/levee_strobe.toml``), schematic with estimated wire loads and no
+7fa19b0 (``signoff run signoff/levee_strobe.toml``), schematic with estimated wire loads and no
 layout. Transistor figures run every analog block on transistors with the RTL acting in the loop
 through d_cosim. Model figures come from the edge model fitted to block benches at the same
 corner and closed around the RTL through cocotb. Random jitter is an estimate from .noise and
 simulated sensitivities, because ngspice has no periodic noise analysis and its devices are
-silent in transient.
+silent in transient. The commits after that run fit the model's pump currents over every point
+of the charge table beyond 20 ps and leave out a rate sweep that misses its lock period; their
+figures are not in this section.
 
 .. list-table::
    :header-rows: 1
@@ -166,81 +170,87 @@ silent in transient.
    * - lowest lock frequency of any band over the vctl window (MHz)
      - schematic
      - at most 300
-     - 212.2
-     - 172.2
-     - 264.2
+     - 211.9
+     - 170.8
+     - 265.4
    * - highest lock frequency of any band over the vctl window (MHz)
      - schematic
      - at least 600
-     - 944.1
-     - 747.6
-     - 1162.5
+     - 901.6
+     - 712.3
+     - 1109.9
    * - least overlap of adjacent bands (%)
      - schematic
      - at least 10
-     - 50.5
-     - 46.3
-     - 52.8
+     - 48.1
+     - 45.7
+     - 49.6
    * - lock from preset, 300 / 600 MHz (cycles)
      - schematic
      - at most 200
-     - 76 / 64
-     - 64 / not measured
-     - 76 / 64
+     - 76 / 68
+     - 68 / 76
+     - 84 / 68
    * - static phase error of stage 4, 300 / 600 MHz (ps)
      - schematic
      - at most 40
-     - 28.2 / 27.3
-     - 36.0 / about 40.3, refused
-     - 9.1 / 31.7
-   * - band-step settling, model against transistors, 300 / 600 MHz (%)
+     - 17.6 / 21.6
+     - 30.1 / 33.3
+     - 2.4 / 21.1
+   * - period-step settling, model against transistors, 300 / 600 MHz (%)
      - schematic and model
      - at most 20
-     - 31.1 / 19.4
-     - 35.2 / not measured
-     - not measured
+     - 151.6 / 18.3
+     - 44.6 / not measured
+     - not measured / 40.9
+   * - bandwidth implied by the transistor period step, 300 / 600 MHz (MHz)
+     - schematic
+     - no row
+     - 12.1 / 6.6
+     - 4.0 / not measured
+     - 10.5 / 14.7
    * - power at 600 MHz with the logic (mW)
      - schematic
      - at most 8
-     - 4.98
-     -
-     -
+     - 5.10
+     - 
+     - 
    * - deterministic jitter at the strobe, 20 mV at 50 MHz on vdd (ps pk-pk)
      - schematic
      - at most 10
-     - 9.69
-     - 8.17
-     - 5.47
+     - 8.99
+     - 6.99
+     - 6.13
    * - eight-phase spacing error, 600 MHz, 10 mismatch samples (ps)
      - schematic
      - at most 15
-     - 6.8 to 75.2
-     -
-     -
+     - 5.9 to 49.5
+     - 
+     - 
    * - added random jitter, 1 to 300 MHz, worse of 300 and 600 MHz (ps rms)
      - model, estimate
      - at most 4 (2 stretch)
-     - 6.55
-     - 6.58
-     - 6.06
+     - 4.95
+     - 4.79
+     - 6.02
    * - lock from preset, worst over 300 to 600 MHz (cycles)
      - model
      - at most 200
-     - 176
      - 172
-     - 176
+     - 164
+     - 168
    * - lock by band search, worst over 300 to 600 MHz (cycles)
      - model
      - at most 1000
-     - 539
-     - 535
-     - 575
+     - 579
+     - 275
+     - 283
    * - preset band against the search result (bands)
      - model
      - at most 1
      - 1
      - 1
-     - 1
+     - 0
    * - false locks, out-of-range references missed (runs)
      - model
      - 0
@@ -250,9 +260,9 @@ silent in transient.
    * - loop bandwidth, worst over 300 to 600 MHz (MHz)
      - model
      - at most 10
-     - 36.0
-     - 34.9
-     - 32.7
+     - 11.7
+     - 17.4
+     - 22.1
    * - near accepts 20 ps and refuses 60 ps
      - schematic
      - both
@@ -260,31 +270,42 @@ silent in transient.
      - yes
      - yes
 
-At the slow corner and 600 MHz the locked stage-4 error is about 40.3 ps and vctl overshoots to
-0.795 V after the release, outside the window, so the loop bench refuses the run and prints no
-lock count or static error there. The cause is the detector's offset, which moved from about
-5 ps to -21.0 ps at typical and -26.7 ps at slow when gates were added to the pump's upb and dn
-inputs. Where no neighbour band reaches the reference (fast corner, 300 MHz) or the step leaves
-the window, the band step's settling is refused and model agreement is not measured.
+At slow and 600 MHz the transistor error still moved by 0.84 ps over its last 48 samples after
+the period step, so the loop bench refused the settling and no agreement figure was made there.
+At fast and 300 MHz the model's charge table was cut at 53 ps by the rule that ends it where the
+charge stops rising, so the model's step failed; the pump currents are now fitted over every
+point beyond 20 ps, and trailing points are dropped only while the table still reaches 60 ps.
 
-The power row adds the analog supply current over the 64 locked cycles before the band step
-(4.42 mW) to a transistor-level run of the synthesised logic on kit cells at 600 MHz (0.557 mW,
+The power row adds the analog supply current over the 64 locked cycles before the period step
+(4.57 mW) to a transistor-level run of the synthesised logic on kit cells at 600 MHz (0.533 mW,
 averaged over 10 ns that start three reference cycles after reset, so the logic is in its bias
 wait with every clock running, not in lock).
 
-The logic bench ran 25 cases, and one failed: with the line 1.32 times slow at 600 MHz the preset
-takes band 6 (locked at vctl 0.762 V) where the case expects band 7. The Icarus reset test found
-no unknown output. Synthesis gives 2,262 cells and 444 flip-flops, 39,397 um2 of cell area on
+The logic bench ran 29 cases and none failed; preset_release_cycles gave 87 cycles from the end
+of the range check to the vctl release (at most 88) and a worked worst case of 202 cycles with 47
+cycles of decay at the bandwidth floor (DR-26, open). The Icarus reset test found no unknown
+output. Synthesis gives 2,327 cells and 455 flip-flops, 40,561 um2 of cell area on
 sg13g2_stdcell (``make synth`` in the same run).
 
 The model's bandwidth is over the limit because the detector's charge near zero error rises
-about three times faster than the pump current. The transistor band steps that settle imply 4.4
-to 8.6 MHz, and the linear gain I_cp K_DL / C alone gives 3.4 to 5.1 MHz. Random jitter shares at
-300 MHz and typical, before the fixed-share filter, were 7.55 ps for the delay line, 2.08 ps for
-the bias and about 1 ps for the interpolator.
+faster than the pump current, and the charge table now has points every 5 ps from -45 to +10 ps,
+where the first tables had them 20 ps apart and missed that rise. The transistor period steps
+imply 4.0 to 14.7 MHz, and the linear gain I_cp K_DL / C alone gives 3.4 to 6.2 MHz. Of the
+random-jitter estimate the delay line gives 4.79 ps at typical (4.55 ps at slow, 5.93 ps at
+fast), the interpolator 1.17 ps and the pump 0.39 ps.
+
+The circuit fault (the coarse DAC's band-2 segment cut) was not caught in that run: preset_lock
+stayed met at typical and slow, and at fast the model bench stopped before it printed, because its
+rate sweep takes its periods from the nominal line and no longer bracketed the faulty line's lock
+period at band 1. The model now leaves such a sweep out of its memory fit and names it in its
+report. A development run of the model bench at fast on a copy of the tree that makes this
+change, with the fault applied, gave preset_lock 5000 cycles, preset_band_error 8 and
+range_misses 10, with the rate sweep at band 1 left out; the same bench on the tree without the
+fault gave the figures of the sign-off run unchanged. The logic fault raised the logic bench's failures from 0 and was
+caught.
 
 Bench wall times in the same run, one ngspice thread a run, with signoff running every bench of
-every corner at once on eight cores (the load average stayed near 15):
+every corner at once on eight cores:
 
 .. list-table::
    :header-rows: 1
@@ -294,33 +315,35 @@ every corner at once on eight cores (the load average stayed near 15):
      - Slow
      - Fast
    * - ``dline``
-     - 3.9 min
-     - 3.9 min
-     - 3.8 min
+     - 3.5 min
+     - 3.6 min
+     - 3.5 min
    * - ``loop`` at 300 / 600 MHz
-     - 35.3 / 30.0 min
-     - 30.9 / 28.6 min
-     - 35.7 / 34.0 min
+     - 38.2 / 34.6 min
+     - 34.8 / 34.3 min
+     - 42.3 / 39.5 min
    * - ``supply``
-     - 26.2 min
-     - 25.6 min
-     - 16.8 min
+     - 29.8 min
+     - 28.8 min
+     - 19.7 min
    * - ``model``
-     - 6.6 min
-     - 7.0 min
-     - 7.2 min
+     - 14.9 min
+     - 14.0 min
+     - 14.6 min
    * - ``spacing``, each of 10 samples
-     - 2.2 to 4.8 min
+     - 2.6 to 4.0 min
      -
      -
    * - ``logic``
-     - 2.6 min
+     - 4.0 min
      -
      -
 
-The whole specification check took 50 minutes, and the loop bench runs over the 15 minutes that
-the plan allows a run, because the RTL acts through d_cosim and the model's block benches and the
-logic's power run beside the loop deck.
+The specification check took 56 minutes and the faults 13 minutes, 70 minutes for the whole of
+``.ci/run``. The loop bench runs over the 15 minutes that the plan allows a run, because the RTL
+acts through d_cosim and the model's block benches and the logic's power run beside the loop
+deck. The model bench's time-out was raised from 20 to 30 minutes after this run, since 14.9
+minutes left too little room for a loaded machine.
 
 Blocks
 ------
@@ -438,6 +461,15 @@ benches through ``signoff sim`` at one corner each (schematic, no mismatch), on 
 510957e. The ``pfd_cp`` figures were taken with the charge pump before its last change, and with
 the final pump the zero of the net charge moves to -21.0 ps at typical and -26.7 ps at slow
 (``pfd_cp`` at those two corners on the same tree).
+
+That offset is mended in the third build: the pump's preset now steers its two current sources
+and the gates on upb and dn are gone, and the detector's flip-flops, reset loop and drivers are
+wider. Development runs of ``pfd_cp``, ``pfd_rst`` and ``pfd_near`` at typical, slow and fast on
+the tree committed as e2db982 gave pulses of 109, 147 and 81 ps, the zero of the net charge at
++0.33, +1.09 and +2.82 ps, a slope near zero of 1.39 to 1.58 times I_cp, 309, 273 and 352 uW for
+the detector and 427, 373 and 494 uW for the pump, near accepting 20 ps and refusing 60 ps, and
+no wrong first pair after a release. ``pfd_near`` at the three corners on the tree of 7fa19b0,
+after the near and lead outputs got their own nor, gave the same windows (30, 50 and 20 ps).
 
 .. list-table::
    :header-rows: 1
@@ -560,5 +592,5 @@ Not yet measured
 
 The rows and parts in ``signoff/pending`` are not measured or not met, each with its reason. They
 include the spacing under mismatch, random jitter, the loop bandwidth, model agreement, the
-static phase error and lock at slow and 600 MHz, one logic bench case, the interpolator over all
-128 codes, the logic's OpenROAD flow, and the layout and extraction of the line.
+interpolator over all 128 codes, the logic's OpenROAD flow, and the layout and
+extraction of the line.

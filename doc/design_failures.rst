@@ -93,6 +93,25 @@ Stage duty skew under mismatch
    selector, estimated from the measured edges and not simulated, would still leave six of ten
    samples over 15 ps.
 
+Load devices too small for mismatch
+   With 2 um x 0.26 um pMOS loads, 10 fixed-seed samples at typical and 600 MHz spread 6.8 to
+   75.2 ps. A dc offset analysis put only 0.65 mV of the 2.8 mV a stage on the loads, but in the
+   transient the loads sit at the edge of saturation at the low level up to band 5, their current
+   mismatch moves that level, and a tap's duty follows its cycle average, so they matter more than
+   the dc figure shows. Duty error also grows about 1.24 times a stage, because the waveforms at
+   600 MHz are close to sinusoidal and a stage's dc gain is above its gain at the clock. Loads at
+   four times the area made the slow corner's top of range 654 MHz, and with the pairs doubled as
+   well the line locked only in band 7. The loads are now 2.83 um x 0.37 um (twice the area at the
+   same W/L), which left the spacing at 7.8 to 51.7 ps. Sizing alone cannot meet the spacing row
+   within the range rows, and a duty loop on every tap is needed.
+
+Bias noise at every tail
+   The thermal noise of the unit diodes, the fine-control mirrors and the fixed share reached every
+   tail through nbias. A 2.8 pF cap_cmim on nbias put its pole at 18 to 20 MHz at the slow corner
+   and lagged the delay's answer to vctl by 23 to 26 degrees at the loop's 7.4 MHz. It is now
+   1.4 pF (poles 32 and 40 MHz at slow, 13 to 17 degrees), and xon0 and xon1 are 8 um, because the
+   cap does not filter the band switches. The current path fell from 2.7 to 1.8 ps at typical.
+
 Receiver
 --------
 
@@ -212,6 +231,34 @@ Gated pump inputs against the detector's drivers
    (``pfd_cp`` bench). This is not fixed. The static phase error at slow and 300 MHz rose to
    36.1 ps in the loop bench.
 
+Runt pulses through the gated pump
+   Gates added at the pump's upb and dn inputs, for the preset steering, loaded the detector's
+   drivers, and the pulses left their nodes before reaching the rail. The dn pulse fell from
+   117 ps at the detector to 67 ps at the switch gate, and a runt loses more width the narrower it
+   is, so the later pulse shrank as the error grew. The zero of net charge moved to -21 ps at
+   typical and -26.7 ps at slow, the slow up pulse reached 178 ps, and the charge near zero rose
+   three times faster than I_cp. The pump now steers preset at its two current sources, each
+   switch gate has its own inverter buffer, and the detector's flip-flops, reset loop and drivers
+   are wider, so every node reaches the rail. The zero is +0.3 to +2.8 ps, the pulses 81 to
+   148 ps, and the slope near zero 1.39 to 1.58 times I_cp.
+
+Primed reset stack
+   With full-swing pulses 1.4 to 1.6 times I_cp remained near zero error. The later flip-flop's
+   internal node drives a reset-stack device whose source the earlier one has already charged,
+   so its fall meets the Miller charge of the rising reset and is slower, which narrows the later
+   pulse over about 15 ps of error. A narrower stack device lowers this to 1.2 times, but the slow
+   pulses then exceed 150 ps, so the stack stays a compromise.
+
+Late release after the faster reset loop
+   With the wider reset devices, fb leading by 312 ps at slow gave 8 wrong first pairs in the
+   release bench, because the release edge had to discharge the wider stack drains and the first
+   fb edge came before the precharge. A 2.4 um release device fixes it. Wider precharge devices
+   also fixed it but added 9 ps to the slow pulses.
+
+Coarse step in the charge bench
+   pfd_cp with a 33 ps step limit scattered the charge per comparison by about 0.3 fC, which made
+   the curve non-monotonic. The bench now runs at a period over 200.
+
 Interpolator
 ------------
 
@@ -323,6 +370,25 @@ Watchdog false trip
    tripped about once in six starts at 550 MHz. Alive now changes every four core cycles, and
    the range check waits for an old window to close before it counts.
 
+Ring count read half a line cycle high
+   The ring count takes its first prescaled edge half a line cycle after the gate opens, so twice
+   the count over the window overstated the ratio by about 1.8 % at band 7, and with the line 1.32
+   times slow the preset took band 6 at vctl 0.762 V where band 7 locks at 0.613 V. The ratio is
+   now (2 count - 1/2) / window. The logic bench's line had also been typed from the first loop
+   while the table came from the dline fit, so the bench now reads the line that ``make table``
+   writes from the same dline run.
+
+Stuck start stepped below band 0
+   At slow and 450 MHz with band 0 the line is 1.066 periods long, so the loop ran vctl down
+   toward one and a half periods, the stuck rule took the window side as its direction, stepped
+   down at band 0 and set cal_fail. A high phase-2 sample now means step up, ahead of the window
+   side.
+
+Shorter lock qualification
+   Qualifying lock over 8 or 12 core cycles, to bring the worst preset lock under 200 cycles, let
+   a line that no band reaches inside the window flag lock while vctl crossed the window edge, so
+   qualification stays at 16 core cycles.
+
 Edge model
 ----------
 
@@ -353,3 +419,75 @@ Jitter estimate stopped the whole bench
    window at the fast corner, the jitter estimate found no operating point, and the model bench
    exited before it printed its lock figures, so signoff saw a crash rather than a moved row. The
    bench now leaves only rj_ps_rms out, with its reason, and prints the rest.
+
+Line delay at its own lock rate
+   The model took each stage's delay at the line's own lock rate, but in the loop the line runs at
+   the reference rate, and a stage that has not settled from the previous edge crosses earlier.
+   The model's band step was 481 ps against about 260 ps on transistors. The stage delay now
+   carries a factor in the time since the previous edge, measured by a rate sweep (at typical it
+   cuts the delay gain at a fixed rate to 0.63 of the lock curve), and a measured residual of the
+   fit at every band at 0.4, 0.6 and 0.8 V.
+
+Charge table from ideal drivers
+   The charge table drove the detector from kit inverters and biased the pump from a fixed 20 uA,
+   which gave 105 uA of pump against 122 uA with the bias block, and it missed the skew between
+   the stage-4 error and the detector error through the line's converters (-26 to -0.7 ps with the
+   line's state). The table now comes from the line circuit with its own converters, the bias
+   block, the detector and the pump with its output held, at the loop's band and lock vctl.
+
+Band step as the settling step
+   A one-band step cannot be made where only one band reaches the reference (fast corner, 300 MHz),
+   and at the fast corner and 600 MHz the step was refused as well. The loop bench and the model now step the reference
+   period by 5 % while locked, toward the side that brings vctl to vmid.
+
+Harmonic start expected to stay unlocked
+   The harmonic start case counted any lock flag as a failure, but a false lock now restarts
+   calibration as a band search, which locks at half a period. The case now expects a held lock,
+   and a lock flagged away from half a period counts in false_locks.
+
+Pump current read past the detector's range
+   At slow and 600 MHz the charge table's shortest period (0.55 of the lock period, band 7) gave a
+   pulse past the detector's range, with less charge than the point before it, and the pump's up
+   current, read from the slope of the last two points, came out at -33 to -54 uA. The model's
+   period step then failed and the loop bench printed no agreement figure there (run of
+   ``signoff sim ... loop --corner slow --at fref_mhz=600`` on the tree of this change). The sweep
+   now ends at the first point beyond +60 ps whose charge does not rise; the same logs then give
+   117 to 136 uA up and 66 to 91 uA down.
+
+Near output too slow for its slave
+   At fast and 600 MHz the loop settled with the detector about 5 ps from zero, inside the near
+   window, yet the lock flag rose only after the period step, about 250 cycles after the release.
+   Probes in a rerun of that loop deck showed near rising to 0.54 V and falling back every cycle:
+   the near flip-flop's slave is open only while the pulses last (about 80 ps at fast), and its
+   nor, which also drove the logic wire, rose too slowly to turn the feedback over before the
+   slave closed. The slave's nor now carries only its feedback, and a copy of it drives the
+   output; the lead flip-flop, clocked the same way, got the same change.
+
+Late release on the refitted line
+   With the preset table and the logic bench's line remade from the fit of the doubled line
+   loads, the vctl release came 91 cycles after the range check, over the 88 that the 200-cycle
+   lock budget leaves. After the ring count the sequencer passed through the switch state only to
+   release the detector; it now releases the detector with the preset band and goes straight to
+   the release state, since preset is already high, which gives 87 cycles.
+
+Charge table too coarse near the lock point
+   The charge table held points at line errors of -30, -10, 0, 10 and 30 ps and was measured at
+   11 reference periods, so the steep rise of the detector's charge near its zero lay between
+   two points. With 14 periods and points every 5 ps from -45 to +10 ps (sign-off run of
+   ``.ci/run`` on a clean clone of commit 7fa19b0), the model's bandwidth rose from 8.8 to 11.1 MHz
+   to 11.7 to 22.1 MHz, close to what the transistor period steps imply (6.6 to 14.7 MHz at
+   600 MHz, 4.0 to 12.1 MHz at 300 MHz). Model agreement moved from 98 to 41 % at fast and 600 MHz,
+   from 161 to 152 % at typical and 300 MHz, from 6 to 18 % at typical and 600 MHz and from 8 to
+   45 % at slow and 300 MHz, so a finer table alone does not bring the model to the transistor
+   loop. The same run lost the fast 300 MHz figure, because the rule that ended the table where
+   the charge stops rising cut it at 53 ps; the pump currents are now fitted over every point
+   beyond 20 ps, and trailing points are dropped only while the table still reaches 60 ps.
+
+Circuit fault stopped the model bench
+   With the coarse DAC's band-2 segment cut, the fault check expects preset_lock to fail. In the
+   sign-off run of commit 7fa19b0 it stayed met at typical and slow, and at fast the model bench
+   stopped with a parameter error before printing, because the rate sweep at band 1 takes its
+   periods from the nominal line and the faulty band 1 locked below the shortest of them, so the
+   fault counted as not caught. The memory fit now leaves out a sweep that does not bracket its
+   lock period, names it in the report, and refuses only when no sweep brackets; at fast on a
+   copy with the fault the bench then gave preset_lock 5000 cycles.

@@ -234,8 +234,8 @@ The changes made to the plan while the logic, the model and the blocks were buil
 before the count, restart as a band search after a false lock, fixed-band mode without the range
 check, the pump reference that follows the fine control, the two-flip-flop near window, the
 converter split and the load-half fit with a fixed charge) were reviewed against the requirements
-and the plan alone, by hand calculation. None of these findings is fixed yet. Each stays open in
-``signoff/pending`` under its id until it is.
+and the plan alone, by hand calculation. DR-29 and DR-32 are fixed; the others stay open in
+``signoff/pending`` under their ids until they are.
 
 .. list-table::
    :header-rows: 1
@@ -251,11 +251,16 @@ and the plan alone, by hand calculation. None of these findings is fixed yet. Ea
        flush (4 cycles), the 92 cycles from the first ring cycle to the vctl release, about 47
        cycles of decay, 8 of synchronisers and 64 of qualification make 215 cycles, over 200.
      - high
-     - Open. Release preset one or two cycles after the detector release, because the pump
-       already steers into its dummy while preset is high, qualify lock over 8 core cycles, and
-       count preset lock from the first flush cycle.
-     - ``model.preset_lock_cycles`` at every corner with the preset forced one band off, and a
-       logic bench case that counts the cycles from the flush to the vctl release.
+     - Open. Preset is now released one core cycle after the detector, the detector is released
+       with the preset band as the ring count ends, and the band-7 flush runs during the range
+       check, which cuts the end of the range check to the vctl release from 96 to 87 cycles. The
+       worked worst case is still 202 cycles (87, 47 of decay and 68 of qualification in the
+       logic bench). Qualifying lock over 8 or 12 core
+       cycles was tried and refused, because the unreachable_slow_line case then flags lock at a
+       lock point only 26 mV beyond the window.
+     - ``model.preset_lock_cycles`` at every corner with the preset forced one band off, and the
+       logic bench case preset_release_cycles (at most 88 cycles from the end of the range check
+       to the vctl release).
    * - DR-27
      - Near zero error the detector's charge rises two to three times faster than I_cp times the
        error, so the small-signal bandwidth at lock is 15 to 23 MHz at the fastest corner, and
@@ -279,9 +284,10 @@ and the plan alone, by hand calculation. None of these findings is fixed yet. Ea
      - In fixed-band mode, which skips the range check, a false lock starts a band search. At
        fast and 620 MHz with BAND 0 the search reaches band 7, locks, and leaves cal_fail clear.
      - medium
-     - Open. In fixed-band mode a false lock sets false_lock_seen and holds BAND, and any restart
-       that searches runs the range check first.
-     - Logic bench cases in mode 2 with BAND 0 at 620 MHz and BAND 7 at 290 MHz.
+     - Fixed. The mode is latched when a calibration starts, a fixed band is held on a false
+       lock with false_lock_seen set, and a restart that searches runs the range check first.
+     - Logic bench cases fixed_band_0_at_620 and fixed_band_7_at_290, and harmonic_start, which
+       checks that a range check runs between the false lock and the search.
    * - DR-30
      - With the swing held at 0.4 V by the replica, the fixed charge Q and V_sw C are
        proportional columns of the fit, so (150 fF, 12 fC) and (180 fF, 0) give the same curve
@@ -302,6 +308,89 @@ and the plan alone, by hand calculation. None of these findings is fixed yet. Ea
      - BAND and the state field reach the register clock bit by bit, so a read while BAND moves
        from 3 to 4 can return any value from 0 to 7.
      - low
-     - Open. Cross band and state in Gray code, or snapshot them and cross with a handshake.
-     - A logic bench case that reads BAND and STATUS every cfg_clk cycle through a search and a
-       recentre.
+     - Fixed. State and band cross as one word through a request and acknowledge handshake, so a
+       read returns a value the core held. STATUS can then lag the core by one change when the
+       reference stops (watchdog_in_lock reads state 7 where the core stopped in state 8).
+     - Logic bench case band_state_reads (444 reads through a search and two recentres, 0 values
+       never held). The same case on the bit-by-bit crossing returned 2 states never held.
+
+Review of the third build
+-------------------------
+
+The changes of the third build were given to a reviewer that had no part in them, with the
+requirements and the plan alone: the pump's preset steered at its two current sources, the wider
+detector flip-flops, the band-7 flush during the range check, vctl released one core cycle after
+the detector, the band step up whenever phase 2 shows the line longer than a period, the latched
+mode with a fixed band held on a false lock, the handshake for state and band, the line loads of
+twice the area, the filter capacitor on the line's nbias, and the model's charge table with the
+loop bench's 5 % period step. The reviewer read and calculated by hand and simulated nothing. None
+of these findings is fixed yet. Each stays open in ``signoff/pending`` under its id until it is.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-33
+     - The 1.4 pF filter on nbias, with the unit diodes' 1/gm, puts a pole of 30 MHz or more
+       inside the loop, since nbias carries the fine control to every tail, and the replica swing
+       loop adds another. The model's bandwidth and the loop transfer have only the pump
+       capacitor's integrator, so phase margin and peaking near 9 to 11 MHz are not shown.
+     - high
+     - Open. Add the nbias and replica poles to the model's loop transfer and to its bandwidth,
+       or move the filter onto the fixed share alone, outside the fine-control path.
+     - ``model.bandwidth_mhz`` and the loop peaking from a model with the two poles, checked
+       against a transistor phase step in lock at every corner.
+   * - DR-34
+     - With the detector released one core cycle before vctl and the flush inside the range
+       check, a preset one band off at the lowest bandwidth still needs about 200 to 210 cycles
+       from reset by hand calculation, and no bench forces that case at the floor.
+     - high
+     - Open, with DR-26. Shorten the wait from the end of the range check to the vctl release,
+       or raise the bandwidth floor at the slow end.
+     - ``model.preset_lock_cycles`` with the preset forced one band off at the bandwidth floor,
+       and the logic bench case preset_release_cycles.
+   * - DR-35
+     - The model agreement now compares a 5 % step of the reference period toward vmid. A step
+       that small stays in the detector's linear range and never reaches the pump's large-signal
+       charge, so the row can pass while the model misses the band step and the lock transient.
+     - medium
+     - Open. Compare the model against the transistor lock transient from the preset as well as
+       against the small step.
+     - ``model_agreement`` on the lock transient at every corner.
+   * - DR-36
+     - The pump's up and down currents are matched at vmid. At the window ends the output
+       devices leave saturation unequally, and the mismatch moves the locked phase by a part of
+       the pulse width that grows toward the ends.
+     - medium
+     - Open. Measure the pump's net charge against vctl at the two window ends and corners, and
+       keep the replica feedback's match over the window.
+     - The pfd_cp bench at vctl of vdd/3 and 2 vdd/3 at every corner.
+   * - DR-37
+     - At slow the highest lock frequency is 712 MHz, 18.7 % above 600 MHz. Extraction adds
+       wire capacitance on every stage node, and the plan gives the 80 fF node budget without a
+       measured margin, so the drawn line may fall short of 600 MHz at slow.
+     - high
+     - Open. Draw the line against the node budget, and keep a range margin that covers the
+       extracted capacitance.
+     - ``range_high`` on the extracted line at slow.
+   * - DR-38
+     - The random-jitter estimate shapes every source with one loop transfer. Sources at the
+       line's input are passed through, but sources inside the loop (the pump, vctl and the
+       fine-control mirrors) are low-pass shaped, so the estimate misplaces their share.
+     - medium
+     - Open. Give each source class its own transfer to the stage-4 edge.
+     - A test of the estimate with a white source injected at the input and at vctl, each with a
+       known transfer.
+   * - DR-39
+     - The latched mode and the state and band handshake cross between clk_core and cfg_clk, and
+       both clock domains leave reset asynchronously. A reset released near a clock edge can
+       leave the request and acknowledge out of step.
+     - medium
+     - Open. Release each domain's reset through its own synchroniser and start the handshake
+       only after both are out of reset.
+     - A logic bench case that releases the two resets at several offsets against the clocks.

@@ -5,8 +5,16 @@ Frequency of High-Frequency Ring Oscillators", section IV, as fitted by model/fi
 
     t_d = V_sw C / (I [1 - (I R_g / V_sw) K]),   I = I_band(vctl)
 
-The line delay is D = 4 t_d, the selector delay t_sel = s t_d, and in ring mode the line runs at
-f_ring = 1 / (2 (4 t_d + t_sel)). Every edge of the selector output (linp) is an event that takes
+The fitted delay times a measured residual of each band and vctl is the delay at the line's own
+lock rate. An edge that follows the previous one by less than that delay leaves the line earlier,
+because the stages have not settled from the previous edge, and one that follows later leaves it
+later. The stage delay is therefore t_d G(g), with g the time since the previous edge at the line
+input over 4 t_d and ln G = b ln g + c (ln g)^2, measured over a range of input rates. G(1) = 1, so
+a locked line keeps the fitted delay, while the delay gain at a fixed rate is (1 - b) times that of
+the lock curve.
+
+The line delay is D = 4 t_d G, the selector delay t_sel = s t_d G, and in ring mode the line runs
+at f_ring = 1 / (2 (4 + s) t_d G). Every edge of the selector output (linp) is an event that takes
 the delay of the line at the moment it enters, so edges in flight keep the delay they started with.
 """
 
@@ -60,6 +68,12 @@ class LoopParameters:
     sampler_offset_s: float
     edge_jitter_s: float = 0.0
     source: str = ""
+    charge_by_line_error: bool = False
+    memory_slope: float = 0.0
+    memory_curvature: float = 0.0
+    memory_range: list = dataclasses.field(default_factory=lambda: [0.6, 1.8])
+    residual_vctl_v: list = dataclasses.field(default_factory=list)
+    residual_ratio: list = dataclasses.field(default_factory=list)
 
     @classmethod
     def nominal(cls):
@@ -142,8 +156,41 @@ class LoopParameters:
             raise ModelError("expected 0 < vctl_low < vmid < vctl_high < vdd")
         if self.selector_share < 0 or self.edge_jitter_s < 0 or self.near_window_s < 0:
             raise ModelError("selector share, edge jitter and near window must not be negative")
+        low, high = (float(value) for value in self.memory_range)
+        if not 0 < low < 1 < high or not math.isfinite(self.memory_slope + self.memory_curvature):
+            raise ModelError("the memory range must hold 1 and its coefficients be finite")
+        if not 0 <= self.memory_slope < 1 or self._memory_log(math.log(low)) > 0:
+            raise ModelError("the memory must leave the delay rising with the time since the last edge")
+        residual_points = np.asarray(self.residual_vctl_v, dtype=float)
+        if residual_points.size:
+            ratios = np.asarray(self.residual_ratio, dtype=float)
+            if ratios.shape != (BAND_COUNT, residual_points.size) or np.any(np.diff(residual_points) <= 0):
+                raise ModelError(f"the residual needs {BAND_COUNT} rows of {residual_points.size} rising vctl points")
+            if not np.all(np.isfinite(ratios)) or np.any(ratios <= 0):
+                raise ModelError("residual ratios must be positive")
+        elif len(self.residual_ratio):
+            raise ModelError("residual ratios need their vctl points")
         fit.StageFit(**self.stage_fit)
         return self
+
+    def _memory_log(self, x):
+        return self.memory_slope * x + self.memory_curvature * x * x
+
+    def memory(self, ratio):
+        """G(g): stage delay after an edge g times the locked line delay earlier, over the locked one.
+
+        Beyond the measured range it keeps its end value for long gaps and its end slope for short ones.
+        """
+        if not ratio > 0:
+            raise ModelError(f"the time since the last edge must be positive, got ratio {ratio}")
+        low, high = (math.log(float(value)) for value in self.memory_range)
+        x = math.log(ratio)
+        if x > high:
+            return math.exp(self._memory_log(high))
+        if x < low:
+            slope = self.memory_slope + 2 * self.memory_curvature * low
+            return math.exp(self._memory_log(low) + slope * (x - low))
+        return math.exp(self._memory_log(x))
 
 
 # line and pump
@@ -191,33 +238,64 @@ class Line:
         value = self._evaluate(self._tail[band], vctl)
         return max(value, 0.1 * self._evaluate(self._tail[band], self.parameters.vmid_v))
 
-    def stage_delay_s(self, band, vctl):
+    def residual(self, band, vctl):
+        points = self.parameters.residual_vctl_v
+        if not len(points):
+            return 1.0
+        return float(np.interp(vctl, points, self.parameters.residual_ratio[band]))
+
+    def stage_delay_s(self, band, vctl, gap_s=None):
+        """Stage delay at the lock rate, or after an edge gap_s earlier at the line input."""
         current = self.tail_ua(band, vctl)
-        return 1e-12 * self.scale * float(fit.fitted_delay_ps(self.stage_fit, current, self.parameters.swing_v))
+        locked = (1e-12 * self.scale * float(fit.fitted_delay_ps(self.stage_fit, current, self.parameters.swing_v))
+                  * self.residual(band, vctl))
+        if gap_s is None:
+            return locked
+        return locked * self.parameters.memory(gap_s / (STAGES * locked))
 
-    def line_delay_s(self, band, vctl):
-        return STAGES * self.stage_delay_s(band, vctl)
+    def line_delay_s(self, band, vctl, gap_s=None):
+        return STAGES * self.stage_delay_s(band, vctl, gap_s)
 
-    def selector_delay_s(self, band, vctl):
-        return self.parameters.selector_share * self.stage_delay_s(band, vctl)
+    def selector_delay_s(self, band, vctl, gap_s=None):
+        return self.parameters.selector_share * self.stage_delay_s(band, vctl, gap_s)
+
+    def ring_ratio(self, share=None):
+        """g of the free-running ring, where half its period is (4 + s) t_d G(g) = 4 t_d g."""
+        share = self.parameters.selector_share if share is None else share
+        balance = lambda ratio: ratio - (STAGES + share) / STAGES * self.parameters.memory(ratio)  # noqa: E731
+        return brentq(balance, 1e-3, 1e3, xtol=1e-12)
 
     def ring_frequency_hz(self, band, vctl):
-        return 1.0 / (2 * (self.line_delay_s(band, vctl) + self.selector_delay_s(band, vctl)))
+        return 1.0 / (2 * STAGES * self.stage_delay_s(band, vctl) * self.ring_ratio())
 
     def pump_ua(self, vctl):
         return self._evaluate(self._up, vctl), self._evaluate(self._down, vctl)
+
+    def measured_charge_c(self, error_s, vctl):
+        """Charge of one comparison from the table, at a detector error (pd_fb after pd_ref)."""
+        if self.parameters.charge_by_line_error:
+            error_s -= self.parameters.feedback_path_s - self.parameters.reference_path_s
+        offsets = self._charge_offsets
+        error = min(max(error_s, offsets[0]), offsets[-1])
+        vctl = min(max(vctl, self._charge_points[0]), self._charge_points[-1])
+        row = [np.interp(error, offsets, values) for values in self._charge]
+        return float(np.interp(vctl, self._charge_points, row))
 
     def comparison_correction_c(self, error_s, vctl):
         """Measured charge of one comparison less the charge of ideal pulses, in coulombs.
 
         The ideal pulses are error plus reset delay on the leading side and the reset delay on
-        the other. Beyond the table the correction of its nearer end is kept.
+        the other. The table is taken either at the detector error or, when it was measured
+        through the line and its converters, at the stage-4 error, which is the detector error
+        less the skew of the two converter paths. Beyond the table the correction of its nearer
+        end is kept.
         """
         offsets = self._charge_offsets
-        error = min(max(error_s, offsets[0]), offsets[-1])
+        shift = (self.parameters.feedback_path_s - self.parameters.reference_path_s
+                 if self.parameters.charge_by_line_error else 0.0)
+        error = min(max(error_s, offsets[0] + shift), offsets[-1] + shift)
+        measured = self.measured_charge_c(error, vctl)
         vctl = min(max(vctl, self._charge_points[0]), self._charge_points[-1])
-        row = [np.interp(error, offsets, values) for values in self._charge]
-        measured = float(np.interp(vctl, self._charge_points, row))
         up_ua, down_ua = self.pump_ua(vctl)
         reset = self.parameters.reset_delay_s
         ideal = 1e-6 * (up_ua * (max(error, 0.0) + reset) - down_ua * (max(-error, 0.0) + reset))
@@ -232,21 +310,57 @@ class Line:
             return 0.0 if abs(low) < abs(high) else vdd
         return brentq(gap, 0.0, vdd, xtol=1e-7)
 
-    def detector_gain_a(self, vctl, span_s=20e-12):
-        """Charge per second of error near lock, the slope of the comparison charge about zero."""
-        up_ua, down_ua = self.pump_ua(vctl)
-        def charge(error):
-            ideal = 1e-6 * (up_ua * (max(error, 0.0) + self.parameters.reset_delay_s)
-                            - down_ua * (max(-error, 0.0) + self.parameters.reset_delay_s))
-            return ideal + self.comparison_correction_c(error, vctl)
-        return max((charge(span_s) - charge(0.0)) / span_s, (charge(0.0) - charge(-span_s)) / span_s)
+    def lock_error_s(self, vctl):
+        """Detector error at which a comparison leaves no charge, where the loop settles."""
+        charge = lambda error: self.measured_charge_c(error, vctl)  # noqa: E731
+        offsets = self._charge_offsets + (self.parameters.feedback_path_s - self.parameters.reference_path_s
+                                          if self.parameters.charge_by_line_error else 0.0)
+        values = [charge(error) for error in offsets]
+        if values[0] >= 0 or values[-1] <= 0:
+            raise ModelError(f"the comparison charge at vctl {vctl:.3f} V does not change sign over the table")
+        index = next(index for index, value in enumerate(values) if value > 0)
+        return brentq(charge, offsets[index - 1], offsets[index], xtol=1e-16)
+
+    def detector_gain_a(self, vctl, span_s=5e-12):
+        """Small-signal charge per second of error at the lock error.
+
+        The table is straight between its points, so the slope is the steepest of the pieces that
+        lie within span_s of the lock error, which a little jitter about lock reaches.
+        """
+        lock = self.lock_error_s(vctl)
+        offsets = self._charge_offsets + (self.parameters.feedback_path_s - self.parameters.reference_path_s
+                                          if self.parameters.charge_by_line_error else 0.0)
+        inside = [lock - span_s] + [error for error in offsets if lock - span_s < error < lock + span_s] + [lock + span_s]
+        slopes = [(self.measured_charge_c(high, vctl) - self.measured_charge_c(low, vctl)) / (high - low)
+                  for low, high in zip(inside[:-1], inside[1:])]
+        return max(slopes)
+
+    def delay_gain_s_per_v(self, band, vctl, period_s):
+        """K_DL = dD/dvctl of the line run at the reference period, the rate held."""
+        step = 1e-3
+        half = period_s / 2
+        return (self.line_delay_s(band, vctl + step, half) - self.line_delay_s(band, vctl - step, half)) / (2 * step)
 
     def loop_gain(self, band, vctl, period_s):
-        """Share g of the phase error corrected per cycle, I_cp K_DL / C, with K_DL = (T/2) dlnD/dvctl."""
-        step = 1e-3
-        slope = (math.log(self.line_delay_s(band, vctl + step))
-                 - math.log(self.line_delay_s(band, vctl - step))) / (2 * step)
-        return self.detector_gain_a(vctl) * abs(slope) * period_s / 2 / self.parameters.loop_capacitance_f
+        """Share g of the phase error corrected per cycle, I_cp K_DL / C, with K_DL at the reference rate."""
+        gain = abs(self.delay_gain_s_per_v(band, vctl, period_s))
+        return self.detector_gain_a(vctl) * gain / self.parameters.loop_capacitance_f
+
+
+def sampled_bandwidth_hz(gain, reference_hz):
+    """-3 dB frequency of the phase transfer g z^-1 / (1 - (1 - g) z^-1) of a first-order loop that
+    corrects a share g of its error once a cycle, g f_ref / 2 pi for small g.
+
+    A loop whose transfer stays above -3 dB up to half the reference rate gets that half.
+    """
+    if not (math.isfinite(gain) and 0 < gain < 2) or not reference_hz > 0:
+        raise ModelError(f"a sampled first-order loop needs 0 < g < 2 and a positive rate, got g = {gain}")
+    if gain == 1:
+        return reference_hz / 2
+    cosine = (1 + (1 - gain) ** 2 - 2 * gain ** 2) / (2 * (1 - gain))
+    if cosine <= -1:
+        return reference_hz / 2
+    return math.acos(min(cosine, 1.0)) * reference_hz / (2 * math.pi)
 
 
 # events
@@ -318,6 +432,7 @@ class EdgeLoop:
         self.preset = False
         self.mux_level = 0
         self.last_linp = None
+        self.last_gap = None
         self.reference_level = 0
 
         self.up = self.down = False
@@ -448,11 +563,14 @@ class EdgeLoop:
         if kind == "reference":
             self.reference_level = event.level
             if not self.mode_ring:
-                self._schedule_linp(self.time + self.line.selector_delay_s(self.band, self.vctl), event.level)
+                self._schedule_linp(self.time + self.line.selector_delay_s(self.band, self.vctl, self.last_gap),
+                                    event.level)
         elif kind == "control":
             self._apply(*event.level)
         elif kind == "linp":
-            stage = self.line.stage_delay_s(self.band, self.vctl)
+            if self.history:
+                self.last_gap = self.time - self.history[-1].time
+            stage = self.line.stage_delay_s(self.band, self.vctl, self.last_gap)
             jitter = self.parameters.edge_jitter_s
             exit_time = self.time + STAGES * stage + (self.random.normal(0.0, jitter) if jitter > 0 else 0.0)
             event.stage_delay, event.exit_time = stage, exit_time
@@ -462,7 +580,8 @@ class EdgeLoop:
             event.children.append(self._push(self.time + self.parameters.reference_path_s, "pd_ref", event.level))
         elif kind == "s4":
             if self.mode_ring:
-                self._schedule_linp(self.time + self.line.selector_delay_s(self.band, self.vctl), 1 - event.level)
+                self._schedule_linp(self.time + self.line.selector_delay_s(self.band, self.vctl, self.last_gap),
+                                    1 - event.level)
             if event.level == 0:
                 self._push(self.time + self.parameters.feedback_path_s, "pd_fb", 1)
         elif kind == "pd_ref":
@@ -611,3 +730,36 @@ def band_step_settling_cycles(parameters, fref_hz, band_from, band_to):
             vctl.append(result.vctl)
     return measure.settling_time(np.array(times), np.array(errors), step_time, vctl_v=np.array(vctl),
                                  vdd=parameters.vdd_v, final_count=SETTLED_COUNT) / period
+
+
+def period_step_settling_cycles(parameters, fref_hz, band, step_period_s):
+    """Reference cycles for a step of the reference period made while locked to settle within 10 %.
+
+    The line's error jumps by half the change of the period and the loop removes it again. The
+    step time is the line input's rising edge of the first cycle at the new period, and the errors
+    are those of the falling edges against the half period that the detector sees, as in the
+    transistor loop bench.
+    """
+    if not step_period_s > 0:
+        raise ModelError(f"the stepped period must be positive, got {step_period_s}")
+    loop = EdgeLoop(parameters, fref_hz, start_delay_s=0.5 / fref_hz)
+    for _ in range(SETTLE_CYCLES):
+        loop.period(0, band, 0, 0)
+    loop.period_s = step_period_s
+    times, errors, vctl = [], [], []
+    step_time = None
+    for _ in range(STEP_CYCLES):
+        start = loop.now
+        result = loop.period(0, band, 0, 0)
+        rising = [offset for offset, level in result.clk_line if level == 1]
+        falling = [offset for offset, level in result.clk_line if level == 0]
+        if step_time is None and rising:
+            step_time = start + rising[0]
+        if falling and math.isfinite(result.falling_error_s):
+            times.append(start + falling[0] + step_period_s / 2)
+            errors.append(result.falling_error_s)
+            vctl.append(result.vctl)
+    if step_time is None:
+        raise ModelError("the line input has no rising edge after the period step")
+    return measure.settling_time(np.array(times), np.array(errors), step_time, vctl_v=np.array(vctl),
+                                 vdd=parameters.vdd_v, final_count=SETTLED_COUNT) / step_period_s

@@ -6,7 +6,8 @@ of its crossing (inputs balanced), divided by the slope of its edge from a trans
 bias, integrated over the whole noise bandwidth, folded at the edge rate into 0 to f_ref/2, and
 then integrated from 1 MHz to 300 MHz or f_ref/2, whichever is lower. Noise that moves the stage
 current (bias, fine control, tails) is referred to vctl, turned into delay by the line's gain and
-shaped by the loop's high-pass, because the loop removes its slow part.
+shaped by the loop's high-pass, because the loop removes its slow part. Noise on the load gates
+(vpl) is turned into delay by the line's measured sensitivity to them and shaped in the same way.
 """
 
 import dataclasses
@@ -28,7 +29,7 @@ BOLTZMANN = 1.380649e-23
 BLOCKS = {"xbias": "bias", "xrx": "rx_cml", "xline": "delay_line", "xint": "interp", "xcp": "charge_pump"}
 STAGE_PAIR = re.compile(r"^xline\.x(pair|load)2")
 STAGE_TAIL = re.compile(r"^xline\.xtail2")
-LINE_CURRENT = re.compile(r"^xline\.x(ibdiode|pbias|vctl|rfine|pfine|nfine|fixed|unit|on|off)")
+LINE_CURRENT = re.compile(r"^xline\.x(ibdiode|pbias|pfilter|vctl|rfine|pfine|nfine|fixed|unit|on|off)")
 LINE_STAGES = 4
 CROSSING_RUNS = {
     # run: (column of edges.txt, counted blocks, copies)
@@ -39,6 +40,10 @@ CROSSING_RUNS = {
     "converter": ("dclock", ("cml2cmos",), 1),
 }
 OWNER = {"stage": "delay_line", "stage_tail": "delay_line", "line_current": "delay_line"}
+# Sources at vpl whose delay the line's gain from vctl does not already hold. Line current noise
+# reaches vpl through the replica tail exactly as vctl does.
+LOAD_BLOCKS = ("delay_line", "bias")
+LOOP_SEEN_RUNS = ("selector", "stage")
 EDGE_COLUMNS = ("drx", "dlin", "dstage", "dlane", "dclock")
 
 
@@ -97,6 +102,18 @@ def loop_highpass(grid_hz, rate_hz, gain):
         raise NoiseError(f"loop gain {gain} per cycle is not stable")
     z = np.exp(-2j * np.pi * np.asarray(grid_hz, dtype=float) / rate_hz)
     return np.abs((1 - z) / (1 - (1 - gain) * z)) ** 2
+
+
+def loop_peaking(grid_hz, rate_hz, gain):
+    """The larger of 1 and the loop's high-pass and low-pass gains squared.
+
+    Only the fed-back tap sees the error the loop removes, so crossing noise of the line keeps its
+    slow part, and the peaking of either response is added where it lies above 1.
+    """
+    highpass = loop_highpass(grid_hz, rate_hz, gain)
+    z = np.exp(-2j * np.pi * np.asarray(grid_hz, dtype=float) / rate_hz)
+    lowpass = np.abs(gain * z / (1 - (1 - gain) * z)) ** 2
+    return np.maximum(1.0, np.maximum(highpass, lowpass))
 
 
 def measurement_band(rate_hz):
@@ -233,6 +250,39 @@ def crossing_slopes(path):
     return slopes
 
 
+def rising_crossings(time, values, start):
+    index = np.flatnonzero((values[:-1] < 0) & (values[1:] >= 0) & (time[:-1] > start))
+    return time[index] - values[index] * (time[index + 1] - time[index]) / (values[index + 1] - values[index])
+
+
+def load_sensitivity(up_path, down_path):
+    """Line delay per volt on the load gates, in s/V, from two runs with a bench current of either
+    sign into vpl: the mean shift of the line's rising edges in the last half of the second run,
+    each paired with the nearest edge of the first within a quarter period, over the step of vpl
+    in the last half."""
+    found = []
+    for path in (Path(up_path), Path(down_path)):
+        if not path.is_file():
+            raise NoiseError(f"{path} was not written")
+        table = np.loadtxt(path, ndmin=2)
+        if table.shape[1] != 4 or table.shape[0] < 10:
+            raise NoiseError(f"{path} has {table.shape} values, expected time, line output, time, vpl")
+        time = table[:, 0]
+        late = time > time[-1] / 2
+        found.append((rising_crossings(time, table[:, 1], 0.0), time[-1] / 2, float(np.mean(table[late, 3]))))
+    (up, _, vpl_up), (down, start, vpl_down) = found
+    down = down[down > start]
+    if down.size < 2 or up.size < 2:
+        raise NoiseError(f"the line has {up.size} and {down.size} rising edges in the two runs")
+    shift = up[np.abs(up[None, :] - down[:, None]).argmin(axis=1)] - down
+    shift = shift[np.abs(shift) < np.median(np.diff(up)) / 4]
+    if shift.size < 2:
+        raise NoiseError("fewer than two edges of the two runs pair up")
+    if abs(vpl_up - vpl_down) < 1e-4:
+        raise NoiseError("the bench current did not move vpl")
+    return abs(float(np.mean(shift)) / (vpl_up - vpl_down))
+
+
 # estimate
 
 @dataclasses.dataclass
@@ -269,8 +319,8 @@ class JitterReport:
             lines.append(f"  {estimate.rate_hz / 1e6:.0f} MHz, band {estimate.band}, vctl {estimate.vctl:.3f} V: "
                          f"{estimate.total_ps:.3f} ps rms ({parts} ps)")
             sources = ", ".join(f"{part} {value:.3f}" for part, value in estimate.parts_ps.items())
-            lines.append(f"    by source: {sources} ps (current is the noise that moves the stage current, "
-                         f"after the loop's high-pass)")
+            lines.append(f"    by source: {sources} ps (current is the noise that moves the stage current and "
+                         f"load the noise on the load gates, both after the loop's high-pass)")
         return lines
 
 
@@ -280,6 +330,7 @@ def jitter_at(folder, rate_hz, band, vctl, parameters):
     line = Line(parameters)
     low, high = measurement_band(rate_hz)
     slopes = crossing_slopes(folder / "edges.txt")
+    loop_gain = line.loop_gain(band, vctl, 1 / rate_hz)
     power, parts = {}, {}
 
     def add(block, value, part):
@@ -294,6 +345,8 @@ def jitter_at(folder, rate_hz, band, vctl, parameters):
             if block not in found:
                 continue
             grid, folded = fold(frequency, found[block] * copies, rate_hz)
+            if run in LOOP_SEEN_RUNS:
+                folded = folded * loop_peaking(grid, rate_hz, loop_gain)
             add(OWNER.get(block, block), band_power(grid, folded, low, high) / slopes[column] ** 2, run)
 
     # current noise referred to vctl, as delay, shaped by the loop
@@ -302,7 +355,6 @@ def jitter_at(folder, rate_hz, band, vctl, parameters):
     _, found = block_spectra(folder / "sources_tail.raw")
     step = 1e-3
     gain_s_per_v = abs(line.line_delay_s(band, vctl + step) - line.line_delay_s(band, vctl - step)) / (2 * step)
-    loop_gain = line.loop_gain(band, vctl, 1 / rate_hz)
     # A stage's own tail moves that stage alone, so four of them add a quarter of the line's gain
     # squared. An edge takes the mean of the current over its transition, so a stage's own tail is
     # weighted by sinc squared of f t_d. Noise on the shared bias reaches the four stages one after
@@ -316,6 +368,19 @@ def jitter_at(folder, rate_hz, band, vctl, parameters):
                             weight=lambda at, window=window: np.sinc(at * window) ** 2)
         shaped = folded * loop_highpass(grid, rate_hz, loop_gain)
         add(OWNER.get(block, block), band_power(grid, shaped, low, high), "current")
+
+    # load gate noise, as delay, averaged over the line and shaped by the loop
+    load_s_per_v = load_sensitivity(folder / "load_up.txt", folder / "load_down.txt")
+    frequency, found = block_spectra(folder / "sources_load.raw")
+    if "delay_line" not in found:
+        raise NoiseError("the noise run at vpl lists no source of the line")
+    for block in LOAD_BLOCKS:
+        if block not in found:
+            continue
+        grid, folded = fold(frequency, found[block] * load_s_per_v ** 2, rate_hz,
+                            weight=lambda at: np.sinc(at * LINE_STAGES * stage_s) ** 2)
+        shaped = folded * loop_highpass(grid, rate_hz, loop_gain)
+        add(block, band_power(grid, shaped, low, high), "load")
 
     add("charge_pump", pump_power(folder / "totals_pump.txt", parameters, gain_s_per_v, loop_gain), "pump")
     blocks = {block: 1e12 * math.sqrt(value) for block, value in sorted(power.items())}

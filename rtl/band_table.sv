@@ -22,9 +22,10 @@ module band_table (
 
     assign window_cycles = 14'd1 << (window_log - 4'd2);
 
-    // ratio f_ring / f_ref in Q4.12 is 2 count / window, because the count runs on the ring
-    // divided by two
-    assign scaled = {count, 13'd0} >> window_log;
+    // ratio f_ring / f_ref in Q4.12 is (2 count - 1/2) / window. The count runs on the ring
+    // divided by two and takes its first edge half a line cycle after the gate opens, so 2 count
+    // overstates the line cycles in the window by half a cycle on average.
+    assign scaled = count == 16'd0 ? 29'd0 : ({count, 13'd0} - 29'd2048) >> window_log;
     assign ratio = scaled[28:16] != 13'd0 ? 16'hffff : scaled[15:0];
 
     // higher ratio means a slower reference and a lower band; a ratio equal to THRESHk

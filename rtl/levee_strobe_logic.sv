@@ -47,7 +47,8 @@ module levee_strobe_logic (
 
     logic rise2, rise4, rise6, fall2, fall6;
     logic core_lock, core_cal_fail, false_lock_seen, drift_low, drift_high, alive;
-    logic [3:0] state;
+    logic [3:0] state, state_synced;
+    logic [2:0] band_synced;
     logic lock_mask, watchdog_cal_fail;
 
     logic enable_core, restart_core, recentre_core, range_gate_core, ring_active_core;
@@ -68,8 +69,12 @@ module levee_strobe_logic (
         .enable, .mode, .band_fixed, .floor_count, .ceil_count, .window, .thresholds,
         .restart, .recentre, .code_data, .code_request, .code_acknowledge,
         .ratio_ready, .ratio_count(ring_count), .loss_event,
-        .core_lock, .core_cal_fail, .false_lock_seen, .drift_low, .drift_high, .state, .band, .alive,
+        .core_lock, .core_cal_fail, .false_lock_seen, .drift_low, .drift_high, .state_synced, .band_synced, .alive,
         .lock_mask, .loss_of_lock, .watchdog_cal_fail);
+
+    // state and band reach the register clock as whole words
+    status_transfer #(.WIDTH(7), .RESET({4'd0, 3'd4})) status (
+        .clk_core, .core_rst_n, .value({state, band}), .cfg_clk, .cfg_rst_n, .synced({state_synced, band_synced}));
 
     range_gate range (.cfg_clk, .rst_n(cfg_rst_n), .request(range_request), .gate(range_gate));
 

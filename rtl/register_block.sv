@@ -33,8 +33,8 @@ module register_block (
     input  logic             false_lock_seen,
     input  logic             drift_low,
     input  logic             drift_high,
-    input  logic [3:0]       state,
-    input  logic [2:0]       band,
+    input  logic [3:0]       state_synced,
+    input  logic [2:0]       band_synced,
     input  logic             alive,
 
     output logic             lock_mask,
@@ -52,8 +52,6 @@ module register_block (
     logic lost, returned, lost_last;
     logic acknowledge_synced, ratio_synced, ratio_seen, loss_synced, loss_seen;
     logic lock_synced, cal_fail_synced, false_lock_synced, low_synced, high_synced;
-    logic [3:0] state_synced;
-    logic [2:0] band_synced;
     logic [6:0] status_bits;
     logic clk_settings, clk_code, clk_ratio;
     logic code_load;
@@ -64,19 +62,12 @@ module register_block (
     bit_sync ratio_sync (.clock(cfg_clk), .rst_n, .in(ratio_ready), .out(ratio_synced));
     bit_sync loss_sync (.clock(cfg_clk), .rst_n, .in(loss_event), .out(loss_synced));
 
-    // status is synchronised bit by bit, so a read in the cycle that state or band changes can
-    // mix the old and the new value
+    // flags are synchronised one by one; state and band come whole through a handshake
     bit_sync lock_sync (.clock(cfg_clk), .rst_n, .in(core_lock), .out(lock_synced));
     bit_sync cal_fail_sync (.clock(cfg_clk), .rst_n, .in(core_cal_fail), .out(cal_fail_synced));
     bit_sync false_lock_sync (.clock(cfg_clk), .rst_n, .in(false_lock_seen), .out(false_lock_synced));
     bit_sync low_sync (.clock(cfg_clk), .rst_n, .in(drift_low), .out(low_synced));
     bit_sync high_sync (.clock(cfg_clk), .rst_n, .in(drift_high), .out(high_synced));
-    for (genvar i = 0; i < 4; i++) begin : state_bits
-        bit_sync sync (.clock(cfg_clk), .rst_n, .in(state[i]), .out(state_synced[i]));
-    end
-    for (genvar i = 0; i < 3; i++) begin : band_bits
-        bit_sync sync (.clock(cfg_clk), .rst_n, .in(band[i]), .out(band_synced[i]));
-    end
 
     // writable registers, clocked only by writes
     clock_gate settings_gate (.clock(cfg_clk), .rst_n, .enable(cfg_write), .gated(clk_settings));

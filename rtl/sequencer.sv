@@ -65,7 +65,7 @@ module sequencer (
 
     localparam logic [13:0] BIAS_CYCLES = 14'd64;
     localparam logic [13:0] TRIAL_CYCLES = 14'd16;
-    localparam logic [13:0] PRESET_HOLD = 14'd2;
+    localparam logic [13:0] PRESET_HOLD = 14'd1;
     localparam logic [2:0] STEP_LIMIT = 3'd7;
     localparam logic [1:0] RETRY_LIMIT = 2'd3;
 
@@ -80,13 +80,15 @@ module sequencer (
     logic [1:0] retries;
     logic [2:0] alive_count;
     logic restart_seen, recentre_seen;
-    logic bias_ready;
+    logic bias_ready, search_next;
+    logic [1:0] run_mode;
 
     logic fixed, slower, step_up, at_end, new_restart, new_recentre, quiet;
     logic detector_clear, qualified, false_lock, stuck, lost;
 
     assign state = current;
-    assign fixed = mode[1];
+    // the mode is taken when a calibration starts and holds until the next one
+    assign fixed = run_mode[1];
     assign new_restart = restart != restart_seen;
     assign new_recentre = recentre != recentre_seen;
 
@@ -101,8 +103,10 @@ module sequencer (
     // search sign: a high phase-2 sample means the line is longer than the period
     assign slower = too_long || rise2 || votes + {3'd0, lead} >= 4'd4;
 
-    // direction out of a stuck lock, from the window side first and phase 4 otherwise
-    assign step_up = vctl_high || (!vctl_low && rise4);
+    // Direction out of a stuck lock. A high phase-2 sample comes first, because a line longer
+    // than a period runs vctl to the low end on its way to one and a half periods, and the
+    // window side would then step the band down. Then the window side, and phase 4 otherwise.
+    assign step_up = rise2 || vctl_high || (!vctl_low && rise4);
     assign at_end = step_up ? band == 3'd7 : band == 3'd0;
 
     // the sequence is clocked only while it has something to do, so a held lock costs little
@@ -135,6 +139,8 @@ module sequencer (
             too_long <= 1'b0;
             step_count <= '0;
             retries <= '0;
+            run_mode <= 2'd0;
+            search_next <= 1'b0;
             restart_seen <= 1'b0;
             recentre_seen <= 1'b0;
             bias_ready <= 1'b0;
@@ -183,11 +189,13 @@ module sequencer (
                 drift_high <= 1'b0;
                 step_count <= '0;
                 retries <= '0;
+                search_next <= 1'b0;
                 timer <= '0;
                 phase <= 2'd0;
+                run_mode <= mode;
                 if (!bias_ready)
                     current <= BIAS;
-                else if (fixed) begin
+                else if (mode[1]) begin
                     band <= band_fixed;
                     current <= SWITCH;
                 end else begin
@@ -200,7 +208,8 @@ module sequencer (
                         if (timer == BIAS_CYCLES - 14'd1) begin
                             bias_ready <= 1'b1;
                             phase <= 2'd0;
-                            if (fixed) begin
+                            run_mode <= mode;
+                            if (mode[1]) begin
                                 band <= band_fixed;
                                 current <= SWITCH;
                             end else begin
@@ -209,13 +218,20 @@ module sequencer (
                             end
                         end
 
-                    // count core cycles while the register clock window is open; a window still
-                    // open when RANGE begins belongs to an earlier request
+                    // Count core cycles while the register clock window is open; a window still
+                    // open when RANGE begins belongs to an earlier request. Before a ring count
+                    // the line waits here at band 7 in DLL mode, so that it is shorter than half
+                    // a period and holds at most one edge when the ring closes. A line holding
+                    // two closes into a ring with three edges, which runs at three times its
+                    // frequency.
                     RANGE:
                         case (phase)
-                            2'd0:
+                            2'd0: begin
+                                if (!run_mode[0] && !search_next)
+                                    band <= 3'd7;
                                 if (!range_gate)
                                     phase <= 2'd1;
+                            end
                             2'd1:
                                 if (range_gate) begin
                                     range_count <= 16'd1;
@@ -231,7 +247,8 @@ module sequencer (
                                 end else begin
                                     timer <= '0;
                                     phase <= 2'd0;
-                                    if (mode[0]) begin
+                                    search_next <= 1'b0;
+                                    if (run_mode[0] || search_next) begin
                                         trial_bit <= 3'b100;
                                         result <= 3'd0;
                                         band <= 3'b100;
@@ -239,27 +256,20 @@ module sequencer (
                                         too_long <= 1'b0;
                                         current <= SEARCH;
                                     end else begin
-                                        band <= 3'd7;
+                                        ring <= 1'b1;
+                                        band <= 3'd4;
+                                        ring_gate <= 1'b1;
+                                        ring_counted <= 1'b0;
+                                        phase <= 2'd1;
                                         current <= RING;
                                     end
                                 end
                         endcase
 
-                    // the line enters RING at band 7 in DLL mode, so that it is shorter than half a
-                    // period and holds at most one edge when it closes; a line holding two closes
-                    // into a ring with three edges, which runs at three times its frequency. The
-                    // count starts as the ring closes at band 4, and the one edge that started at
-                    // band 7 moves it by less than a count.
+                    // the count starts as the ring closes at band 4, and the one edge that started
+                    // at band 7 moves it by less than a count
                     RING:
                         case (phase)
-                            2'd0: begin
-                                ring <= 1'b1;
-                                band <= 3'd4;
-                                ring_gate <= 1'b1;
-                                ring_counted <= 1'b0;
-                                timer <= '0;
-                                phase <= 2'd1;
-                            end
                             2'd1: begin
                                 ring_counted <= ring_counted || ring_active;
                                 if (timer == window_cycles - 14'd1) begin
@@ -268,12 +278,17 @@ module sequencer (
                                     phase <= 2'd2;
                                 end
                             end
+                            // the detector is released with the band, since preset is already
+                            // high and the pump steers into its dummy until RELEASE ends; this
+                            // saves the core cycle of SWITCH on the way to the vctl release
                             default:
                                 if (!ring_active && (ring_counted || timer >= 14'd4)) begin
                                     ratio_ready <= !ratio_ready;
                                     ring <= 1'b0;
                                     band <= preset_band;
-                                    current <= SWITCH;
+                                    pfd_rst <= 1'b0;
+                                    timer <= '0;
+                                    current <= RELEASE;
                                 end
                         endcase
 
@@ -301,7 +316,9 @@ module sequencer (
                             end
                         end
 
-                    // DLL mode at the new band with the detector held, then release
+                    // DLL mode at the new band with the detector held, then release; vctl follows
+                    // one core cycle after the detector, because the pump steers into its dummy
+                    // while preset is high
                     SWITCH: begin
                         ring <= 1'b0;
                         preset <= 1'b1;
@@ -323,8 +340,9 @@ module sequencer (
                             retries <= '0;
                             current <= LOCKED;
                         end else if (false_lock) begin
-                            // a false lock restarts calibration as a band search, because the ring
-                            // count that led here may have run on a ring with three edges
+                            // A false lock restarts calibration as a band search, because the ring
+                            // count that led here may have run on a ring with three edges. The
+                            // range check runs first, as for every search. A fixed band is held.
                             false_lock_seen <= 1'b1;
                             if (!fixed && retries == RETRY_LIMIT) begin
                                 cal_fail <= 1'b1;
@@ -335,13 +353,10 @@ module sequencer (
                                 retries <= retries + 2'd1;
                                 preset <= 1'b1;
                                 pfd_rst <= 1'b1;
-                                timer <= '0;
-                                trial_bit <= 3'b100;
-                                result <= 3'd0;
-                                band <= 3'b100;
-                                votes <= '0;
-                                too_long <= 1'b0;
-                                current <= SEARCH;
+                                search_next <= 1'b1;
+                                phase <= 2'd0;
+                                range_request <= !range_request;
+                                current <= RANGE;
                             end
                         end else if (stuck && !fixed) begin
                             if (at_end || step_count == STEP_LIMIT) begin

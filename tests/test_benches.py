@@ -134,3 +134,42 @@ def test_phase_spacing_fails_on_an_empty_window():
     with pytest.raises(measure.MeasurementError):
         loop.phase_spacing(stage_trace(0.0), 30e-9, 40e-9, PERIOD)
 
+
+
+def period_step_trace(share, gain, step_cycle=60, cycles=200, late=-20e-12):
+    """Line input at PERIOD and then at (1 + share) PERIOD, and a last stage whose delay corrects
+    a share gain of its error against the half period every cycle."""
+    line_edges, stage_edges = [], []
+    start, delay = 0.1e-9, PERIOD / 2 + late
+    for cycle in range(cycles):
+        period = PERIOD if cycle < step_cycle else (1 + share) * PERIOD
+        for half in (0, 1):
+            edge = start + half * period / 2
+            line_edges.append(edge)
+            stage_edges.append(edge + delay)
+        delay -= gain * (delay - period / 2 - late)
+        start += period
+    time = np.arange(0, start + PERIOD, 2e-12)
+    step = 0.1e-9 + step_cycle * PERIOD
+    return time, differential(time, line_edges), differential(time, stage_edges), step
+
+
+@pytest.mark.parametrize("share", [0.05, -0.05])
+def test_period_step_settling_of_a_known_loop(share):
+    gain = 0.2
+    time, line, stage, step = period_step_trace(share, gain)
+    vctl = np.full_like(time, 0.6)
+    cycles = loop.step_settling_cycles(time, line, stage, vctl, step, (1 + share) * PERIOD, 1.2)
+    # the error of the first new cycle is the whole step, and 0.8^n falls below 0.1 after 10.3 cycles
+    assert cycles == pytest.approx(1 + np.log(0.1) / np.log(1 - gain), abs=0.3)
+    slow = loop.step_settling_cycles(*period_step_trace(share, gain / 2)[:3], vctl, step, (1 + share) * PERIOD, 1.2)
+    assert slow > 1.8 * cycles
+
+
+def test_period_step_settling_refuses_a_run_that_does_not_settle_or_leaves_the_window():
+    time, line, stage, step = period_step_trace(0.05, 0.01)
+    with pytest.raises(measure.MeasurementError):
+        loop.step_settling_cycles(time, line, stage, np.full_like(time, 0.6), step, 1.05 * PERIOD, 1.2)
+    time, line, stage, step = period_step_trace(0.05, 0.2)
+    with pytest.raises(measure.MeasurementError):
+        loop.step_settling_cycles(time, line, stage, np.full_like(time, 0.85), step, 1.05 * PERIOD, 1.2)

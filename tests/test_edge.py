@@ -199,3 +199,167 @@ def test_band_step_settles_in_about_ln10_over_g(nominal):
     line = Line(nominal)
     gain = line.loop_gain(4, line.lock_vctl(4, PERIOD / 2), PERIOD)
     assert cycles == pytest.approx(math.log(10) / gain + 2, rel=0.35)
+
+
+# memory of the last edge and band residual
+
+def with_memory(nominal, slope=0.37, curvature=-0.18):
+    return dataclasses.replace(nominal, memory_slope=slope, memory_curvature=curvature, memory_range=[0.6, 1.8])
+
+
+def test_memory_is_one_at_lock_and_follows_its_coefficients(nominal):
+    parameters = with_memory(nominal)
+    assert parameters.memory(1.0) == pytest.approx(1.0)
+    assert parameters.memory(1.5) == pytest.approx(math.exp(0.37 * math.log(1.5) - 0.18 * math.log(1.5) ** 2))
+    assert parameters.memory(0.8) < 1 < parameters.memory(1.2)
+    # flat beyond the long end, on its end slope beyond the short one
+    assert parameters.memory(5.0) == pytest.approx(parameters.memory(1.8))
+    low = math.log(0.6)
+    slope = 0.37 - 2 * 0.18 * low
+    assert parameters.memory(0.3) == pytest.approx(parameters.memory(0.6) * math.exp(slope * math.log(0.5)))
+    with pytest.raises(ModelError):
+        parameters.memory(0.0)
+
+
+@pytest.mark.parametrize("change", [{"memory_slope": 1.2}, {"memory_slope": -0.1}, {"memory_range": [1.1, 1.8]},
+                                    {"memory_slope": 0.05, "memory_curvature": 2.0}])
+def test_memory_refuses_garbled_coefficients(nominal, change):
+    with pytest.raises(ModelError):
+        dataclasses.replace(nominal, **change).check()
+
+
+def test_line_delay_at_a_rate_uses_the_memory(nominal):
+    parameters = with_memory(nominal)
+    line = Line(parameters)
+    locked = line.line_delay_s(4, 0.6)
+    assert line.line_delay_s(4, 0.6, locked) == pytest.approx(locked)
+    half = 1.3 * locked
+    assert line.line_delay_s(4, 0.6, half) == pytest.approx(locked * parameters.memory(1.3))
+
+
+def test_delay_gain_at_a_fixed_rate_is_one_less_the_memory_slope(nominal):
+    plain, remembering = Line(nominal), Line(with_memory(nominal, curvature=0.0))
+    vctl = 0.6
+    period = 2 * plain.line_delay_s(4, vctl)
+    ratio = remembering.delay_gain_s_per_v(4, vctl, period) / plain.delay_gain_s_per_v(4, vctl, period)
+    assert ratio == pytest.approx(1 - 0.37, rel=0.01)
+    assert plain.delay_gain_s_per_v(4, vctl, period) < 0
+
+
+def test_ring_with_memory_runs_at_its_equation(nominal):
+    parameters = with_memory(nominal)
+    line = Line(parameters)
+    ratio = line.ring_ratio()
+    assert ratio == pytest.approx((4 + nominal.selector_share) / 4 * parameters.memory(ratio), rel=1e-9)
+    loop = EdgeLoop(parameters, FREF)
+    run(loop, 4, band=4, rst=1, preset=1)
+    toggles = []
+    for _ in range(60):
+        result = loop.period(1, 4, 1, 1)
+        toggles += [loop.now - PERIOD + offset for offset, _ in result.clk_line]
+    spacing = np.diff(toggles[-40:])
+    assert 1 / (2 * np.median(spacing)) == pytest.approx(line.ring_frequency_hz(4, 0.6), rel=2e-3)
+
+
+def test_residual_scales_the_band_delay(nominal):
+    residual = [[1.0, 1.0, 1.0] for _ in range(8)]
+    residual[2] = [1.1, 1.2, 1.3]
+    parameters = dataclasses.replace(nominal, residual_vctl_v=[0.4, 0.6, 0.8], residual_ratio=residual)
+    plain, corrected = Line(nominal), Line(parameters)
+    assert corrected.line_delay_s(2, 0.5) == pytest.approx(1.15 * plain.line_delay_s(2, 0.5))
+    assert corrected.line_delay_s(2, 0.9) == pytest.approx(1.3 * plain.line_delay_s(2, 0.9))
+    assert corrected.line_delay_s(3, 0.5) == pytest.approx(plain.line_delay_s(3, 0.5))
+    with pytest.raises(ModelError):
+        dataclasses.replace(parameters, residual_ratio=residual[:7]).check()
+    with pytest.raises(ModelError):
+        dataclasses.replace(parameters, residual_vctl_v=[]).check()
+
+
+# small-signal bandwidth
+
+def linear_detector(nominal, current_ua=100.0, lock_ps=0.0, steep=None):
+    """A detector with charge = current (error - lock), or with a steeper piece about lock."""
+    offsets = np.array([-300, -120, -60, -30, -10, 0, 10, 30, 60, 120, 300]) * 1e-12
+    charge = 1e9 * current_ua * (offsets - lock_ps * 1e-12)
+    if steep is not None:
+        charge = np.where(np.abs(offsets - lock_ps * 1e-12) <= 10.5e-12, steep / current_ua * charge, charge)
+    rows = [list(charge) for _ in range(3)]
+    return dataclasses.replace(nominal, charge_offsets_s=list(offsets), charge_fc=rows,
+                               pump_up_ua=[current_ua] * 3, pump_down_ua=[current_ua] * 3)
+
+
+def test_detector_gain_of_a_linear_detector(nominal):
+    line = Line(linear_detector(nominal, 100.0))
+    assert line.lock_error_s(0.6) == pytest.approx(0.0, abs=1e-15)
+    assert line.detector_gain_a(0.6) == pytest.approx(100e-6, rel=1e-6)
+    assert Line(linear_detector(nominal, 50.0)).detector_gain_a(0.6) == pytest.approx(50e-6, rel=1e-6)
+
+
+def test_detector_gain_is_taken_at_the_lock_error(nominal):
+    # lock at -10 ps inside a piece three times steeper than the pump current
+    line = Line(linear_detector(nominal, 100.0, lock_ps=-10.0, steep=300.0))
+    assert line.lock_error_s(0.6) == pytest.approx(-10e-12, abs=1e-15)
+    assert line.detector_gain_a(0.6) == pytest.approx(300e-6, rel=0.02)
+
+
+def test_detector_gain_refuses_a_charge_of_one_sign(nominal):
+    parameters = linear_detector(nominal, 100.0)
+    one_sign = dataclasses.replace(parameters, charge_fc=[[abs(value) + 1 for value in row] for row in parameters.charge_fc])
+    with pytest.raises(ModelError):
+        Line(one_sign).detector_gain_a(0.6)
+
+
+def test_detector_table_at_the_line_error_is_shifted_by_the_path_skew(nominal):
+    parameters = dataclasses.replace(linear_detector(nominal, 100.0), reference_path_s=100e-12, feedback_path_s=130e-12,
+                                     charge_by_line_error=True)
+    line = Line(parameters)
+    assert line.lock_error_s(0.6) == pytest.approx(30e-12, abs=1e-15)
+    assert line.measured_charge_c(30e-12, 0.6) == pytest.approx(0.0, abs=1e-18)
+    assert line.comparison_correction_c(50e-12, 0.6) == pytest.approx(
+        1e-6 * 100 * 20e-12 - 1e-6 * 100 * 50e-12, rel=1e-6)
+
+
+def test_sampled_bandwidth_of_known_loops():
+    assert edge.sampled_bandwidth_hz(0.01, 600e6) == pytest.approx(0.01 * 600e6 / (2 * math.pi), rel=0.01)
+    # the -3 dB point of g z^-1 / (1 - (1 - g) z^-1) found on a grid of frequencies
+    for gain in (0.1, 0.3, 0.6):
+        omega = np.linspace(1e-4, math.pi, 200001)
+        response = np.abs(gain * np.exp(-1j * omega) / (1 - (1 - gain) * np.exp(-1j * omega)))
+        expected = omega[np.argmax(response < 1 / math.sqrt(2))] / (2 * math.pi) * 300e6
+        assert edge.sampled_bandwidth_hz(gain, 300e6) == pytest.approx(expected, rel=1e-3)
+    assert edge.sampled_bandwidth_hz(0.2, 600e6) == pytest.approx(2 * edge.sampled_bandwidth_hz(0.2, 300e6))
+    assert edge.sampled_bandwidth_hz(1.0, 300e6) == pytest.approx(150e6)
+
+
+@pytest.mark.parametrize("gain, rate", [(0.0, 300e6), (-0.1, 300e6), (2.5, 300e6), (math.nan, 300e6), (0.1, 0.0)])
+def test_sampled_bandwidth_refuses_garbled_input(gain, rate):
+    with pytest.raises(ModelError):
+        edge.sampled_bandwidth_hz(gain, rate)
+
+
+def test_loop_gain_of_a_known_line_and_detector(nominal):
+    parameters = linear_detector(nominal, 100.0)
+    line = Line(parameters)
+    vctl = 0.6
+    period = 2 * line.line_delay_s(4, vctl)
+    expected = 100e-6 * abs(line.delay_gain_s_per_v(4, vctl, period)) / parameters.loop_capacitance_f
+    assert line.loop_gain(4, vctl, period) == pytest.approx(expected, rel=1e-6)
+    doubled = dataclasses.replace(parameters, loop_capacitance_f=2 * parameters.loop_capacitance_f)
+    assert Line(doubled).loop_gain(4, vctl, period) == pytest.approx(expected / 2, rel=1e-6)
+
+
+# period step
+
+def test_period_step_settles_in_about_ln10_over_g(nominal):
+    parameters = linear_detector(nominal, 50.0)
+    line = Line(parameters)
+    vctl = line.lock_vctl(4, PERIOD / 2)
+    gain = line.loop_gain(4, vctl, PERIOD)
+    cycles = edge.period_step_settling_cycles(parameters, FREF, 4, 1.02 * PERIOD)
+    assert cycles == pytest.approx(math.log(10) / -math.log(1 - gain), rel=0.25)
+    assert edge.period_step_settling_cycles(parameters, FREF, 4, 0.98 * PERIOD) == pytest.approx(cycles, rel=0.25)
+
+
+def test_period_step_refuses_a_garbled_period(nominal):
+    with pytest.raises(ModelError):
+        edge.period_step_settling_cycles(nominal, FREF, 4, -1e-9)

@@ -1,5 +1,7 @@
 import math
 
+import pytest
+
 from benches.logic import cases
 from benches.stimulus import interpolator_lines
 
@@ -31,3 +33,19 @@ def test_control_word_fields():
     assert cases.control(cases.FIXED, restart=True) == 0b01101
     assert cases.control(cases.SEARCH, enable=False, recentre=True) == 0b10010
     assert cases.state_of(0x0903) == 9
+
+
+def test_visited_gives_each_run_of_a_state_once():
+    states = [(0, 1), (1, 1), (2, 2), (3, 7), (4, 7), (5, 2), (6, 4)]
+    assert cases.visited(states) == [1, 2, 7, 2, 4]
+    assert cases.visited([]) == []
+
+
+def test_centred_scale_puts_the_band_lock_on_the_centre():
+    values = cases.parameters()
+    for band, centre_mhz in ((7, 596), (0, 304)):
+        scale = cases.centred_scale(band, centre_mhz)
+        line = cases.Line(values, scale)
+        assert 1e-6 / (2 * line.line_delay_s(band, values.vmid_v)) == pytest.approx(centre_mhz, rel=1e-9)
+    # a slower line needs a larger scale for the same centre
+    assert cases.centred_scale(7, 500) > cases.centred_scale(7, 596)

@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from benches.loop import linear_bandwidths, lock_vctl, step_band_toward_vmid, window_points
+from benches.loop import (linear_bandwidths, lock_vctl, period_step, period_step_time, stepped_clock_lines,
+                          window_points, with_stepped_clock)
 from model.measure import MeasurementError
 
 VDD = 1.2
@@ -36,26 +37,73 @@ def test_lock_vctl_rejects_a_missing_point():
         lock_vctl(delays, 5, VCTLS, 833 * PS)
 
 
-def test_step_goes_toward_vmid_on_either_side():
-    assert step_band_toward_vmid(3, 0.7, VDD, lambda band: 0.4) == (4, True)
-    assert step_band_toward_vmid(3, 0.5, VDD, lambda band: 0.4) == (2, True)
+def test_period_step_moves_vctl_toward_vmid_on_either_side():
+    # 400 ps per volt down from 900 ps at 0.4 V, so vctl moves by 1.25 mV per ps of half period
+    delays = line_delays(5, 900, -400)
+    period, after = period_step(delays, 5, VCTLS, 2 * 780 * PS, VDD)
+    assert period == pytest.approx(1.05 * 2 * 780 * PS)
+    assert after == pytest.approx(0.4 + (900 - 1.05 * 780) / 400, abs=1e-4)
+    period, after = period_step(delays, 5, VCTLS, 2 * 800 * PS, VDD)
+    assert period == pytest.approx(1.05 * 2 * 800 * PS)
+    period, after = period_step(delays, 5, VCTLS, 2 * 860 * PS, VDD)
+    assert period == pytest.approx(0.95 * 2 * 860 * PS)
+    assert after == pytest.approx(0.4 + (900 - 0.95 * 860) / 400, abs=1e-4)
 
 
-def test_step_takes_the_other_neighbour_only_when_it_must():
-    assert step_band_toward_vmid(3, 0.7, VDD, lambda band: 0.3 if band == 2 else 0.05) == (2, False)
-    assert step_band_toward_vmid(3, 0.7, VDD, lambda band: 0.3 if band == 4 else -1.0) == (4, True)
-    assert step_band_toward_vmid(7, 0.7, VDD, lambda band: 0.4) == (6, False)
-    assert step_band_toward_vmid(0, 0.5, VDD, lambda band: 0.4) == (1, False)
+def test_period_step_takes_the_other_sign_only_when_it_must():
+    # a delay that flattens above vmid, locked at 0.525 V: the shorter period is out of reach
+    delays = {(5, vctl): value * PS for vctl, value in zip(VCTLS, (1000, 900, 880, 870, 865))}
+    period, after = period_step(delays, 5, VCTLS, 2 * 895 * PS, VDD)
+    assert period == pytest.approx(1.05 * 2 * 895 * PS)
+    assert after == pytest.approx(0.4 + (1000 - 1.05 * 895) / 1000, abs=1e-4)
 
 
-def test_step_keeps_the_larger_margin_when_both_are_short():
-    assert step_band_toward_vmid(3, 0.7, VDD, lambda band: 0.08 if band == 2 else 0.03) == (2, False)
-    assert step_band_toward_vmid(3, 0.7, VDD, lambda band: 0.03 if band == 2 else 0.08) == (4, True)
-
-
-def test_step_fails_when_no_neighbour_reaches_the_reference():
+def test_period_step_refuses_a_band_that_cannot_stay_inside():
+    delays = line_delays(5, 900, -50)
     with pytest.raises(MeasurementError):
-        step_band_toward_vmid(3, 0.7, VDD, lambda band: -1.0)
+        period_step(delays, 5, VCTLS, 2 * 890 * PS, VDD)
+    with pytest.raises(MeasurementError):
+        period_step(delays, 5, VCTLS, 2 * 1000 * PS, VDD)
+
+
+def test_stepped_clock_changes_its_period_at_the_given_cycle():
+    lines = stepped_clock_lines(3.0, 3.5, 2, 12.0)
+    assert [line.split()[0] for line in lines] == ["vclkp", "vclkn"]
+    values = lines[0][lines[0].index("pwl(") + 4:-1].replace("n", "").split()
+    times = np.array(values[0::2], dtype=float)
+    levels = np.array(values[1::2], dtype=float)
+    rising = times[1:][(np.diff(levels) > 0)]
+    assert np.diff(rising) == pytest.approx([3.0, 3.0, 3.5])
+    negative = lines[1][lines[1].index("pwl(") + 4:-1].replace("n", "").split()
+    assert float(negative[1]) + float(values[1]) == pytest.approx(1.8)
+
+
+def test_stepped_clock_replaces_exactly_the_two_sources():
+    body = "vclkp srcp 0 pulse(0 1)\nvclkn srcn 0 pulse(1 0)\nrsp srcp clkp 50"
+    replaced = with_stepped_clock(body, ["vclkp srcp 0 pwl(0 0)", "vclkn srcn 0 pwl(0 1)"])
+    assert replaced.splitlines() == ["vclkp srcp 0 pwl(0 0)", "vclkn srcn 0 pwl(0 1)", "rsp srcp clkp 50"]
+    with pytest.raises(MeasurementError):
+        with_stepped_clock("rsp srcp clkp 50", ["vclkp srcp 0 pwl(0 0)"])
+
+
+def test_period_step_time_finds_the_first_longer_cycle():
+    rising = np.concatenate([np.arange(10) * 3.0, 27.0 + np.arange(1, 8) * 3.2])
+    assert period_step_time(rising, 3.0, 3.2, least_cycles=5) == pytest.approx(27.0)
+    shorter = np.concatenate([np.arange(10) * 3.0, 27.0 + np.arange(1, 8) * 2.8])
+    assert period_step_time(shorter, 3.0, 2.8, least_cycles=5) == pytest.approx(27.0)
+    # odd cycles at the start of a run are not the step
+    started = np.concatenate([[-6.0, -3.2], rising])
+    assert period_step_time(started, 3.0, 3.2, least_cycles=5) == pytest.approx(27.0)
+
+
+def test_period_step_time_refuses_a_run_without_the_step():
+    rising = np.concatenate([np.arange(10) * 3.0, 27.0 + np.arange(1, 8) * 3.2])
+    with pytest.raises(MeasurementError):
+        period_step_time(np.arange(10) * 3.0, 3.0, 3.2, least_cycles=5)
+    with pytest.raises(MeasurementError):
+        period_step_time(np.concatenate([rising, rising[-1] + np.arange(1, 4) * 3.0]), 3.0, 3.2, least_cycles=5)
+    with pytest.raises(MeasurementError):
+        period_step_time(rising, 3.0, 3.0, least_cycles=5)
 
 
 def test_linear_bandwidth_of_a_known_line_and_pump():

@@ -217,3 +217,50 @@ def test_sources_refuse_a_garbled_or_missing_file(tmp_path):
         noise.read_sources(path)
     with pytest.raises(noise.NoiseError):
         noise.read_sources(tmp_path / "absent.raw")
+
+
+def test_filtered_bias_sources_count_as_line_current():
+    assert noise.block_of("n.xline.xpfilter1.nr1_thermal") == "line_current"
+    assert noise.block_of("n.xline.xpfilter2.nr1_thermal") == "line_current"
+    assert noise.block_of("n.xline.xampin.nsg13_lv_pmos_idid") == "delay_line"
+
+
+def test_loop_peaking_by_hand():
+    grid = np.linspace(0.0, 150e6, 301)
+    strong = noise.loop_peaking(grid, 300e6, 0.7)
+    assert strong[0] == pytest.approx(1.0)
+    assert strong[-1] == pytest.approx((2 / 1.3) ** 2)
+    weak = noise.loop_peaking(grid, 300e6, 0.05)
+    assert weak[-1] == pytest.approx((2 / 1.95) ** 2)
+    assert np.all(strong >= 1.0) and np.all(weak >= 1.0)
+
+
+def load_trace(path, shift_s, vpl):
+    time = np.arange(0, 8 / 300e6, 1e-12)
+    line = np.sin(2 * np.pi * 300e6 * (time - shift_s))
+    np.savetxt(path, np.column_stack([time, line, time, np.full_like(time, vpl)]))
+    return path
+
+
+def test_load_sensitivity_of_a_known_shift_in_both_orders(tmp_path):
+    up = load_trace(tmp_path / "up.txt", 25e-12, 0.4033)
+    down = load_trace(tmp_path / "down.txt", -25e-12, 0.3967)
+    assert noise.load_sensitivity(up, down) == pytest.approx(50e-12 / 6.6e-3, rel=1e-3)
+    assert noise.load_sensitivity(down, up) == pytest.approx(50e-12 / 6.6e-3, rel=1e-3)
+
+
+def test_load_sensitivity_refuses_missing_flat_and_unmoved_runs(tmp_path):
+    up = load_trace(tmp_path / "up.txt", 25e-12, 0.4033)
+    with pytest.raises(noise.NoiseError):
+        noise.load_sensitivity(up, tmp_path / "absent.txt")
+    with pytest.raises(noise.NoiseError):
+        noise.load_sensitivity(up, load_trace(tmp_path / "same.txt", -25e-12, 0.4033))
+    flat = tmp_path / "flat.txt"
+    time = np.arange(0, 8e-9, 1e-12)
+    np.savetxt(flat, np.column_stack([time, np.full_like(time, 0.1), time, np.full_like(time, 0.39)]))
+    with pytest.raises(noise.NoiseError):
+        noise.load_sensitivity(up, flat)
+    narrow = tmp_path / "narrow.txt"
+    np.savetxt(narrow, np.column_stack([time, np.sin(2 * np.pi * 300e6 * time)]))
+    with pytest.raises(noise.NoiseError):
+        noise.load_sensitivity(up, narrow)

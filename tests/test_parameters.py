@@ -1,58 +1,136 @@
+import dataclasses
+
 import numpy as np
 import pytest
 
 from benches import model_bench
 from model import parameters
-from model.edge import LoopParameters
+from model.edge import Line, LoopParameters, sampled_bandwidth_hz
 from model.parameters import ParameterError
 
-VMID_LIST = [vctl for group in parameters.CHARGE_VCTL_V for vctl in group]
+TARGETS_PS = (-360, -150, -70, -35, -15, -5, 5, 15, 35, 70, 150, 360)
 
 
-def charge_log(up_ua, down_ua, offset_ps=0.0, near_ps=40, lead_ps=0, vctl_points=None):
-    """Charge lines of an ideal detector: up_ua and down_ua times the error, plus a fixed offset."""
+def charge_log(up_ua, down_ua, offset_ps=0.0, vctl_points=parameters.CHARGE_VCTL_V, skew_ps=4.0):
+    """Charge lines of the line-driven decks for an ideal detector: up_ua and down_ua times the error."""
     lines = []
-    for vctl in vctl_points or VMID_LIST:
-        for offset in parameters.CHARGE_OFFSETS_PS:
-            error = offset + offset_ps
-            charge = 1e-3 * (up_ua * max(error, 0) - down_ua * max(-error, 0))
-            lines.append(f"charge vctl={vctl} offset_ps={offset} charge_fc={charge:.6f} "
-                         f"lead={int(offset > lead_ps)} near={int(abs(offset) < near_ps)}")
+    for vctl in vctl_points:
+        for target in TARGETS_PS:
+            error = target * 0.93 + 1.0
+            charge = 1e-3 * (up_ua * max(error + offset_ps, 0) - down_ua * max(-error - offset_ps, 0))
+            lines.append(f"charge vctl={vctl} period_ps={2000 - target:.1f} error_ps={error:.4f} detector_ps={error + skew_ps:.4f} "
+                         f"charge_fc={charge:.6f} lead=0 near=0")
     return lines
 
 
-def near_log(near_ps=40, lead_ps=0):
-    return "\n".join(f"charge vctl=0.6 offset_ps={offset} charge_fc=0 lead={int(offset > lead_ps)} "
-                     f"near={int(abs(offset) < near_ps)}" for offset in parameters.NEAR_OFFSETS_PS)
+def detector_log(near_ps=40, lead_ps=0, pulses="pulses up_ps=104 down_ps=96"):
+    offsets = sorted(set(parameters.NEAR_OFFSETS_PS) | {0})
+    return "\n".join([f"charge vctl=0.6 offset_ps={offset} charge_fc=0 lead={int(offset > lead_ps)} "
+                       f"near={int(abs(offset) < near_ps)}" for offset in offsets] + [pulses])
 
 
 # detector
 
-def test_detector_figures_recover_known_currents():
-    lines = charge_log(50.0, 40.0)
-    first = "\n".join(lines[:22] + ["pulses up_ps=104 down_ps=96"])
-    second = "\n".join(lines[22:])
-    found = parameters.detector_figures([first, second], near_log())
+def test_charge_table_recovers_known_currents_and_offset():
+    lines = charge_log(50.0, 40.0, offset_ps=6.0)
+    found = parameters.charge_table(["\n".join(lines[:15]), "\n".join(lines[15:])])
     assert found["up"] == pytest.approx([50.0] * 3, rel=1e-4)
     assert found["down"] == pytest.approx([40.0] * 3, rel=1e-4)
-    assert found["reset_s"] == pytest.approx(100e-12)
-    assert found["near_s"] == pytest.approx(35e-12)
-    assert found["lead_s"] == pytest.approx(5e-12)
+    assert found["skew_s"] == pytest.approx(4e-12)
     assert np.shape(found["charge_fc"]) == (3, len(parameters.CHARGE_OFFSETS_PS))
+    row = dict(zip(parameters.CHARGE_OFFSETS_PS, found["charge_fc"][1]))
+    assert row[60] == pytest.approx(1e-3 * 50 * 66, rel=1e-3)
+    assert row[-60] == pytest.approx(-1e-3 * 40 * 54, rel=1e-3)
+    # beyond the outermost error reached the end slope continues
+    assert row[300] - row[120] == pytest.approx(1e-3 * 50 * 180, rel=1e-3)
 
 
-def test_detector_figures_catch_exchanged_up_and_down():
-    lines = charge_log(40.0, 50.0)
-    found = parameters.detector_figures(["\n".join(lines[:22] + ["pulses up_ps=100 down_ps=100"]),
-                                         "\n".join(lines[22:])], near_log())
+def test_charge_table_catches_exchanged_up_and_down():
+    found = parameters.charge_table(["\n".join(charge_log(40.0, 50.0))])
     assert found["up"][0] == pytest.approx(40.0, rel=1e-4) and found["down"][0] == pytest.approx(50.0, rel=1e-4)
 
 
-def test_detector_figures_refuse_a_missing_point():
+def test_charge_table_refuses_missing_failed_and_narrow_sweeps():
     lines = charge_log(50.0, 40.0)
+    assert parameters.charge_table(["\n".join(lines[:-2] + ["charge vctl=0.8 period_ps=1500 error_ps=fail"])])["up"][0] > 0
     with pytest.raises(ParameterError):
-        parameters.detector_figures(["\n".join(lines[:20] + ["pulses up_ps=100 down_ps=100"]),
-                                     "\n".join(lines[22:])], near_log())
+        parameters.charge_table(["\n".join(lines[:-6])])
+    narrow = [line.replace("error_ps=", "error_ps=0.1*") for line in lines]
+    with pytest.raises(ParameterError):
+        parameters.charge_table(["\n".join(narrow)])
+    squeezed = []
+    for line in lines:
+        fields = dict(field.split("=") for field in line.split()[1:])
+        error = 0.2 * float(fields["error_ps"])
+        squeezed.append(line.replace(f"error_ps={fields['error_ps']}", f"error_ps={error:.4f}"))
+    with pytest.raises(ParameterError):
+        parameters.charge_table(["\n".join(squeezed)])
+
+
+def test_charge_table_leaves_out_points_where_the_line_broke_down():
+    lines = charge_log(50.0, 40.0)
+    # the shortest period gave hardly more error than the next, so the line stopped following there
+    broken = [line.replace("error_ps=335.8000", "error_ps=150.0000").replace("detector_ps=339.8000", "detector_ps=154.0000")
+              for line in lines]
+    found = parameters.charge_table(["\n".join(broken)])
+    clean = parameters.charge_table(["\n".join(line for line in lines if "error_ps=335.8" not in line)])
+    assert np.asarray(found["charge_fc"]) == pytest.approx(np.asarray(clean["charge_fc"]))
+    # and a point whose detector edge was lost is left out wherever it lies
+    lost = [line.replace("detector_ps=66.1000", "detector_ps=966.1000") for line in lines]
+    found = parameters.charge_table(["\n".join(lost)])
+    clean = parameters.charge_table(["\n".join(line for line in lines if "error_ps=66.1" not in line)])
+    assert np.asarray(found["charge_fc"]) == pytest.approx(np.asarray(clean["charge_fc"]))
+    assert found["up"] == pytest.approx([50.0] * 3, rel=1e-4)
+
+
+def test_charge_table_ends_where_the_charge_falls_beyond_the_detector_range():
+    lines = charge_log(50.0, 40.0)
+    # the shortest period gave a pulse past the detector's range, with less charge than the next
+    beyond = [line.replace("charge_fc=16.790000", "charge_fc=3.000000") for line in lines]
+    assert beyond != lines
+    found = parameters.charge_table(["\n".join(beyond)])
+    clean = parameters.charge_table(["\n".join(line for line in lines if "error_ps=335.8" not in line)])
+    assert np.asarray(found["charge_fc"]) == pytest.approx(np.asarray(clean["charge_fc"]))
+    assert found["up"] == pytest.approx([50.0] * 3, rel=1e-4)
+    # nearer zero a point whose charge does not rise is kept
+    near_zero = [line.replace("charge_fc=0.747500", "charge_fc=0.200000") for line in lines]
+    assert near_zero != lines
+    assert parameters.charge_table(["\n".join(near_zero)])["charge_fc"] != clean["charge_fc"]
+
+
+def test_charge_table_pump_current_is_fitted_over_every_point_beyond_20_ps():
+    lines = charge_log(50.0, 40.0)
+    # one point beyond the near window measured 1 fC high moves the fit a little, not the sign
+    raised = [line.replace("charge_fc=7.025000", "charge_fc=8.025000") for line in lines]
+    assert raised != lines
+    found = parameters.charge_table(["\n".join(raised)])
+    errors = np.array([33.55, 66.1, 140.5, 335.8])
+    charges = 1e-3 * 50.0 * errors + np.array([0, 0, 1.0, 0])
+    assert found["up"][0] == pytest.approx(1e3 * np.polyfit(errors, charges, 1)[0], rel=1e-3)
+    assert found["down"][0] == pytest.approx(40.0, rel=1e-4)
+
+
+def test_charge_periods_straddle_the_lock_period():
+    periods = parameters.charge_periods_ns(2.5e-9)
+    assert len(periods) == len(parameters.CHARGE_RATIOS)
+    assert np.all(np.diff(periods) > 0)
+    assert min(periods) < 2.5 < max(periods)
+    assert 2.5 in [pytest.approx(period) for period in periods]
+
+
+def test_detector_figures_read_the_sweep():
+    found = parameters.detector_figures(detector_log(near_ps=35, lead_ps=5))
+    assert found["reset_s"] == pytest.approx(100e-12)
+    assert found["near_s"] == pytest.approx(30e-12)
+    assert found["lead_s"] == pytest.approx(10e-12)
+
+
+def test_detector_figures_refuse_a_missing_point():
+    lines = detector_log().splitlines()
+    with pytest.raises(ParameterError):
+        parameters.detector_figures("\n".join(lines[1:]))
+    with pytest.raises(ParameterError):
+        parameters.detector_figures("\n".join(lines[:-1]))
 
 
 def test_near_window_between_accepted_and_refused():
@@ -138,14 +216,17 @@ def test_judge_takes_the_worst_lock_in_both_orders(first, second):
     assert figures["range_misses"] == 1
 
 
-@pytest.mark.parametrize("restarts, lock_seen, failures", [(2, 0, 0), (0, 0, 0), (2, 1, 1)])
-def test_judge_wants_a_harmonic_start_rejected(restarts, lock_seen, failures):
+@pytest.mark.parametrize("lock_cycles, false_lock, failures, false_locks", [
+    (900, 0, 0, 1), (None, 0, 1, 1), (900, 1, 0, 2), (None, 1, 1, 2)])
+def test_judge_wants_a_harmonic_start_to_end_in_lock(lock_cycles, false_lock, failures, false_locks):
     cases, results = cases_and_results(150, 180)
     cases.append({"name": "h", "group": "start", "mode": "preset", "fref_mhz": 600, "limit": 6000,
-                  "expect": "reject"})
-    results["h"] = {"lock_cycles": None, "restarts": restarts, "lock_seen": lock_seen, "false_lock": lock_seen}
+                  "expect": "lock"})
+    results["h"] = {"lock_cycles": lock_cycles, "band": 6, "cal_fail": 0, "false_lock": false_lock}
     figures, _ = model_bench.judge(cases, results)
     assert figures["start_failures"] == failures
+    assert figures["false_locks"] == false_locks
+    assert figures["preset_lock_cycles"] == 180
 
 
 def test_judge_counts_no_lock_at_all_as_a_band_error():
@@ -176,3 +257,89 @@ def test_bandwidth_points_cover_the_range_and_window():
     worst = max(points, key=lambda point: point[3])
     # g f / 2 pi with g = I K_DL / C, K_DL = (T/2) dlnD/dvctl, about 2 to 6 MHz at the nominal 50 uA
     assert 1.5e6 < worst[3] < 8e6
+
+
+# line memory and residual
+
+def rate_rows(slope, curvature, points=((1, 0.6, 1500.0), (5, 0.6, 800.0)), ratios=parameters.RATE_RATIOS):
+    """Delays of a line with a known memory, over periods about a known lock delay."""
+    rows = []
+    for band, vctl, locked in points:
+        for ratio in ratios:
+            x = np.log(ratio)
+            rows.append((band, vctl, 2 * locked * ratio, locked * np.exp(slope * x + curvature * x * x)))
+    return rows
+
+
+def test_memory_fit_recovers_known_coefficients():
+    slope, curvature, span, error, left_out = parameters.memory_fit(rate_rows(0.37, -0.18))
+    assert left_out == []
+    assert slope == pytest.approx(0.37, abs=1e-3)
+    assert curvature == pytest.approx(-0.18, abs=2e-3)
+    assert span == pytest.approx([0.6, 1.8], rel=1e-3)
+    assert error < 1e-3
+    assert parameters.memory_fit(rate_rows(0.2, 0.0))[0] == pytest.approx(0.2, abs=1e-3)
+
+
+def test_memory_fit_refuses_a_sweep_that_misses_its_lock():
+    with pytest.raises(ParameterError):
+        parameters.memory_fit(rate_rows(0.37, -0.18, ratios=(1.2, 1.4, 1.8)))
+    # one sweep that misses is left out and named, while the other still gives the fit
+    missed = [row for row in rate_rows(0.37, -0.18, points=((1, 0.6, 1500.0),), ratios=(1.2, 1.4, 1.8))]
+    slope, curvature, _, _, left_out = parameters.memory_fit(
+        missed + rate_rows(0.37, -0.18, points=((5, 0.6, 800.0),)))
+    assert left_out == ["band 1 at 0.6 V"]
+    assert slope == pytest.approx(0.37, abs=1e-3) and curvature == pytest.approx(-0.18, abs=2e-3)
+    with pytest.raises(ParameterError):
+        parameters.memory_fit(rate_rows(0.37, -0.18)[:2])
+
+
+def test_delay_residuals_of_a_known_line():
+    nominal = dataclasses.replace(LoopParameters.nominal(), memory_slope=0.37, memory_curvature=-0.18)
+    line = Line(nominal)
+    rows = []
+    for band in range(8):
+        for vctl in parameters.RESIDUAL_VCTL_V:
+            locked = 1.1 * line.line_delay_s(band, vctl) if band == 3 else line.line_delay_s(band, vctl)
+            period = 1.3 * 2 * locked
+            rows.append((band, vctl, 1e12 * period, 1e12 * locked * nominal.memory(1.3)))
+    table = parameters.delay_residuals(rows, nominal)
+    assert table[3] == pytest.approx([1.1] * 3, rel=1e-6)
+    assert table[[0, 1, 2, 4, 5, 6, 7]] == pytest.approx(np.ones((7, 3)), rel=1e-6)
+    with pytest.raises(ParameterError):
+        parameters.delay_residuals(rows[:-1], nominal)
+
+
+def test_vctl_capacitance_is_the_mean_of_the_window():
+    log = "\n".join(f"vctl_load vctl={vctl} capacitance_pf={value}" for vctl, value in ((0.4, 1.2), (0.6, 1.3), (0.8, 1.4)))
+    assert parameters.vctl_capacitance_f(log) == pytest.approx(1.3e-12)
+    with pytest.raises(ParameterError):
+        parameters.vctl_capacitance_f("\n".join(log.splitlines()[:2]))
+    with pytest.raises(ParameterError):
+        parameters.vctl_capacitance_f(log.replace("1.3", "1300"))
+
+
+def test_bandwidth_points_of_a_known_loop():
+    # a detector of 100 uA per unit error and no memory: g = 100 uA |dD/dvctl| / C at each point
+    offsets = np.array([-300, -120, -60, -30, -10, 0, 10, 30, 60, 120, 300]) * 1e-12
+    linear = dataclasses.replace(LoopParameters.nominal(), charge_offsets_s=list(offsets),
+                                 charge_fc=[list(1e9 * 100.0 * offsets)] * 3)
+    points = model_bench.bandwidth_points(linear)
+    line = Line(linear)
+    for rate, band, vctl, bandwidth in points[::7]:
+        gain = 100e-6 * abs(line.delay_gain_s_per_v(band, vctl, 1 / rate)) / linear.loop_capacitance_f
+        assert bandwidth == pytest.approx(sampled_bandwidth_hz(gain, rate), rel=1e-3)
+        assert gain * rate / (2 * np.pi) < bandwidth < 1.25 * gain * rate / (2 * np.pi)
+    doubled = dataclasses.replace(linear, loop_capacitance_f=2 * linear.loop_capacitance_f)
+    highest = max(point[3] for point in points)
+    assert max(point[3] for point in model_bench.bandwidth_points(doubled)) == pytest.approx(highest / 2, rel=0.05)
+    remembering = dataclasses.replace(linear, memory_slope=0.4, memory_curvature=0.0)
+    assert max(point[3] for point in model_bench.bandwidth_points(remembering)) == pytest.approx(0.6 * highest, rel=0.05)
+
+
+def test_only_the_charge_decks_may_lose_their_edge_measures():
+    log = "charge vctl=0.4 period_ps=900 error_ps=fail\nError: measure  tf  when(WHEN) : out of interval\n"
+    assert parameters.unexpected_error(log, "model_charge0") is None
+    assert parameters.unexpected_error(log, "model_line0") is not None
+    assert parameters.unexpected_error(log.replace(" tf ", " qk "), "model_charge0") is not None
+    assert parameters.unexpected_error("Error: unknown subckt pfd\n", "model_charge1") is not None

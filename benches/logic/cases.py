@@ -8,19 +8,22 @@ import traceback
 from pathlib import Path
 
 import cocotb
-from cocotb.triggers import ReadOnly, RisingEdge, Timer
+from cocotb.triggers import Edge, ReadOnly, RisingEdge, Timer
+from cocotb.utils import get_sim_time
 
 from benches.logic.harness import Loop
+from benches.logic.readback import incoherent_reads
 from benches.stimulus import interpolator_lines
-from model.edge import EdgeLoop, LoopParameters
+from model.edge import EdgeLoop, Line, LoopParameters
 from model.preset import RATIO_FRACTION_BITS, read_table
 
 ROOT = Path(__file__).resolve().parents[2]
+LINE_PARAMETERS = ROOT / "benches" / "logic" / "line_parameters.json"
 CTRL, BAND, CODE, STATUS, RATIO, FLOOR, CEIL, WINDOW, THRESH1 = range(9)
 PRESET, SEARCH, FIXED = 0, 1, 2
 ENABLE, RESTART, RECENTRE = 1, 8, 16
 LOCK, LOSS, CAL_FAIL, FALSE_LOCK, REFERENCE_LOST, DRIFT_LOW, DRIFT_HIGH = (1 << bit for bit in range(7))
-BIAS_STATE, FAIL_STATE = 1, 9
+BIAS_STATE, RANGE_STATE, RING_STATE, SEARCH_STATE, TRACK_STATE, FAIL_STATE = 1, 2, 3, 4, 7, 9
 
 
 class CaseFailure(AssertionError):
@@ -28,8 +31,7 @@ class CaseFailure(AssertionError):
 
 
 def parameters():
-    path = os.environ.get("LOGIC_PARAMETERS")
-    return LoopParameters.from_json(path) if path else LoopParameters.nominal()
+    return LoopParameters.from_json(os.environ.get("LOGIC_PARAMETERS") or LINE_PARAMETERS)
 
 
 def table_counts():
@@ -93,6 +95,23 @@ async def wait_for(loop, condition, limit, step=4):
         if loop.history and condition(loop.history[-1]):
             return loop.cycle - first
     return None
+
+
+async def record_states(dut, loop, states):
+    """The sequencer state at every rising reference edge, as (cycle, state)."""
+    while True:
+        await RisingEdge(dut.clk_ref)
+        value = dut.state.value
+        states.append((loop.cycle, int(value) if value.is_resolvable else -1))
+
+
+def visited(states):
+    """States in the order visited, each run of one state given once."""
+    order = []
+    for _, state in states:
+        if not order or order[-1] != state:
+            order.append(state)
+    return order
 
 
 def first_cycle(history, condition, start=0):
@@ -170,9 +189,50 @@ async def search_600(dut, figures):
     await calibrate(dut, figures, 600, SEARCH)
 
 
+# preset sequence from the end of the range check to the vctl release
+
+RELEASE_LIMIT = 88
+DECAY_CYCLES = 47
+
+
+@case
+async def preset_release_cycles(dut, figures):
+    # 64 cycles of count window, the count's tail and three core cycles (band switch, detector
+    # release, vctl release). DECAY_CYCLES is the decay from a preset one band off into the near
+    # window at the 3 MHz bandwidth floor and 600 MHz, worked by hand, for the worst-case figure.
+    loop = await open_loop(dut, 600)
+    states = []
+    watcher = cocotb.start_soon(record_states(dut, loop, states))
+    check(await wait_for(loop, lock_seen, 6000) is not None, "no lock at 600 MHz")
+    watcher.cancel()
+
+    history = loop.history
+    start = next((cycle for cycle, state in states if state == RING_STATE), None)
+    ring = first_cycle(history, lambda entry: entry["ring"] == 1)
+    release = first_cycle(history, lambda entry: entry["preset"] == 0, ring or 0)
+    locked = first_cycle(history, lock_seen, release or 0)
+    check(None not in (start, ring, release, locked), "no ring state, ring, release or lock in the history")
+
+    # near and the window good without a break up to the lock flag
+    steady = locked
+    while steady > release and history[steady - 1]["near"] and not (history[steady - 1]["vctl_low"]
+                                                                    or history[steady - 1]["vctl_high"]):
+        steady -= 1
+    figures.update(to_release=release - start, qualify_cycles=locked - steady, to_lock=locked - start)
+    figures["worst_cycles"] = figures["to_release"] + DECAY_CYCLES + figures["qualify_cycles"]
+    check(figures["to_release"] <= RELEASE_LIMIT, f"vctl released {figures['to_release']} cycles after the range check")
+
+
 # end bands whose centre lies just outside the reference, so the sign at vmid points outward
 
+def centred_scale(band, centre_mhz):
+    """Line scale that puts the lock of a band at vmid on centre_mhz."""
+    values = parameters()
+    return 1e-6 / (2 * Line(values).line_delay_s(band, values.vmid_v)) / centre_mhz
+
+
 async def end_band(dut, figures, fref_mhz, line_scale, band):
+    figures["line_scale"] = round(line_scale, 4)
     for mode, name in ((PRESET, "preset"), (SEARCH, "search")):
         loop = await open_loop(dut, fref_mhz, line_scale=line_scale)
         if mode != PRESET:
@@ -189,14 +249,12 @@ async def end_band(dut, figures, fref_mhz, line_scale, band):
 
 @case
 async def end_band_7_at_600(dut, figures):
-    # band 7 centred at 596 MHz
-    await end_band(dut, figures, 600, 1.32, 7)
+    await end_band(dut, figures, 600, centred_scale(7, 596), 7)
 
 
 @case
 async def end_band_0_at_300(dut, figures):
-    # band 0 centred at 304 MHz
-    await end_band(dut, figures, 300, 0.83, 0)
+    await end_band(dut, figures, 300, centred_scale(0, 304), 0)
 
 
 # references outside the range
@@ -268,9 +326,19 @@ async def write_thresholds(loop, counts):
 async def harmonic_start(dut, figures):
     # zeroed thresholds preset band 0, where a line 20 % slow settles at one and a half periods
     loop = await open_loop(dut, 600, line_scale=1.2)
+    states = []
+    watcher = cocotb.start_soon(record_states(dut, loop, states))
     await write_thresholds(loop, [0] * 7)
-    cycles = await wait_for(loop, lock_seen, 6000)
+    cycles = await wait_for(loop, lock_seen, 8000)
+    watcher.cancel()
     check(cycles is not None, "no lock after the harmonic start")
+
+    # the search after the false lock runs the range check first
+    order = visited(states)
+    check(TRACK_STATE in order and SEARCH_STATE in order, f"states {order} hold no tracking and no search")
+    after = order[order.index(TRACK_STATE) + 1:order.index(SEARCH_STATE)]
+    figures["states_before_search"] = after
+    check(RANGE_STATE in after, f"states {after} between the false lock and the search hold no range check")
     periods = [(entry["line_delay_s"] * 600e6, entry["lock"]) for entry in loop.history
                if entry["ring"] == 0 and entry["preset"] == 0]
     harmonic = [lock for length, lock in periods if abs(length - 1.5) < 0.05]
@@ -334,6 +402,110 @@ async def vctl_end_near_high(dut, figures):
     figures["bands"] = bands
     check(bands[-1] == 7 and len(bands) > 1, f"stuck lock stepped through bands {bands}")
     check(not any(entry["lock"] for entry in loop.history), "lock flagged while stuck")
+
+
+# fixed band: a false or stuck lock holds the written band
+
+async def fixed_band(dut, figures, fref_mhz, band, false_lock):
+    loop = await open_loop(dut, fref_mhz)
+    await loop.write(BAND, band)
+    await loop.write(CTRL, control(FIXED, restart=True))
+    # a restart during the bias wait starts the wait again
+    first = await wait_for(loop, lambda entry: entry["band"] == band and entry["pfd_rst"] == 1, 1000, step=1)
+    check(first is not None, f"band {band} was not set")
+    start = loop.cycle
+    await loop.cycles(4000)
+    tail = loop.history[start:]
+    figures["bands"] = sorted({entry["band"] for entry in tail})
+    check(all(entry["band"] == band for entry in tail), f"bands {figures['bands']} after the write of band {band}")
+    check(not any(entry["ring"] for entry in tail), "ring mode in fixed-band mode")
+    check(not any(entry["lock"] for entry in loop.history), "lock flagged")
+    status = await loop.read(STATUS)
+    figures["status"] = status
+    check(state_of(status) == TRACK_STATE, f"STATUS {status:#06x} is not tracking")
+    check(bool(status & FALSE_LOCK) == false_lock, f"STATUS {status:#06x}, false lock expected {false_lock}")
+
+
+@case
+async def fixed_band_0_at_620(dut, figures):
+    # band 0 settles at one and a half periods
+    await fixed_band(dut, figures, 620, 0, True)
+
+
+@case
+async def fixed_band_7_at_290(dut, figures):
+    # band 7 runs vctl to the fast end
+    await fixed_band(dut, figures, 290, 7, False)
+
+
+# BAND and the state field read every register clock cycle
+
+async def read_every_cycle(dut, reads, stopped):
+    """Read BAND and STATUS on alternate register clock cycles until stopped is set."""
+    address = BAND
+    await RisingEdge(dut.cfg_clk)
+    while True:
+        await Timer(1000, "ps")
+        if stopped[0]:
+            return
+        dut.cfg_addr.value = address
+        await RisingEdge(dut.cfg_clk)
+        await ReadOnly()
+        value = dut.cfg_rdata.value
+        reads[address].append((get_sim_time("ps"), int(value) if value.is_resolvable else -1))
+        address = STATUS if address == BAND else BAND
+
+
+async def record_core(dut, changes):
+    """Band and state of the core at every change, as (time_ps, band, state)."""
+    while True:
+        value = (int(dut.band.value), int(dut.state.value))
+        if not changes or changes[-1][1:] != value:
+            changes.append((get_sim_time("ps"), *value))
+        await Edge(dut.clk_ref)
+
+
+@case
+async def band_state_reads(dut, figures):
+    loop = await open_loop(dut, 450)
+    check(await wait_for(loop, lock_seen, 6000) is not None, "no lock before the reads")
+    changes, reads = [], {BAND: [], STATUS: []}
+    recorder = cocotb.start_soon(record_core(dut, changes))
+
+    async def reading(action):
+        stopped = [False]
+        reader = cocotb.start_soon(read_every_cycle(dut, reads, stopped))
+        await action()
+        stopped[0] = True
+        await reader
+
+    # a band search, then a recentre from each window end
+    async def search():
+        check(await wait_for(loop, lambda entry: entry["lock"] == 0, 100) is not None, "restart kept the lock")
+        check(await wait_for(loop, lock_seen, 6000) is not None, "no lock after the search")
+
+    await loop.write(CTRL, control(SEARCH, restart=True))
+    await reading(search)
+    for flag, step in (("vctl_high", 1), ("vctl_low", -1)):
+        loop.overrides[flag] = 1
+        await reading(lambda: loop.cycles(128))
+        band = loop.history[-1]["band"]
+        await loop.write(CTRL, control(SEARCH, recentre=True))
+        await reading(lambda: loop.cycles(64))
+        del loop.overrides[flag]
+        await reading(lambda: wait_for(loop, lambda entry: entry["lock"] == 1 and entry["band"] != band, 4000))
+        check(loop.history[-1]["band"] == band + step, f"recentre moved band {band} to {loop.history[-1]['band']}")
+    recorder.cancel()
+
+    window_ps = 200_000
+    wrong_band = incoherent_reads([(time, band) for time, band, _ in changes], reads[BAND], window_ps)
+    wrong_state = incoherent_reads([(time, state) for time, _, state in changes],
+                                   [(time, state_of(value)) for time, value in reads[STATUS]], window_ps)
+    figures.update(reads=len(reads[BAND]) + len(reads[STATUS]), core=[change[1:] for change in changes],
+                   wrong_band=wrong_band[:4],
+                   wrong_state=wrong_state[:4])
+    check(not wrong_band and not wrong_state,
+          f"{len(wrong_band)} BAND and {len(wrong_state)} STATUS reads returned values the core did not hold")
 
 
 @case
@@ -497,12 +669,18 @@ async def restart_toggles(dut, figures):
 
 # drift after lock
 
-async def drift(dut, figures, factor, flag, step):
+async def drift(dut, figures, flag, step):
     loop = await open_loop(dut, 450)
     cycles = await wait_for(loop, lock_seen, 6000)
     check(cycles is not None, "no lock before the drift")
     band = loop.history[-1]["band"]
     start = loop.model.line.scale
+
+    # the line drifts until the band locks 50 mV beyond the window end
+    values = loop.model.parameters
+    target = values.vctl_high_v + 0.05 if flag == "vctl_high" else values.vctl_low_v - 0.05
+    factor = loop.model.period_s / 2 / loop.model.line.line_delay_s(band, target)
+    figures["factor"] = round(factor, 4)
     count = 3000
     for index in range(count):
         loop.model.line.scale = start * factor ** ((index + 1) / count)
@@ -533,12 +711,12 @@ async def drift(dut, figures, factor, flag, step):
 
 @case
 async def drift_high(dut, figures):
-    await drift(dut, figures, 1.25, "vctl_high", 1)
+    await drift(dut, figures, "vctl_high", 1)
 
 
 @case
 async def drift_low(dut, figures):
-    await drift(dut, figures, 0.8, "vctl_low", -1)
+    await drift(dut, figures, "vctl_low", -1)
 
 
 # registers

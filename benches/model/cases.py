@@ -57,8 +57,6 @@ async def run_case(dut, parameters, case):
             await loop.cycles(STEP)
             last = loop.history[-1] if loop.history else {}
             flag = last.get("cal_fail") if case["expect"] == "cal_fail" else last.get("lock")
-            if case["expect"] == "reject" and flag == 1:
-                break
             held = held + STEP if flag == 1 else 0
         return summary(loop, states, case, parameters)
     finally:

@@ -55,39 +55,45 @@ the RTL is in `benches/logic/`.
 
 ## Results
 
-Every figure below comes from the sign-off run of `.ci/run` on a clean clone of commit 9565506
+Every figure below comes from the sign-off run of `.ci/run` on a clean clone of commit 7fa19b0
 (`signoff run signoff/levee_strobe.toml`) at the three corners: typical (tt, 1.2 V, 27 C), slow
 (ss, 1.14 V, 125 C, passives wcs) and fast (ff, 1.26 V, -40 C, passives bcs). Schematic figures
 run every analog block on transistors, with the RTL acting in the loop through d_cosim. Model
 figures come from the edge model fitted to block benches at the same corner and closed around the
-RTL through cocotb. No layout is extracted yet. That run ended SIGNOFF FAIL only on the pending list, which still
-held the power and supply-jitter rows that it met and lacked the regressions below, and the list
-was brought in line with its results afterwards.
+RTL through cocotb. No layout is extracted yet. That run ended SIGNOFF FAIL, because the circuit
+fault was not caught: at fast the model bench stopped before it printed, since its rate sweep at
+band 1 no longer bracketed the faulty line's lock period. The commits after it let the model leave
+out, and name, a rate sweep that misses its lock period (a development run of the model bench at
+fast on a copy with the fault then gave preset_lock 5000 cycles, so the fault is caught there), and
+fit the charge table's pump currents over every point beyond 20 ps; the figures below do not
+include those changes.
 
 | Row | Source | Limit | Typical | Slow | Fast | Status |
 |---|---|---|---|---|---|---|
-| lowest lock frequency over the vctl window (MHz) | schematic | at most 300 | 212.2 | 172.2 | 264.2 | met |
-| highest lock frequency over the vctl window (MHz) | schematic | at least 600 | 944.1 | 747.6 | 1162.5 | met |
-| least overlap of adjacent bands (%) | schematic | at least 10 | 50.5 | 46.3 | 52.8 | met |
-| lock from preset, 300 / 600 MHz (cycles) | schematic | at most 200 | 76 / 64 | 64 / none | 76 / 64 | not met at slow, 600 MHz |
-| static phase error of stage 4, 300 / 600 MHz (ps) | schematic | at most 40 | 28.2 / 27.3 | 36.0 / none | 9.1 / 31.7 | not met at slow, 600 MHz |
-| power at 600 MHz with the logic (mW) | schematic | at most 8 | 4.98 | | | met |
-| strobe jitter for 20 mV at 50 MHz on vdd (ps pk-pk) | schematic | at most 10 | 9.69 | 8.17 | 5.47 | met |
-| eight-phase spacing, 10 mismatch samples (ps) | schematic | at most 15 | 6.8 to 75.2 | | | not met |
-| band-step settling, model against transistors, 300 / 600 MHz (%) | both | at most 20 | 31.1 / 19.4 | 35.2 / none | none | not met |
-| added random jitter, 1 to 300 MHz (ps rms) | model, estimate | at most 4 | 6.55 | 6.58 | 6.06 | not met |
-| lock from preset, worst (cycles) | model | at most 200 | 176 | 172 | 176 | met |
-| lock by band search, worst (cycles) | model | at most 1000 | 539 | 535 | 575 | met |
-| preset band against search (bands) | model | at most 1 | 1 | 1 | 1 | met |
+| lowest lock frequency over the vctl window (MHz) | schematic | at most 300 | 211.9 | 170.8 | 265.4 | met |
+| highest lock frequency over the vctl window (MHz) | schematic | at least 600 | 901.6 | 712.3 | 1109.9 | met |
+| least overlap of adjacent bands (%) | schematic | at least 10 | 48.1 | 45.7 | 49.6 | met |
+| lock from preset, 300 / 600 MHz (cycles) | schematic | at most 200 | 76 / 68 | 68 / 76 | 84 / 68 | met |
+| static phase error of stage 4, 300 / 600 MHz (ps) | schematic | at most 40 | 17.6 / 21.6 | 30.1 / 33.3 | 2.4 / 21.1 | met |
+| power at 600 MHz with the logic (mW) | schematic | at most 8 | 5.10 | | | met |
+| strobe jitter for 20 mV at 50 MHz on vdd (ps pk-pk) | schematic | at most 10 | 8.99 | 6.99 | 6.13 | met |
+| eight-phase spacing, 10 mismatch samples (ps) | schematic | at most 15 | 5.9 to 49.5 | | | not met, 7 of 10 over |
+| period-step settling, model against transistors, 300 / 600 MHz (%) | both | at most 20 | 151.6 / 18.3 | 44.6 / none | none / 40.9 | not met |
+| added random jitter, 1 to 300 MHz (ps rms) | model, estimate | at most 4 | 4.95 | 4.79 | 6.02 | not met after three attempts |
+| lock from preset, worst (cycles) | model | at most 200 | 172 | 164 | 168 | met |
+| lock by band search, worst (cycles) | model | at most 1000 | 579 | 275 | 283 | met |
+| preset band against search (bands) | model | at most 1 | 1 | 1 | 0 | met |
 | false locks, missed out-of-range references | model | 0 | 0, 0 | 0, 0 | 0, 0 | met |
-| loop bandwidth (MHz) | model | at most 10 | 36.0 | 34.9 | 32.7 | not met |
-| logic bench failures of 25 cases, unknown outputs after reset | RTL | 0 | 1, 0 | | | one listed miss |
+| loop bandwidth (MHz) | model | at most 10 | 11.7 | 17.4 | 22.1 | not met |
+| logic bench failures of 29 cases, unknown outputs after reset | RTL | 0 | 0, 0 | | | met |
 
-At the slow corner and 600 MHz vctl overshoots the window after the release and the locked error
-is about 40 ps, so the loop bench refuses the run. This is a regression from the first loop
-(8.6 ps there), caused by the detector's offset after gates were added to the pump's inputs, and
-it stands first in `signoff/pending`. Every open row and part is in `signoff/pending` with its
-reason and figures. The block figures, crossings and bench wall times are in `doc/datasheet.rst`.
+"none" marks a run with no figure: at slow and 600 MHz the transistor error still moved by
+0.84 ps over its last 48 samples after the period step, so the bench refused the settling, and at
+fast and 300 MHz the model's charge table was cut short by a rule that the next commit mended.
+The model's bandwidth rose over the limit at every corner once its charge table resolved the
+detector's steep charge near zero error; the transistor period steps imply 4.0 to 14.7 MHz.
+Every open row and part is in `signoff/pending` with its reason and figures. The block figures,
+crossings and bench wall times are in `doc/datasheet.rst`.
 
 ## Use
 
