@@ -105,6 +105,21 @@ Load devices too small for mismatch
    same W/L), which left the spacing at 7.8 to 51.7 ps. Sizing alone cannot meet the spacing row
    within the range rows, and a duty loop on every tap is needed.
 
+Input pairs at twice the area
+   Ten fixed-seed samples at typical and 600 MHz on commit d948ec2 (``signoff sim
+   signoff/levee_strobe.toml spacing --corner typical --samples 10``) gave 5.9 to 49.5 ps, 7 of 10
+   over 15 ps, and the duty that each stage adds (its rising-edge error less its falling-edge
+   error, less the same for the stage before) came out at about 10 ps rms at every stage, the
+   first stage with the receiver and selector included. On a copy with every pair, the selector
+   pairs and the replica input at 22.6 um x 0.37 um (twice the gate area at the same W/L), the
+   same ten seeds gave 6.9 to 30.5 ps, 2 of 10 over; the duty at stage 4 fell to 0.59 to 0.64 of its
+   value sample by sample, close to the 0.71 that pair offset alone predicts. The line then locked
+   600 MHz in band 6 or 7 at typical, so the slow corner would lose the top of its range, and the
+   change was not kept. All ten samples within 15 ps would need about eleven times the pair area
+   of the product at the same slope, so sizing cannot meet the spacing row inside the range rows,
+   and the duty loop on the taps stays the next step. This is the third recorded attempt at the
+   spacing row.
+
 Bias noise at every tail
    The thermal noise of the unit diodes, the fine-control mirrors and the fixed share reached every
    tail through nbias. A 2.8 pF cap_cmim on nbias put its pole at 18 to 20 MHz at the slow corner
@@ -254,6 +269,20 @@ Late release after the faster reset loop
    release bench, because the release edge had to discharge the wider stack drains and the first
    fb edge came before the precharge. A 2.4 um release device fixes it. Wider precharge devices
    also fixed it but added 9 ps to the slow pulses.
+
+Reset path against the step at the crossover
+   In the model bench's charge deck at typical and vctl 0.6 V, with the line driving the detector
+   through its own converters, the charge per comparison falls by 2.6 fC between detector errors of
+   -3.6 and -13.0 ps, where the two inputs change order (run of ``signoff sim
+   signoff/levee_strobe.toml model --corner typical`` on commit d948ec2). This step is the
+   detector gain of 297 uA against about 125 uA of pump current that sets the model's bandwidth.
+   The same deck was run with the reset resistor four times as long (0.5 um x 2 um) and, on its
+   own, with the four reset-stack pMOS at 2 um in place of 4 um. The step stayed, at 3.6 and
+   4.2 fC, and in both variants the charge on either side of it strayed from a straight line by up
+   to about 1 fC, so the step is not set by the reset width or the primed stack, and neither
+   variant was kept.
+   This is the third recorded attempt at the loop-bandwidth row, after the halved pump current and
+   the full-swing pulses.
 
 Coarse step in the charge bench
    pfd_cp with a 33 ps step limit scattered the charge per comparison by about 0.3 fC, which made
