@@ -149,14 +149,12 @@ Figures
 -------
 
 Every figure in this section comes from the sign-off run of ``.ci/run`` on a clean clone of commit
-7fa19b0 (``signoff run signoff/levee_strobe.toml``), schematic with estimated wire loads and no
+7a78d40 (``signoff run signoff/levee_strobe.toml``), schematic with estimated wire loads and no
 layout. Transistor figures run every analog block on transistors with the RTL acting in the loop
 through d_cosim. Model figures come from the edge model fitted to block benches at the same
 corner and closed around the RTL through cocotb. Random jitter is an estimate from .noise and
 simulated sensitivities, because ngspice has no periodic noise analysis and its devices are
-silent in transient. The commits after that run fit the model's pump currents over every point
-of the charge table beyond 20 ps and leave out a rate sweep that misses its lock period; their
-figures are not in this section.
+silent in transient.
 
 .. list-table::
    :header-rows: 1
@@ -200,9 +198,9 @@ figures are not in this section.
    * - period-step settling, model against transistors, 300 / 600 MHz (%)
      - schematic and model
      - at most 20
-     - 151.6 / 18.3
-     - 44.6 / not measured
-     - not measured / 40.9
+     - 147.0 / 17.6
+     - 45.0 / not measured
+     - 7.8 / 40.8
    * - bandwidth implied by the transistor period step, 300 / 600 MHz (MHz)
      - schematic
      - no row
@@ -272,9 +270,6 @@ figures are not in this section.
 
 At slow and 600 MHz the transistor error still moved by 0.84 ps over its last 48 samples after
 the period step, so the loop bench refused the settling and no agreement figure was made there.
-At fast and 300 MHz the model's charge table was cut at 53 ps by the rule that ends it where the
-charge stops rising, so the model's step failed; the pump currents are now fitted over every
-point beyond 20 ps, and trailing points are dropped only while the table still reaches 60 ps.
 
 The power row adds the analog supply current over the 64 locked cycles before the period step
 (4.57 mW) to a transistor-level run of the synthesised logic on kit cells at 600 MHz (0.533 mW,
@@ -294,15 +289,9 @@ imply 4.0 to 14.7 MHz, and the linear gain I_cp K_DL / C alone gives 3.4 to 6.2 
 random-jitter estimate the delay line gives 4.79 ps at typical (4.55 ps at slow, 5.93 ps at
 fast), the interpolator 1.17 ps and the pump 0.39 ps.
 
-The circuit fault (the coarse DAC's band-2 segment cut) was not caught in that run: preset_lock
-stayed met at typical and slow, and at fast the model bench stopped before it printed, because its
-rate sweep takes its periods from the nominal line and no longer bracketed the faulty line's lock
-period at band 1. The model now leaves such a sweep out of its memory fit and names it in its
-report. A development run of the model bench at fast on a copy of the tree that makes this
-change, with the fault applied, gave preset_lock 5000 cycles, preset_band_error 8 and
-range_misses 10, with the rate sweep at band 1 left out; the same bench on the tree without the
-fault gave the figures of the sign-off run unchanged. The logic fault raised the logic bench's failures from 0 and was
-caught.
+Both faults were caught in that run: the circuit fault (the coarse DAC's band-2 segment cut)
+gave preset_lock 5000 cycles at typical, slow and fast, and the logic fault 22 failing cases of
+the logic bench.
 
 Bench wall times in the same run, one ngspice thread a run, with signoff running every bench of
 every corner at once on eight cores:
@@ -315,35 +304,34 @@ every corner at once on eight cores:
      - Slow
      - Fast
    * - ``dline``
-     - 3.5 min
-     - 3.6 min
-     - 3.5 min
+     - 3.2 min
+     - 3.2 min
+     - 3.3 min
    * - ``loop`` at 300 / 600 MHz
-     - 38.2 / 34.6 min
-     - 34.8 / 34.3 min
-     - 42.3 / 39.5 min
+     - 36.6 / 33.3 min
+     - 33.1 / 34.9 min
+     - 41.5 / 39.2 min
    * - ``supply``
-     - 29.8 min
-     - 28.8 min
-     - 19.7 min
+     - 28.9 min
+     - 28.1 min
+     - 20.1 min
    * - ``model``
-     - 14.9 min
-     - 14.0 min
-     - 14.6 min
+     - 15.1 min
+     - 14.5 min
+     - 15.5 min
    * - ``spacing``, each of 10 samples
-     - 2.6 to 4.0 min
+     - 2.3 to 3.5 min
      -
      -
    * - ``logic``
-     - 4.0 min
+     - 3.7 min
      -
      -
 
-The specification check took 56 minutes and the faults 13 minutes, 70 minutes for the whole of
+The specification check took 55 minutes and the faults 10 minutes, 65 minutes for the whole of
 ``.ci/run``. The loop bench runs over the 15 minutes that the plan allows a run, because the RTL
 acts through d_cosim and the model's block benches and the logic's power run beside the loop
-deck. The model bench's time-out was raised from 20 to 30 minutes after this run, since 14.9
-minutes left too little room for a loaded machine.
+deck.
 
 Blocks
 ------
@@ -465,10 +453,11 @@ the final pump the zero of the net charge moves to -21.0 ps at typical and -26.7
 That offset is mended in the third build: the pump's preset now steers its two current sources
 and the gates on upb and dn are gone, and the detector's flip-flops, reset loop and drivers are
 wider. Development runs of ``pfd_cp``, ``pfd_rst`` and ``pfd_near`` at typical, slow and fast on
-the tree committed as e2db982 gave pulses of 109, 147 and 81 ps, the zero of the net charge at
+a tree whose changes commit d948ec2 carries (committed then as e2db982, which is not in the
+history) gave pulses of 109, 147 and 81 ps, the zero of the net charge at
 +0.33, +1.09 and +2.82 ps, a slope near zero of 1.39 to 1.58 times I_cp, 309, 273 and 352 uW for
 the detector and 427, 373 and 494 uW for the pump, near accepting 20 ps and refusing 60 ps, and
-no wrong first pair after a release. ``pfd_near`` at the three corners on the tree of 7fa19b0,
+no wrong first pair after a release. ``pfd_near`` at the three corners on the tree of 7fa19b0 (also carried by d948ec2),
 after the near and lead outputs got their own nor, gave the same windows (30, 50 and 20 ps).
 
 .. list-table::

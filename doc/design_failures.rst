@@ -503,7 +503,8 @@ Charge table too coarse near the lock point
    The charge table held points at line errors of -30, -10, 0, 10 and 30 ps and was measured at
    11 reference periods, so the steep rise of the detector's charge near its zero lay between
    two points. With 14 periods and points every 5 ps from -45 to +10 ps (sign-off run of
-   ``.ci/run`` on a clean clone of commit 7fa19b0), the model's bandwidth rose from 8.8 to 11.1 MHz
+   ``.ci/run`` on a clean clone of commit 7fa19b0, an earlier commit of this work that is not in
+   the history; commit d948ec2 carries its changes), the model's bandwidth rose from 8.8 to 11.1 MHz
    to 11.7 to 22.1 MHz, close to what the transistor period steps imply (6.6 to 14.7 MHz at
    600 MHz, 4.0 to 12.1 MHz at 300 MHz). Model agreement moved from 98 to 41 % at fast and 600 MHz,
    from 161 to 152 % at typical and 300 MHz, from 6 to 18 % at typical and 600 MHz and from 8 to
@@ -514,7 +515,7 @@ Charge table too coarse near the lock point
 
 Circuit fault stopped the model bench
    With the coarse DAC's band-2 segment cut, the fault check expects preset_lock to fail. In the
-   sign-off run of commit 7fa19b0 it stayed met at typical and slow, and at fast the model bench
+   sign-off run of commit 7fa19b0 (see above) it stayed met at typical and slow, and at fast the model bench
    stopped with a parameter error before printing, because the rate sweep at band 1 takes its
    periods from the nominal line and the faulty band 1 locked below the shortest of them, so the
    fault counted as not caught. The memory fit now leaves out a sweep that does not bracket its

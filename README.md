@@ -55,18 +55,14 @@ the RTL is in `benches/logic/`.
 
 ## Results
 
-Every figure below comes from the sign-off run of `.ci/run` on a clean clone of commit 7fa19b0
+Every figure below comes from the sign-off run of `.ci/run` on a clean clone of commit 7a78d40
 (`signoff run signoff/levee_strobe.toml`) at the three corners: typical (tt, 1.2 V, 27 C), slow
 (ss, 1.14 V, 125 C, passives wcs) and fast (ff, 1.26 V, -40 C, passives bcs). Schematic figures
 run every analog block on transistors, with the RTL acting in the loop through d_cosim. Model
 figures come from the edge model fitted to block benches at the same corner and closed around the
-RTL through cocotb. No layout is extracted yet. That run ended SIGNOFF FAIL, because the circuit
-fault was not caught: at fast the model bench stopped before it printed, since its rate sweep at
-band 1 no longer bracketed the faulty line's lock period. The commits after it let the model leave
-out, and name, a rate sweep that misses its lock period (a development run of the model bench at
-fast on a copy with the fault then gave preset_lock 5000 cycles, so the fault is caught there), and
-fit the charge table's pump currents over every point beyond 20 ps; the figures below do not
-include those changes.
+RTL through cocotb. No layout is extracted yet. That run ended SIGNOFF OPEN: every failing item
+stands in `signoff/pending`, and both faults were caught (the cut band-2 segment of the coarse DAC
+gave preset_lock 5000 cycles at every corner, and the logic fault 22 failing logic-bench cases).
 
 | Row | Source | Limit | Typical | Slow | Fast | Status |
 |---|---|---|---|---|---|---|
@@ -77,21 +73,22 @@ include those changes.
 | static phase error of stage 4, 300 / 600 MHz (ps) | schematic | at most 40 | 17.6 / 21.6 | 30.1 / 33.3 | 2.4 / 21.1 | met |
 | power at 600 MHz with the logic (mW) | schematic | at most 8 | 5.10 | | | met |
 | strobe jitter for 20 mV at 50 MHz on vdd (ps pk-pk) | schematic | at most 10 | 8.99 | 6.99 | 6.13 | met |
-| eight-phase spacing, 10 mismatch samples (ps) | schematic | at most 15 | 5.9 to 49.5 | | | not met, 7 of 10 over |
-| period-step settling, model against transistors, 300 / 600 MHz (%) | both | at most 20 | 151.6 / 18.3 | 44.6 / none | none / 40.9 | not met |
+| eight-phase spacing, 10 mismatch samples (ps) | schematic | at most 15 | 5.9 to 49.5 | | | not met after three attempts, 7 of 10 over |
+| period-step settling, model against transistors, 300 / 600 MHz (%) | both | at most 20 | 147.0 / 17.6 | 45.0 / none | 7.8 / 40.8 | not met after three attempts |
 | added random jitter, 1 to 300 MHz (ps rms) | model, estimate | at most 4 | 4.95 | 4.79 | 6.02 | not met after three attempts |
 | lock from preset, worst (cycles) | model | at most 200 | 172 | 164 | 168 | met |
 | lock by band search, worst (cycles) | model | at most 1000 | 579 | 275 | 283 | met |
 | preset band against search (bands) | model | at most 1 | 1 | 1 | 0 | met |
 | false locks, missed out-of-range references | model | 0 | 0, 0 | 0, 0 | 0, 0 | met |
-| loop bandwidth (MHz) | model | at most 10 | 11.7 | 17.4 | 22.1 | not met |
+| loop bandwidth (MHz) | model | at most 10 | 11.7 | 17.4 | 22.1 | not met after three attempts |
 | logic bench failures of 29 cases, unknown outputs after reset | RTL | 0 | 0, 0 | | | met |
 
 "none" marks a run with no figure: at slow and 600 MHz the transistor error still moved by
-0.84 ps over its last 48 samples after the period step, so the bench refused the settling, and at
-fast and 300 MHz the model's charge table was cut short by a rule that the next commit mended.
-The model's bandwidth rose over the limit at every corner once its charge table resolved the
-detector's steep charge near zero error; the transistor period steps imply 4.0 to 14.7 MHz.
+0.84 ps over its last 48 samples after the period step, so the bench refused the settling.
+The model's bandwidth is over the limit at every corner because the detector's charge steps where
+its two inputs change order, about 2.4 times the pump current near lock at typical; the transistor
+period steps imply 4.0 to 14.7 MHz. Each of the four open rows has its three recorded attempts in
+`signoff/pending` and in `doc/design_failures.rst`.
 Every open row and part is in `signoff/pending` with its reason and figures. The block figures,
 crossings and bench wall times are in `doc/datasheet.rst`.
 
