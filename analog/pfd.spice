@@ -230,8 +230,8 @@ Xns7 ns7 nq vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ; feedback, minimum
 Xns8 ns1 nck ns7 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ; feedback, minimum
 Xns9 ns1 nckb ns9 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; feedback, minimum
 Xns10 ns9 nq vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; feedback, minimum
-Xno1 near ns1 no1 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ; output nor, a copy of xns3 to xns6 that drives the logic input and wire
-Xno2 no1 rsti vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ; as xno1
+Xno1 near ns1 nr1 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ; output nor, a copy of xns3 to xns6 that drives the logic input and wire
+Xno2 nr1 rsti vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ; as xno1
 Xno3 near ns1 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ; as xno1
 Xno4 near rsti vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ; as xno1
 

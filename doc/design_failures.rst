@@ -264,6 +264,15 @@ Primed reset stack
    pulse over about 15 ps of error. A narrower stack device lowers this to 1.2 times, but the slow
    pulses then exceed 150 ps, so the stack stays a compromise.
 
+Near output on the pulse-end node
+   The near flip-flop's output nor, added so that its slave carries only its feedback, named its
+   stacked pMOS node no1, which is also the stacked node of the nor that ends both pulses and
+   clocks the near flip-flop. The two pull-up stacks were joined, so near could rise through the
+   pulse-end nor's ui device and the pulse end through near's reset device. The read of the diff
+   found it; the near nor's node is now nr1. The pfd_near bench at typical, slow and fast on the
+   mended tree (``signoff sim signoff/levee_strobe.toml pfd_near``) gave the same windows as
+   before, 30, 50 and 20 ps, accepting 20 ps and refusing 60 ps at each corner.
+
 Late release after the faster reset loop
    With the wider reset devices, fb leading by 312 ps at slow gave 8 wrong first pairs in the
    release bench, because the release edge had to discharge the wider stack drains and the first
