@@ -136,36 +136,6 @@ def toward_vmid(lock_at, vdd, share=STEP_SHARE):
     return 1 + share if lock_at > vdd / 2 else 1 - share
 
 
-def stepped_clock_lines(period_ns, step_period_ns, step_cycle, stop_ns):
-    """The bench's forwarded clock with the period changed from cycle step_cycle on."""
-    edge = stimulus.EDGE_PS / 1e3
-    low = stimulus.CLOCK_COMMON - stimulus.CLOCK_SWING / 2
-    high = stimulus.CLOCK_COMMON + stimulus.CLOCK_SWING / 2
-    start = 0.2 * period_ns
-    points, cycle = [(0.0, low)], 0
-    while start < stop_ns:
-        length = period_ns if cycle < step_cycle else step_period_ns
-        points += [(start, low), (start + edge, high), (start + length / 2, high), (start + length / 2 + edge, low)]
-        start += length
-        cycle += 1
-    # edge times to 10 fs, because rounding to a picosecond repeats a pattern of input jitter
-    positive = " ".join(f"{time:.5f}n {level:.4g}" for time, level in points)
-    negative = " ".join(f"{time:.5f}n {low + high - level:.4g}" for time, level in points)
-    return [f"vclkp srcp 0 pwl({positive})", f"vclkn srcn 0 pwl({negative})"]
-
-
-def with_stepped_clock(body, lines):
-    """Deck body with its two clock sources replaced by the stepped ones."""
-    out = body.splitlines()
-    for line in lines:
-        name = line.split()[0]
-        found = [index for index, text in enumerate(out) if text.startswith(name + " ")]
-        if len(found) != 1:
-            raise measure.MeasurementError(f"the loop deck has {len(found)} sources named {name}, one is expected")
-        out[found[0]] = line
-    return "\n".join(out)
-
-
 def period_step_time(rising, period, step_period, least_cycles=SETTLED_CYCLES):
     """The line input's rising edge that opens the first cycle at the stepped period.
 
@@ -214,10 +184,10 @@ def dll_run(period_ns, vdd, band, step_period_ns):
     change_ns = release_ns + STEP_CYCLE * period_ns
     stop_ns = change_ns + (STEP_CYCLES + 8) * step_period_ns
     window_ns = (release_ns + (STEP_CYCLE - HOLD_CYCLES) * period_ns, release_ns + (STEP_CYCLE - 2) * period_ns)
-    body, watched = stimulus.logic_deck(period_ns, vdd, program, stop_ns, step_ns=min(period_ns, step_period_ns) / 50,
-                                        data="loop.dat", power_window=window_ns)
     step_cycle = int(np.ceil((change_ns - 0.2 * period_ns) / period_ns))
-    body = with_stepped_clock(body, stepped_clock_lines(period_ns, step_period_ns, step_cycle, stop_ns))
+    body, watched = stimulus.logic_deck(period_ns, vdd, program, stop_ns, step_ns=min(period_ns, step_period_ns) / 50,
+                                        data="loop.dat", power_window=window_ns,
+                                        clock_step=(step_period_ns, step_cycle, stop_ns))
     log = spice.run("loop", "closed loop with the logic from the preset band", body)
     if "d_cosim" in log.lower() and re.search(r"cannot|failed|unable", log, re.I) and "loop_logic" in log:
         raise spice.SimulationError("tool: d_cosim did not load the logic")

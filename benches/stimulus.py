@@ -87,15 +87,35 @@ def top_instance(controls):
             "+ clk_ref clk_line ph2 ph4 ph6 lead near strobe strobeb vctl_low vctl_high levee_strobe"]
 
 
-def clock_lines(period_ns):
+def clock_lines(period_ns, step=None):
+    """The forwarded clock behind its source impedance.
+
+    step (step_period_ns, step_cycle, stop_ns) changes the period from cycle step_cycle on, with
+    the edges written out to stop_ns.
+    """
     half = period_ns / 2
     edge = EDGE_PS / 1e3
     low, high = CLOCK_COMMON - CLOCK_SWING / 2, CLOCK_COMMON + CLOCK_SWING / 2
     start = 0.2 * period_ns
+    if step is None:
+        sources = [f"vclkp srcp 0 pulse({low} {high} {start}n {edge}n {edge}n {half - edge}n {period_ns}n)",
+                   f"vclkn srcn 0 pulse({high} {low} {start}n {edge}n {edge}n {half - edge}n {period_ns}n)"]
+    else:
+        step_period_ns, step_cycle, stop_ns = step
+        points, cycle = [(0.0, low)], 0
+        while start < stop_ns:
+            length = period_ns if cycle < step_cycle else step_period_ns
+            points += [(start, low), (start + edge, high), (start + length / 2, high),
+                       (start + length / 2 + edge, low)]
+            start += length
+            cycle += 1
+        # edge times to 10 fs, because rounding to a picosecond repeats a pattern of input jitter
+        positive = " ".join(f"{time:.5f}n {level:.4g}" for time, level in points)
+        negative = " ".join(f"{time:.5f}n {low + high - level:.4g}" for time, level in points)
+        sources = [f"vclkp srcp 0 pwl({positive})", f"vclkn srcn 0 pwl({negative})"]
     return [
         "* forwarded clock, 50 ohm per side behind 150 fF of bump and ESD",
-        f"vclkp srcp 0 pulse({low} {high} {start}n {edge}n {edge}n {half - edge}n {period_ns}n)",
-        f"vclkn srcn 0 pulse({high} {low} {start}n {edge}n {edge}n {half - edge}n {period_ns}n)",
+        *sources,
         "rsp srcp clkp 50",
         "rsn srcn clkn 50",
         "cbp clkp 0 150f",
@@ -163,12 +183,12 @@ def logic_lines(vdd, program, watch_monitor):
     return lines
 
 
-def logic_deck(period_ns, vdd, program, stop_ns, step_ns, data, power_window=None):
-    """The loop deck with the logic acting in it; the code stays 0."""
+def logic_deck(period_ns, vdd, program, stop_ns, step_ns, data, power_window=None, clock_step=None):
+    """The loop deck with the logic acting in it; the code stays 0. clock_step as for clock_lines."""
     controls = Controls(vdd, ring=[(0, 0)], preset=[(0, 1)], rst=[(0, 1)], band=[(0, 4)])
     watch = monitored(controls)
     body = loop_deck(period_ns, vdd, controls, stop_ns, step_ns, data, power_window,
-                     control_lines=logic_lines(vdd, program, watch),
+                     control_lines=logic_lines(vdd, program, watch), clock_step=clock_step,
                      extra_data=("logic.dat", [f"v({name})" for name in LOGIC_TRACED]
                                  + [f"v(d_{name})" for name in LOGIC_OUTPUTS[7:31]]))
     return body, watch
@@ -189,12 +209,12 @@ def read_logic(path):
 
 
 def loop_deck(period_ns, vdd, controls, stop_ns, step_ns, data, power_window=None, control_lines=None,
-              extra_data=None):
+              extra_data=None, clock_step=None):
     lines = [f".include {ROOT}/analog/levee_strobe.spice",
              ".option method=trap",
              "vip vip 0 {vdd}",
              "vbench vbench 0 {vdd}"]
-    lines += clock_lines(period_ns) + (control_lines or controls_text(controls))
+    lines += clock_lines(period_ns, clock_step) + (control_lines or controls_text(controls))
     lines += top_instance(controls) + load_lines()
     if power_window:
         start, stop = power_window

@@ -271,10 +271,16 @@ class Line:
     def pump_ua(self, vctl):
         return self._evaluate(self._up, vctl), self._evaluate(self._down, vctl)
 
+    def charge_shift_s(self):
+        """Detector error less the table's error: the skew of the two converter paths when the table
+        was measured through the line at the stage-4 error, and nothing otherwise."""
+        if self.parameters.charge_by_line_error:
+            return self.parameters.feedback_path_s - self.parameters.reference_path_s
+        return 0.0
+
     def measured_charge_c(self, error_s, vctl):
         """Charge of one comparison from the table, at a detector error (pd_fb after pd_ref)."""
-        if self.parameters.charge_by_line_error:
-            error_s -= self.parameters.feedback_path_s - self.parameters.reference_path_s
+        error_s -= self.charge_shift_s()
         offsets = self._charge_offsets
         error = min(max(error_s, offsets[0]), offsets[-1])
         vctl = min(max(vctl, self._charge_points[0]), self._charge_points[-1])
@@ -291,8 +297,7 @@ class Line:
         end is kept.
         """
         offsets = self._charge_offsets
-        shift = (self.parameters.feedback_path_s - self.parameters.reference_path_s
-                 if self.parameters.charge_by_line_error else 0.0)
+        shift = self.charge_shift_s()
         error = min(max(error_s, offsets[0] + shift), offsets[-1] + shift)
         measured = self.measured_charge_c(error, vctl)
         vctl = min(max(vctl, self._charge_points[0]), self._charge_points[-1])
@@ -313,8 +318,7 @@ class Line:
     def lock_error_s(self, vctl):
         """Detector error at which a comparison leaves no charge, where the loop settles."""
         charge = lambda error: self.measured_charge_c(error, vctl)  # noqa: E731
-        offsets = self._charge_offsets + (self.parameters.feedback_path_s - self.parameters.reference_path_s
-                                          if self.parameters.charge_by_line_error else 0.0)
+        offsets = self._charge_offsets + self.charge_shift_s()
         values = [charge(error) for error in offsets]
         if values[0] >= 0 or values[-1] <= 0:
             raise ModelError(f"the comparison charge at vctl {vctl:.3f} V does not change sign over the table")
@@ -328,8 +332,7 @@ class Line:
         lie within span_s of the lock error, which a little jitter about lock reaches.
         """
         lock = self.lock_error_s(vctl)
-        offsets = self._charge_offsets + (self.parameters.feedback_path_s - self.parameters.reference_path_s
-                                          if self.parameters.charge_by_line_error else 0.0)
+        offsets = self._charge_offsets + self.charge_shift_s()
         inside = [lock - span_s] + [error for error in offsets if lock - span_s < error < lock + span_s] + [lock + span_s]
         slopes = [(self.measured_charge_c(high, vctl) - self.measured_charge_c(low, vctl)) / (high - low)
                   for low, high in zip(inside[:-1], inside[1:])]
@@ -698,38 +701,11 @@ class EdgeLoop:
                       falling_error_s=errors[0], up_time_s=self.up_time, down_time_s=self.down_time)
 
 
-# band step while locked
+# period step while locked
 
 SETTLE_CYCLES = 400
 STEP_CYCLES = 120
 SETTLED_COUNT = 16
-
-
-def band_step_settling_cycles(parameters, fref_hz, band_from, band_to):
-    """Reference cycles for a band step made while locked to stay within 10 % of the step.
-
-    The sequence follows the transistor loop bench: the detector is held in reset from before the
-    step, the band changes, rst is released two cycles later (retimed to a falling reference edge),
-    and the stage-4 errors of the falling edges are judged by model.measure.settling_time.
-    """
-    period = 1.0 / fref_hz
-    loop = EdgeLoop(parameters, fref_hz, start_delay_s=period / 2)
-    for _ in range(SETTLE_CYCLES):
-        loop.period(0, band_from, 0, 0)
-    loop.period(0, band_from, 0, 1)
-    step_time = loop.now + parameters.control_delay_s
-    times, errors, vctl = [], [], []
-    sequence = [(band_to, 1), (band_to, 1)] + [(band_to, 0)] * STEP_CYCLES
-    for band, rst in sequence:
-        start = loop.now
-        result = loop.period(0, band, 0, rst)
-        falling = [offset for offset, level in result.clk_line if level == 0]
-        if falling and math.isfinite(result.falling_error_s):
-            times.append(start + falling[0] + period / 2)
-            errors.append(result.falling_error_s)
-            vctl.append(result.vctl)
-    return measure.settling_time(np.array(times), np.array(errors), step_time, vctl_v=np.array(vctl),
-                                 vdd=parameters.vdd_v, final_count=SETTLED_COUNT) / period
 
 
 def period_step_settling_cycles(parameters, fref_hz, band, step_period_s):

@@ -364,7 +364,8 @@ def measure(folder, vdd=None, charge_line=None, lock_period_s=None):
     with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
         jobs = {name: pool.submit(run_deck, folder, name, *decks[name]) for name in order[:2]}
 
-        # the detector is driven by the line at its measured lock rate, or at the loop's
+        # the detector is driven by the line at the lock period the caller gives (the loop bench's
+        # reference), or else at the line's own lock rate from the first line deck
         band, line_vctl = charge_line or CHARGE_LINE
         if lock_period_s is None:
             locked = [row[2] for row in records(jobs["model_line0"].result(), "line", ("band", "vctl", "delay_ps", "current_ua"))

@@ -173,3 +173,21 @@ def test_period_step_settling_refuses_a_run_that_does_not_settle_or_leaves_the_w
     time, line, stage, step = period_step_trace(0.05, 0.2)
     with pytest.raises(measure.MeasurementError):
         loop.step_settling_cycles(time, line, stage, np.full_like(time, 0.85), step, 1.05 * PERIOD, 1.2)
+
+
+def test_stepped_clock_changes_its_period_at_the_given_cycle():
+    lines = [line for line in stimulus.clock_lines(3.0, step=(3.5, 2, 12.0)) if line.startswith("vclk")]
+    assert [line.split()[0] for line in lines] == ["vclkp", "vclkn"]
+    values = lines[0][lines[0].index("pwl(") + 4:-1].replace("n", "").split()
+    times = np.array(values[0::2], dtype=float)
+    levels = np.array(values[1::2], dtype=float)
+    rising = times[1:][(np.diff(levels) > 0)]
+    assert np.diff(rising) == pytest.approx([3.0, 3.0, 3.5])
+    negative = lines[1][lines[1].index("pwl(") + 4:-1].replace("n", "").split()
+    assert float(negative[1]) + float(values[1]) == pytest.approx(1.8)
+
+
+def test_clock_without_a_step_is_one_pulse_source_a_side():
+    lines = stimulus.clock_lines(3.0)
+    assert [line.split()[0] for line in lines if line.startswith("vclk")] == ["vclkp", "vclkn"]
+    assert all("pulse(" in line and line.endswith(" 3.0n)") for line in lines if line.startswith("vclk"))

@@ -192,15 +192,6 @@ def test_bad_arguments_are_refused(nominal):
         EdgeLoop(nominal, FREF).period(0, 8, 0, 0)
 
 
-# band step
-
-def test_band_step_settles_in_about_ln10_over_g(nominal):
-    cycles = edge.band_step_settling_cycles(nominal, FREF, 3, 4)
-    line = Line(nominal)
-    gain = line.loop_gain(4, line.lock_vctl(4, PERIOD / 2), PERIOD)
-    assert cycles == pytest.approx(math.log(10) / gain + 2, rel=0.35)
-
-
 # memory of the last edge and band residual
 
 def with_memory(nominal, slope=0.37, curvature=-0.18):

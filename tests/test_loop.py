@@ -1,8 +1,7 @@
 import numpy as np
 import pytest
 
-from benches.loop import (linear_bandwidths, lock_vctl, period_step, period_step_time, stepped_clock_lines,
-                          window_points, with_stepped_clock)
+from benches.loop import linear_bandwidths, lock_vctl, period_step, period_step_time, window_points
 from model.measure import MeasurementError
 
 VDD = 1.2
@@ -64,26 +63,6 @@ def test_period_step_refuses_a_band_that_cannot_stay_inside():
         period_step(delays, 5, VCTLS, 2 * 890 * PS, VDD)
     with pytest.raises(MeasurementError):
         period_step(delays, 5, VCTLS, 2 * 1000 * PS, VDD)
-
-
-def test_stepped_clock_changes_its_period_at_the_given_cycle():
-    lines = stepped_clock_lines(3.0, 3.5, 2, 12.0)
-    assert [line.split()[0] for line in lines] == ["vclkp", "vclkn"]
-    values = lines[0][lines[0].index("pwl(") + 4:-1].replace("n", "").split()
-    times = np.array(values[0::2], dtype=float)
-    levels = np.array(values[1::2], dtype=float)
-    rising = times[1:][(np.diff(levels) > 0)]
-    assert np.diff(rising) == pytest.approx([3.0, 3.0, 3.5])
-    negative = lines[1][lines[1].index("pwl(") + 4:-1].replace("n", "").split()
-    assert float(negative[1]) + float(values[1]) == pytest.approx(1.8)
-
-
-def test_stepped_clock_replaces_exactly_the_two_sources():
-    body = "vclkp srcp 0 pulse(0 1)\nvclkn srcn 0 pulse(1 0)\nrsp srcp clkp 50"
-    replaced = with_stepped_clock(body, ["vclkp srcp 0 pwl(0 0)", "vclkn srcn 0 pwl(0 1)"])
-    assert replaced.splitlines() == ["vclkp srcp 0 pwl(0 0)", "vclkn srcn 0 pwl(0 1)", "rsp srcp clkp 50"]
-    with pytest.raises(MeasurementError):
-        with_stepped_clock("rsp srcp clkp 50", ["vclkp srcp 0 pwl(0 0)"])
 
 
 def test_period_step_time_finds_the_first_longer_cycle():
