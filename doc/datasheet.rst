@@ -149,7 +149,7 @@ Figures
 -------
 
 Every figure in this section comes from the sign-off run of ``.ci/run`` on a clean clone of commit
-7a78d40 (``signoff run signoff/levee_strobe.toml``), schematic with estimated wire loads and no
+e02687e (``signoff run signoff/levee_strobe.toml``), schematic with estimated wire loads and no
 layout. Transistor figures run every analog block on transistors with the RTL acting in the loop
 through d_cosim. Model figures come from the edge model fitted to block benches at the same
 corner and closed around the RTL through cocotb. Random jitter is an estimate from .noise and
@@ -192,25 +192,25 @@ silent in transient.
    * - static phase error of stage 4, 300 / 600 MHz (ps)
      - schematic
      - at most 40
-     - 17.6 / 21.6
-     - 30.1 / 33.3
-     - 2.4 / 21.1
+     - 17.9 / 21.6
+     - 29.7 / 33.3
+     - 2.4 / 22.2
    * - period-step settling, model against transistors, 300 / 600 MHz (%)
      - schematic and model
      - at most 20
-     - 147.0 / 17.6
-     - 45.0 / not measured
-     - 7.8 / 40.8
+     - 144.5 / 1.9
+     - 46.5 / 38.0
+     - 9.0 / 37.8
    * - bandwidth implied by the transistor period step, 300 / 600 MHz (MHz)
      - schematic
      - no row
-     - 12.1 / 6.6
-     - 4.0 / not measured
-     - 10.5 / 14.7
+     - 12.0 / 5.9
+     - 3.8 / 3.7
+     - 10.8 / 14.6
    * - power at 600 MHz with the logic (mW)
      - schematic
      - at most 8
-     - 5.10
+     - 5.09
      - 
      - 
    * - deterministic jitter at the strobe, 20 mV at 50 MHz on vdd (ps pk-pk)
@@ -228,9 +228,9 @@ silent in transient.
    * - added random jitter, 1 to 300 MHz, worse of 300 and 600 MHz (ps rms)
      - model, estimate
      - at most 4 (2 stretch)
-     - 4.95
-     - 4.79
-     - 6.02
+     - 4.96
+     - 4.80
+     - 6.04
    * - lock from preset, worst over 300 to 600 MHz (cycles)
      - model
      - at most 200
@@ -258,9 +258,9 @@ silent in transient.
    * - loop bandwidth, worst over 300 to 600 MHz (MHz)
      - model
      - at most 10
-     - 11.7
-     - 17.4
-     - 22.1
+     - 12.1
+     - 17.1
+     - 23.1
    * - near accepts 20 ps and refuses 60 ps
      - schematic
      - both
@@ -268,11 +268,8 @@ silent in transient.
      - yes
      - yes
 
-At slow and 600 MHz the transistor error still moved by 0.84 ps over its last 48 samples after
-the period step, so the loop bench refused the settling and no agreement figure was made there.
-
 The power row adds the analog supply current over the 64 locked cycles before the period step
-(4.57 mW) to a transistor-level run of the synthesised logic on kit cells at 600 MHz (0.533 mW,
+(4.55 mW) to a transistor-level run of the synthesised logic on kit cells at 600 MHz (0.533 mW,
 averaged over 10 ns that start three reference cycles after reset, so the logic is in its bias
 wait with every clock running, not in lock).
 
@@ -282,12 +279,12 @@ cycles of decay at the bandwidth floor (DR-26, open). The Icarus reset test foun
 output. Synthesis gives 2,327 cells and 455 flip-flops, 40,561 um2 of cell area on
 sg13g2_stdcell (``make synth`` in the same run).
 
-The model's bandwidth is over the limit because the detector's charge near zero error rises
-faster than the pump current, and the charge table now has points every 5 ps from -45 to +10 ps,
-where the first tables had them 20 ps apart and missed that rise. The transistor period steps
-imply 4.0 to 14.7 MHz, and the linear gain I_cp K_DL / C alone gives 3.4 to 6.2 MHz. Of the
-random-jitter estimate the delay line gives 4.79 ps at typical (4.55 ps at slow, 5.93 ps at
-fast), the interpolator 1.17 ps and the pump 0.39 ps.
+The model's bandwidth is over the limit because the detector's charge steps where its two inputs
+change order, which the charge table, with points every 5 ps from -45 to +10 ps, resolves as a
+gain of 308, 374 and 441 uA at typical, slow and fast, 2.5 to 3.4 times the pump current. The transistor period steps
+imply 3.7 to 14.6 MHz, and the linear gain I_cp K_DL / C alone gives 3.4 to 6.2 MHz. Of the
+random-jitter estimate the delay line gives 4.80 ps at typical (4.56 ps at slow, 5.94 ps at
+fast), the interpolator 1.17 ps and the pump 0.38 ps.
 
 Both faults were caught in that run: the circuit fault (the coarse DAC's band-2 segment cut)
 gave preset_lock 5000 cycles at typical, slow and fast, and the logic fault 22 failing cases of
@@ -304,31 +301,31 @@ every corner at once on eight cores:
      - Slow
      - Fast
    * - ``dline``
-     - 3.2 min
-     - 3.2 min
+     - 3.4 min
+     - 3.3 min
      - 3.3 min
    * - ``loop`` at 300 / 600 MHz
-     - 36.6 / 33.3 min
-     - 33.1 / 34.9 min
-     - 41.5 / 39.2 min
+     - 38.9 / 33.7 min
+     - 35.0 / 34.6 min
+     - 42.7 / 40.0 min
    * - ``supply``
-     - 28.9 min
-     - 28.1 min
-     - 20.1 min
+     - 28.7 min
+     - 28.4 min
+     - 18.3 min
    * - ``model``
-     - 15.1 min
-     - 14.5 min
-     - 15.5 min
+     - 15.3 min
+     - 14.4 min
+     - 14.2 min
    * - ``spacing``, each of 10 samples
-     - 2.3 to 3.5 min
+     - 2.7 to 4.2 min
      -
      -
    * - ``logic``
-     - 3.7 min
+     - 3.8 min
      -
      -
 
-The specification check took 55 minutes and the faults 10 minutes, 65 minutes for the whole of
+The specification check took 55 minutes and the faults 9 minutes, 64 minutes for the whole of
 ``.ci/run``. The loop bench runs over the 15 minutes that the plan allows a run, because the RTL
 acts through d_cosim and the model's block benches and the logic's power run beside the loop
 deck.

@@ -55,7 +55,7 @@ the RTL is in `benches/logic/`.
 
 ## Results
 
-Every figure below comes from the sign-off run of `.ci/run` on a clean clone of commit 7a78d40
+Every figure below comes from the sign-off run of `.ci/run` on a clean clone of commit e02687e
 (`signoff run signoff/levee_strobe.toml`) at the three corners: typical (tt, 1.2 V, 27 C), slow
 (ss, 1.14 V, 125 C, passives wcs) and fast (ff, 1.26 V, -40 C, passives bcs). Schematic figures
 run every analog block on transistors, with the RTL acting in the loop through d_cosim. Model
@@ -70,24 +70,22 @@ gave preset_lock 5000 cycles at every corner, and the logic fault 22 failing log
 | highest lock frequency over the vctl window (MHz) | schematic | at least 600 | 901.6 | 712.3 | 1109.9 | met |
 | least overlap of adjacent bands (%) | schematic | at least 10 | 48.1 | 45.7 | 49.6 | met |
 | lock from preset, 300 / 600 MHz (cycles) | schematic | at most 200 | 76 / 68 | 68 / 76 | 84 / 68 | met |
-| static phase error of stage 4, 300 / 600 MHz (ps) | schematic | at most 40 | 17.6 / 21.6 | 30.1 / 33.3 | 2.4 / 21.1 | met |
-| power at 600 MHz with the logic (mW) | schematic | at most 8 | 5.10 | | | met |
+| static phase error of stage 4, 300 / 600 MHz (ps) | schematic | at most 40 | 17.9 / 21.6 | 29.7 / 33.3 | 2.4 / 22.2 | met |
+| power at 600 MHz with the logic (mW) | schematic | at most 8 | 5.09 | | | met |
 | strobe jitter for 20 mV at 50 MHz on vdd (ps pk-pk) | schematic | at most 10 | 8.99 | 6.99 | 6.13 | met |
 | eight-phase spacing, 10 mismatch samples (ps) | schematic | at most 15 | 5.9 to 49.5 | | | not met after three attempts, 7 of 10 over |
-| period-step settling, model against transistors, 300 / 600 MHz (%) | both | at most 20 | 147.0 / 17.6 | 45.0 / none | 7.8 / 40.8 | not met after three attempts |
-| added random jitter, 1 to 300 MHz (ps rms) | model, estimate | at most 4 | 4.95 | 4.79 | 6.02 | not met after three attempts |
+| period-step settling, model against transistors, 300 / 600 MHz (%) | both | at most 20 | 144.5 / 1.9 | 46.5 / 38.0 | 9.0 / 37.8 | not met after three attempts |
+| added random jitter, 1 to 300 MHz (ps rms) | model, estimate | at most 4 | 4.96 | 4.80 | 6.04 | not met after three attempts |
 | lock from preset, worst (cycles) | model | at most 200 | 172 | 164 | 168 | met |
 | lock by band search, worst (cycles) | model | at most 1000 | 579 | 275 | 283 | met |
 | preset band against search (bands) | model | at most 1 | 1 | 1 | 0 | met |
 | false locks, missed out-of-range references | model | 0 | 0, 0 | 0, 0 | 0, 0 | met |
-| loop bandwidth (MHz) | model | at most 10 | 11.7 | 17.4 | 22.1 | not met after three attempts |
+| loop bandwidth (MHz) | model | at most 10 | 12.1 | 17.1 | 23.1 | not met after three attempts |
 | logic bench failures of 29 cases, unknown outputs after reset | RTL | 0 | 0, 0 | | | met |
 
-"none" marks a run with no figure: at slow and 600 MHz the transistor error still moved by
-0.84 ps over its last 48 samples after the period step, so the bench refused the settling.
 The model's bandwidth is over the limit at every corner because the detector's charge steps where
-its two inputs change order, about 2.4 times the pump current near lock at typical; the transistor
-period steps imply 4.0 to 14.7 MHz. Each of the four open rows has its three recorded attempts in
+its two inputs change order, about 2.5 times the pump current near lock at typical; the transistor
+period steps imply 3.7 to 14.6 MHz. Each of the four open rows has its three recorded attempts in
 `signoff/pending` and in `doc/design_failures.rst`.
 Every open row and part is in `signoff/pending` with its reason and figures. The block figures,
 crossings and bench wall times are in `doc/datasheet.rst`.
