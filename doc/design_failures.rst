@@ -271,7 +271,11 @@ Near output on the pulse-end node
    pulse-end nor's ui device and the pulse end through near's reset device. The read of the diff
    found it; the near nor's node is now nr1. The pfd_near bench at typical, slow and fast on the
    mended tree (``signoff sim signoff/levee_strobe.toml pfd_near``) gave the same windows as
-   before, 30, 50 and 20 ps, accepting 20 ps and refusing 60 ps at each corner.
+   before, 30, 50 and 20 ps, accepting 20 ps and refusing 60 ps at each corner. In the
+   clean-clone sign-off run of e02687e against that of 7a78d40, the static phase errors moved by
+   1.1 ps or less, model agreement at typical and 600 MHz went from 17.6 to 1.9 % and slow and
+   600 MHz gave a figure (38.0 %), and the model's stuck start at 450 MHz at the fast corner ended
+   without a held lock (a listed miss).
 
 Late release after the faster reset loop
    With the wider reset devices, fb leading by 312 ps at slow gave 8 wrong first pairs in the
