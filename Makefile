@@ -3,7 +3,7 @@ CONFIG := signoff/levee_strobe.toml
 FREF ?= 600
 CORNER ?= typical
 
-.PHONY: setup test loop dline blocks signoff plots table clean
+.PHONY: setup test loop dline blocks signoff plots table clean layout layout-plot
 
 BLOCK_BENCHES := bias_corners rx_cml cml2cmos interp_codes pfd_cp pfd_rst pfd_near cp_dc cp_preset vctl_monitor
 
@@ -67,3 +67,13 @@ CROSSING_BENCHES := bias_corners rx_cml cml2cmos pfd_near cp_dc vctl_monitor
 crossings: setup
 	for bench in $(CROSSING_BENCHES); do \
 		signoff sim $(CROSSINGS) $$bench --corner $(CROSSING_CORNERS) --out build/crossings/$$bench || exit 1; done
+
+# drawn delay line: the GDS and gate report under build/layout, and the committed picture
+
+KLAYOUT := KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+layout:
+	$(KLAYOUT) -r layout/delay_line.py
+
+layout-plot:
+	LAYOUT_PLOT=plots/delay_line_layout.png $(KLAYOUT) -r layout/delay_line.py

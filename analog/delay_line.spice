@@ -70,11 +70,12 @@ xselfbpoff selbp ringb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xselfbnoff selbn ringb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * selector
-* The selector tail fingers are 9 % wider than a stage unit. With the stage current, the full
+* The selector tail fingers are 9 % wider than a stage unit (1.09 um, on the 10 nm grid that the kit's
+* transistor cell draws). With the stage current, the full
 * swing of the receiver left stage 1 about 3.5 ps slower than stages 2 to 4 at 600 MHz.
-xseltail seltail nbias vss vss sg13_lv_nmos w=9.8u l=0.5u ng=9 ; nine fingers on nbias, moderate length against flicker
+xseltail seltail nbias vss vss sg13_lv_nmos w=9.81u l=0.5u ng=9 ; nine fingers on nbias, moderate length against flicker
 xseltail0 seltail gate0 vss vss sg13_lv_nmos w=3.27u l=0.5u ng=3 ; band0 adds three fingers
-xseltail1 seltail gate1 vss vss sg13_lv_nmos w=6.53u l=0.5u ng=6 ; band1 adds six fingers
+xseltail1 seltail gate1 vss vss sg13_lv_nmos w=6.54u l=0.5u ng=6 ; band1 adds six fingers
 xselap linn selap seltail vss sg13_lv_nmos w=16u l=0.26u ng=4 ; 4.16 um2 of gate, since pair offset becomes line duty error
 xselan linp selan seltail vss sg13_lv_nmos w=16u l=0.26u ng=4
 xselbp linn selbp seltail vss sg13_lv_nmos w=16u l=0.26u ng=4
@@ -185,11 +186,4 @@ xampref vpl swlow amptail amptail sg13_lv_pmos w=4u l=1u ng=2
 xampmirror mirror mirror vss vss sg13_lv_nmos w=4u l=1u ng=2 ; wide, so that vpl can fall below 0.2 V
 xampout vpl mirror vss vss sg13_lv_nmos w=4u l=1u ng=2
 xbypass vpl vdd cap_cmim w=25u l=25u ; 0.94 pf, dominant pole of the replica loop and supply bypass of the load gates
-
-* bias lines along the seven cells
-cwire_vpl vpl vss 20f ; wire estimate, 100 um
-cwire_vplhigh vplhigh vss 20f ; wire estimate, 100 um
-cwire_nbias nbias vss 20f ; wire estimate, 100 um
-cwire_gate0 gate0 vss 20f ; wire estimate, 100 um
-cwire_gate1 gate1 vss 20f ; wire estimate, 100 um
 .ends

@@ -28,11 +28,11 @@ RING = re.compile(rf"^ring lock_mhz={NUMBER} ring_mhz={NUMBER}$", re.M)
 
 
 def deck_body(name, forced_swing=False):
-    """The shared line circuit and one committed deck, without titles and .end lines.
+    """The shared line circuit with its tail sense and one committed deck, without titles and .end lines.
 
     Only the swing deck drives the line's swing reference from the bench, on its own node.
     """
-    circuit = (HERE / "dline_circuit.sp").read_text()
+    circuit = (HERE / "dline_circuit.sp").read_text() + (HERE / "tail_sense.sp").read_text()
     if forced_swing:
         circuit = re.sub(r"(?m)^(xline .*) vsw (linp linn)$", r"\1 vsw_line \2", circuit)
         if "vsw_line" not in circuit:

@@ -10,7 +10,7 @@ delay line over bands and fine control
 
 .control
 set noaskquit
-save all @n.xline.xtail1.nsg13_lv_nmos[ids] @n.xline.xtail1b0.nsg13_lv_nmos[ids] @n.xline.xtail1b1.nsg13_lv_nmos[ids]
+save all
 
 * loop variables live in the constants plot, so they are made before the first run
 let band = first_band
@@ -113,7 +113,7 @@ while band < last_band + 1
           let accepted = 1
           let delay_ps = nint(1e13*delay)/10
           echo "point band=$&band vctl=$&vc delay_ps=$&delay_ps"
-          let itail = @n.xline.xtail1.nsg13_lv_nmos[ids] + @n.xline.xtail1b0.nsg13_lv_nmos[ids] + @n.xline.xtail1b1.nsg13_lv_nmos[ids]
+          let itail = i(vtail_sense)
           meas tran tail_average avg itail from=$&settle to=$&stop
           let current_ua = nint(1e7*tail_average)/10
           let replica_swing = v(vdd) - v(xline.replica)

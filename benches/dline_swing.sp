@@ -16,7 +16,7 @@ vswing vsw_line 0 {vdd-swing_drop}
 
 .control
 set noaskquit
-save all @n.xline.xtail1.nsg13_lv_nmos[ids] @n.xline.xtail1b0.nsg13_lv_nmos[ids] @n.xline.xtail1b1.nsg13_lv_nmos[ids]
+save all
 compose drops values 0.3 0.35 0.45 0.5
 let which = 0
 let index = 0
@@ -61,7 +61,7 @@ while which < 2
     let drop = drops[index]
     alterparam swing_drop = $&drop
     reset
-    save all @n.xline.xtail1.nsg13_lv_nmos[ids] @n.xline.xtail1b0.nsg13_lv_nmos[ids] @n.xline.xtail1b1.nsg13_lv_nmos[ids]
+    save all
     alter vcode2 dc = bit2
     alter vcode1 dc = bit1
     alter vcode0 dc = bit0
@@ -124,7 +124,7 @@ while which < 2
         if abs(lock/period - 1) < 0.01
           let accepted = 1
           let delay_ps = nint(1e13*delay)/10
-          let itail = @n.xline.xtail1.nsg13_lv_nmos[ids] + @n.xline.xtail1b0.nsg13_lv_nmos[ids] + @n.xline.xtail1b1.nsg13_lv_nmos[ids]
+          let itail = i(vtail_sense)
           meas tran tail_average avg itail from=$&settle to=$&stop
           let current_ua = nint(1e7*tail_average)/10
           let replica_swing = v(vdd) - v(xline.replica)

@@ -2,7 +2,7 @@ line delay at chosen bands and vctl, each at its own lock rate, and the converte
 
 .control
 set noaskquit
-save all @n.xline.xtail1.nsg13_lv_nmos[ids] @n.xline.xtail1b0.nsg13_lv_nmos[ids] @n.xline.xtail1b1.nsg13_lv_nmos[ids]
+save all
 compose point_band values POINT_BANDS
 let point_band = point_band - 1000
 compose point_vctl values POINT_VCTLS
@@ -73,7 +73,7 @@ while index < length(point_band) - 1
       if abs(lock/period - 1) < 0.015 | tries > 2
         let accepted = 1
         let delay_ps = 1e12*delay
-        let itail = @n.xline.xtail1.nsg13_lv_nmos[ids] + @n.xline.xtail1b0.nsg13_lv_nmos[ids] + @n.xline.xtail1b1.nsg13_lv_nmos[ids]
+        let itail = i(vtail_sense)
         meas tran tail_average avg itail from=$&settle to=$&stop
         let current_ua = 1e6*tail_average
         echo "line band=$&band vctl=$&vc delay_ps=$&delay_ps current_ua=$&current_ua"

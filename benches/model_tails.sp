@@ -2,7 +2,7 @@ tail currents of every band over vctl, bias levels
 
 .control
 set noaskquit
-save all @n.xline.xtail1.nsg13_lv_nmos[ids] @n.xline.xtail1b0.nsg13_lv_nmos[ids] @n.xline.xtail1b1.nsg13_lv_nmos[ids]
+save all
 compose vctl_points values VCTL_POINTS
 let vctl_points = vctl_points - 1000
 let band = 0
@@ -24,7 +24,7 @@ while band < 8
     let vc = vctl_points[index]
     alter vcontrol dc = vc
     op
-    let current_ua = 1e6*(@n.xline.xtail1.nsg13_lv_nmos[ids] + @n.xline.xtail1b0.nsg13_lv_nmos[ids] + @n.xline.xtail1b1.nsg13_lv_nmos[ids])
+    let current_ua = 1e6*i(vtail_sense)
     echo "tail band=$&band vctl=$&vc current_ua=$&current_ua"
     if band = 4
       if index = 0

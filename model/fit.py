@@ -43,6 +43,7 @@ OFFSET_FLOOR_PCT = 0.5
 EVALUATION_LIMIT = 2000
 # bands 0 to 3 run on one load half, bands 4 to 7 on both
 UPPER_HALF_FIRST_BAND = 4
+CURRENT_FRACTION = 0.2
 
 
 class FitError(ValueError):
@@ -282,6 +283,45 @@ def sublinearity(points, fit, swing_v=None):
     )
 
 
+# drawn gate resistance
+
+def gate_term_ohm(gate_ohm, stages, parasitic_share, current_fraction=CURRENT_FRACTION):
+    """R_g K of equation (15) for a drawn pair gate resistance R_g.
+
+    K = (C_par / (C_in + C_par)) (2 - N (1/2 - 1/pi)) + 2 sqrt(2) N I_frac / pi, with I_frac about
+    0.2 after section IV.
+    """
+    if gate_ohm < 0 or stages < 1 or not 0 <= parasitic_share <= 1:
+        raise FitError(f"no gate term for R_g {gate_ohm} ohm, N {stages}, C_par share {parasitic_share}")
+    k = parasitic_share * (2 - stages * (0.5 - 1 / np.pi)) + 2 * np.sqrt(2) * stages * current_fraction / np.pi
+    return gate_ohm * k
+
+
+_GATE_FIELD = re.compile(r"(\w+)=(\S+)")
+
+
+def parse_gate_report(text):
+    """Groups of the layout's gate report, 'group=NAME key=value ...' a line, numbers as floats."""
+    groups = {}
+    for number, raw in enumerate(text.splitlines(), start=1):
+        line = raw.strip()
+        if not line or line.startswith("#"):
+            continue
+        fields = dict(_GATE_FIELD.findall(line))
+        if " ".join(f"{key}={value}" for key, value in fields.items()) != " ".join(line.split()):
+            raise FitError(f"line {number}: cannot read {line!r}")
+        name = fields.pop("group", None)
+        if name is None or "gate_ohm" not in fields:
+            raise FitError(f"line {number}: no group or gate_ohm in {line!r}")
+        try:
+            groups[name] = {key: float(value) for key, value in fields.items()}
+        except ValueError:
+            raise FitError(f"line {number}: a field is no number in {line!r}") from None
+    if not groups:
+        raise FitError("no groups in the gate report")
+    return groups
+
+
 # bench printout
 
 _STAGE_LINE = re.compile(
@@ -358,7 +398,19 @@ def main(arguments=None):
     parser.add_argument("--no-offset", action="store_true", help="never fit a fixed offset")
     parser.add_argument("--halves", action="store_true",
                         help="fit each load half on its own with the charge form, from lines with a band")
+    parser.add_argument("--gates", help="the layout's gate report: print R_g K of its pair group beside the fit")
+    parser.add_argument("--stages", type=int, default=4, help="stages N of the line, for the gate term")
     options = parser.parse_args(arguments)
+
+    if options.gates:
+        with open(options.gates) as handle:
+            groups = parse_gate_report(handle.read())
+        if "pair" not in groups:
+            raise FitError("the gate report has no pair group")
+        gate_ohm = groups["pair"]["gate_ohm"]
+        print(f"pair_gate_ohm = {gate_ohm:.2f}")
+        for share in (0.0, 0.5, 1.0):
+            print(f"gate_term_ohm_share_{share:.1f} = {gate_term_ohm(gate_ohm, options.stages, share):.2f}")
 
     with open(options.points) as handle:
         text = handle.read()

@@ -11,6 +11,7 @@ shaped by the loop's high-pass, because the loop removes its slow part. Noise on
 """
 
 import dataclasses
+import functools
 import math
 import re
 from concurrent.futures import ThreadPoolExecutor
@@ -18,6 +19,7 @@ from pathlib import Path
 
 import numpy as np
 
+from benches import spice
 from model.edge import Line
 from model.parameters import BENCHES, NUMBER, ParameterError, run_deck
 
@@ -27,9 +29,12 @@ RATES_HZ = (300e6, 600e6)
 GRID_POINTS = 4001
 BOLTZMANN = 1.380649e-23
 BLOCKS = {"xbias": "bias", "xrx": "rx_cml", "xline": "delay_line", "xint": "interp", "xcp": "charge_pump"}
-STAGE_PAIR = re.compile(r"^xline\.x(pair|load)2")
-STAGE_TAIL = re.compile(r"^xline\.xtail2")
-LINE_CURRENT = re.compile(r"^xline\.x(ibdiode|pbias|pfilter|vctl|rfine|pfine|nfine|fixed|unit|on|off)")
+# nets that carry the line's shared current: its input mirror, fine control, fixed share, unit
+# diodes and band gates
+LINE_CURRENT_NETS = frozenset(("ib", "pbias", "pfilter", "pquiet", "pfine", "nfine", "nfine_src", "pfine_src",
+                               "nbias", "gate0", "gate1", "gate2"))
+LINE_SUBCKT = re.compile(r"^\.subckt\s+delay_line\b.*?^\.ends", re.M | re.S | re.I)
+SCHEMATIC = Path(__file__).resolve().parent.parent / "analog" / "delay_line.spice"
 LINE_STAGES = 4
 CROSSING_RUNS = {
     # run: (column of edges.txt, counted blocks, copies)
@@ -177,12 +182,13 @@ def read_sources(path):
     return table[:, 0], leaves
 
 
-def block_spectra(path):
+def block_spectra(path, roles=None):
     """Output psd of each block, the sum of its own sources' spectra."""
     frequency, leaves = read_sources(path)
     found = {}
     for name, psd in leaves.items():
-        found[block_of(name)] = found.get(block_of(name), 0.0) + psd
+        block = block_of(name, roles)
+        found[block] = found.get(block, 0.0) + psd
     return frequency, found
 
 
@@ -202,26 +208,76 @@ def read_totals(path, prefix):
     return {name: power for name, power in values.items() if name not in parents}
 
 
-def block_of(source):
-    """Block of a noise source named like n.xline.xpair2p.nsg13_lv_nmos_idid."""
+def device_role(nets, model):
+    """Part of the line a device belongs to, by its nets: stage 2's pair and loads, stage 2's
+    tail, the shared line current, or None for the rest of the line."""
+    if model in ("sg13_lv_nmos", "sg13_lv_pmos") and len(nets) >= 3:
+        drain, gate, source = nets[:3]
+        channel = {drain, source}
+        if "tail2" in channel and gate in ("s1p", "s1n"):
+            return "stage"
+        if model == "sg13_lv_pmos" and channel & {"s2p", "s2n"} and gate in ("vpl", "vplhigh"):
+            return "stage"
+        if channel == {"tail2", "vss"}:
+            return "stage_tail"
+        if channel & LINE_CURRENT_NETS:
+            return "line_current"
+    elif model == "rppd" and set(nets[:2]) & LINE_CURRENT_NETS:
+        return "line_current"
+    return None
+
+
+def line_roles(netlist_text):
+    """Role of each device of the delay_line subcircuit, by instance name in lower case.
+
+    A drawn line's extraction renumbers its devices, so the roles come from the nets and not
+    from the names.
+    """
+    match = LINE_SUBCKT.search(netlist_text)
+    if match is None:
+        raise NoiseError("the netlist has no delay_line subcircuit")
+    roles = {}
+    for line in re.sub(r"\n\+", " ", match.group(0)).lower().splitlines()[1:]:
+        fields = line.split(";")[0].split()
+        if not fields or not fields[0].startswith("x"):
+            continue
+        names = [field for field in fields[1:] if "=" not in field]
+        if len(names) < 3:
+            raise NoiseError(f"cannot read the line's device {line!r}")
+        roles[fields[0]] = device_role(names[:-1], names[-1])
+    found = set(roles.values())
+    if not {"stage", "stage_tail", "line_current"} <= found:
+        raise NoiseError(f"the line's devices give only the roles {sorted(map(str, found))}")
+    return roles
+
+
+@functools.lru_cache(maxsize=1)
+def schematic_roles():
+    return line_roles(SCHEMATIC.read_text())
+
+
+def block_of(source, roles=None):
+    """Block of a noise source named like n.xline.xpair2p.nsg13_lv_nmos_idid, with the line's
+    device roles of line_roles (by default the schematic's)."""
     parts = source.split(".")
     top = parts[1] if len(parts) > 2 else parts[0]
     if top.startswith(("xc_", "xd_")):
         return "cml2cmos"
-    inner = ".".join(parts[1:])
-    for pattern, name in ((STAGE_PAIR, "stage"), (STAGE_TAIL, "stage_tail"), (LINE_CURRENT, "line_current")):
-        if pattern.match(inner):
-            return name
+    if top == "xline" and len(parts) > 3:
+        role = (schematic_roles() if roles is None else roles).get(parts[2])
+        if role is not None:
+            return role
     return BLOCKS.get(top, "bench")
 
 
-def shares(leaves):
+def shares(leaves, roles=None):
     total = sum(leaves.values())
     if not total > 0:
         raise NoiseError("the noise listing has no power")
+    roles = schematic_roles() if roles is None else roles
     found = {}
     for name, power in leaves.items():
-        block = block_of(name)
+        block = block_of(name, roles)
         found[block] = found.get(block, 0.0) + power / total
     return found
 
@@ -324,9 +380,10 @@ class JitterReport:
         return lines
 
 
-def jitter_at(folder, rate_hz, band, vctl, parameters):
+def jitter_at(folder, rate_hz, band, vctl, parameters, roles=None):
     """Per-block jitter in ps rms at one rate, from the noise deck's files in folder."""
     folder = Path(folder)
+    roles = schematic_roles() if roles is None else roles
     line = Line(parameters)
     low, high = measurement_band(rate_hz)
     slopes = crossing_slopes(folder / "edges.txt")
@@ -340,7 +397,7 @@ def jitter_at(folder, rate_hz, band, vctl, parameters):
     # Each block's own spectrum, because the sources differ in shape and a share of the total
     # integrated to 100 GHz puts the flicker and white parts of other blocks into the counted ones.
     for run, (column, counted, copies) in CROSSING_RUNS.items():
-        frequency, found = block_spectra(folder / f"sources_{run}.raw")
+        frequency, found = block_spectra(folder / f"sources_{run}.raw", roles)
         for block in counted:
             if block not in found:
                 continue
@@ -352,7 +409,7 @@ def jitter_at(folder, rate_hz, band, vctl, parameters):
     # current noise referred to vctl, as delay, shaped by the loop
     frequency, psd = read_referred_spectrum(folder / "spectrum_tail.txt")
     gain_squared = read_spectrum(folder / "spectrum_tail.txt")[1][0] / psd[0]
-    _, found = block_spectra(folder / "sources_tail.raw")
+    _, found = block_spectra(folder / "sources_tail.raw", roles)
     step = 1e-3
     gain_s_per_v = abs(line.line_delay_s(band, vctl + step) - line.line_delay_s(band, vctl - step)) / (2 * step)
     # A stage's own tail moves that stage alone, so four of them add a quarter of the line's gain
@@ -371,7 +428,7 @@ def jitter_at(folder, rate_hz, band, vctl, parameters):
 
     # load gate noise, as delay, averaged over the line and shaped by the loop
     load_s_per_v = load_sensitivity(folder / "load_up.txt", folder / "load_down.txt")
-    frequency, found = block_spectra(folder / "sources_load.raw")
+    frequency, found = block_spectra(folder / "sources_load.raw", roles)
     if "delay_line" not in found:
         raise NoiseError("the noise run at vpl lists no source of the line")
     for block in LOAD_BLOCKS:
@@ -442,6 +499,7 @@ def estimate(folder, parameters):
     for path in folders.values():
         path.mkdir(parents=True, exist_ok=True)
     pump_title, pump_body = (BENCHES / "model_pump_noise.sp").read_text().split("\n", 1)
+    roles = line_roles(spice.environment_files()[1].read_text())
 
     def run(rate):
         band, vctl = points[rate]
@@ -451,7 +509,7 @@ def estimate(folder, parameters):
         pump = run_deck(folders[rate], "model_pump_noise", pump_title, pump_body)
         if "pump noise done" not in pump:
             raise ParameterError("the pump noise deck stopped early")
-        return jitter_at(folders[rate], rate, band, vctl, parameters)
+        return jitter_at(folders[rate], rate, band, vctl, parameters, roles)
 
     with ThreadPoolExecutor(max_workers=len(RATES_HZ)) as pool:
         estimates = list(pool.map(run, RATES_HZ))

@@ -87,9 +87,10 @@ def deck_file(name, replacements=None):
 
 
 def with_line_circuit(title_body):
-    """The line with its bias, receiver and top-level loads ahead of a control section."""
+    """The line with its bias, receiver, top-level loads and tail sense ahead of a control section."""
     title, body = title_body
-    return title, (BENCHES / "dline_circuit.sp").read_text() + "\n" + body
+    circuit = (BENCHES / "dline_circuit.sp").read_text() + (BENCHES / "tail_sense.sp").read_text()
+    return title, circuit + "\n" + body
 
 
 def figures(log):

@@ -4,8 +4,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model.fit import (FitError, LoadHalfFit, fit_load_halves, fit_stage_delay, fitted_band_delay_ps,
-                       fitted_delay_ps, main, parse_stage_points, ring_frequency_hz,
+from model.fit import (FitError, LoadHalfFit, fit_load_halves, fit_stage_delay, fitted_band_delay_ps, gate_term_ohm,
+                       fitted_delay_ps, main, parse_gate_report, parse_stage_points, ring_frequency_hz,
                        stage_delay_from_frequency_s, stage_delay_ps, sublinearity)
 
 CASES = Path(__file__).parent / "cases"
@@ -303,3 +303,41 @@ def test_command_prints_the_halves_report(capsys):
     assert "lower_capacitance_ff = 21.000" in report
     assert "upper_gate_resistance_ohm = 900.0" in report
     assert "upper_charge_fc = 7.0000" in report
+
+
+def test_gate_term_by_hand():
+    # N = 4, I_frac = 0.2: K = share (2 - 4 (1/2 - 1/pi)) + 8 sqrt(2) 0.2 / pi
+    no_share = 8 * np.sqrt(2) * 0.2 / np.pi
+    assert gate_term_ohm(10.0, 4, 0.0) == pytest.approx(10 * no_share)
+    assert gate_term_ohm(10.0, 4, 1.0) == pytest.approx(10 * (2 - 4 * (0.5 - 1 / np.pi) + no_share))
+    assert gate_term_ohm(20.0, 4, 0.5) == pytest.approx(2 * gate_term_ohm(10.0, 4, 0.5))
+
+
+@pytest.mark.parametrize("arguments", [(-1.0, 4, 0.5), (10.0, 0, 0.5), (10.0, 4, 1.5)])
+def test_gate_term_rejects_impossible_inputs(arguments):
+    with pytest.raises(FitError):
+        gate_term_ohm(*arguments)
+
+
+def test_gate_report_is_read_by_group():
+    text = ("group=pair fingers=4 finger_um=4 length_um=0.26 ends=1 sheet_ohm=7.5 gate_ohm=9.6\n"
+            "group=tail fingers=18 finger_um=1 length_um=0.5 ends=2 sheet_ohm=7.5 gate_ohm=0.07\n")
+    groups = parse_gate_report(text)
+    assert groups["pair"]["gate_ohm"] == 9.6
+    assert groups["tail"]["fingers"] == 18
+
+
+@pytest.mark.parametrize("text", ["", "group=pair fingers=4\n", "fingers=4 gate_ohm=3\n",
+                                  "group=pair gate_ohm=three\n", "group=pair gate_ohm=3 stray words\n"])
+def test_gate_report_rejects_garbled_or_empty_input(text):
+    with pytest.raises(FitError):
+        parse_gate_report(text)
+
+
+def test_command_prints_the_gate_term(tmp_path, capsys):
+    gates = tmp_path / "gates.txt"
+    gates.write_text("group=pair fingers=4 finger_um=4 length_um=0.26 ends=1 sheet_ohm=7.5 gate_ohm=10\n")
+    assert main([str(CASES / "stage_points_synthetic.txt"), "--gates", str(gates)]) == 0
+    out = capsys.readouterr().out
+    assert "pair_gate_ohm = 10.00" in out
+    assert f"gate_term_ohm_share_0.0 = {gate_term_ohm(10, 4, 0):.2f}" in out

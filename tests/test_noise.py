@@ -264,3 +264,44 @@ def test_load_sensitivity_refuses_missing_flat_and_unmoved_runs(tmp_path):
     np.savetxt(narrow, np.column_stack([time, np.sin(2 * np.pi * 300e6 * time)]))
     with pytest.raises(noise.NoiseError):
         noise.load_sensitivity(up, narrow)
+
+
+def test_schematic_roles_by_nets():
+    roles = noise.schematic_roles()
+    assert {name for name, role in roles.items() if role == "stage"} == {
+        "xpair2p", "xpair2n", "xload2p", "xload2p_band2", "xload2n", "xload2n_band2"}
+    assert {name for name, role in roles.items() if role == "stage_tail"} == {"xtail2", "xtail2b0", "xtail2b1"}
+    assert {name for name, role in roles.items() if role == "line_current"} == {
+        "xibdiode", "xpbiasn", "xpbias", "xvctln", "xrfinen", "xpfine", "xpfineout", "xvctlp", "xrfinep", "xnfine",
+        "xnfineout", "xpfilter1", "xpfilter2", "xfixed", "xunit", "xunit2", "xon0", "xoff0", "xon1", "xoff1",
+        "xon2", "xoff2"}
+
+
+def test_extracted_roles_follow_nets_not_names():
+    # renumbered devices with drain and source in either order, as an extraction writes them
+    text = """.subckt delay_line vdd vss s1p s1n s2p s2n
+X0 tail2 s1p s2n vss sg13_lv_nmos ad=1.36p pd=8.68u as=0.76p ps=4.38u w=4u l=0.26u
+X1 s2p vplhigh vdd vdd sg13_lv_pmos w=2.83u l=0.37u
+X2 vss gate1 tail2 vss sg13_lv_nmos w=1u l=0.5u
+X3 net_19_57_n12 pbias vss rppd l=0.155m w=0.5u b=0
+X4 tail3 s2p s3n vss sg13_lv_nmos w=4u l=0.26u
+X5 s2p vdd vss vdd sg13_lv_pmos w=4u l=0.13u
+X6 vss vss vss vss sg13_lv_nmos w=4u l=0.26u
+X7 vpl pquiet
++ vdd cap_cmim l=25u w=25u
+.ends
+"""
+    roles = noise.line_roles(text)
+    assert roles == {"x0": "stage", "x1": "stage", "x2": "stage_tail", "x3": "line_current", "x4": None,
+                     "x5": None, "x6": None, "x7": None}
+    assert noise.block_of("n.xline.x0.nsg13_lv_nmos_idid", roles) == "stage"
+    assert noise.block_of("n.xline.x4.nsg13_lv_nmos_idid", roles) == "delay_line"
+    assert noise.block_of("n.xline.x3.nr1_thermal", roles) == "line_current"
+
+
+@pytest.mark.parametrize("text", ["", ".subckt other a b\nX0 a b c d sg13_lv_nmos w=1u l=1u\n.ends\n",
+                                  ".subckt delay_line a b\nX0 a b c d sg13_lv_nmos w=1u l=1u\n.ends\n",
+                                  ".subckt delay_line a b\nX0 a w=1u\n.ends\n"])
+def test_line_roles_refuse_a_netlist_without_the_line(text):
+    with pytest.raises(noise.NoiseError):
+        noise.line_roles(text)
