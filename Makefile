@@ -13,27 +13,28 @@ setup:
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-loop: setup
+loop: setup layout
 	signoff sim $(CONFIG) loop --corner $(CORNER) --at fref_mhz=$(FREF)
 
-dline: setup
+dline: setup layout
 	signoff sim $(CONFIG) dline --corner $(CORNER)
 
-blocks: setup
+blocks: setup layout
 	for bench in $(BLOCK_BENCHES); do \
 		signoff sim $(CONFIG) $$bench --corner $(CORNER) --out build/blocks/$(CORNER)/$$bench || exit 1; done
 
-signoff: setup
+signoff: setup layout
+	signoff run signoff/delay_line.toml
 	signoff run $(CONFIG)
 
 # preset thresholds from the stage fit at the typical corner, and the logic bench's line from the same run
-table: setup
+table: setup layout
 	signoff sim $(CONFIG) dline --corner typical --out build/table
 	$(PYTHON) -m model.preset $$(ls -d build/table/spec/dline/typical* | head -n 1) --output rtl/preset_table.svh
 	$(PYTHON) benches/logic/line_parameters.py $$(ls -d build/table/spec/dline/typical* | head -n 1) \
 		--output benches/logic/line_parameters.json
 
-plots: setup
+plots: setup layout
 	signoff sim $(CONFIG) dline --corner typical --out build/plots/dline
 	signoff sim $(CONFIG) loop --corner typical --at fref_mhz=600 --out build/plots/loop
 	$(PYTHON) plots/make_plots.py --points $$(ls -d build/plots/dline/spec/dline/typical*)/dline_points.txt \

@@ -70,12 +70,12 @@ xselfbpoff selbp ringb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xselfbnoff selbn ringb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * selector
-* The selector tail fingers are 9 % wider than a stage unit (1.09 um, on the 10 nm grid that the kit's
-* transistor cell draws). With the stage current, the full
-* swing of the receiver left stage 1 about 3.5 ps slower than stages 2 to 4 at 600 MHz.
-xseltail seltail nbias vss vss sg13_lv_nmos w=9.81u l=0.5u ng=9 ; nine fingers on nbias, moderate length against flicker
-xseltail0 seltail gate0 vss vss sg13_lv_nmos w=3.27u l=0.5u ng=3 ; band0 adds three fingers
-xseltail1 seltail gate1 vss vss sg13_lv_nmos w=6.54u l=0.5u ng=6 ; band1 adds six fingers
+* The selector tail is a stage unit. A tail 9 % wider gave linp and linn a 600 mV swing against
+* 400 mV at s4, so c_pd switched about 13 ps later after its input than c_fb and the loop locked
+* stage 4 about 21 ps early at slow and 300 MHz.
+xseltail seltail nbias vss vss sg13_lv_nmos w=9u l=0.5u ng=9 ; nine fingers on nbias, moderate length against flicker
+xseltail0 seltail gate0 vss vss sg13_lv_nmos w=3u l=0.5u ng=3 ; band0 adds three fingers
+xseltail1 seltail gate1 vss vss sg13_lv_nmos w=6u l=0.5u ng=6 ; band1 adds six fingers
 xselap linn selap seltail vss sg13_lv_nmos w=16u l=0.26u ng=4 ; 4.16 um2 of gate, since pair offset becomes line duty error
 xselan linp selan seltail vss sg13_lv_nmos w=16u l=0.26u ng=4
 xselbp linn selbp seltail vss sg13_lv_nmos w=16u l=0.26u ng=4

@@ -33,11 +33,12 @@ PRESET_HOLD_CYCLES = 8
 NUMBER = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
 
 
-def ring_run(period_ns, vdd):
+def ring_run(period_ns, vdd, edge_ps=stimulus.EDGE_PS):
     """Line as a ring at band 4, vctl held at vmid, detector in reset."""
     stop_ns = RING_SETTLE_NS + RING_CYCLES * RING_PERIOD_NS
     controls = stimulus.Controls(vdd, ring=[(0, 0), (2.0, 1)], preset=[(0, 1)], rst=[(0, 1)], band=[(0, RING_BAND)])
-    body = stimulus.loop_deck(period_ns, vdd, controls, stop_ns, step_ns=RING_STEP_NS, data="ring.dat")
+    body = stimulus.loop_deck(period_ns, vdd, controls, stop_ns, step_ns=RING_STEP_NS, data="ring.dat",
+                              edge_ps=edge_ps)
     spice.run("ring", "ring-mode count", body)
     trace = stimulus.read_data(Path(spice.work_folder()) / "ring.dat")
     rising = measure.crossing_times(trace["time"], trace["line"], np.zeros_like(trace["line"]), "rising")
@@ -176,7 +177,7 @@ def compile_logic(folder, band):
     return program.name
 
 
-def dll_run(period_ns, vdd, band, step_period_ns):
+def dll_run(period_ns, vdd, band, step_period_ns, edge_ps=stimulus.EDGE_PS):
     """The loop from reset with the logic in fixed-band mode, and the bench's period step while locked."""
     program = compile_logic(spice.work_folder(), band)
     # the logic's fast bias wait and the last core cycles of it on the line's reference
@@ -187,7 +188,7 @@ def dll_run(period_ns, vdd, band, step_period_ns):
     step_cycle = int(np.ceil((change_ns - 0.2 * period_ns) / period_ns))
     body, watched = stimulus.logic_deck(period_ns, vdd, program, stop_ns, step_ns=min(period_ns, step_period_ns) / 50,
                                         data="loop.dat", power_window=window_ns,
-                                        clock_step=(step_period_ns, step_cycle, stop_ns))
+                                        clock_step=(step_period_ns, step_cycle, stop_ns), edge_ps=edge_ps)
     log = spice.run("loop", "closed loop with the logic from the preset band", body)
     if "d_cosim" in log.lower() and re.search(r"cannot|failed|unable", log, re.I) and "loop_logic" in log:
         raise spice.SimulationError("tool: d_cosim did not load the logic")
@@ -333,13 +334,15 @@ def main():
     vdd = float(os.environ.get("SIGNOFF_VDD", "0"))
     if not (fref_mhz > 0 and vdd > 0):
         raise SystemExit("SIGNOFF_FREF_MHZ and SIGNOFF_VDD must be set")
+    edge_ps = stimulus.input_edge_ps()
     period_ns = 1e3 / fref_mhz
     period = period_ns * 1e-9
     folder = Path(spice.work_folder())
+    print(f"input edge {edge_ps:g} ps from 20 to 80 %, a linear ramp of {stimulus.ramp_ns(edge_ps) * 1e3:.1f} ps")
     table = preset.read_table((spice.ROOT / "rtl" / "preset_table.svh").read_text())
 
     # preset band from the ring
-    ring_hz = ring_run(period_ns, vdd)
+    ring_hz = ring_run(period_ns, vdd, edge_ps)
     ratio = ring_hz / (fref_mhz * 1e6)
     band, beyond = preset.band_for_ratio(ratio, table)
     print(f"ring at band {RING_BAND}: {ring_hz / 1e6:.2f} MHz, ratio {ratio:.4f} to the reference")
@@ -375,7 +378,7 @@ def main():
     side = side_runs(folder, fref_mhz * 1e6, band, step_period, found, logic_vdd=vdd if typical_600 else None,
                      lock_at=lock_at)
 
-    log, watched = dll_run(period_ns, vdd, band, step_period * 1e9)
+    log, watched = dll_run(period_ns, vdd, band, step_period * 1e9, edge_ps)
     trace = stimulus.read_data(folder / "loop.dat")
     logic = stimulus.read_logic(folder / "logic.dat")
     if not watched:
@@ -431,6 +434,7 @@ def main():
         thread.join()
     for line in failures:
         print(f"loop bench: {line}, so its figures are not printed")
+    print(f"input_edge_ps = {edge_ps:g}")
     print(f"ring_ratio = {ratio:.6f}")
     print(f"preset_band = {band}")
     print(f"step_period_ns = {step_period * 1e9:.5f}")

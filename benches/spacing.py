@@ -28,7 +28,7 @@ class SearchError(RuntimeError):
     pass
 
 
-def line_deck(period_ns, vdd, band, vctl, data):
+def line_deck(period_ns, vdd, band, vctl, data, edge_ps=stimulus.EDGE_PS):
     """The whole top level in DLL mode with the detector held in reset and vctl forced.
 
     vctl is an inner node of the top level, so the bench source reaches it by its flattened name.
@@ -36,7 +36,7 @@ def line_deck(period_ns, vdd, band, vctl, data):
     controls = stimulus.Controls(vdd, ring=[(0, 0)], preset=[(0, 0)], rst=[(0, 1)], band=[(0, band)],
                                  code=INTERPOLATOR_CODE)
     stop_ns = (SETTLE_CYCLES + MEASURE_CYCLES + 0.5) * period_ns
-    text = stimulus.loop_deck(period_ns, vdd, controls, stop_ns, period_ns / STEPS_PER_CYCLE, data)
+    text = stimulus.loop_deck(period_ns, vdd, controls, stop_ns, period_ns / STEPS_PER_CYCLE, data, edge_ps=edge_ps)
     anchor = ".option method=trap"
     if anchor not in text:
         raise spice.SimulationError("the loop deck has no option line to place the vctl source after")
@@ -134,8 +134,9 @@ def pick_band(errors, close):
     return None
 
 
-def measure_point(period_ns, vdd, band, vctl, name):
-    spice.run(name, f"line at band {band}, vctl {vctl:.4f} V", line_deck(period_ns, vdd, band, vctl, f"{name}.dat"))
+def measure_point(period_ns, vdd, band, vctl, name, edge_ps=stimulus.EDGE_PS):
+    spice.run(name, f"line at band {band}, vctl {vctl:.4f} V",
+              line_deck(period_ns, vdd, band, vctl, f"{name}.dat", edge_ps))
     trace = stimulus.read_data(Path(spice.work_folder()) / f"{name}.dat")
     period = period_ns * 1e-9
     edges = window_edges(trace, period)
@@ -147,6 +148,7 @@ def main():
     vdd = float(os.environ.get("SIGNOFF_VDD", "0"))
     if not (fref_mhz > 0 and vdd > 0):
         raise SystemExit("SIGNOFF_FREF_MHZ and SIGNOFF_VDD must be set")
+    edge_ps = stimulus.input_edge_ps()
     period_ns = 1e3 / fref_mhz
     period = period_ns * 1e-9
     vmid = vdd / 2
@@ -154,7 +156,7 @@ def main():
     band_errors = {}
     band = FIRST_BAND
     while band is not None:
-        _, band_errors[band] = measure_point(period_ns, vdd, band, vmid, f"band{band}")
+        _, band_errors[band] = measure_point(period_ns, vdd, band, vmid, f"band{band}", edge_ps)
         print(f"band {band} at vmid: lock error {band_errors[band] * 1e12:.2f} ps")
         band = pick_band(band_errors, BAND_CLOSE * period / 2)
     band = min(band_errors, key=lambda tried: abs(band_errors[tried]))
@@ -165,7 +167,7 @@ def main():
         vctl = next_vctl(points)
         if not VCTL_LIMITS[0] <= vctl <= VCTL_LIMITS[1]:
             raise SearchError(f"vctl search left {VCTL_LIMITS[0]} to {VCTL_LIMITS[1]} V at {vctl:.4f} V")
-        edges, error = measure_point(period_ns, vdd, band, vctl, f"search{run}")
+        edges, error = measure_point(period_ns, vdd, band, vctl, f"search{run}", edge_ps)
         points.append((vctl, error))
         print(f"vctl {vctl:.5f} V: lock error {error * 1e12:.3f} ps")
         if abs(error) <= LOCK_TOLERANCE_S:

@@ -1,6 +1,8 @@
 """Deck text for the top-level benches: forwarded clock, control lines through kit buffers, loads."""
 
 import dataclasses
+import math
+import os
 from pathlib import Path
 
 import numpy as np
@@ -9,7 +11,8 @@ from benches.spice import ROOT
 
 CLOCK_SWING = 0.3
 CLOCK_COMMON = 0.9
-EDGE_PS = 100.0
+EDGE_PS = 60.0
+RAMP_SHARE = 0.6
 CONTROL_EDGE_PS = 50.0
 TRACED_PAIRS = ("lin", "s1", "s2", "s3", "s4")
 TRACED = ("line", "s1", "s2", "s3", "s4", "vctl", "supply")
@@ -87,14 +90,38 @@ def top_instance(controls):
             "+ clk_ref clk_line ph2 ph4 ph6 lead near strobe strobeb vctl_low vctl_high levee_strobe"]
 
 
-def clock_lines(period_ns, step=None):
-    """The forwarded clock behind its source impedance.
+def input_edge_ps(environment=None):
+    """The forwarded clock's 20-80 % edge in ps, from SIGNOFF_EDGE_PS where a row's at sets edge_ps."""
+    environment = os.environ if environment is None else environment
+    text = environment.get("SIGNOFF_EDGE_PS")
+    if text is None:
+        return EDGE_PS
+    try:
+        value = float(text)
+    except ValueError:
+        raise ValueError(f"SIGNOFF_EDGE_PS is {text!r}, not a number of ps") from None
+    if not (math.isfinite(value) and value > 0):
+        raise ValueError(f"SIGNOFF_EDGE_PS is {text!r}, not a positive edge time")
+    return value
+
+
+def ramp_ns(edge_ps):
+    """Length of the linear ramp whose 20-80 % part takes edge_ps."""
+    if not (math.isfinite(edge_ps) and edge_ps > 0):
+        raise ValueError(f"an input edge of {edge_ps} ps")
+    return edge_ps / RAMP_SHARE / 1e3
+
+
+def clock_lines(period_ns, step=None, edge_ps=EDGE_PS):
+    """The forwarded clock behind its source impedance, with linear edges of edge_ps from 20 to 80 %.
 
     step (step_period_ns, step_cycle, stop_ns) changes the period from cycle step_cycle on, with
     the edges written out to stop_ns.
     """
     half = period_ns / 2
-    edge = EDGE_PS / 1e3
+    edge = ramp_ns(edge_ps)
+    if edge >= half:
+        raise ValueError(f"an input edge of {edge_ps} ps leaves no flat top at {period_ns} ns")
     low, high = CLOCK_COMMON - CLOCK_SWING / 2, CLOCK_COMMON + CLOCK_SWING / 2
     start = 0.2 * period_ns
     if step is None:
@@ -183,12 +210,13 @@ def logic_lines(vdd, program, watch_monitor):
     return lines
 
 
-def logic_deck(period_ns, vdd, program, stop_ns, step_ns, data, power_window=None, clock_step=None):
+def logic_deck(period_ns, vdd, program, stop_ns, step_ns, data, power_window=None, clock_step=None,
+               edge_ps=EDGE_PS):
     """The loop deck with the logic acting in it; the code stays 0. clock_step as for clock_lines."""
     controls = Controls(vdd, ring=[(0, 0)], preset=[(0, 1)], rst=[(0, 1)], band=[(0, 4)])
     watch = monitored(controls)
     body = loop_deck(period_ns, vdd, controls, stop_ns, step_ns, data, power_window,
-                     control_lines=logic_lines(vdd, program, watch), clock_step=clock_step,
+                     control_lines=logic_lines(vdd, program, watch), clock_step=clock_step, edge_ps=edge_ps,
                      extra_data=("logic.dat", [f"v({name})" for name in LOGIC_TRACED]
                                  + [f"v(d_{name})" for name in LOGIC_OUTPUTS[7:31]]))
     return body, watch
@@ -209,12 +237,12 @@ def read_logic(path):
 
 
 def loop_deck(period_ns, vdd, controls, stop_ns, step_ns, data, power_window=None, control_lines=None,
-              extra_data=None, clock_step=None):
+              extra_data=None, clock_step=None, edge_ps=EDGE_PS):
     lines = [f".include {ROOT}/analog/levee_strobe.spice",
              ".option method=trap",
              "vip vip 0 {vdd}",
              "vbench vbench 0 {vdd}"]
-    lines += clock_lines(period_ns, clock_step) + (control_lines or controls_text(controls))
+    lines += clock_lines(period_ns, clock_step, edge_ps) + (control_lines or controls_text(controls))
     lines += top_instance(controls) + load_lines()
     if power_window:
         start, stop = power_window

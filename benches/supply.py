@@ -24,7 +24,7 @@ class JitterError(ValueError):
     pass
 
 
-def supply_deck(period_ns, vdd, controls, ripple, stop_ns, data):
+def supply_deck(period_ns, vdd, controls, ripple, stop_ns, data, edge_ps=stimulus.EDGE_PS):
     """The loop deck with a sine in series with the supply of the IP.
 
     ripple is (amplitude V, frequency Hz, start ns); amplitude 0 gives the quiet run with the
@@ -36,7 +36,7 @@ def supply_deck(period_ns, vdd, controls, ripple, stop_ns, data):
              "vsupply vip_dc 0 {vdd}",
              f"vripple vip vip_dc sin(0 {amplitude:.6g} {frequency:.6g} {start_ns:.6g}n 0 0)",
              "vbench vbench 0 {vdd}"]
-    lines += stimulus.clock_lines(period_ns) + stimulus.controls_text(controls)
+    lines += stimulus.clock_lines(period_ns, edge_ps=edge_ps) + stimulus.controls_text(controls)
     lines += stimulus.top_instance(controls) + stimulus.load_lines()
     step_ns = period_ns / STEPS_PER_CYCLE
     lines += [f".tran {step_ns:.5g}n {stop_ns:.5g}n 0 {step_ns:.5g}n",
@@ -129,12 +129,12 @@ def strobe_jitter(ripple_run, quiet_run, start, stop):
 
 # runs
 
-def loop_run(name, period_ns, vdd, band, ripple, timing):
+def loop_run(name, period_ns, vdd, band, ripple, timing, edge_ps=stimulus.EDGE_PS):
     reset_off, preset_off, stop = timing
     controls = stimulus.Controls(vdd, ring=[(0, 0)], preset=[(0, 1), (preset_off, 0)],
                                  rst=[(0, 1), (reset_off, 0)], band=[(0, band)])
     spice.run(name, f"closed loop at band {band}, supply sine {ripple[0] * 2e3:.3g} mV pk-pk",
-              supply_deck(period_ns, vdd, controls, ripple, stop, f"{name}.dat"))
+              supply_deck(period_ns, vdd, controls, ripple, stop, f"{name}.dat", edge_ps))
     return read_run(Path(spice.work_folder()) / f"{name}.dat", vdd)
 
 
@@ -145,10 +145,11 @@ def main():
     ripple_mhz = float(os.environ.get("SIGNOFF_RIPPLE_MHZ", "0"))
     if not (fref_mhz > 0 and vdd > 0 and ripple_mvpp > 0 and ripple_mhz > 0):
         raise SystemExit("SIGNOFF_FREF_MHZ, SIGNOFF_VDD, SIGNOFF_RIPPLE_MVPP and SIGNOFF_RIPPLE_MHZ must be set")
+    edge_ps = stimulus.input_edge_ps()
     period_ns = 1e3 / fref_mhz
     table = preset.read_table((spice.ROOT / "rtl" / "preset_table.svh").read_text())
 
-    ring_hz = loop.ring_run(period_ns, vdd)
+    ring_hz = loop.ring_run(period_ns, vdd, edge_ps)
     ratio = ring_hz / (fref_mhz * 1e6)
     band, beyond = preset.band_for_ratio(ratio, table)
     print(f"ring at band {loop.RING_BAND}: ratio {ratio:.4f}, preset band {band}" + (" (beyond the table)" if beyond else ""))
@@ -162,8 +163,8 @@ def main():
     timing = (reset_off, preset_off, stop)
     ripple = (ripple_mvpp / 2e3, ripple_mhz * 1e6, ripple_start)
 
-    rippled = loop_run("ripple", period_ns, vdd, band, ripple, timing)
-    quiet = loop_run("quiet", period_ns, vdd, band, (0.0, ripple[1], ripple_start), timing)
+    rippled = loop_run("ripple", period_ns, vdd, band, ripple, timing, edge_ps)
+    quiet = loop_run("quiet", period_ns, vdd, band, (0.0, ripple[1], ripple_start), timing, edge_ps)
     reference, strobe, time, vctl, taps = rippled
     start, stop = ripple_start * 1e-9, ripple_stop * 1e-9
     found, worst = strobe_jitter(rippled[:2], quiet[:2], start, stop)

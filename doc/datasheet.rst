@@ -516,6 +516,64 @@ after the near and lead outputs got their own nor, gave the same windows (30, 50
      - 0.000
      - 0.000
 
+Delay line layout
+-----------------
+
+The delay line and its replica bias are drawn by ``layout/delay_line.py`` (``make layout``, KLayout
+in batch with the kit's SG13_dev cells) in 328.2 x 47.8 um (15,687 um2). The selector, the four
+stages, the dummy stage and the replica half stage are one 25 um slice repeated in a row, so every
+stage output reaches the next stage through the same wire. In each slice the input pair is drawn
+A-B-B-A, the tail fingers put the band fingers at the centre and both ends, and the load halves sit
+in common centroid, each group with shorted dummies at both ends. The p output leaves the slice on
+Metal4 and the n output on Metal5, 3.3 um apart, and the feedback lines run above the top rail.
+The bias, its rppd resistors and the three MIM capacitors sit beside the row. ``make layout-plot``
+renders ``plots/delay_line_layout.png``.
+
+The analog configuration ``signoff/delay_line.toml`` runs the kit's KLayout DRC deck, LVS with
+Magic and netgen, and capacitance extraction, and its ``line`` bench finds the highest lock
+frequency of any band at the top of the vctl window on the extracted line, loaded as at the top
+level. The models configuration simulates the same extracted netlist in every bench that holds the
+line. The extraction gives 949 fF of wiring capacitance in all, 9.6 to 9.8 fF on each stage output
+with 0.6 to 1.2 fF between the p and n outputs of one stage, 12.4 to 12.5 fF on linp and linn and
+108 fF on nbias (``signoff extract`` on commit 0da5cbb).
+
+Every gate is contacted at one end. The gate resistance below uses the kit's 7 ohm per square for
+gate poly (its typical ITF file), with R = R_sq W / (3 L n) for n fingers of width W and length L
+(``build/layout/delay_line_gates.txt``, written by the layout script).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Fingers
+     - Finger W / L (um)
+     - Gate resistance (ohm)
+   * - stage and selector pairs
+     - 4
+     - 4 / 0.26
+     - 8.97
+   * - stage and selector tail on nbias
+     - 9
+     - 1 / 0.5
+     - 0.52
+   * - band-0 and band-1 tail fingers
+     - 3, 6
+     - 1 / 0.5
+     - 1.56, 0.78
+   * - load half
+     - 1
+     - 2.83 / 0.37
+     - 17.8
+
+With N = 4 and I_frac = 0.2, equation (15) of Docking and Sachdev turns the pair's 8.97 ohm into an
+effective R_g K of 6.5 to 17.9 ohm as the parasitic share of the stage capacitance goes from 0 to 1
+(``python3 -m model.fit --gates``). The fit of the extracted line's stage points gives 1,909 and
+956 ohm for the lower and upper load halves at typical (the ``dline`` run of ``make table`` on
+commit 0da5cbb), about a hundred times more. The fitted term cannot be told from a fixed
+delay, because to first order the multiplier adds a fixed delay C R_g K, and the line's own
+converters and selector add delay that the fit takes up there. It is kept as a fitting term and
+says nothing about the drawn gate resistance.
+
 Crossings
 ---------
 

@@ -27,6 +27,18 @@ Swing reference following the ripple
 Delay line
 ----------
 
+Stage outputs drawn at minimum pitch
+   The first drawing of the line ran the p and n wires of every stage output side by side at
+   minimum pitch (output columns on Metal3, gate lines on Metal2, links on Metal4). Its extraction
+   gave 5.9 fF between s1p and s1n and 6.5 fF between linp and linn, which the differential swing
+   doubles, and the extracted line reached only 606.6 MHz at the top of the slow corner's window
+   against the 600 MHz of the line's row (``signoff sim signoff/delay_line.toml line --corner
+   slow`` on that drawing, which was never committed). The outputs now leave each slice from the
+   middle of the pair row 3.3 um apart, the p link runs on Metal4 and the n link on Metal5, and
+   the feedback lines run above the top rail. The coupling fell to 0.6 to 1.2 fF, every stage
+   output carries 9.6 to 9.8 fF of wiring against 14.7 to 16.1 fF, and the same bench reached
+   664.2 MHz at the slow corner on commit 0da5cbb.
+
 Idle feedback pair with a floating source
    Gating the selector at its tail left the idle pair on s4 as a source follower, so stage 4 ran
    10 % faster than stage 3 (168 against 188 ps at the typical corner). A live dummy stage alone
@@ -383,6 +395,38 @@ Transistor run of the synthesised logic
    The synthesised logic (2236 kit cells) simulates at about 65 CPU-seconds per ns with KLU and
    somewhat slower without it, so a 13 ns run at 600 MHz does not fit the loop bench, and the
    power row stays pending. This is not fixed.
+
+Time step at the detector
+   The loop bench runs 50 steps a cycle and sets trtol back to 7 after d_cosim lowers it. At the
+   slow corner and 300 MHz, on the schematic of commit 33a575c, it gave a static phase error of
+   29.7 ps with 60 ps input edges and 44.5 ps with 200 ps edges (20 to 80 %), which looked like an
+   input-edge effect. The same loop without the logic (``benches/lock_settle.sp``, vctl started
+   near lock) gives 21.0 and 21.3 ps at 200 steps a cycle, and 27.3 ps (still moving) and 44.7 ps
+   at 50 steps a cycle, so the difference is the time step. At 50 steps the detector's 130 to 160
+   ps pulses move by up to 20 ps with where the input source's breakpoints put the steps. With vctl
+   held (``benches/lock_paths.sp``), 50 steps with trtol 1 put the zero of the net charge within
+   0.3 ps (falling edge) and 1.6 ps (rising edge) of the 200-step result. A copy of the loop bench
+   without the trtol override settled at 23.3 ps (rising edge) with 200 ps edges, but its loop deck
+   ran about 1.8 times as long, and vctl rose to 1.05 V in the first cycles after the release, so
+   the bench refused its lock figures. This is not fixed in the loop bench.
+
+Selector swing at the detector's reference input
+   At the slow corner and 300 MHz (band 2, schematic of commit 33a575c) the selector, driven by the
+   receiver's full swing, swings 590 to 600 mV peak to peak at the line input, while stage 4 swings
+   390 to 400 mV. c_pd then switches 12.7 ps sooner after its input crossing than c_fb, and its
+   output rises in 325 ps against 370 ps (20 to 80 %), so the detector balances its pulses with the
+   feedback input 8 ps early. The static error of 21 ps in the closed loop without the logic
+   (``benches/lock_settle.sp``, 200 steps a cycle) is 12.7 ps of converter paths, 8 ps of detector,
+   under 1 ps of pump and 0.1 ps of line-input duty, all with the feedback early. The input edge
+   hardly enters: 200 ps edges against 60 ps move the receiver's output edge from 99 to 138 ps and
+   the line input's from 827 to 794 ps, and the static error by 0.3 ps. On a copy with the selector
+   tail at the stage unit (9 % narrower) the line input swings 510 to 520 mV, and the closed loop
+   settles at 5.3 ps with 60 ps edges and 5.5 ps with 200 ps edges. At the typical corner and 600
+   MHz (band 6) the same change takes the settled error from 22.9 to 7.0 ps, with the converter
+   paths from 18.5 to 7.4 ps. A selector load of twice the gate area overshot to about +14 ps at
+   slow with vctl held. The selector tail is now the stage unit. The wider tail had been chosen
+   to keep stage 1 in step with stages 2 to 4 at 600 MHz, so the spacing and the other corners
+   are judged again on the extracted line in the sign-off run.
 
 Logic
 -----

@@ -134,7 +134,7 @@ class Mos:
 
 # finger width and length of the matched groups, in um
 pair_finger, pair_length = 4.0, 0.26
-tail_finger, select_tail_finger, tail_length = 1.0, 1.09, 0.5
+tail_finger, tail_length = 1.0, 0.5
 load_finger, load_length = 2.83, 0.37
 
 # heights in every slice, in um
@@ -233,7 +233,7 @@ def stage(x0, kind):
     rails(x0, x0 + slice_width)
     ntap(x0, x0 + slice_width, top_rail)
     rect("m1", x0 + 0.2, high_rail, x0 + 0.6, top_rail + 0.6)
-    tail_devices(x0, select_tail_finger if kind == "select" else tail_finger, offsets["tail"])
+    tail_devices(x0, tail_finger, offsets["tail"])
 
     # pair row
     if kind == "select":
@@ -588,7 +588,7 @@ sheet = 7.0
 groups = (("pair", pair_finger, pair_length, 4), ("tail", tail_finger, tail_length, 9),
           ("tail_band0", tail_finger, tail_length, 3), ("tail_band1", tail_finger, tail_length, 6),
           ("load", load_finger, load_length, 1), ("selector_pair", pair_finger, pair_length, 4),
-          ("selector_tail", select_tail_finger, tail_length, 9))
+          ("selector_tail", tail_finger, tail_length, 9))
 with open(os.path.join(out, "delay_line_gates.txt"), "w") as report:
     for name, finger, length, fingers in groups:
         ohms = sheet * finger / length / 3 / fingers

@@ -2,12 +2,12 @@
 // ratio f_ring / f_ref in units of 2**-PRESET_RATIO_FRAC_BITS
 // PRESET_THRESHk lies between bands k-1 and k, and a ratio equal to it selects band k-1
 localparam int PRESET_RATIO_FRAC_BITS = 12;
-localparam logic [15:0] PRESET_THRESH1 = 16'd4627;
-localparam logic [15:0] PRESET_THRESH2 = 16'd3857;
-localparam logic [15:0] PRESET_THRESH3 = 16'd3403;
-localparam logic [15:0] PRESET_THRESH4 = 16'd2944;
-localparam logic [15:0] PRESET_THRESH5 = 16'd2419;
-localparam logic [15:0] PRESET_THRESH6 = 16'd2037;
-localparam logic [15:0] PRESET_THRESH7 = 16'd1815;
-localparam logic [15:0] PRESET_RATIO_LOWEST = 16'd1495;
-localparam logic [15:0] PRESET_RATIO_HIGHEST = 16'd6359;
+localparam logic [15:0] PRESET_THRESH1 = 16'd4486;
+localparam logic [15:0] PRESET_THRESH2 = 16'd3738;
+localparam logic [15:0] PRESET_THRESH3 = 16'd3291;
+localparam logic [15:0] PRESET_THRESH4 = 16'd2836;
+localparam logic [15:0] PRESET_THRESH5 = 16'd2321;
+localparam logic [15:0] PRESET_THRESH6 = 16'd1950;
+localparam logic [15:0] PRESET_THRESH7 = 16'd1734;
+localparam logic [15:0] PRESET_RATIO_LOWEST = 16'd1424;
+localparam logic [15:0] PRESET_RATIO_HIGHEST = 16'd6110;

@@ -32,7 +32,11 @@ section IV, equation (15)) turns that ratio into the band.
 
 Every analog block is a hand-written SPICE subcircuit on sg13_lv devices, rppd and cap_cmim, in
 `analog/`. The top level `analog/levee_strobe.spice` connects them and holds the wire-load
-estimates.
+estimates between blocks. The delay line with its replica bias is drawn by
+`layout/delay_line.py` (`make layout` writes `build/layout/delay_line.gds`). Its own
+configuration `signoff/delay_line.toml` checks DRC, LVS and extraction and runs the `line` bench,
+and every bench of `signoff/levee_strobe.toml` that holds the line simulates the extracted
+netlist. The other blocks are not drawn yet.
 
 | Block | File | Function |
 |---|---|---|
@@ -107,8 +111,13 @@ and the tests pass with
 
     make test
 
-Both install the Python packages of `requirements.txt` first. `make loop FREF=300` runs the loop
-at 300 MHz, and `make signoff` runs every check. The run folders are under `build/`.
+Both install the Python packages of `requirements.txt` first, and `make loop` draws the delay line
+before it simulates. `make loop FREF=300` runs the loop at 300 MHz, and `make signoff` runs every
+check of both configurations. The run folders are under `build/`.
+
+The forwarded clock has linear edges of 60 ps from 20 to 80 %. The loop, supply and spacing
+benches take another edge from `edge_ps` in a row's `at` or on the command line, for example
+`signoff sim signoff/levee_strobe.toml loop --corner slow --at fref_mhz=300 --at edge_ps=200`.
 
 ## Documents
 
