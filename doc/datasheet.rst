@@ -149,12 +149,14 @@ Figures
 -------
 
 Every figure in this section comes from the sign-off run of ``.ci/run`` on a clean clone of commit
-e02687e (``signoff run signoff/levee_strobe.toml``), schematic with estimated wire loads and no
-layout. Transistor figures run every analog block on transistors with the RTL acting in the loop
-through d_cosim. Model figures come from the edge model fitted to block benches at the same
-corner and closed around the RTL through cocotb. Random jitter is an estimate from .noise and
-simulated sensitivities, because ngspice has no periodic noise analysis and its devices are
-silent in transient.
+22b8a0d (``signoff run`` on both configurations). The delay line is the extracted netlist of its
+drawn layout in every bench that holds it, and every other block is its schematic with estimated
+wire loads between blocks. Transistor figures run every analog block on transistors with the RTL
+acting in the loop through d_cosim. Model figures come from the edge model fitted to block benches
+at the same corner and closed around the RTL through cocotb. Random jitter is an estimate from
+.noise and simulated sensitivities, because ngspice has no periodic noise analysis and its devices
+are silent in transient. The figures before extraction, from the run of commit e02687e, are in
+brackets.
 
 .. list-table::
    :header-rows: 1
@@ -165,90 +167,102 @@ silent in transient.
      - Typical
      - Slow
      - Fast
-   * - lowest lock frequency of any band over the vctl window (MHz)
-     - schematic
-     - at most 300
-     - 211.9
-     - 170.8
-     - 265.4
-   * - highest lock frequency of any band over the vctl window (MHz)
-     - schematic
+   * - highest lock frequency of the drawn line alone, ``line`` bench (MHz)
+     - extracted
      - at least 600
-     - 901.6
-     - 712.3
-     - 1109.9
+     - 839.1
+     - 658.7
+     - 1043.9
+   * - lowest lock frequency of any band over the vctl window (MHz)
+     - extracted line
+     - at most 300
+     - 195.6 (211.9)
+     - 155.9 (170.8)
+     - 244.4 (265.4)
+   * - highest lock frequency of any band over the vctl window (MHz)
+     - extracted line
+     - at least 600
+     - 839.1 (901.6)
+     - 657.6 (712.3)
+     - 1044.3 (1109.9)
    * - least overlap of adjacent bands (%)
-     - schematic
+     - extracted line
      - at least 10
-     - 48.1
-     - 45.7
-     - 49.6
+     - 47.3 (48.1)
+     - 45.0 (45.7)
+     - 48.7 (49.6)
    * - lock from preset, 300 / 600 MHz (cycles)
-     - schematic
+     - extracted line
      - at most 200
-     - 76 / 68
-     - 68 / 76
-     - 84 / 68
+     - 68 / 80 (76 / 68)
+     - 68 / 80 (68 / 76)
+     - 76 / 72 (84 / 68)
    * - static phase error of stage 4, 300 / 600 MHz (ps)
-     - schematic
+     - extracted line
      - at most 40
-     - 17.9 / 21.6
-     - 29.7 / 33.3
-     - 2.4 / 22.2
+     - 27.0 / 14.2 (17.9 / 21.6)
+     - 19.2 / 21.2 (29.7 / 33.3)
+     - 20.0 / 2.5 (2.4 / 22.2)
+   * - static phase error with 200 ps input edges, 300 MHz (ps)
+     - extracted line
+     - at most 40 (project row)
+     -
+     - 7.5
+     -
    * - period-step settling, model against transistors, 300 / 600 MHz (%)
-     - schematic and model
+     - extracted line and model
      - at most 20
-     - 144.5 / 1.9
-     - 46.5 / 38.0
-     - 9.0 / 37.8
+     - 292.9 / 14.2 (144.5 / 1.9)
+     - 49.7 / not measured (46.5 / 38.0)
+     - 4.8 / 17.6 (9.0 / 37.8)
    * - bandwidth implied by the transistor period step, 300 / 600 MHz (MHz)
-     - schematic
+     - extracted line
      - no row
-     - 12.0 / 5.9
-     - 3.8 / 3.7
-     - 10.8 / 14.6
+     - 9.6 / 5.9 (12.0 / 5.9)
+     - 4.3 / 3.6 (3.8 / 3.7)
+     - 8.8 / 9.8 (10.8 / 14.6)
    * - power at 600 MHz with the logic (mW)
-     - schematic
+     - extracted line
      - at most 8
-     - 5.09
-     - 
-     - 
+     - 5.09 (5.09)
+     -
+     -
    * - deterministic jitter at the strobe, 20 mV at 50 MHz on vdd (ps pk-pk)
-     - schematic
+     - extracted line
      - at most 10
-     - 8.99
-     - 6.99
-     - 6.13
+     - 10.56 (8.99)
+     - 7.30 (6.99)
+     - 9.25 (6.13)
    * - eight-phase spacing error, 600 MHz, 10 mismatch samples (ps)
-     - schematic
+     - extracted line
      - at most 15
-     - 5.9 to 49.5
-     - 
-     - 
+     - 4.4 to 39.2 (5.9 to 49.5)
+     -
+     -
    * - added random jitter, 1 to 300 MHz, worse of 300 and 600 MHz (ps rms)
      - model, estimate
      - at most 4 (2 stretch)
-     - 4.96
-     - 4.80
-     - 6.04
+     - 4.57 (4.96)
+     - 4.21 (4.80)
+     - 5.37 (6.04)
    * - lock from preset, worst over 300 to 600 MHz (cycles)
      - model
      - at most 200
-     - 172
-     - 164
-     - 168
+     - 168 (172)
+     - 168 (164)
+     - 168 (168)
    * - lock by band search, worst over 300 to 600 MHz (cycles)
      - model
      - at most 1000
-     - 579
-     - 275
-     - 283
+     - 279 (579)
+     - 279 (275)
+     - 283 (283)
    * - preset band against the search result (bands)
      - model
      - at most 1
-     - 1
-     - 1
-     - 0
+     - 1 (1)
+     - 1 (1)
+     - 1 (0)
    * - false locks, out-of-range references missed (runs)
      - model
      - 0
@@ -258,9 +272,9 @@ silent in transient.
    * - loop bandwidth, worst over 300 to 600 MHz (MHz)
      - model
      - at most 10
-     - 12.1
-     - 17.1
-     - 23.1
+     - 14.9 (12.1)
+     - 15.1 (17.1)
+     - 17.1 (23.1)
    * - near accepts 20 ps and refuses 60 ps
      - schematic
      - both
@@ -268,23 +282,35 @@ silent in transient.
      - yes
      - yes
 
+Static phase error moved with the selector tail as well as with extraction. With a tail 9 %
+wider than a stage unit the line input swung about 600 mV against 400 mV at stage 4, and c_pd
+switched about 13 ps after its input sooner than c_fb (see ``doc/design_failures.rst``). At the
+slow corner and 300 MHz, on the schematic of commit 33a575c, the closed loop without the logic at
+200 steps a cycle (``benches/lock_settle.sp``) settled 21 ps early, of which 12.7 ps came from
+the converter paths, 8 ps from the detector's unequal input edges, under 1 ps from the pump and
+0.1 ps from the line input's duty, and 200 ps input edges moved it by 0.3 ps. The loop bench runs
+50 steps a cycle, which at 200 ps edges and slow showed up to 20 ps more before the selector
+change. The row with 200 ps edges was measured once in this run and is not in the configuration
+that CI runs, because its loop run is the last to start (``signoff/pending``).
+
 The power row adds the analog supply current over the 64 locked cycles before the period step
-(4.55 mW) to a transistor-level run of the synthesised logic on kit cells at 600 MHz (0.533 mW,
+(4.56 mW) to a transistor-level run of the synthesised logic on kit cells at 600 MHz (0.533 mW,
 averaged over 10 ns that start three reference cycles after reset, so the logic is in its bias
 wait with every clock running, not in lock).
 
 The logic bench ran 29 cases and none failed; preset_release_cycles gave 87 cycles from the end
-of the range check to the vctl release (at most 88) and a worked worst case of 202 cycles with 47
+of the range check to the vctl release (at most 88) and a worked worst case of 206 cycles with 47
 cycles of decay at the bandwidth floor (DR-26, open). The Icarus reset test found no unknown
-output. Synthesis gives 2,327 cells and 455 flip-flops, 40,561 um2 of cell area on
+output. Synthesis gives 2,334 cells and 455 flip-flops, 40,569 um2 of cell area on
 sg13g2_stdcell (``make synth`` in the same run).
 
 The model's bandwidth is over the limit because the detector's charge steps where its two inputs
 change order, which the charge table, with points every 5 ps from -45 to +10 ps, resolves as a
-gain of 308, 374 and 441 uA at typical, slow and fast, 2.5 to 3.4 times the pump current. The transistor period steps
-imply 3.7 to 14.6 MHz, and the linear gain I_cp K_DL / C alone gives 3.4 to 6.2 MHz. Of the
-random-jitter estimate the delay line gives 4.80 ps at typical (4.56 ps at slow, 5.94 ps at
-fast), the interpolator 1.17 ps and the pump 0.38 ps.
+gain of 368, 285 and 322 uA at typical, slow and fast (the pump gives 127 uA at typical
+and 600 MHz). The transistor period steps imply 3.6 to 9.8 MHz. Of the random-jitter estimate the delay line gives
+4.42 ps at typical (3.97 ps at slow, 5.27 ps at fast), the interpolator 1.10 ps and the pump
+0.31 ps. The estimate fell on the extracted line mainly because the slower line meets each rate
+in a higher band with more tail current.
 
 Both faults were caught in that run: the circuit fault (the coarse DAC's band-2 segment cut)
 gave preset_lock 5000 cycles at typical, slow and fast, and the logic fault 22 failing cases of
@@ -301,34 +327,39 @@ every corner at once on eight cores:
      - Slow
      - Fast
    * - ``dline``
-     - 3.4 min
-     - 3.3 min
-     - 3.3 min
+     - 6.2 min
+     - 5.8 min
+     - 6.2 min
    * - ``loop`` at 300 / 600 MHz
-     - 38.9 / 33.7 min
-     - 35.0 / 34.6 min
-     - 42.7 / 40.0 min
+     - 47.8 / 46.8 min
+     - 45.0 / 46.1 min
+     - 51.0 / 48.9 min
+   * - ``loop`` at 300 MHz with 200 ps edges
+     -
+     - 25.0 min
+     -
    * - ``supply``
-     - 28.7 min
-     - 28.4 min
-     - 18.3 min
+     - 33.9 min
+     - 32.9 min
+     - 23.8 min
    * - ``model``
-     - 15.3 min
-     - 14.4 min
-     - 14.2 min
+     - 20.6 min
+     - 18.1 min
+     - 17.7 min
    * - ``spacing``, each of 10 samples
-     - 2.7 to 4.2 min
+     - 3.1 to 6.6 min
      -
      -
    * - ``logic``
-     - 3.8 min
+     - 3.0 min
      -
      -
 
-The specification check took 55 minutes and the faults 9 minutes, 64 minutes for the whole of
-``.ci/run``. The loop bench runs over the 15 minutes that the plan allows a run, because the RTL
-acts through d_cosim and the model's block benches and the logic's power run beside the loop
-deck.
+The specification check of ``signoff/levee_strobe.toml`` took 84 minutes, of which the run with
+200 ps edges, started last, made the final 14, and the analog configuration of the line took
+under 2 minutes. The extracted line holds about three times the schematic's transistors, because
+the extraction writes every finger as a device of its own, and the loop runs took 45 to 51
+minutes against 34 to 43 on the schematic line.
 
 Blocks
 ------
@@ -636,5 +667,5 @@ Not yet measured
 
 The rows and parts in ``signoff/pending`` are not measured or not met, each with its reason. They
 include the spacing under mismatch, random jitter, the loop bandwidth, model agreement, the
-interpolator over all 128 codes, the logic's OpenROAD flow, and the layout and
-extraction of the line.
+interpolator over all 128 codes and the logic's OpenROAD flow. Only the delay line is drawn, so
+every other block is simulated from its schematic with estimated wire loads between blocks.

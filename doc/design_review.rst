@@ -160,8 +160,10 @@ no limit was eased.
      - high
      - The line and its replica bias are drawn, with a configuration of kind analog, and every
        bench that holds the line simulates the extracted netlist.
-     - Not built yet. The drawn line's locked limits file is copied, and the layout stands in
-       ``signoff/pending``.
+     - ``signoff/delay_line.toml`` (DRC, LVS, extraction and the ``line`` bench), and the layout
+       key of the line in ``signoff/levee_strobe.toml``, so that every row of that configuration
+       whose bench holds the line is judged on the extracted netlist. Both ran in the sign-off
+       run of ``.ci/run`` on a clean clone of commit 22b8a0d.
    * - DR-18
      - A stage pole near 265 MHz leaves 46 % of its noise power above 300 MHz. Integrating only
        up to 300 MHz prints about 3.1 ps for a true 5.0 ps.
@@ -375,9 +377,10 @@ of these findings is fixed yet. Each stays open in ``signoff/pending`` under its
        wire capacitance on every stage node, and the plan gives the 80 fF node budget without a
        measured margin, so the drawn line may fall short of 600 MHz at slow.
      - high
-     - Open. Draw the line against the node budget, and keep a range margin that covers the
-       extracted capacitance.
-     - ``range_high`` on the extracted line at slow.
+     - The line is drawn with its stage outputs 3.3 um apart on two metal layers, which left 9.6
+       to 9.8 fF of wiring on each output, and the range is judged on the extracted line.
+     - ``range_high`` and ``line_range_high`` on the extracted line at slow, 658.7 MHz in the
+       ``line`` bench of the sign-off run of ``.ci/run`` on a clean clone of commit 22b8a0d.
    * - DR-38
      - The random-jitter estimate shapes every source with one loop transfer. Sources at the
        line's input are passed through, but sources inside the loop (the pump, vctl and the

@@ -59,40 +59,42 @@ the RTL is in `benches/logic/`.
 
 ## Results
 
-Every figure below comes from the sign-off run of `.ci/run` on a clean clone of commit e02687e
-(`signoff run signoff/levee_strobe.toml`) at the three corners: typical (tt, 1.2 V, 27 C), slow
-(ss, 1.14 V, 125 C, passives wcs) and fast (ff, 1.26 V, -40 C, passives bcs). Schematic figures
-run every analog block on transistors, with the RTL acting in the loop through d_cosim. Model
-figures come from the edge model fitted to block benches at the same corner and closed around the
-RTL through cocotb. No layout is extracted yet. That run ended SIGNOFF OPEN: every failing item
-stands in `signoff/pending`, and both faults were caught (the cut band-2 segment of the coarse DAC
-gave preset_lock 5000 cycles at every corner, and the logic fault 22 failing logic-bench cases).
+Every figure below comes from the sign-off run of `.ci/run` on a clean clone of commit 22b8a0d
+(`signoff run` on both configurations) at the three corners: typical (tt, 1.2 V, 27 C), slow
+(ss, 1.14 V, 125 C, passives wcs) and fast (ff, 1.26 V, -40 C, passives bcs). The delay line is
+the extracted netlist of its layout in every bench, and the other blocks are schematics. Transistor
+figures run every analog block on transistors, with the RTL acting in the loop through d_cosim.
+Model figures come from the edge model fitted to block benches at the same corner and closed
+around the RTL through cocotb. The analog configuration of the line ended SIGNOFF PASS (DRC clean,
+LVS matched, its layout fault caught). The models configuration ended with every failing row in
+`signoff/pending` except in its fault check (see `doc/datasheet.rst`).
 
 | Row | Source | Limit | Typical | Slow | Fast | Status |
 |---|---|---|---|---|---|---|
-| lowest lock frequency over the vctl window (MHz) | schematic | at most 300 | 211.9 | 170.8 | 265.4 | met |
-| highest lock frequency over the vctl window (MHz) | schematic | at least 600 | 901.6 | 712.3 | 1109.9 | met |
-| least overlap of adjacent bands (%) | schematic | at least 10 | 48.1 | 45.7 | 49.6 | met |
-| lock from preset, 300 / 600 MHz (cycles) | schematic | at most 200 | 76 / 68 | 68 / 76 | 84 / 68 | met |
-| static phase error of stage 4, 300 / 600 MHz (ps) | schematic | at most 40 | 17.9 / 21.6 | 29.7 / 33.3 | 2.4 / 22.2 | met |
-| power at 600 MHz with the logic (mW) | schematic | at most 8 | 5.09 | | | met |
-| strobe jitter for 20 mV at 50 MHz on vdd (ps pk-pk) | schematic | at most 10 | 8.99 | 6.99 | 6.13 | met |
-| eight-phase spacing, 10 mismatch samples (ps) | schematic | at most 15 | 5.9 to 49.5 | | | not met after three attempts, 7 of 10 over |
-| period-step settling, model against transistors, 300 / 600 MHz (%) | both | at most 20 | 144.5 / 1.9 | 46.5 / 38.0 | 9.0 / 37.8 | not met after three attempts |
-| added random jitter, 1 to 300 MHz (ps rms) | model, estimate | at most 4 | 4.96 | 4.80 | 6.04 | not met after three attempts |
-| lock from preset, worst (cycles) | model | at most 200 | 172 | 164 | 168 | met |
-| lock by band search, worst (cycles) | model | at most 1000 | 579 | 275 | 283 | met |
-| preset band against search (bands) | model | at most 1 | 1 | 1 | 0 | met |
+| highest lock frequency of the drawn line alone (MHz) | extracted | at least 600 | 839.1 | 658.7 | 1043.9 | met |
+| lowest lock frequency over the vctl window (MHz) | extracted line | at most 300 | 195.6 | 155.9 | 244.4 | met |
+| highest lock frequency over the vctl window (MHz) | extracted line | at least 600 | 839.1 | 657.6 | 1044.3 | met |
+| least overlap of adjacent bands (%) | extracted line | at least 10 | 47.3 | 45.0 | 48.7 | met |
+| lock from preset, 300 / 600 MHz (cycles) | extracted line | at most 200 | 68 / 80 | 68 / 80 | 76 / 72 | met |
+| static phase error of stage 4, 300 / 600 MHz (ps) | extracted line | at most 40 | 27.0 / 14.2 | 19.2 / 21.2 | 20.0 / 2.5 | met |
+| static phase error, 200 ps input edges, 300 MHz (ps) | extracted line | at most 40 | | 7.5 | | met once, not in CI |
+| power at 600 MHz with the logic (mW) | extracted line | at most 8 | 5.09 | | | met |
+| strobe jitter for 20 mV at 50 MHz on vdd (ps pk-pk) | extracted line | at most 10 | 10.56 | 7.30 | 9.25 | not met at typical, no attempt yet |
+| eight-phase spacing, 10 mismatch samples (ps) | extracted line | at most 15 | 4.4 to 39.2 | | | not met after three attempts, 5 of 10 over |
+| period-step settling, model against transistors, 300 / 600 MHz (%) | both | at most 20 | 292.9 / 14.2 | 49.7 / not measured | 4.8 / 17.6 | not met after three attempts |
+| added random jitter, 1 to 300 MHz (ps rms) | model, estimate | at most 4 | 4.57 | 4.21 | 5.37 | not met after three attempts |
+| lock from preset, worst (cycles) | model | at most 200 | 168 | 168 | 168 | met |
+| lock by band search, worst (cycles) | model | at most 1000 | 279 | 279 | 283 | met |
+| preset band against search (bands) | model | at most 1 | 1 | 1 | 1 | met |
 | false locks, missed out-of-range references | model | 0 | 0, 0 | 0, 0 | 0, 0 | met |
-| loop bandwidth (MHz) | model | at most 10 | 12.1 | 17.1 | 23.1 | not met after three attempts |
+| loop bandwidth (MHz) | model | at most 10 | 14.9 | 15.1 | 17.1 | not met after three attempts |
 | logic bench failures of 29 cases, unknown outputs after reset | RTL | 0 | 0, 0 | | | met |
 
 The model's bandwidth is over the limit at every corner because the detector's charge steps where
-its two inputs change order, about 2.5 times the pump current near lock at typical; the transistor
-period steps imply 3.7 to 14.6 MHz. Each of the four open rows has its three recorded attempts in
-`signoff/pending` and in `doc/design_failures.rst`.
+its two inputs change order; the transistor period steps imply 3.6 to 9.8 MHz. Each of the four
+rows open after three attempts has them in `signoff/pending` and in `doc/design_failures.rst`.
 Every open row and part is in `signoff/pending` with its reason and figures. The block figures,
-crossings and bench wall times are in `doc/datasheet.rst`.
+the layout, crossings and bench wall times are in `doc/datasheet.rst`.
 
 ## Use
 
