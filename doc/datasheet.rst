@@ -312,9 +312,13 @@ and 600 MHz). The transistor period steps imply 3.6 to 9.8 MHz. Of the random-ji
 0.31 ps. The estimate fell on the extracted line mainly because the slower line meets each rate
 in a higher band with more tail current.
 
-Both faults were caught in that run: the circuit fault (the coarse DAC's band-2 segment cut)
-gave preset_lock 5000 cycles at typical, slow and fast, and the logic fault 22 failing cases of
-the logic bench.
+In that run the logic fault gave 22 failing cases of the logic bench and the layout fault (a load
+half of the p side on vpl) failed LVS, so both were caught. The circuit fault (the coarse DAC's
+band-2 segment cut) was not: its patch still changed only the schematic, the models configuration
+simulated the unchanged extracted line, and preset_lock stayed at 168 cycles. The patch now cuts
+the segment in the layout script as well and the fault rebuilds the layout (commit fd84e85); the
+patched layout passes LVS against the patched schematic, and the fault check on it is in the
+closing record of this work.
 
 Bench wall times in the same run, one ngspice thread a run, with signoff running every bench of
 every corner at once on eight cores:

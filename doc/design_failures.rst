@@ -570,6 +570,14 @@ Charge table too coarse near the lock point
    the charge stops rising cut it at 53 ps; the pump currents are now fitted over every point
    beyond 20 ps, and trailing points are dropped only while the table still reaches 60 ps.
 
+Circuit fault planted in the schematic alone
+   With the line drawn, the models configuration simulates the extracted netlist of the layout,
+   so the circuit fault's patch, which cut the band-2 segment of the coarse DAC in
+   ``analog/delay_line.spice`` only, left the simulated line unchanged. In the sign-off run of
+   commit 22b8a0d preset_lock stayed at 168 cycles at every corner and the fault was not caught.
+   The patch now cuts the same segment in the layout script too, and the fault entry rebuilds
+   the layout before the row runs.
+
 Circuit fault stopped the model bench
    With the coarse DAC's band-2 segment cut, the fault check expects preset_lock to fail. In the
    sign-off run of commit 7fa19b0 (see above) it stayed met at typical and slow, and at fast the model bench

@@ -66,8 +66,9 @@ the extracted netlist of its layout in every bench, and the other blocks are sch
 figures run every analog block on transistors, with the RTL acting in the loop through d_cosim.
 Model figures come from the edge model fitted to block benches at the same corner and closed
 around the RTL through cocotb. The analog configuration of the line ended SIGNOFF PASS (DRC clean,
-LVS matched, its layout fault caught). The models configuration ended with every failing row in
-`signoff/pending` except in its fault check (see `doc/datasheet.rst`).
+LVS matched, its layout fault caught). The models configuration had every failing row in
+`signoff/pending`, but its circuit fault was not caught, because the patch still changed only the
+schematic of the drawn line; the patch now changes the layout too (see `doc/datasheet.rst`).
 
 | Row | Source | Limit | Typical | Slow | Fast | Status |
 |---|---|---|---|---|---|---|
