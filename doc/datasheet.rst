@@ -316,9 +316,10 @@ In that run the logic fault gave 22 failing cases of the logic bench and the lay
 half of the p side on vpl) failed LVS, so both were caught. The circuit fault (the coarse DAC's
 band-2 segment cut) was not: its patch still changed only the schematic, the models configuration
 simulated the unchanged extracted line, and preset_lock stayed at 168 cycles. The patch now cuts
-the segment in the layout script as well and the fault rebuilds the layout (commit fd84e85); the
-patched layout passes LVS against the patched schematic, and the fault check on it is in the
-closing record of this work.
+the segment in the layout script as well and the fault rebuilds the layout (commit fd84e85). In
+``signoff run signoff/levee_strobe.toml --only faults`` on a clean clone of commit b38f998 the
+planted line gave preset_lock 5000, 440 and 444 cycles at the three corners (the patched layout
+passes LVS against the patched schematic).
 
 Bench wall times in the same run, one ngspice thread a run, with signoff running every bench of
 every corner at once on eight cores:
