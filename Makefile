@@ -3,7 +3,7 @@ CONFIG := signoff/levee_strobe.toml
 FREF ?= 600
 CORNER ?= typical
 
-.PHONY: setup test loop dline blocks signoff plots table clean layout layout-plot
+.PHONY: setup test loop dline blocks signoff plots table clean layout layout-plot convergence
 
 BLOCK_BENCHES := bias_corners rx_cml cml2cmos interp_codes pfd_cp pfd_rst pfd_near cp_dc cp_preset vctl_monitor
 
@@ -22,6 +22,10 @@ dline: setup layout
 blocks: setup layout
 	for bench in $(BLOCK_BENCHES); do \
 		signoff sim $(CONFIG) $$bench --corner $(CORNER) --out build/blocks/$(CORNER)/$$bench || exit 1; done
+
+# charge of one comparison at several time steps, typical corner
+convergence: setup layout
+	signoff sim $(CONFIG) convergence --corner typical --out build/convergence
 
 signoff: setup layout
 	signoff run signoff/delay_line.toml
