@@ -15,7 +15,10 @@ STAGES = ("s1", "s2", "s3", "s4")
 FIRST_BAND = 4
 SETTLE_CYCLES = 8
 MEASURE_CYCLES = 4
-STEPS_PER_CYCLE = 200
+# converged step: trtol 1 with a maximum step of T/100, which moved the charge of one comparison
+# by under 0.12 fC and its zero by under 0.1 ps against T/500 (make convergence)
+STEPS_PER_CYCLE = 100
+TRUNCATION_TOLERANCE = 1
 LOCK_TOLERANCE_S = 0.25e-12
 FIRST_STEP_V = 0.03
 VCTL_LIMITS = (0.2, 1.0)
@@ -40,7 +43,7 @@ def line_deck(period_ns, vdd, band, vctl, data, edge_ps=stimulus.EDGE_PS):
     anchor = ".option method=trap"
     if anchor not in text:
         raise spice.SimulationError("the loop deck has no option line to place the vctl source after")
-    return text.replace(anchor, f"{anchor}\nvforce xtop.vctl 0 {vctl:.6f}", 1)
+    return text.replace(anchor, f"{anchor} trtol={TRUNCATION_TOLERANCE}\nvforce xtop.vctl 0 {vctl:.6f}", 1)
 
 
 # edges and errors
@@ -177,6 +180,7 @@ def main():
 
     vctl, error = points[-1]
     errors = phase_errors(edges, period)
+    print(f"step: trtol {TRUNCATION_TOLERANCE}, maximum step T/{STEPS_PER_CYCLE}")
     print(f"band = {band}")
     print(f"vctl_lock_v = {vctl:.5f}")
     print(f"lock_error_ps = {error * 1e12:.3f}")
