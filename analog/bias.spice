@@ -1,4 +1,4 @@
-.subckt bias vdd vss en ib_rx ib_line ib_int ib_cp vsw vmid vwin_low vwin_high
+.subckt bias vdd vss en ib_rx ib_line ib_int ib_cp ib_strobe vsw vmid vwin_low vwin_high
 
 * divider, six equal units
 xdiv1 vdd upper vss rppd w=1u l=155u ; 40 kohm unit, 5 uA through the string
@@ -39,6 +39,7 @@ xprx ib_rx pgate vdd vdd sg13_lv_pmos w=8u l=2u ng=2
 xpline ib_line pgate vdd vdd sg13_lv_pmos w=8u l=2u ng=2
 xpint ib_int pgate vdd vdd sg13_lv_pmos w=8u l=2u ng=2
 xpcp ib_cp pgate vdd vdd sg13_lv_pmos w=8u l=2u ng=2
+xpstrobe ib_strobe pgate vdd vdd sg13_lv_pmos w=8u l=2u ng=2 ; strobe converter tail at the lane
 xcgate vdd pgate cap_cmim w=14u l=14u ; 0.3 pF, holds vdd - pgate under ripple
 
 * enable

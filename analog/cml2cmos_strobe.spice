@@ -1,4 +1,4 @@
-.subckt cml2cmos_strobe vdd vss inp inn out outb
+.subckt cml2cmos_strobe vdd vss inp inn out outb ib
 * amplifier for out
 xin_a1 mirror_a inn tail vss sg13_lv_nmos w=2u l=0.13u ng=1 ; two 2 um gates a pin keep the load on the strobe wire small
 xin_a2 amp_a inp tail vss sg13_lv_nmos w=2u l=0.13u ng=1 ; same as its pair partner
@@ -11,9 +11,11 @@ xin_b2 amp_b inn tail vss sg13_lv_nmos w=2u l=0.13u ng=1 ; as xin_a2
 xload_b1 mirror_b mirror_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; as xload_a1
 xload_b2 amp_b mirror_b vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ; as xload_a2
 
-* Both amplifiers share one resistor tail. A self-biased tail on the mirror node
-* tracked vdd and doubled the supply sensitivity of the delay.
-xtail tail vss vss rppd w=0.5u l=1.5u ; sets the amplifier current, delay against power
+* shared tail
+* Both amplifiers share a tail mirrored from the bias block. An rppd tail carries (Vcm - Vgs)/R
+* with an input common mode that rides vdd, and a tail on the mirror node tracked vdd as well.
+xdiode ib ib vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ; one tail finger, fed 20 uA by the bias block
+xtail tail ib vss vss sg13_lv_nmos w=30u l=0.5u ng=15 ; 15 fingers for the rppd tail's 260 uA at typical, 0.5 um for output resistance on 0.18 V of drain at slow
 
 * output stage
 xout_n out amp_a vss vss sg13_lv_nmos w=1.5u l=0.13u ng=2 ; drives two sampler clock pins and 10 fF

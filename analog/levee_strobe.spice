@@ -4,7 +4,7 @@
 + clk_ref clk_line ph2 ph4 ph6 lead near strobe strobeb vctl_low vctl_high
 
 * bias and receiver
-xbias vdd vss en ib_rx ib_line ib_int ib_cp vsw vmid vwin_low vwin_high bias
+xbias vdd vss en ib_rx ib_line ib_int ib_cp ib_strobe vsw vmid vwin_low vwin_high bias
 xrx vdd vss clkp clkn rxp rxn ib_rx rx_cml
 xc_ref vdd vss rxp rxn clk_ref clk_refb cml2cmos
 
@@ -34,7 +34,7 @@ xd_s3b vdd vss s3n s3p cml_dummy
 * interpolator, strobe wire and converter at the lane
 xint vdd vss s1p s1n s2p s2n s3p s3n s4p s4n sela3 sela2 sela1 sela0 selb3 selb2 selb1 selb0
 + w15 w14 w13 w12 w11 w10 w9 w8 w7 w6 w5 w4 w3 w2 w1 w0 ib_int lanep lanen interp
-xc_strobe vdd vss lanep lanen strobe strobeb cml2cmos_strobe
+xc_strobe vdd vss lanep lanen strobe strobeb ib_strobe cml2cmos_strobe
 
 * wire estimates, 0.2 fF per um of route
 cw_rxp rxp vss 12f
@@ -64,4 +64,5 @@ cw_vctlhigh vctl_high vss 10f
 * strobe wire, 100 um to the lane
 cw_lanep lanep vss 20f
 cw_lanen lanen vss 20f
+cw_ibstrobe ib_strobe vss 20f
 .ends

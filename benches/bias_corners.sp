@@ -10,21 +10,24 @@ vripple vdd supply sin(0 10m 50meg 4u)
 ven en_in 0 pwl(0 0 100n {vdd} 2u {vdd} 2.05u 0 3u 0 3.05u {vdd})
 xen en en_in vdd 0 sg13g2_buf_1
 
-xdut vdd 0 en ib_rx ib_line ib_int ib_cp vsw vmid vwin_low vwin_high bias
+xdut vdd 0 en ib_rx ib_line ib_int ib_cp ib_strobe vsw vmid vwin_low vwin_high bias
 
 * consumer diodes from 0.38 to 0.6 V, behind current sensors
 vmrx ib_rx load_rx 0
 vmline ib_line load_line 0
 vmint ib_int load_int 0
 vmcp ib_cp load_cp 0
+vmstrobe ib_strobe load_strobe 0
 xdrx load_rx load_rx 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
 xdline load_line load_line 0 0 sg13_lv_nmos w=2u l=1u ng=1
 xdint load_int load_int 0 0 sg13_lv_nmos w=1.5u l=1u ng=1
 xdcp load_cp load_cp 0 0 sg13_lv_nmos w=1u l=1u ng=1
+xdstrobe load_strobe load_strobe 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
 cwrx ib_rx 0 20f ; wire estimate, 100 um route
 cwline ib_line 0 20f ; wire estimate, 100 um route
 cwint ib_int 0 20f ; wire estimate, 100 um route
 cwcp ib_cp 0 20f ; wire estimate, 100 um route
+cwstrobe ib_strobe 0 20f ; wire estimate, 100 um route
 cwsw vsw 0 20f ; wire estimate, 100 um route
 cwmid vmid 0 20f ; wire estimate, 100 um route
 
@@ -40,6 +43,7 @@ meas tran ib_line find i(vmline) at=1.9u
 meas tran ib_rx find i(vmrx) at=1.9u
 meas tran ib_int find i(vmint) at=1.9u
 meas tran ib_cp find i(vmcp) at=1.9u
+meas tran ib_strobe find i(vmstrobe) at=1.9u
 meas tran vsw_v find v(vsw) at=1.9u
 meas tran vdd_v find v(vdd) at=1.9u
 meas tran vmid_v find v(vmid) at=1.9u
@@ -48,16 +52,19 @@ let ib_line_ua = ib_line*1e6
 let ib_rx_ua = ib_rx*1e6
 let ib_int_ua = ib_int*1e6
 let ib_cp_ua = ib_cp*1e6
+let ib_strobe_ua = ib_strobe*1e6
 let high = (ib_rx_ua+ib_line_ua+abs(ib_rx_ua-ib_line_ua))/2
 let high = (high+ib_int_ua+abs(high-ib_int_ua))/2
 let high = (high+ib_cp_ua+abs(high-ib_cp_ua))/2
+let high = (high+ib_strobe_ua+abs(high-ib_strobe_ua))/2
 let low = (ib_rx_ua+ib_line_ua-abs(ib_rx_ua-ib_line_ua))/2
 let low = (low+ib_int_ua-abs(low-ib_int_ua))/2
 let low = (low+ib_cp_ua-abs(low-ib_cp_ua))/2
+let low = (low+ib_strobe_ua-abs(low-ib_strobe_ua))/2
 let copy_spread_pct = 200*(high-low)/(high+low)
 let swing_ref_v = vdd_v-vsw_v
 let power_uw = -supply*vdd_v*1e6
-print ib_line_ua ib_rx_ua ib_int_ua ib_cp_ua copy_spread_pct vsw_v swing_ref_v vmid_v power_uw
+print ib_line_ua ib_rx_ua ib_int_ua ib_cp_ua ib_strobe_ua copy_spread_pct vsw_v swing_ref_v vmid_v power_uw
 
 * start-up and enable
 let threshold = 0.9*ib_line

@@ -6,6 +6,7 @@ converters at 600 MHz: strobe at the lane, the detector pair, logic pins, dummy 
 .param tstep={tper/200}
 .param tstop={tper*6+20n}
 .include ../analog/cml2cmos_strobe.spice
+.include ../analog/bias.spice
 .include ../analog/cml2cmos.spice
 .include ../analog/cml_dummy.spice
 .include ../analog/pfd.spice
@@ -26,9 +27,15 @@ rsn sn inn 2k
 cinp inp vss 4f ; wire estimate
 cinn inn vss 4f ; wire estimate
 
+* tail current from the bias block, on the same supply
+ven en_in 0 {vdd}
+xen en en_in vdd vss sg13g2_buf_1
+xbias vdd vss en ib_rx ib_line ib_int ib_cp ib_strobe vsw vmid vwin_low vwin_high bias
+cw_ib ib_strobe vss 20f ; wire estimate, 100 um route
+
 * converter current
 vmeas vdd vddc 0
-xdut vddc vss inp inn out outb cml2cmos_strobe
+xdut vddc vss inp inn out outb ib_strobe cml2cmos_strobe
 
 * two lane samplers
 xff1 q1 out vss vdd vdd vss sg13g2_dfrbpq_1

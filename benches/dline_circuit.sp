@@ -5,7 +5,7 @@
 
 * supply and bias
 vsupply vdd 0 {vdd}
-xbias vdd 0 en ib_rx ib ib_int ib_cp vsw vmid vwin_low vwin_high bias
+xbias vdd 0 en ib_rx ib ib_int ib_cp ib_strobe vsw vmid vwin_low vwin_high bias
 cwire_ib ib 0 20f ; wire estimate, 100 um
 
 * controls through kit buffers
@@ -58,7 +58,8 @@ xd_s3a vdd 0 s3p s3n cml_dummy
 xd_s3b vdd 0 s3n s3p cml_dummy
 xint vdd 0 s1p s1n s2p s2n s3p s3n s4p s4n low low low high low low low high
 + low low low low low low low low low low low low low low low low ib_int lanep lanen interp
-xc_strobe vdd 0 lanep lanen strobe strobeb cml2cmos_strobe
+xc_strobe vdd 0 lanep lanen strobe strobeb ib_strobe cml2cmos_strobe
+cwire_ibstrobe ib_strobe 0 20f ; wire estimate, 100 um
 cwire_lanep lanep 0 20f ; wire estimate, 100 um
 cwire_lanen lanen 0 20f ; wire estimate, 100 um
 cwire_linp linp 0 10f ; wire estimate, 50 um

@@ -8,6 +8,7 @@ interpolator strobe delay against code at 600 MHz
 .param tstop={tstart+5*tper}
 .include ../analog/interp.spice
 .include ../analog/cml2cmos_strobe.spice
+.include ../analog/bias.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * code to selector and thermometer bits
@@ -96,14 +97,18 @@ vw15 w15_in 0 {count > 15.5 ? vdd : 0}
 xw15 w15 w15_in vdd vss sg13g2_buf_1
 
 * interpolator, bias current from the bias block
+ven en_in 0 {vdd}
+xen en en_in vdd vss sg13g2_buf_1
+xbias vdd vss en ib_rx ib_line ib ib_cp ib_strobe vsw vmid vwin_low vwin_high bias
+cw_ib ib vss 20f ; wire estimate, 100 um route
+cw_ibstrobe ib_strobe vss 20f ; wire estimate, 100 um route
 vinterp vdd vdd_interp 0
-ibias vdd ib 20u
 xdut vdd_interp vss s1p s1n s2p s2n s3p s3n s4p s4n sela3 sela2 sela1 sela0 selb3 selb2 selb1 selb0 w15 w14 w13 w12 w11 w10 w9 w8 w7 w6 w5 w4 w3 w2 w1 w0 ib outp outn interp
 coutp outp vss 20f ; wire estimate, 100 um strobe route
 coutn outn vss 20f ; wire estimate, 100 um strobe route
 
 * strobe converter and samplers at the lane
-xlane vdd vss outp outn strobe strobeb cml2cmos_strobe
+xlane vdd vss outp outn strobe strobeb ib_strobe cml2cmos_strobe
 xff1 q1 strobe vss vdd vdd vss sg13g2_dfrbpq_1
 xff2 q2 strobe vss vdd vdd vss sg13g2_dfrbpq_1
 cstrobe strobe vss 10f ; wire estimate

@@ -7,7 +7,7 @@ vbias vdd 0 {vdd}
 vrx vdd_rx 0 {vdd}
 ven en_in 0 {vdd}
 xen en en_in vdd 0 sg13g2_buf_1
-xbias vdd 0 en ib_rx ib_line ib_int ib_cp vsw vmid vwin_low vwin_high bias
+xbias vdd 0 en ib_rx ib_line ib_int ib_cp ib_strobe vsw vmid vwin_low vwin_high bias
 
 * forwarded clock, 60 ps 20-80 % edges, 50 ohm per side behind the pad
 vclkp srcp 0 pulse(0.75 1.05 {period/4} 100p 100p {period/2-100p} {period})
