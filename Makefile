@@ -13,8 +13,9 @@ setup:
 test: setup
 	$(PYTHON) -m pytest -q tests
 
+# the whole transistor loop from the preset codes with the RTL through d_cosim, outside CI
 loop: setup layout
-	signoff sim $(CONFIG) loop --corner $(CORNER) --at fref_mhz=$(FREF)
+	signoff sim $(CONFIG) whole_loop --corner $(CORNER) --at fref_mhz=$(FREF) --out build/loop/$(CORNER)_$(FREF)
 
 dline: setup layout
 	signoff sim $(CONFIG) dline --corner $(CORNER)
@@ -40,9 +41,9 @@ table: setup layout
 
 plots: setup layout
 	signoff sim $(CONFIG) dline --corner typical --out build/plots/dline
-	signoff sim $(CONFIG) loop --corner typical --at fref_mhz=600 --out build/plots/loop
+	signoff sim $(CONFIG) whole_loop --corner typical --at fref_mhz=600 --out build/plots/loop
 	$(PYTHON) plots/make_plots.py --points $$(ls -d build/plots/dline/spec/dline/typical*)/dline_points.txt \
-		--trace $$(ls -d build/plots/loop/spec/loop/typical*)/lock_trace.csv
+		--trace $$(ls -d build/plots/loop/spec/whole_loop/typical*)/lock_trace.csv
 
 clean:
 	rm -rf build

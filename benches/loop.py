@@ -1,5 +1,6 @@
-"""Closed loop on transistors with the logic acting in it: ring count, preset band, lock, period step."""
+"""Closed-loop bench of the whole IP on the corner's netlist."""
 
+import dataclasses
 import os
 import re
 import subprocess
@@ -16,7 +17,7 @@ from model import measure, preset  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 RING_BAND = 4
-RING_CYCLES = 36
+RING_CYCLES = 14
 RING_SETTLE_NS = 16.0
 RING_PERIOD_NS = 3.6
 RING_STEP_NS = 0.04
@@ -30,6 +31,18 @@ STEP_MARGIN = 0.1
 SETTLED_CYCLES = 48
 HOLD_CYCLES = 64
 PRESET_HOLD_CYCLES = 8
+# converged step of the phase runs: trtol 1 with a maximum step of T/100, which moved the charge of
+# one comparison by at most 0.11 fC and its zero by at most 0.05 ps against T/500 (make convergence)
+PHASE_STEPS = 100
+TRUNCATION_TOLERANCE = 1
+NEAR_OFFSET_S = 30e-12
+NEAR_ACCEPT_S = 20e-12
+RELEASE_CYCLES = 3.3
+NEAR_CYCLES = 11
+STEP_LEAD_CYCLES = 8
+STEP_RUN_CYCLES = 76
+STEP_FINAL_CYCLES = 16
+SAMPLED = ("clk_line", "ph2", "ph6", "near")
 NUMBER = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
 
 
@@ -178,7 +191,9 @@ def compile_logic(folder, band):
 
 
 def dll_run(period_ns, vdd, band, step_period_ns, edge_ps=stimulus.EDGE_PS):
-    """The loop from reset with the logic in fixed-band mode, and the bench's period step while locked."""
+    """The loop from reset with the logic in fixed-band mode, and the bench's period step while locked,
+    at the converged step of the phase runs. Returns the log, whether the logic watches the vctl
+    monitor, and the window of the locked cycles for the power figure in ns."""
     program = compile_logic(spice.work_folder(), band)
     # the logic's fast bias wait and the last core cycles of it on the line's reference
     release_ns = 10.0 + 51.2 + (18 + 4 + PRESET_HOLD_CYCLES) * period_ns
@@ -186,13 +201,17 @@ def dll_run(period_ns, vdd, band, step_period_ns, edge_ps=stimulus.EDGE_PS):
     stop_ns = change_ns + (STEP_CYCLES + 8) * step_period_ns
     window_ns = (release_ns + (STEP_CYCLE - HOLD_CYCLES) * period_ns, release_ns + (STEP_CYCLE - 2) * period_ns)
     step_cycle = int(np.ceil((change_ns - 0.2 * period_ns) / period_ns))
-    body, watched = stimulus.logic_deck(period_ns, vdd, program, stop_ns, step_ns=min(period_ns, step_period_ns) / 50,
-                                        data="loop.dat", power_window=window_ns,
-                                        clock_step=(step_period_ns, step_cycle, stop_ns), edge_ps=edge_ps)
+    # power comes from the traced supply current, because a .meas beside the control section's run
+    # made ngspice in batch mode run the transient twice
+    body, watched = stimulus.logic_deck(period_ns, vdd, program, stop_ns,
+                                        step_ns=min(period_ns, step_period_ns) / PHASE_STEPS, data="loop.dat",
+                                        clock_step=(step_period_ns, step_cycle, stop_ns), edge_ps=edge_ps,
+                                        truncation_tolerance=TRUNCATION_TOLERANCE, usage=True)
     log = spice.run("loop", "closed loop with the logic from the preset band", body)
     if "d_cosim" in log.lower() and re.search(r"cannot|failed|unable", log, re.I) and "loop_logic" in log:
         raise spice.SimulationError("tool: d_cosim did not load the logic")
-    return log, watched
+    report_usage("loop", log)
+    return log, watched, window_ns
 
 
 # the run's events
@@ -329,7 +348,8 @@ def side_steps(edge, parameters, folder, fref_hz, band, step_period, found, lock
             found["model_error"] = f"{type(error).__name__}: {error}"
 
 
-def main():
+def whole_main():
+    """The loop from reset with the logic through d_cosim, for make loop."""
     fref_mhz = float(os.environ.get("SIGNOFF_FREF_MHZ", "0"))
     vdd = float(os.environ.get("SIGNOFF_VDD", "0"))
     if not (fref_mhz > 0 and vdd > 0):
@@ -378,7 +398,7 @@ def main():
     side = side_runs(folder, fref_mhz * 1e6, band, step_period, found, logic_vdd=vdd if typical_600 else None,
                      lock_at=lock_at)
 
-    log, watched = dll_run(period_ns, vdd, band, step_period * 1e9, edge_ps)
+    log, watched, window_ns = dll_run(period_ns, vdd, band, step_period * 1e9, edge_ps)
     trace = stimulus.read_data(folder / "loop.dat")
     logic = stimulus.read_logic(folder / "logic.dat")
     if not watched:
@@ -427,7 +447,8 @@ def main():
     expected = stimulus.interpolator_lines(0)
     if any(level != bool(expected[name]) for name, level in zip(stimulus.LOGIC_OUTPUTS[7:31], codes)):
         failures.append("the logic's interpolator lines are not those of code 0")
-    power = -spice.values(log)["ip_current"] * vdd * 1e3
+    held = (time >= window_ns[0] * 1e-9) & (time <= window_ns[1] * 1e-9)
+    power = -np.trapezoid(trace["supply"][held], time[held]) / np.ptp(time[held]) * vdd * 1e3
     spacing = phase_spacing(trace, step - HOLD_CYCLES * period, step - 2 * period, period)
 
     for thread in side:
@@ -463,7 +484,7 @@ def main():
     stimulus.write_trace(folder / "lock_trace.csv", edges, time, vctl, release)
 
 
-def step_settling_cycles(time, line, last, vctl, step, step_period, vdd):
+def step_settling_cycles(time, line, last, vctl, step, step_period, vdd, final_count=SETTLED_CYCLES):
     """Cycles from the period step until the falling-edge error stays within 10 % of the step.
 
     The errors are taken against the new half period, from the first line input edge at the new
@@ -472,7 +493,7 @@ def step_settling_cycles(time, line, last, vctl, step, step_period, vdd):
     reference, errors = stage_edges(time, line, last, step_period)["falling"]
     after = (reference - step_period / 2 >= step) & np.isfinite(errors)
     return measure.settling_time(reference[after], errors[after], step, per_cycle(time, vctl, reference[after]),
-                                 vdd, final_count=SETTLED_CYCLES) / step_period
+                                 vdd, final_count=final_count) / step_period
 
 
 def phase_spacing(trace, start, stop, period):
@@ -505,9 +526,424 @@ def logic_power_main():
     print(f"logic_power_mw = {logic_power(spice.work_folder(), 1e3 / fref_mhz, vdd) * 1e3:.4f}")
 
 
-if __name__ == "__main__":
+# runs on transistors near lock
+
+def announce(name, stop_ns, step_ns):
+    print(f"{name}: {stop_ns:.2f} ns at a maximum step of {step_ns * 1e3:.3f} ps, "
+          f"at least {stop_ns / step_ns:.0f} time points")
+
+
+USAGE = {"points": "Transient timepoints", "rejected": "Rejected timepoints",
+         "analysis_s": "Transient analysis time", "load_s": "Transient load time"}
+
+
+def usage(log):
+    """Time points and seconds of one transient from the log of rusage all."""
+    found = {}
+    for key, label in USAGE.items():
+        match = re.search(rf"^{label} = {NUMBER}\s*$", log, re.M)
+        if match is None:
+            raise spice.SimulationError(f"the log has no line '{label}'")
+        found[key] = float(match.group(1))
+    return found
+
+
+def report_usage(name, log):
+    spent = usage(log)
+    print(f"{name}: {spent['points']:.0f} time points, {spent['rejected']:.0f} rejected, "
+          f"{spent['analysis_s']:.1f} s of analysis, {spent['load_s']:.1f} s of device load")
+    return spent
+
+
+def read_columns(path, names):
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path} was not written")
+    table = np.loadtxt(path)
+    if table.ndim != 2 or table.shape[1] != 2 * len(names) or len(table) < 100:
+        raise ValueError(f"{path} has {table.shape} values, not {len(names)} time-value pairs")
+    return {"time": table[:, 0]} | {name: table[:, 2 * index + 1] for index, name in enumerate(names)}
+
+
+def nearest_errors(moments, reference, errors, period):
+    """The error of the reference edge nearest each moment, which must lie within a quarter period."""
+    index = np.clip(np.searchsorted(reference, moments), 1, len(reference) - 1)
+    index = np.where(np.abs(reference[index - 1] - moments) < np.abs(reference[index] - moments), index - 1, index)
+    picked = errors[index]
+    if np.any(np.abs(reference[index] - moments) > period / 4) or not np.all(np.isfinite(picked)):
+        raise measure.MeasurementError("a comparison has no stage-4 edge of its own")
+    return picked
+
+
+@dataclasses.dataclass
+class NearLock:
+    name: str
+    vctl_start: float
+    charges: np.ndarray
+    errors: dict
+    vctl: np.ndarray
+    near: np.ndarray
+    pattern_misses: int
+    pattern_edges: int
+    power_w: float
+
+
+def near_lock_run(name, period_ns, vdd, band, vctl_start, edge_ps=stimulus.EDGE_PS, steps=PHASE_STEPS):
+    """Every block on transistors, vctl started by .ic with preset low, the detector's rst released
+    after a few cycles through its own retiming."""
+    release_ns = RELEASE_CYCLES * period_ns
+    stop_ns = release_ns + (NEAR_CYCLES + 2) * period_ns
+    step_ns = period_ns / steps
+    controls = stimulus.Controls(vdd, ring=[(0, 0)], preset=[(0, 0)], rst=[(0, 1), (release_ns, 0)], band=[(0, band)])
+    # power is taken from the traced supply current and not from a .meas, because ngspice in
+    # batch mode ran a deck with both a .meas and a .control run twice
+    body = stimulus.loop_deck(period_ns, vdd, controls, stop_ns, step_ns, f"{name}.dat",
+                              extra_data=(f"{name}_pins.dat", [f"v({pin})" for pin in SAMPLED]),
+                              edge_ps=edge_ps, initial_vctl=vctl_start, usage=True,
+                              truncation_tolerance=TRUNCATION_TOLERANCE)
+    announce(name, stop_ns, step_ns)
+    log = spice.run(name, f"loop near lock from vctl {vctl_start:.4f} V", body)
+    report_usage(name, log)
+    return read_near_lock(name, Path(spice.work_folder()), period_ns, vdd, vctl_start)
+
+
+def read_near_lock(name, folder, period_ns, vdd, vctl_start):
+    period = period_ns * 1e-9
+    release_ns = RELEASE_CYCLES * period_ns
+    trace = stimulus.read_data(folder / f"{name}.dat")
+    pins = read_columns(folder / f"{name}_pins.dat", SAMPLED)
+    time, vctl = trace["time"], trace["vctl"]
+    window = time >= release_ns * 1e-9 + period
+    power = -np.trapezoid(trace["supply"][window], time[window]) / np.ptp(time[window]) * vdd
+
+    # comparisons between falling edges of the line input, where the pump is idle
+    falling = measure.crossing_times(time, trace["line"], np.zeros_like(time), "falling")
+    boundaries = falling[falling > release_ns * 1e-9]
+    if boundaries.size < NEAR_CYCLES + 1:
+        raise measure.MeasurementError(f"{name}: {boundaries.size - 1} comparisons after the release, "
+                                       f"{NEAR_CYCLES} are needed")
+    charges = measure.cycle_charges(time, vctl, boundaries, LOOP_CAPACITANCE_F)
+    edges = stage_edges(time, trace["line"], trace["s4"], period)
+    rising = nearest_errors(boundaries, *edges["rising"], period)
+    errors = {"rising": (rising[1:] + rising[:-1]) / 2,
+              "falling": nearest_errors(boundaries[:-1] + period / 2, *edges["falling"], period)}
+    levels = np.interp(boundaries, time, vctl)
+    measure.check_vctl_window(levels, vdd)
+    near = np.interp(boundaries[1:], pins["time"], pins["near"]) > vdd / 2
+
+    # half-period pattern at every rising edge of clk_line after the first cycle
+    clock = measure.crossing_times(pins["time"], pins["clk_line"], np.full_like(pins["time"], vdd / 2), "rising")
+    clock = clock[clock > 1.5 * period]
+    low = np.interp(clock, pins["time"], pins["ph2"]) < vdd / 2
+    high = np.interp(clock, pins["time"], pins["ph6"]) > vdd / 2
+    return NearLock(name, vctl_start, charges, errors, (levels[1:] + levels[:-1]) / 2, near,
+                    int(np.count_nonzero(~(low & high))), int(clock.size), power)
+
+
+def near_lock_runs(period_ns, vdd, band, delays, vctls, edge_ps=stimulus.EDGE_PS):
+    """The late run starts with the line's delay NEAR_OFFSET_S above half a period, the early run below."""
+    half = period_ns * 1e-9 / 2
+    runs = []
+    for name, offset in (("near_late", NEAR_OFFSET_S), ("near_early", -NEAR_OFFSET_S)):
+        start = lock_vctl(delays, band, vctls, half + offset)
+        if start is None:
+            raise measure.MeasurementError(f"band {band} gives no {offset * 1e12:+.0f} ps of error inside the window")
+        runs.append(near_lock_run(name, period_ns, vdd, band, start, edge_ps))
+    return runs
+
+
+def zero_charge(runs):
+    """Zero-charge fits over both runs against each edge's stage-4 error and against vctl."""
+    charges = np.concatenate([run.charges for run in runs])
+    fits = {edge: measure.zero_charge_fit(np.concatenate([run.errors[edge] for run in runs]), charges)
+            for edge in ("rising", "falling")}
+    fits["vctl"] = measure.zero_charge_fit(np.concatenate([run.vctl for run in runs]), charges)
+    return fits
+
+
+def near_lock_misses(runs, fits):
+    """What the runs fail to show: the half-period pattern, near within its window of the lock
+    point, a correction of the right sign in each run."""
+    misses = []
+    if not fits["falling"].slope > 0:
+        misses.append(f"the pump charge falls with the error ({fits['falling'].slope * 1e6:.1f} uA), "
+                      "a correction of the wrong sign")
+    target = fits["falling"].point
+    for run in runs:
+        if run.pattern_misses:
+            misses.append(f"{run.name}: ph2 low and ph6 high missed at {run.pattern_misses} of "
+                          f"{run.pattern_edges} rising edges of clk_line")
+        # near is read at the end of each comparison and may still hold the one before it
+        errors = run.errors["falling"]
+        inside = (np.abs(errors[1:] - target) <= NEAR_ACCEPT_S) & (np.abs(errors[:-1] - target) <= NEAR_ACCEPT_S)
+        low = np.count_nonzero(inside & ~run.near[1:])
+        if low:
+            misses.append(f"{run.name}: near low at {low} comparisons within {NEAR_ACCEPT_S * 1e12:.0f} ps "
+                          "of the zero-charge error")
+        if not abs(errors[-1] - target) < abs(errors[0] - target):
+            misses.append(f"{run.name}: the error went from {errors[0] * 1e12:+.1f} to {errors[-1] * 1e12:+.1f} ps, "
+                          f"not toward {target * 1e12:+.1f} ps")
+    return misses
+
+
+def print_runs(runs):
+    for run in runs:
+        print(f"{run.name}: vctl from {run.vctl_start:.4f} V, {run.charges.size} comparisons after the release")
+        print("  falling error ps: " + " ".join(f"{value * 1e12:+.1f}" for value in run.errors["falling"]))
+        print("  rising error ps:  " + " ".join(f"{value * 1e12:+.1f}" for value in run.errors["rising"]))
+        print("  charge fC:        " + " ".join(f"{value * 1e15:+.2f}" for value in run.charges))
+        print("  near:             " + "".join("1" if level else "0" for level in run.near))
+
+
+def print_fits(fits):
+    for edge in ("rising", "falling"):
+        fit = fits[edge]
+        print(f"zero charge at a {edge} stage-4 error of {fit.point * 1e12:+.2f} ps, detector gain "
+              f"{fit.slope * 1e6:.1f} uA, residual {fit.residual * 1e15:.3f} fC rms over {fit.count} comparisons")
+    print(f"zero charge at vctl {fits['vctl'].point:.4f} V, residual {fits['vctl'].residual * 1e15:.3f} fC rms")
+
+
+# period step started in lock
+
+@dataclasses.dataclass
+class StepResult:
+    settling_cycles: float
+    error_overshoot: float
+    vctl_overshoot: float
+    vctl_before: float
+    vctl_after: float
+
+
+def step_run(period_ns, vdd, band, vctl_start, step_period_ns, edge_ps=stimulus.EDGE_PS, steps=PHASE_STEPS):
+    """The bench's period step with every block on transistors, started at the zero-charge vctl."""
+    period, step_period = period_ns * 1e-9, step_period_ns * 1e-9
+    release_ns = RELEASE_CYCLES * period_ns
+    stop_ns = (0.2 + STEP_LEAD_CYCLES) * period_ns + STEP_RUN_CYCLES * step_period_ns
+    step_ns = min(period_ns, step_period_ns) / steps
+    controls = stimulus.Controls(vdd, ring=[(0, 0)], preset=[(0, 0)], rst=[(0, 1), (release_ns, 0)], band=[(0, band)])
+    body = stimulus.loop_deck(period_ns, vdd, controls, stop_ns, step_ns, "step.dat",
+                              clock_step=(step_period_ns, STEP_LEAD_CYCLES, stop_ns), edge_ps=edge_ps,
+                              initial_vctl=vctl_start, usage=True, truncation_tolerance=TRUNCATION_TOLERANCE)
+    announce("step", stop_ns, step_ns)
+    log = spice.run("step", f"period step from {period_ns:.4f} to {step_period_ns:.4f} ns, started in lock", body)
+    report_usage("step", log)
+
+    folder = Path(spice.work_folder())
+    trace = stimulus.read_data(folder / "step.dat")
+    time, line, last, vctl = trace["time"], trace["line"], trace["s4"], trace["vctl"]
+    edges = stage_edges(time, line, last, period)
+    stimulus.write_trace(folder / "lock_trace.csv", edges, time, vctl, release_ns * 1e-9)
+    step = period_step_time(edges["rising"][0] - period / 2, period, step_period, least_cycles=STEP_FINAL_CYCLES)
+    settle = step_settling_cycles(time, line, last, vctl, step, step_period, vdd, final_count=STEP_FINAL_CYCLES)
+    reference, errors = stage_edges(time, line, last, step_period)["falling"]
+    after = (reference - step_period / 2 >= step) & np.isfinite(errors)
+    levels = np.concatenate([[np.interp(step, time, vctl)], np.interp(reference[after], time, vctl)])
+    return StepResult(settle, measure.overshoot(errors[after], STEP_FINAL_CYCLES),
+                      measure.overshoot(levels, STEP_FINAL_CYCLES), levels[0], levels[-STEP_FINAL_CYCLES:].mean())
+
+
+# settling run
+
+def settling_figures(period_ns, vdd, band, delays, vctls, edge_ps):
+    """lock_cycles of the settling run with its behavioural line, None when it is not available."""
     try:
-        logic_power_main() if sys.argv[1:] == ["--logic-power"] else main()
+        from benches.settling import settling_run
+    except ImportError as error:
+        print(f"settling run not available ({error}), so lock_cycles is not measured")
+        return None
+    result = settling_run(period_ns, vdd, band, {vctl: delays[(band, vctl)] for vctl in vctls}, edge_ps, PHASE_STEPS,
+                          TRUNCATION_TOLERANCE)
+    for line in result.report:
+        print(line)
+    return result.lock_cycles
+
+
+# bench
+
+@dataclasses.dataclass
+class Setting:
+    fref_mhz: float
+    vdd: float
+    edge_ps: float
+    band: int
+    ratio: float
+    vctls: list
+    delays: dict
+    pump: dict
+    lock_at: float
+
+
+def prepare():
+    """Ring count, preset band and the band's delay gain at the environment's corner and rate."""
+    fref_mhz = float(os.environ.get("SIGNOFF_FREF_MHZ", "0"))
+    vdd = float(os.environ.get("SIGNOFF_VDD", "0"))
+    if not (fref_mhz > 0 and vdd > 0):
+        raise SystemExit("SIGNOFF_FREF_MHZ and SIGNOFF_VDD must be set")
+    edge_ps = stimulus.input_edge_ps()
+    period_ns = 1e3 / fref_mhz
+    print(f"input edge {edge_ps:g} ps from 20 to 80 %, a linear ramp of {stimulus.ramp_ns(edge_ps) * 1e3:.1f} ps")
+    table = preset.read_table((spice.ROOT / "rtl" / "preset_table.svh").read_text())
+
+    ring_hz = ring_run(period_ns, vdd, edge_ps)
+    ratio = ring_hz / (fref_mhz * 1e6)
+    band, beyond = preset.band_for_ratio(ratio, table)
+    print(f"ring at band {RING_BAND}: {ring_hz / 1e6:.2f} MHz at a {RING_STEP_NS * 1e3:.0f} ps step, "
+          f"ratio {ratio:.4f} to the reference")
+    print(f"preset picks band {band}" + (" (ratio beyond the table)" if beyond else "")
+          + f" from thresholds {', '.join(f'{value:.4f}' for value in table.thresholds)}")
+
+    vctls = window_points(vdd)
+    delays, pump = line_gain(period_ns, vdd, [(band, vctl) for vctl in vctls])
+    lock_at = lock_vctl(delays, band, vctls, period_ns * 1e-9 / 2)
+    if lock_at is None:
+        raise measure.MeasurementError(f"band {band} does not reach {fref_mhz:g} MHz inside the window")
+    print(f"band {band} locks at vctl {lock_at:.4f} V by the gain deck, delays "
+          + ", ".join(f"{delays[(band, vctl)] * 1e12:.1f} ps at {vctl:.3f} V" for vctl in vctls))
+    return Setting(fref_mhz, vdd, edge_ps, band, ratio, vctls, delays, pump, lock_at)
+
+
+def phase_step_text(period_ns, steps=PHASE_STEPS):
+    return f"trtol {TRUNCATION_TOLERANCE:g} with a maximum step of T/{steps} ({period_ns / steps * 1e3:.2f} ps)"
+
+
+def main():
+    setting = prepare()
+    fref_mhz, vdd, band = setting.fref_mhz, setting.vdd, setting.band
+    period_ns = 1e3 / fref_mhz
+    period = period_ns * 1e-9
+    folder = Path(spice.work_folder())
+    failures, figures, sources = [], {}, {}
+    simulation_failed = False
+
+    try:
+        step_period, _ = period_step(setting.delays, band, setting.vctls, period, vdd)
+    except measure.MeasurementError as error:
+        # the step is still made toward vmid, and its settling is refused if vctl leaves the window
+        step_period = period * toward_vmid(setting.lock_at, vdd)
+        print(f"{error}, so the step is made toward vmid")
+    middle, sensitivity, linear = linear_bandwidths(setting.delays, setting.pump, band, setting.vctls,
+                                                    LOOP_CAPACITANCE_F)
+    print("linear bandwidth I_cp K_DL f / (2 pi C) across the window, C = 1.2 pF: "
+          + ", ".join(f"{value / 1e6:.2f} MHz at {point:.3f} V" for point, value in zip(middle, linear)))
+
+    # the logic's power runs beside the transistor decks, so the bench keeps to two ngspice processes
+    found = {}
+    typical_600 = os.environ.get("SIGNOFF_CORNER") == "typical" and abs(fref_mhz - 600) < 1
+    side = []
+    if typical_600:
+        side.append(threading.Thread(target=logic_step, args=(folder, fref_mhz * 1e6, vdd, found)))
+        side[0].start()
+
+    try:
+        cycles = settling_figures(period_ns, vdd, band, setting.delays, setting.vctls, setting.edge_ps)
+        if cycles is not None:
+            figures["lock_cycles"] = f"{cycles}"
+            sources["lock_cycles"] = f"settling run, behavioural line and every other block on transistors, " \
+                                     f"{phase_step_text(period_ns)}"
+    except (OSError, ValueError, spice.SimulationError) as error:
+        simulation_failed |= not isinstance(error, measure.MeasurementError)
+        failures.append(f"settling run: {error}")
+
+    # two runs near lock and the zero-charge fit
+    fits = None
+    try:
+        runs = near_lock_runs(period_ns, vdd, band, setting.delays, setting.vctls, setting.edge_ps)
+        print_runs(runs)
+        fits = zero_charge(runs)
+        print_fits(fits)
+        misses = near_lock_misses(runs, fits)
+        failures += [f"near-lock runs: {miss}" for miss in misses]
+        if not misses:
+            static = max(abs(fits[edge].point) for edge in ("rising", "falling"))
+            figures["static_phase_error_ps"] = f"{static * 1e12:.3f}"
+            figures["detector_gain_ua"] = f"{fits['falling'].slope * 1e6:.2f}"
+            figures["zero_charge_residual_fc"] = f"{max(fits[edge].residual for edge in ('rising', 'falling')) * 1e15:.4f}"
+            sources["static_phase_error_ps"] = (f"two near-lock runs on transistors with the extracted line, "
+                                                f"{fits['falling'].count} comparisons, {phase_step_text(period_ns)}")
+        power = np.mean([run.power_w for run in runs]) * 1e3
+        figures["analog_power_mw"] = f"{power:.4f}"
+    except (OSError, ValueError, spice.SimulationError) as error:
+        simulation_failed |= not isinstance(error, measure.MeasurementError)
+        failures.append(f"near-lock runs: {error}")
+
+    # period step from the zero-charge vctl
+    settle = None
+    if fits is None:
+        failures.append("period step: not run, because the near-lock runs gave no zero-charge vctl")
+    else:
+        try:
+            result = step_run(period_ns, vdd, band, fits["vctl"].point, step_period * 1e9, setting.edge_ps)
+            settle = result.settling_cycles
+            print(f"period step from {period_ns:.4f} to {step_period * 1e9:.4f} ns at "
+                  f"{phase_step_text(min(period_ns, step_period * 1e9))}: settled to 10 % in {settle:.2f} cycles, "
+                  f"error overshoot {100 * result.error_overshoot:.1f} %, vctl {result.vctl_before:.4f} to "
+                  f"{result.vctl_after:.4f} V with {100 * result.vctl_overshoot:.1f} % overshoot")
+            figures["step_settling_cycles"] = f"{settle:.2f}"
+            figures["step_error_overshoot_pct"] = f"{100 * result.error_overshoot:.2f}"
+            figures["step_vctl_overshoot_pct"] = f"{100 * result.vctl_overshoot:.2f}"
+        except (OSError, ValueError, spice.SimulationError) as error:
+            simulation_failed |= not isinstance(error, measure.MeasurementError)
+            failures.append(f"period step: {error}")
+
+    for thread in side:
+        thread.join()
+    # The model's block benches would take about 22 CPU-minutes here, and its charge table is still
+    # taken at 50 steps a cycle, so the model's side of the period step is left out of this bench.
+    failures.append("model comparison: settling_error_pct not measured, because the model's block benches "
+                    "are not run in the loop bench until its charge table is taken at a converged step")
+    if typical_600:
+        if "logic_w" in found and "analog_power_mw" in figures:
+            figures["logic_power_mw"] = f"{found['logic_w'] * 1e3:.4f}"
+            figures["power_mw"] = f"{float(figures['analog_power_mw']) + found['logic_w'] * 1e3:.4f}"
+            sources["power_mw"] = (f"near-lock runs after the release at {phase_step_text(period_ns)}, "
+                                   f"with the synthesised logic on kit cells at T/{LOGIC_POWER_STEPS}")
+        else:
+            failures.append("power_mw not measured: " + found.get("logic_error", "no analog power"))
+
+    for line in failures:
+        print(f"loop bench: {line}")
+    for name, text in sources.items():
+        print(f"{name} from the {text}")
+    print(f"input_edge_ps = {setting.edge_ps:g}")
+    print(f"ring_ratio = {setting.ratio:.6f}")
+    print(f"preset_band = {band}")
+    print(f"step_period_ns = {step_period * 1e9:.5f}")
+    print(f"linear_bandwidth_low_mhz = {linear.min() / 1e6:.3f}")
+    print(f"linear_bandwidth_high_mhz = {linear.max() / 1e6:.3f}")
+    for name, text in figures.items():
+        print(f"{name} = {text}")
+    return 1 if simulation_failed else 0
+
+
+def static_main():
+    """Ring, gain deck and the two near-lock runs, for the static phase error alone."""
+    setting = prepare()
+    period_ns = 1e3 / setting.fref_mhz
+    runs = near_lock_runs(period_ns, setting.vdd, setting.band, setting.delays, setting.vctls, setting.edge_ps)
+    print_runs(runs)
+    fits = zero_charge(runs)
+    print_fits(fits)
+    misses = near_lock_misses(runs, fits)
+    for miss in misses:
+        print(f"loop bench: near-lock runs: {miss}")
+    if misses:
+        return 0
+    static = max(abs(fits[edge].point) for edge in ("rising", "falling"))
+    print(f"static_phase_error_ps from the two near-lock runs on transistors with the extracted line, "
+          f"{fits['falling'].count} comparisons, {phase_step_text(period_ns)}")
+    print(f"input_edge_ps = {setting.edge_ps:g}")
+    print(f"static_phase_error_ps = {static * 1e12:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    entries = {"--logic-power": logic_power_main, "--whole": whole_main, "--static": static_main}
+    try:
+        entry = entries[sys.argv[1]] if sys.argv[1:] else main
+    except KeyError:
+        raise SystemExit(f"unknown option {sys.argv[1]}, expected one of {', '.join(entries)}") from None
+    try:
+        sys.exit(entry() or 0)
     except (OSError, ValueError, spice.SimulationError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

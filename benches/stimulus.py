@@ -211,12 +211,13 @@ def logic_lines(vdd, program, watch_monitor):
 
 
 def logic_deck(period_ns, vdd, program, stop_ns, step_ns, data, power_window=None, clock_step=None,
-               edge_ps=EDGE_PS):
+               edge_ps=EDGE_PS, truncation_tolerance=None, usage=False):
     """The loop deck with the logic acting in it; the code stays 0. clock_step as for clock_lines."""
     controls = Controls(vdd, ring=[(0, 0)], preset=[(0, 1)], rst=[(0, 1)], band=[(0, 4)])
     watch = monitored(controls)
     body = loop_deck(period_ns, vdd, controls, stop_ns, step_ns, data, power_window,
                      control_lines=logic_lines(vdd, program, watch), clock_step=clock_step, edge_ps=edge_ps,
+                     truncation_tolerance=truncation_tolerance, usage=usage,
                      extra_data=("logic.dat", [f"v({name})" for name in LOGIC_TRACED]
                                  + [f"v(d_{name})" for name in LOGIC_OUTPUTS[7:31]]))
     return body, watch
@@ -237,13 +238,17 @@ def read_logic(path):
 
 
 def loop_deck(period_ns, vdd, controls, stop_ns, step_ns, data, power_window=None, control_lines=None,
-              extra_data=None, clock_step=None, edge_ps=EDGE_PS):
+              extra_data=None, clock_step=None, edge_ps=EDGE_PS, initial_vctl=None, usage=False,
+              truncation_tolerance=None):
+    option = ".option method=trap" + ("" if truncation_tolerance is None else f" trtol={truncation_tolerance:g}")
     lines = [f".include {ROOT}/analog/levee_strobe.spice",
-             ".option method=trap",
+             option,
              "vip vip 0 {vdd}",
              "vbench vbench 0 {vdd}"]
     lines += clock_lines(period_ns, clock_step, edge_ps) + (control_lines or controls_text(controls))
     lines += top_instance(controls) + load_lines()
+    if initial_vctl is not None:
+        lines.append(f".ic v(xtop.vctl)={initial_vctl:.5f}")
     if power_window:
         start, stop = power_window
         lines.append(f".meas tran ip_current avg i(vip) from={start:.6g}n to={stop:.6g}n")
@@ -252,13 +257,15 @@ def loop_deck(period_ns, vdd, controls, stop_ns, step_ns, data, power_window=Non
     # ngspice cuts trtol from 7 to 1 for the whole circuit once an XSPICE device is present, which
     # made the loop run 1.6 times longer; the analog blocks keep the control of the other benches
     if control_lines:
-        lines.append("set xtrtol=7")
+        lines.append(f"set xtrtol={7 if truncation_tolerance is None else truncation_tolerance:g}")
     lines += ["run",
               f"wrdata {data} " + " ".join(f"v(xtop.{node}p)-v(xtop.{node}n)" for node in TRACED_PAIRS)
               + " v(xtop.vctl) i(vip)",
               "wrdata probes.dat " + " ".join(f"v(xtop.{node})" for node in PROBES)]
     if extra_data:
         lines.append(f"wrdata {extra_data[0]} " + " ".join(extra_data[1]))
+    if usage:
+        lines.append("rusage all")
     lines.append(".endc")
     return "\n".join(lines)
 

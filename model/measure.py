@@ -193,6 +193,73 @@ def bandwidth_hz(settling_cycles, reference_hz, band=SETTLING_BAND):
     return share * reference_hz / (2 * np.pi)
 
 
+# charge per comparison
+
+def cycle_charges(time, vctl_v, boundaries, capacitance_f):
+    """Charge onto the loop capacitor between consecutive boundaries, from vctl read there."""
+    time = _increasing("time", time, minimum_count=2)
+    vctl = _samples("vctl", vctl_v)
+    if vctl.size != time.size:
+        raise MeasurementError("time and vctl must have the same length")
+    moments = _increasing("boundaries", boundaries, minimum_count=2)
+    if moments[0] < time[0] or moments[-1] > time[-1]:
+        raise MeasurementError("a boundary lies outside the run")
+    if not (np.isfinite(capacitance_f) and capacitance_f > 0):
+        raise MeasurementError(f"capacitance must be positive, got {capacitance_f}")
+    return capacitance_f * np.diff(np.interp(moments, time, vctl))
+
+
+@dataclass(frozen=True)
+class ZeroCharge:
+    point: float
+    slope: float
+    residual: float
+    count: int
+
+
+def zero_charge_fit(values, charges):
+    """Straight line of the net charge per comparison against values (a phase error or vctl), and
+    the value at which it crosses zero.
+
+    The points must hold charges of both signs and the zero must lie inside their span, so the
+    figure is always interpolated. residual is the rms charge left by the line.
+    """
+    values = _samples("values", values)
+    charges = _samples("charges", charges)
+    if values.size != charges.size:
+        raise MeasurementError(f"{values.size} values against {charges.size} charges")
+    if values.size < 3:
+        raise MeasurementError(f"needs three points or more, got {values.size}")
+    if not np.ptp(values) > 0:
+        raise MeasurementError("every point has the same value")
+    if not charges.max() > 0 > charges.min():
+        raise MeasurementError(f"the charges run from {charges.min():.3g} to {charges.max():.3g} C "
+                               "and do not bracket zero")
+    slope, offset = np.polyfit(values, charges, 1)
+    if slope == 0:
+        raise MeasurementError("the charge does not change with the value")
+    point = -offset / slope
+    if not values.min() <= point <= values.max():
+        raise MeasurementError(f"the zero at {point:.4g} lies outside the points, "
+                               f"{values.min():.4g} to {values.max():.4g}")
+    residual = float(np.sqrt(np.mean((charges - (offset + slope * values)) ** 2)))
+    return ZeroCharge(point=float(point), slope=float(slope), residual=residual, count=int(values.size))
+
+
+def overshoot(values, final_count):
+    """Excursion past the final mean, opposite to the largest deviation and after it, as a share
+    of that deviation. A first-order response gives zero."""
+    values = _samples("values", values)
+    if values.size <= final_count or final_count < 1:
+        raise MeasurementError(f"needs more than {final_count} values, got {values.size}")
+    deviation = values - values[-final_count:].mean()
+    peak = int(np.argmax(np.abs(deviation)))
+    if deviation[peak] == 0:
+        raise MeasurementError("no step in the values")
+    beyond = -np.sign(deviation[peak]) * deviation[peak:]
+    return max(float(beyond.max()), 0.0) / abs(deviation[peak])
+
+
 # lock range
 
 # a point this close to a window end counts as lying on it

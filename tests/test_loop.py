@@ -146,3 +146,91 @@ def test_logic_sees_the_window_inside_when_the_monitor_is_missing():
     watched = next(line for line in stimulus.logic_lines(1.2, "loop_logic", watch_monitor=True)
                    if line.startswith("a_in "))
     assert watched.split("]")[0].split()[-2:] == ["vctl_low", "vctl_high"]
+
+
+# near-lock runs
+
+def test_usage_reads_rusage_lines():
+    from benches.loop import usage
+    log = ("Transient timepoints = 3112\nAccepted timepoints = 3100\nRejected timepoints = 12\n"
+           "Transient analysis time = 80.25\nTransient load time = 75.5\n")
+    assert usage(log) == {"points": 3112, "rejected": 12, "analysis_s": 80.25, "load_s": 75.5}
+
+
+def test_usage_refuses_a_log_without_rusage():
+    from benches import spice
+    from benches.loop import usage
+    with pytest.raises(spice.SimulationError):
+        usage("Transient timepoints = 3112\n")
+
+
+def test_nearest_errors_pick_each_moment_own_edge():
+    from benches.loop import nearest_errors
+    reference = np.arange(6) * 1000 * PS
+    errors = np.arange(6) * PS
+    moments = reference[1:4] + 50 * PS
+    assert nearest_errors(moments, reference, errors, 1000 * PS) == pytest.approx([1 * PS, 2 * PS, 3 * PS])
+    assert nearest_errors(reference[2:5] - 50 * PS, reference, errors, 1000 * PS) == pytest.approx(errors[2:5])
+
+
+def test_nearest_errors_refuse_a_missing_partner():
+    from benches.loop import nearest_errors
+    reference = np.arange(6) * 1000 * PS
+    errors = np.arange(6) * PS
+    errors[3] = np.nan
+    with pytest.raises(MeasurementError):
+        nearest_errors(reference[2:5], reference, errors, 1000 * PS)
+    with pytest.raises(MeasurementError):
+        nearest_errors(reference[1:3] + 500 * PS, reference, np.arange(6) * PS, 1000 * PS)
+
+
+def near_run(name, start_ps, zero_ps=5.0, gain=175e-6, share=0.07, near=None, misses=0):
+    from benches.loop import NearLock
+    errors = (zero_ps + (start_ps - zero_ps) * (1 - share) ** np.arange(11)) * PS
+    charges = gain * (errors - zero_ps * PS)
+    vctl = 0.6 - (errors - zero_ps * PS) / 1e-9
+    flags = np.ones(11, bool) if near is None else near
+    return NearLock(name, vctl[0], charges, {"rising": errors + 3 * PS, "falling": errors}, vctl, flags,
+                    misses, 14, 5e-3)
+
+
+def test_two_runs_bracket_the_zero_charge_and_show_no_miss():
+    from benches.loop import near_lock_misses, zero_charge
+    runs = [near_run("near_late", 30), near_run("near_early", -30)]
+    fits = zero_charge(runs)
+    assert fits["falling"].point == pytest.approx(5 * PS)
+    assert fits["rising"].point == pytest.approx(8 * PS)
+    assert fits["falling"].slope == pytest.approx(175e-6)
+    assert fits["vctl"].point == pytest.approx(0.6)
+    assert near_lock_misses(runs, fits) == []
+    swapped = zero_charge(runs[::-1])
+    assert swapped["rising"].point == pytest.approx(fits["rising"].point)
+
+
+def test_runs_on_one_side_of_the_zero_are_refused():
+    from benches.loop import zero_charge
+    with pytest.raises(MeasurementError):
+        zero_charge([near_run("near_late", 30), near_run("near_early", 15)])
+
+
+def test_misses_name_the_pattern_near_and_the_sign():
+    from benches.loop import near_lock_misses, zero_charge
+    runs = [near_run("near_late", 30, misses=2), near_run("near_early", -30, near=np.zeros(11, bool))]
+    misses = near_lock_misses(runs, zero_charge(runs))
+    assert any("near_late: ph2 low" in miss for miss in misses)
+    assert any("near_early: near low" in miss for miss in misses)
+    wrong = [near_run("near_late", 30, gain=-175e-6), near_run("near_early", -30, gain=-175e-6)]
+    assert any("wrong sign" in miss for miss in near_lock_misses(wrong, zero_charge(wrong)))
+    diverging = [near_run("near_late", 30, share=-0.05), near_run("near_early", -30, share=-0.05)]
+    assert sum("not toward" in miss for miss in near_lock_misses(diverging, zero_charge(diverging))) == 2
+
+
+def test_near_is_judged_about_the_zero_charge_error():
+    from benches.loop import near_lock_misses, zero_charge
+    # lock at -15 ps: near low where the error is within 20 ps of zero but 25 ps or more from the lock
+    late = near_run("near_late", 30, zero_ps=-15, share=0.2)
+    late.near = np.abs(late.errors["falling"] + 15 * PS) < 25 * PS
+    runs = [late, near_run("near_early", -45, zero_ps=-15)]
+    assert near_lock_misses(runs, zero_charge(runs)) == []
+    late.near = np.zeros(11, bool)
+    assert any("near_late: near low" in miss for miss in near_lock_misses(runs, zero_charge(runs)))

@@ -3,9 +3,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model.measure import (MeasurementError, bandwidth_hz, crossing_times, flag_cycle, lock_cycles, lock_range,
-                           parse_delay_table, phase_errors, phase_spacing_error, settling_time,
-                           static_phase_error)
+from model.measure import (MeasurementError, bandwidth_hz, crossing_times, cycle_charges, flag_cycle, lock_cycles,
+                           lock_range, overshoot, parse_delay_table, phase_errors, phase_spacing_error,
+                           settling_time, static_phase_error, zero_charge_fit)
 
 CASES = Path(__file__).parent / "cases"
 PS = 1e-12
@@ -485,3 +485,117 @@ def test_spacing_catches_a_factor_of_two_in_the_period():
 def test_spacing_rejects_missing_edges(edges):
     with pytest.raises(MeasurementError):
         phase_spacing_error(edges, 1e-9)
+
+
+# charge per comparison
+
+FC = 1e-15
+
+
+def test_cycle_charges_of_a_staircase():
+    time = np.arange(0, 5.01, 0.01)
+    vctl = 0.6 + 0.01 * np.floor(time)
+    charges = cycle_charges(time, vctl, [0.5, 1.5, 2.5, 3.5], 1.2e-12)
+    assert charges == pytest.approx(np.full(3, 12 * FC))
+    assert cycle_charges(time, vctl[::-1], [0.5, 1.5], 1.2e-12)[0] < 0
+
+
+@pytest.mark.parametrize("boundaries, capacitance", [
+    ([0.5, 6.0], 1.2e-12),
+    ([1.5, 0.5], 1.2e-12),
+    ([0.5], 1.2e-12),
+    ([0.5, 1.5], 0.0),
+    ([0.5, np.nan], 1.2e-12),
+])
+def test_cycle_charges_reject_bad_boundaries(boundaries, capacitance):
+    time = np.linspace(0, 5, 51)
+    with pytest.raises(MeasurementError):
+        cycle_charges(time, np.full(51, 0.6), boundaries, capacitance)
+
+
+def runs_about(zero_ps, slope_a, wobble_fc=0.0):
+    """Errors of two runs from +30 and -30 ps that close in on zero_ps, and their charges."""
+    plus = zero_ps + 30 * 0.93 ** np.arange(11)
+    minus = zero_ps - 30 * 0.93 ** np.arange(11)
+    errors = np.concatenate([plus, minus]) * PS
+    wobble = wobble_fc * FC * np.where(np.arange(errors.size) % 2, 1, -1)
+    return errors, slope_a * (errors - zero_ps * PS) + wobble
+
+
+@pytest.mark.parametrize("zero_ps", [-12.0, 0.0, 17.0])
+@pytest.mark.parametrize("slope_a", [175e-6, -175e-6])
+def test_zero_charge_of_a_known_line(zero_ps, slope_a):
+    errors, charges = runs_about(zero_ps, slope_a)
+    fit = zero_charge_fit(errors, charges)
+    assert fit.point == pytest.approx(zero_ps * PS, abs=0.01 * PS)
+    assert fit.slope == pytest.approx(slope_a, rel=1e-6)
+    assert fit.residual == pytest.approx(0, abs=1e-20)
+    assert fit.count == 22
+
+
+def test_zero_charge_does_not_depend_on_the_order_of_the_runs():
+    errors, charges = runs_about(8.0, 175e-6, wobble_fc=0.05)
+    first = zero_charge_fit(errors, charges)
+    swapped = zero_charge_fit(np.roll(errors, 11), np.roll(charges, 11))
+    assert swapped.point == pytest.approx(first.point)
+    assert first.point == pytest.approx(8 * PS, abs=0.5 * PS)
+
+
+def test_zero_charge_residual_is_the_rms_left_by_the_line():
+    errors, charges = runs_about(0.0, 175e-6, wobble_fc=0.1)
+    assert zero_charge_fit(errors, charges).residual == pytest.approx(0.1 * FC, rel=0.05)
+
+
+def test_zero_charge_refuses_points_on_one_side():
+    errors, charges = runs_about(0.0, 175e-6)
+    plus = slice(0, 11)
+    with pytest.raises(MeasurementError):
+        zero_charge_fit(errors[plus], charges[plus])
+    with pytest.raises(MeasurementError):
+        zero_charge_fit(errors + 40 * PS, 175e-6 * (errors + 40 * PS))
+
+
+def test_zero_charge_refuses_a_zero_outside_the_points():
+    errors = np.array([1.0, 2.0, 3.0]) * PS
+    with pytest.raises(MeasurementError):
+        zero_charge_fit(errors, np.array([-1.0, 1.0, -1.0]) * FC + 10 * FC * (errors / PS - 8))
+
+
+@pytest.mark.parametrize("values, charges", [
+    ([1e-12, np.nan, -1e-12], [1e-15, 0, -1e-15]),
+    ([1e-12, 0, -1e-12], [1e-15, np.inf, -1e-15]),
+    ([1e-12, 0, -1e-12], [1e-15, -1e-15]),
+    ([1e-12, -1e-12], [1e-15, -1e-15]),
+    ([1e-12, 1e-12, 1e-12], [1e-15, 0, -1e-15]),
+    ([], []),
+])
+def test_zero_charge_rejects_garbled_input(values, charges):
+    with pytest.raises(MeasurementError):
+        zero_charge_fit(values, charges)
+
+
+# overshoot
+
+def test_overshoot_of_a_known_ringing_step_in_both_directions():
+    rising = np.concatenate([[0.0, 0.5, 1.2, 1.1, 0.97], np.ones(20)])
+    assert overshoot(rising, 16) == pytest.approx(0.2)
+    assert overshoot(2 - rising, 16) == pytest.approx(0.2)
+    assert overshoot(3 * rising, 16) == pytest.approx(0.2)
+
+
+def test_overshoot_of_a_decaying_error_counts_the_crossing_below_zero():
+    decay = 40 * 0.8 ** np.arange(100)
+    assert overshoot(decay, 16) == pytest.approx(0, abs=1e-3)
+    ringing = 40 * (-0.5) ** np.arange(60)
+    assert overshoot(ringing, 16) == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("values, count", [
+    (np.ones(30), 16),
+    (np.arange(10.0), 16),
+    (np.append(np.arange(30.0), np.nan), 16),
+    (np.arange(30.0), 0),
+])
+def test_overshoot_rejects_flat_short_or_garbled_input(values, count):
+    with pytest.raises(MeasurementError):
+        overshoot(values, count)
