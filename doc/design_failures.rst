@@ -183,6 +183,13 @@ Dummy loads as whole converters
    about 100 uA. A first tail of 0.5/4 um drew 130 to 145 uA a converter (2.15 mW in all), and
    0.5/7.5 um gives 1.58 mW for all converters and dummies.
 
+Resistor tail in the strobe converter
+   The strobe converter's rppd tail carried (Vcm - Vgs)/R, and its input common mode rides vdd,
+   so the tail current followed a supply ripple. The tail is now a 15-finger nMOS mirrored from
+   a 20 uA output of the bias block, which took the converter's shift for 20 mV at 50 MHz from
+   2.69 to 1.77 ps at typical (``benches/cml2cmos.sp``) and the strobe jitter of the supply bench
+   at typical from 10.56 to 10.08 ps (development runs on the extracted line at 200 steps a cycle).
+
 Detector and pump
 -----------------
 
@@ -408,7 +415,8 @@ Time step at the detector
    0.3 ps (falling edge) and 1.6 ps (rising edge) of the 200-step result. A copy of the loop bench
    without the trtol override settled at 23.3 ps (rising edge) with 200 ps edges, but its loop deck
    ran about 1.8 times as long, and vctl rose to 1.05 V in the first cycles after the release, so
-   the bench refused its lock figures. This is not fixed in the loop bench.
+   the bench refused its lock figures. The loop is now run in two parts at trtol 1 with a maximum
+   step of T/100 (see Phase figures at 50 steps a cycle).
 
 Selector swing at the detector's reference input
    At the slow corner and 300 MHz (band 2, schematic of commit 33a575c) the selector, driven by the
@@ -427,6 +435,31 @@ Selector swing at the detector's reference input
    slow with vctl held. The selector tail is now the stage unit. The wider tail had been chosen
    to keep stage 1 in step with stages 2 to 4 at 600 MHz, so the spacing and the other corners
    are judged again on the extracted line in the sign-off run.
+
+Phase figures at 50 steps a cycle
+   The charge of one comparison at 50 steps a cycle (``make convergence``, typical, the model's
+   charge deck with the line near lock) was wrong by up to 0.82 fC at 600 MHz and 7.0 fC at
+   300 MHz against T/500, with a sign that changed between neighbouring errors, and its zero moved
+   by 3.4 ps at 300 MHz. T/100 alone still moved the charge by 3.1 fC at 300 MHz. trtol 1 with a
+   maximum step of T/100 moved the charge by at most 0.11 fC and its zero by at most 0.05 ps at
+   both rates, for 123 to 142 time points a cycle against 514, and every phase run now uses it.
+
+Transient run twice
+   A deck with a ``.meas`` line and a control section that runs the transient was simulated twice
+   by ngspice in batch mode (140 s against 67 s for one near-lock run), which the d_cosim loop
+   deck's power measure also did. The loop benches now take power from the traced supply current.
+
+Supply jitter on the extracted line
+   With the run started in lock and the strobe folded by ripple phase, the strobe jitter for 20 mV
+   at 50 MHz was 10.084 ps at typical against 10 ps (6.771 ps at slow, 8.282 ps at fast). Stage 4
+   moves 6.3 ps against the reference, 1.7 ps of it from the line input and about 1.2 ps from
+   vctl, so the line itself takes about 3.4 ps against its 2 ps share, and the strobe converter
+   adds about 3.9 ps on its falling edge. The bias mirror's ripple was 0.30 % of its current. A
+   1.2 pF and a 2.4 pF capacitor in place of the 0.3 pF that holds the mirror gate to vdd brought
+   that ripple to 0.23 and 0.20 % (``benches/bias_corners.sp``) but the strobe figure only to
+   10.045 and 10.028 ps, so neither was kept. A 4 um long line mirror raised the ripple to 0.34 %.
+   The rest of the line's share lies in its own bias and fine-control path, which is drawn. This
+   is not fixed.
 
 Logic
 -----

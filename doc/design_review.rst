@@ -397,3 +397,78 @@ of these findings is fixed yet. Each stays open in ``signoff/pending`` under its
      - Open. Release each domain's reset through its own synchroniser and start the handshake
        only after both are out of reset.
      - A logic bench case that releases the two resets at several offsets against the clocks.
+
+Review of the drawn line's landing
+----------------------------------
+
+The landing of the drawn line was read against the requirements and the plan: the netlists of the
+detector, pump, line and converters, the extracted line, the loop, supply, spacing and model
+benches with their run folders from a clean-clone sign-off run, and the model's detector and noise
+decks, some of them run again at finer steps. The findings below are the ones that the loop runs
+at a converged step answer. DR-41, DR-43 to DR-46, DR-48, DR-49 and DR-52 concern the model's
+detector gain, bandwidth and noise gain, the duty servos, the detector converters' offset and the
+near window, and stay open in ``signoff/pending`` under their ids.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-40
+     - At 50 steps a cycle the detector's 80 to 150 ps pulses get two to four points, and the
+       charge of one comparison at typical is wrong by up to 0.8 fC at 600 MHz and 7.0 fC at
+       300 MHz, with a sign that changes between neighbouring errors. The static phase error and
+       the period-step settling of the transistor loop were taken at that step.
+     - high
+     - Every phase figure is taken at a step where halving it moves the figure by under 1 ps,
+       and each bench names its step. The loop, settling, near-lock and spacing runs use trtol 1 with a
+       maximum step of T/100, which moved the charge of one comparison by at most 0.11 fC and its
+       zero by at most 0.05 ps against T/500 at both rates.
+     - ``make convergence`` (the charge at T/50, T/100, T/250, T/500 and at trtol 1 and 0.5),
+       recorded in the datasheet with the step of every bench, and the loop bench's static
+       error at two steps.
+   * - DR-42
+     - The landing of the drawn line took 103.5 of the 120 minutes that CI allows. The loop ran
+       45 to 51 minutes a corner and rate at 50 steps a cycle with the RTL through d_cosim, and a
+       converged step would make it four times longer.
+     - high
+     - The loop runs in two parts as the specification allows: a settling run on a behavioural
+       line with the RTL replayed, and transistor runs near lock. The supply run starts in lock.
+       The CI budget is rebuilt from the profiled runs.
+     - The CI time and every bench's wall time from the clean-clone run, in the datasheet.
+   * - DR-47
+     - The supply bench started the ripple 56 cycles after the release while lock took 68 to 80,
+       and compared strobe edges cycle by cycle against a quiet run whose detector dithered
+       differently. The strobe converter's rppd tail carried a current that followed its input
+       common mode and so the supply.
+     - high
+     - The run starts in lock with the ripple from the start, and the strobe displacement is
+       folded by ripple phase over five ripple periods against a quiet run at the same step.
+       The strobe converter's tail is mirrored from the bias block.
+     - ``supply.strobe_dj_ps`` at every corner, and the fold's tests with a known sine under
+       cycle-by-cycle dither.
+   * - DR-50
+     - A detector flip-flop that comes up set gives a first pulse up to a period long. A loop
+       started at the gain deck's zero-error point moves toward the static error from one side
+       only, so its points never bracket zero charge.
+     - high
+     - rst is released through the detector's own retiming. Two runs start about 30 ps on
+       either side of lock, and the static error is the zero of the net pump charge per cycle
+       fitted over both. The duty servos that this finding also names are not built.
+     - The loop bench's two transistor runs at every corner and rate, with the fit's residual
+       printed and a refusal when the points do not bracket zero charge.
+   * - DR-51
+     - A behavioural line removes only the line's share of the device load, so a settling run
+       with the RTL through d_cosim would still take over 20 minutes.
+     - high
+     - In fixed-band mode the logic acts on the analog blocks only through the detector's reset
+       and the vctl release at the start. Both are driven at the RTL's own reference edges, and
+       the RTL then runs in Icarus on the recorded near, lead, phase-sampler and vctl-monitor
+       outputs for its lock flag. A run in which an output of the logic to the analog blocks
+       changed after the release is refused.
+     - The settling run at every corner and rate, the replay's tests, and the profile in the
+       datasheet.
