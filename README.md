@@ -105,8 +105,8 @@ packages, cocotb among them, are in `requirements.txt`. Only a last line of `SIG
 is signed off. A last line of `SIGNOFF OPEN` means that everything that failed stands in
 `signoff/pending`, with its reason.
 
-On a fresh machine, the main job (the closed loop on transistors at the typical corner, from the
-predictive preset, at 600 MHz) runs with
+On a fresh machine, the main job (the whole closed loop on transistors at the typical corner, from
+the predictive preset and the ring count, with the RTL acting through d_cosim, at 600 MHz) runs with
 
     make loop
 
@@ -115,10 +115,14 @@ and the tests pass with
     make test
 
 Both install the Python packages of `requirements.txt` first, and `make loop` draws the delay line
-before it simulates. `make loop FREF=300` runs the loop at 300 MHz, and `make signoff` runs every
-check of both configurations. The run folders are under `build/`.
+before it simulates. `make loop FREF=300 CORNER=slow` runs it at another rate and corner, and
+`make signoff` runs every check of both configurations. The run folders are under `build/`. The
+whole loop takes about 20 to 30 minutes a corner, so CI judges the loop in two shorter runs
+instead: the `loop` bench's settling run on a behavioural line with the RTL replayed in Icarus,
+and its transistor runs near lock and through a period step (see `doc/datasheet.rst`).
+`make convergence` runs the charge of one comparison at several time steps.
 
-The forwarded clock has linear edges of 60 ps from 20 to 80 %. The loop, supply and spacing
+The forwarded clock has linear edges of 60 ps from 20 to 80 %. The loop, static, supply and spacing
 benches take another edge from `edge_ps` in a row's `at` or on the command line, for example
 `signoff sim signoff/levee_strobe.toml loop --corner slow --at fref_mhz=300 --at edge_ps=200`.
 
