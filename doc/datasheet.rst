@@ -5,7 +5,8 @@ Levee-Strobe is a receive-side delay-locked loop for forwarded-clock die-to-die 
 SG13G2 at 1.2 V. It locks a line of four CML stages to half the period of a 300 to 600 MHz
 forwarded clock and gives eight phases 45 degrees apart, from which a 128-step interpolator
 places the lane strobe. Every figure below is labelled schematic, model or extracted, and names
-the run that made it. No figure is extracted yet, because the line is not drawn.
+the run that made it. The delay line is drawn and every bench that holds it simulates its
+extracted netlist; every other block is a schematic.
 
 Operation
 ---------
@@ -365,6 +366,168 @@ The specification check of ``signoff/levee_strobe.toml`` took 84 minutes, of whi
 under 2 minutes. The extracted line holds about three times the schematic's transistors, because
 the extraction writes every finger as a device of its own, and the loop runs took 45 to 51
 minutes against 34 to 43 on the schematic line.
+
+Time step and loop runs
+-----------------------
+
+Every phase figure (static phase error, settling, spacing, jitter and the charge of one
+comparison) is taken at a step where halving it moves the figure by under 1 ps. ``make
+convergence`` runs the model's charge deck (the line with its converters driving the detector and
+pump, the pump held at 0.6 V) at the typical corner with the line within about 40 ps of lock at
+each rate. The figures below come from that target on commit 2b365b0, with T/500 as the
+reference.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Time points a cycle, 600 / 300 MHz
+     - Zero-charge error, 600 / 300 MHz (ps)
+     - Largest change of the charge against T/500, 600 / 300 MHz (fC)
+   * - T/50
+     - 67 / 73
+     - -10.43 / 11.05
+     - 0.82 / 7.02
+   * - T/100
+     - 114 / 116
+     - -9.99 / 5.37
+     - 0.74 / 3.13
+   * - T/250
+     - 264 / 266
+     - -10.42 / 7.91
+     - 0.09 / 0.35
+   * - T/500
+     - 514 / 514
+     - -10.43 / 7.69
+     - 0 / 0
+   * - trtol 1, maximum step T/50
+     - 88 / 124
+     - -10.41 / 7.89
+     - 0.19 / 0.38
+   * - trtol 1, maximum step T/100
+     - 123 / 142
+     - -10.40 / 7.74
+     - 0.09 / 0.11
+   * - trtol 0.5, maximum step T/50
+     - 118 / 160
+     - -10.32 / 7.46
+     - 0.12 / 0.23
+
+A tighter truncation-error tolerance holds the step fine at the edges alone, so trtol 1 with a
+maximum step of T/100 is the step of every phase run: the loop bench's settling, near-lock and
+period-step runs, the static bench, the whole loop of ``make loop`` and the spacing bench. The
+supply bench keeps 200 steps a cycle, and its typical run at 400 steps a cycle moved the strobe
+figure by under 0.02 ps. The frequency figures (the ring count, the gain deck, the dline and line
+benches) stay at 50 steps a cycle.
+
+The loop figures at two steps, from development runs of ``signoff sim`` on the tree of commit
+eac0f37 (trtol 1, T/100) and of the same bench before the step was changed (T/250):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical, 600 MHz: T/250 / trtol 1, T/100
+     - Slow, 300 MHz: T/250 / trtol 1, T/100
+   * - static phase error (ps)
+     - 14.70 / 14.47
+     - 1.98 / 1.91
+   * - period-step settling to 10 % (cycles)
+     - 20.23 / 20.20
+     - 21.81 / 22.11
+   * - overshoot of the error after the step (%)
+     - 3.7 / 3.4
+     - 14.5 / 15.7
+   * - lock_cycles of the settling run
+     - 72 / 68
+     - 68 / 68
+
+lock_cycles moves in steps of one core cycle (four reference cycles), because the RTL's lock flag
+sets it. At slow, 300 MHz and 200 ps input edges the static bench gave 1.15 ps at T/250 and 0.60 ps
+at trtol 1, T/100.
+
+The loop deck was profiled with ngspice's ``rusage all`` at typical and 600 MHz on the extracted
+line (commit 61378df, 50 steps a cycle, one thread, with about ten other runs sharing the
+machine). From 0 to 160 ns, which holds the release at about 111 ns, the deck with the RTL through
+d_cosim took 157.4 s, 155.5 s of analysis and 137.8 s of device load for 6,240 time points (144
+rejected), and the same deck with the logic's outputs held by kit cells and released at the same
+times took 154.2 s, 152.2 s and 135.4 s for 6,265 points (166 rejected). A time point costs about
+24 ms, nearly all of it device load, d_cosim adds about 2 %, and KLU saved about 10 %. The first
+40 ns alone took 40.5 s with d_cosim (1,517 points). The old loop bench also ran its transient
+twice, because ngspice in batch mode runs a deck with a ``.meas`` line and a control section's
+``run`` twice (``doc/design_failures.rst``).
+
+The transistor loop is therefore judged in two runs at every corner and at 300 and 600 MHz, as the
+specification allows where one run would take over 30 minutes a corner.
+
+1. The settling run (``benches/settling.py``) gives lock_cycles. The line is behavioural: a
+   selector and four single-pole tanh stages whose time constant follows vctl through a table
+   fitted to the bench's own gain deck at that band, rate and corner, within 1 ps after one
+   correction, with the real line's input devices and 18 fF of cap_cmim a side as its loads.
+   Every other block is on transistors. The RTL first runs in Icarus on ideal clocks to find the
+   reference edges at which it releases the detector and vctl, the deck drives those two lines
+   through kit buffers from six cycles before the release to 140 cycles after it, and the RTL then
+   runs again on the deck's recorded clk_ref, clk_line, phase-sampler, lead, near and monitor
+   outputs. The run is refused when the replay releases at other edges or changes any output to
+   the analog blocks after the release. The behavioural line follows vctl at once, so this run
+   cannot show the lag of DR-52.
+2. Two transistor runs near lock (``benches/loop.py``), with every block on transistors and the
+   extracted line, start with vctl set 30 ps of line delay on either side of the gain deck's lock
+   point and release rst through the detector's retiming after 3.3 cycles. Each gives 12
+   comparisons. The static phase error is the stage-4 error at which the net pump charge per
+   comparison, from the change of vctl times 1.2 pF, is zero in a straight-line fit over both
+   runs, the worse of the rising and falling edges, and the fit is refused when its points do not
+   bracket zero charge. The runs must show ph2 low and ph6 high at every rising edge of clk_line,
+   near high once the error is within 20 ps of the zero-charge error, and the error moving toward
+   it in both runs. The same runs give the analog power.
+3. The period step runs on transistors from the zero-charge vctl, 8 cycles and then a 5 % longer
+   or shorter period toward vmid, and prints its settling to 10 % and the overshoot of the error
+   and of vctl.
+
+The whole loop from reset with the ring count's band and the RTL through d_cosim (``make loop``,
+run at 600 MHz through ``signoff sim signoff/levee_strobe.toml whole_loop`` on the tree of commit
+eac0f37, trtol 1 with a maximum step of T/100) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+   * - preset band (ring ratio)
+     - 5 (0.4889)
+     - 7 (0.3862)
+     - 4 (0.6109)
+   * - lock from the vctl release, error settled / lock flag (cycles)
+     - 14 / 80
+     - 45 / 76
+     - 8 / 76
+   * - static phase error, last 64 cycles before the step (ps)
+     - 12.57
+     - 20.48
+     - 5.71
+   * - period-step settling (cycles)
+     - 20.03
+     - refused, the error still moved 5 ps over its last 48 cycles
+     - 14.95
+   * - power with the logic (mW)
+     - 5.43
+     -
+     -
+   * - time points (rejected), analysis
+     - 51,647 (5,876), 1,252 s
+     - 43,361 (2,619), 1,101 s
+     - 46,635 (3,568), 1,152 s
+   * - wall time, with the model's block benches beside it
+     - 29.2 min
+     - 27.0 min
+     - 28.6 min
+
+The model's side of the period step in these runs gave 48.1 % at typical and 59.7 % at fast
+against the 20 % of the agreement row. The loop bench in CI no longer runs the model beside the
+transistor step, because the model's block benches take about 22 CPU-minutes a corner and rate and
+its charge table is still taken at 50 steps a cycle.
 
 Blocks
 ------
