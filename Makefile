@@ -3,7 +3,7 @@ CONFIG := signoff/levee_strobe.toml
 FREF ?= 600
 CORNER ?= typical
 
-.PHONY: setup test loop dline blocks signoff plots table clean layout layout-plot convergence
+.PHONY: setup test loop dline blocks signoff plots table clean layout layout-plot convergence model-corners flow fit-report strobe-sweep
 
 BLOCK_BENCHES := bias_corners rx_cml cml2cmos interp_codes pfd_cp pfd_rst pfd_near cp_dc cp_preset vctl_monitor
 
@@ -24,6 +24,31 @@ blocks: setup layout
 	for bench in $(BLOCK_BENCHES); do \
 		signoff sim $(CONFIG) $$bench --corner $(CORNER) --out build/blocks/$(CORNER)/$$bench || exit 1; done
 
+# the model's parameters at each corner, kept in model/corners for the loop bench's model step; the
+# three model benches run side by side, four ngspice processes each, and signoff sim exits 1 on any
+# missed row, so each corner's fresh parameters.json is what counts
+MODEL_CORNERS := typical slow fast
+
+model-corners: setup layout
+	mkdir -p build
+	rm -rf $(addprefix build/model/,$(MODEL_CORNERS))
+	for corner in $(MODEL_CORNERS); do \
+		signoff sim $(CONFIG) model --corner $$corner --out build/model/$$corner > build/model_$$corner.log 2>&1 & done; wait
+	for corner in $(MODEL_CORNERS); do \
+		$(PYTHON) benches/model_corners.py build/model/$$corner/spec/model/$$corner --corner $$corner || exit 1; done
+
+# the logic through the kit's OpenROAD flow, outside signoff
+flow: setup
+	bash flow/run.sh build/flow
+
+# stage-delay fit report at the three corners, with its plots
+fit-report: setup layout
+	$(PYTHON) benches/fit_report.py --out build/fit_report
+
+# strobe position, DNL and INL of every interpolator code at 300 and 600 MHz, every corner
+strobe-sweep: setup layout
+	$(PYTHON) benches/strobe_sweep.py --report --out build/strobe_sweep
+
 # charge of one comparison at several time steps, typical corner
 convergence: setup layout
 	signoff sim $(CONFIG) convergence --corner typical --out build/convergence
@@ -40,10 +65,8 @@ table: setup layout
 		--output benches/logic/line_parameters.json
 
 plots: setup layout
-	signoff sim $(CONFIG) dline --corner typical --out build/plots/dline
 	signoff sim $(CONFIG) whole_loop --corner typical --at fref_mhz=600 --out build/plots/loop
-	$(PYTHON) plots/make_plots.py --points $$(ls -d build/plots/dline/spec/dline/typical*)/dline_points.txt \
-		--trace $$(ls -d build/plots/loop/spec/whole_loop/typical*)/lock_trace.csv
+	$(PYTHON) plots/make_plots.py --trace $$(ls -d build/plots/loop/spec/whole_loop/typical*)/lock_trace.csv
 
 clean:
 	rm -rf build

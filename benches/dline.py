@@ -38,6 +38,7 @@ def deck_body(name, forced_swing=False):
         if "vsw_line" not in circuit:
             raise measure.MeasurementError("the line instance in dline_circuit.sp has no vsw port to force")
     lines = (HERE / name).read_text().splitlines()[1:]
+    # no KLU here: with the coarse DAC fault planted, KLU found no operating point at typical
     return circuit + "\n".join(line for line in lines if line.strip().lower() != ".end")
 
 

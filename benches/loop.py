@@ -1,6 +1,7 @@
 """Closed-loop bench of the whole IP on the corner's netlist."""
 
 import dataclasses
+import functools
 import os
 import re
 import subprocess
@@ -13,6 +14,10 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import spice, stimulus  # noqa: E402
+from benches.logic.power import SETTLE_CYCLES as POWER_SETTLE_CYCLES  # noqa: E402
+from benches.logic.power import WINDOW_CYCLES as POWER_WINDOW_CYCLES  # noqa: E402
+from benches.logic.power import PowerError  # noqa: E402
+from benches.logic.power import logic_power as logic_power_estimate  # noqa: E402
 from model import measure, preset  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
@@ -38,7 +43,10 @@ TRUNCATION_TOLERANCE = 1
 NEAR_OFFSET_S = 30e-12
 NEAR_ACCEPT_S = 20e-12
 RELEASE_CYCLES = 3.3
-NEAR_CYCLES = 11
+# comparisons after the release in each near-lock run: the plan asks for ten at least, and the
+# slow corner's line lags vctl by about 15 ns (DR-52), which hid the early run's correction in 11
+# comparisons at 600 MHz in the sign-off run of .ci/run on a clean clone of commit 0f124c3
+NEAR_CYCLES = 20
 STEP_LEAD_CYCLES = 8
 STEP_RUN_CYCLES = 76
 STEP_FINAL_CYCLES = 16
@@ -68,6 +76,8 @@ def gain_deck(period_ns, vdd, points):
     step = period_ns / 50
     settle = GAIN_SETTLE_CYCLES * period_ns
     lines = [(HERE / "dline_circuit.sp").read_text().replace(".param fclk=450meg", f".param fclk={1e3 / period_ns:.6g}meg"),
+             "* KLU gave the same delays and pump currents at typical and 600 MHz",
+             ".option klu",
              "* pump on the corner's bias, output held",
              "vgup gup 0 {vdd}", "vgupb gupb 0 0", "vgdn gdn 0 0", "vgdnb gdnb 0 {vdd}", "vgpre gpre 0 0",
              "xgup up gup vdd 0 sg13g2_buf_1", "xgupb upb gupb vdd 0 sg13g2_buf_1",
@@ -249,78 +259,38 @@ def per_cycle(time, values, moments):
 
 # logic power
 
-LOGIC_POWER_SETTLE_CYCLES = 3
-LOGIC_POWER_CYCLES = 6
-LOGIC_POWER_STEPS = 10
-
-
-def logic_power_deck(netlist, period_ns, vdd):
-    """The synthesised logic on kit cells, clocks at rate, inputs of the locked state."""
-    half = period_ns / 2
-    quarter = period_ns / 4
-    edge = stimulus.CONTROL_EDGE_PS / 1e3
-    ports = re.search(r"^\.subckt levee_strobe_logic (.*)$", Path(netlist).read_text(), re.M)
-    if ports is None:
-        raise measure.MeasurementError(f"{netlist} has no levee_strobe_logic subcircuit")
-    names = ports.group(1).split()
-    level = {"rst_n": "s_rst", "clk_ref": "s_ref", "clk_line": "s_line", "cfg_clk": "s_cfg", "ph2": "s_ph2",
-             "ph4": "s_ph4", "ph6": "s_ph6", "lead": "s_low", "near": "s_high", "VDD": "vlogic", "VSS": "0"}
-    lines = [f".include {netlist}",
-             "vlogic vlogic 0 {vdd}",
-             "vbench vbench 0 {vdd}",
-             f"vs_ref s_ref_in 0 pulse(0 {{vdd}} 0 {edge}n {edge}n {half - edge:.5g}n {period_ns:.5g}n)",
-             f"vs_line s_line_in 0 pulse(0 {{vdd}} 0.1n {edge}n {edge}n {half - edge:.5g}n {period_ns:.5g}n)",
-             f"vs_ph2 s_ph2_in 0 pulse(0 {{vdd}} {0.1 + quarter:.5g}n {edge}n {edge}n {half - edge:.5g}n {period_ns:.5g}n)",
-             f"vs_ph4 s_ph4_in 0 pulse(0 {{vdd}} {0.1 + half:.5g}n {edge}n {edge}n {half - edge:.5g}n {period_ns:.5g}n)",
-             f"vs_ph6 s_ph6_in 0 pulse({{vdd}} 0 {0.1 + quarter:.5g}n {edge}n {edge}n {half - edge:.5g}n {period_ns:.5g}n)",
-             f"vs_cfg s_cfg_in 0 pulse(0 {{vdd}} 0.3n {edge}n {edge}n {5 - edge:.5g}n 10n)",
-             f"vs_rst s_rst_in 0 pwl(0 0 {2 * period_ns:.5g}n 0 {2 * period_ns + edge:.5g}n {{vdd}})",
-             "vs_high s_high_in 0 {vdd}",
-             "vs_low s_low_in 0 0"]
-    for name in ("ref", "line", "ph2", "ph4", "ph6", "cfg", "rst", "high", "low"):
-        lines.append(f"xb_{name} s_{name} s_{name}_in vbench 0 sg13g2_buf_1")
-    pins = []
-    for name in names:
-        if name in level:
-            pins.append(level[name])
-        elif name.startswith(("cfg_addr", "cfg_wdata", "cfg_write", "vctl_")):
-            pins.append("s_low")
-        else:
-            pins.append(f"out_{name}")
-            lines.append(f"c_{name} out_{name} 0 2f")
-    lines.append("xlogic " + " ".join(pins) + " levee_strobe_logic")
-    start = LOGIC_POWER_SETTLE_CYCLES * period_ns
-    stop = start + LOGIC_POWER_CYCLES * period_ns
-    # KLU, because 2,236 cells of PSP devices take about twice as long with the default solver
-    lines += [".option method=trap klu",
-              f".meas tran logic_current avg i(vlogic) from={start:.6g}n to={stop:.6g}n",
-              f".tran {period_ns / LOGIC_POWER_STEPS:.5g}n {stop:.6g}n 0 {period_ns / LOGIC_POWER_STEPS:.5g}n"]
-    return "\n".join(lines)
-
-
 def logic_power(folder, period_ns, vdd):
-    """Logic power in W from a short run of its synthesised netlist on the kit's cells."""
+    """Logic power in W in lock: the synthesised netlist's activity from a zero-delay gate-level run,
+    priced by OpenSTA with the kit's typical Liberty (benches/logic/power.py).
+
+    It took the place of a transistor run of the synthesised netlist on the kit's cells, which took
+    about 12 CPU-minutes for six reference cycles right after reset, not in lock. In that same window
+    the Liberty figure is about three times the transistor figure (1.62 against 0.533 mW at typical
+    and 600 MHz), so the power row takes the Liberty figure as the larger of the two. vdd must be
+    the Liberty's 1.2 V.
+    """
+    if abs(vdd - 1.2) > 1e-6:
+        raise measure.MeasurementError(f"the logic's power is priced at the typical Liberty's 1.2 V, not {vdd} V")
     out = Path(folder).resolve() / "logic"
     done = subprocess.run([sys.executable, str(HERE / "logic" / "synthesis.py"), "--out", str(out)],
                           capture_output=True, text=True)
-    netlist = out / "levee_strobe_logic.spice"
+    netlist = out / "levee_strobe_logic.v"
     if done.returncode != 0 or not netlist.is_file():
         raise spice.SimulationError(f"synthesis of the logic failed: {(done.stdout + done.stderr).strip()[-400:]}")
-    log = spice.run("logic_power", "synthesised logic at rate, locked-state inputs",
-                    logic_power_deck(netlist, period_ns, vdd))
-    return -spice.values(log)["logic_current"] * vdd
+    try:
+        watts, lock = logic_power_estimate(netlist, period_ns, out / "power")
+    except PowerError as error:
+        raise spice.SimulationError(f"logic power: {error}") from None
+    print(f"logic power: the gate-level run locked at reference cycle {lock}, activity over "
+          f"{POWER_WINDOW_CYCLES} reference cycles from {POWER_SETTLE_CYCLES} cycles after lock")
+    return watts
 
 
 # model comparison
 
-def side_runs(folder, fref_hz, band, step_period, found, logic_vdd=None, lock_at=None):
-    """The model's block benches and band step, and the logic's power where asked, beside the loop deck."""
-    try:
-        from model import edge, parameters
-    except ImportError as error:
-        found["model_error"] = f"model not available: {error}"
-        edge = parameters = None
-    threads = [threading.Thread(target=side_steps, args=(edge, parameters, folder, fref_hz, band, step_period, found, lock_at))]
+def side_runs(folder, fref_hz, band, step_period, found, logic_vdd=None):
+    """The model's period step on the kept parameters, and the logic's power where asked, beside the loop deck."""
+    threads = [threading.Thread(target=side_steps, args=(fref_hz, band, step_period, found))]
     if logic_vdd is not None:
         threads.append(threading.Thread(target=logic_step, args=(folder, fref_hz, logic_vdd, found)))
     for thread in threads:
@@ -335,17 +305,33 @@ def logic_step(folder, fref_hz, vdd, found):
         found["logic_error"] = f"{type(error).__name__}: {error}"
 
 
-def side_steps(edge, parameters, folder, fref_hz, band, step_period, found, lock_at=None):
-    """The model's parameters with the detector's charge measured behind the line at this band and
-    rate, and the model's own period step."""
-    if parameters is not None:
-        try:
-            parameters.PARALLEL_RUNS = 1
-            charge_line = None if lock_at is None else (band, round(lock_at, 4))
-            loop_parameters = parameters.measure(folder / "model", charge_line=charge_line, lock_period_s=1 / fref_hz)
-            found["cycles"] = edge.period_step_settling_cycles(loop_parameters, fref_hz, band, step_period)
-        except Exception as error:  # noqa: BLE001 - reported as a failed figure
-            found["model_error"] = f"{type(error).__name__}: {error}"
+def side_steps(fref_hz, band, step_period, found):
+    """The model's own period step on the kept parameters of the corner."""
+    try:
+        found["cycles"] = model_step_cycles(fref_hz, band, step_period)
+    except Exception as error:  # noqa: BLE001 - reported as a failed figure
+        found["model_error"] = f"{type(error).__name__}: {error}"
+
+
+def model_loop_figures(fref_hz, band):
+    """The model's lock vctl, K_DL at the reference rate, pump current and detector gain at the band
+    and rate, on the kept parameters of the corner."""
+    from model import corners
+    from model.edge import Line
+    kept = corners.load_at(os.environ.get("SIGNOFF_CORNER", ""), float(os.environ.get("SIGNOFF_VDD", "nan")))
+    line, period = Line(kept), 1 / fref_hz
+    vctl = line.lock_vctl(band, period / 2)
+    pump = min(np.interp(vctl, kept.pump_vctl_v, kept.pump_up_ua), np.interp(vctl, kept.pump_vctl_v, kept.pump_down_ua))
+    return {"model_lock_vctl_v": vctl, "model_delay_gain_ps_per_v": abs(line.delay_gain_s_per_v(band, vctl, period)) * 1e12,
+            "model_pump_current_ua": pump, "model_detector_gain_ua": line.detector_gain_a(vctl, period) * 1e6}
+
+
+def model_step_cycles(fref_hz, band, step_period):
+    """Settling cycles of the model's period step at the same band, rate and step, on the parameters
+    that the model bench measured at this corner and model/corners keeps."""
+    from model import corners, edge
+    kept = corners.load_at(os.environ.get("SIGNOFF_CORNER", ""), float(os.environ.get("SIGNOFF_VDD", "nan")))
+    return edge.period_step_settling_cycles(kept, fref_hz, band, step_period)
 
 
 def whole_main():
@@ -395,8 +381,7 @@ def whole_main():
     # model of the same period step, beside the transistor run
     found = {}
     typical_600 = os.environ.get("SIGNOFF_CORNER") == "typical" and abs(fref_mhz - 600) < 1
-    side = side_runs(folder, fref_mhz * 1e6, band, step_period, found, logic_vdd=vdd if typical_600 else None,
-                     lock_at=lock_at)
+    side = side_runs(folder, fref_mhz * 1e6, band, step_period, found, logic_vdd=vdd if typical_600 else None)
 
     log, watched, window_ns = dll_run(period_ns, vdd, band, step_period * 1e9, edge_ps)
     trace = stimulus.read_data(folder / "loop.dat")
@@ -471,7 +456,7 @@ def whole_main():
         print(f"logic_power_mw = {found['logic_w'] * 1e3:.4f}")
         print(f"power_mw = {power + found['logic_w'] * 1e3:.4f}")
     elif typical_600:
-        print(f"power_mw not measured: the transistor run of the synthesised logic failed: {found.get('logic_error', 'no result')}")
+        print(f"power_mw not measured: the logic's power run failed: {found.get('logic_error', 'no result')}")
     print(f"spacing_systematic_ps = {spacing * 1e12:.3f}")
     print(f"vctl_locked_v = {np.interp(step - period, time, vctl):.4f}")
     if "cycles" in found and settle is not None:
@@ -641,15 +626,49 @@ def read_near_lock(name, folder, period_ns, vdd, vctl_start):
 
 
 def near_lock_runs(period_ns, vdd, band, delays, vctls, edge_ps=stimulus.EDGE_PS):
-    """The late run starts with the line's delay NEAR_OFFSET_S above half a period, the early run below."""
+    """The late run starts with the line's delay NEAR_OFFSET_S above half a period, the early run
+    below; the two run side by side, one ngspice process each."""
     half = period_ns * 1e-9 / 2
-    runs = []
+    starts = {}
     for name, offset in (("near_late", NEAR_OFFSET_S), ("near_early", -NEAR_OFFSET_S)):
         start = lock_vctl(delays, band, vctls, half + offset)
         if start is None:
             raise measure.MeasurementError(f"band {band} gives no {offset * 1e12:+.0f} ps of error inside the window")
-        runs.append(near_lock_run(name, period_ns, vdd, band, start, edge_ps))
-    return runs
+        starts[name] = start
+    results = beside({name: functools.partial(near_lock_run, name, period_ns, vdd, band, start, edge_ps)
+                      for name, start in starts.items()})
+    for name in starts:
+        if isinstance(results[name], Exception):
+            raise results[name]
+    return [results[name] for name in starts]
+
+
+def beside(jobs):
+    """Run each job in a thread of its own, and return each one's result or the exception it raised."""
+    results = {}
+
+    def work(name, job):
+        try:
+            results[name] = job()
+        except Exception as error:  # noqa: BLE001 - returned to the caller, which reports or raises it
+            results[name] = error
+
+    threads = [threading.Thread(target=work, args=item) for item in jobs.items()]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    return results
+
+
+def raise_first_failure(names, results):
+    """Raise the first of the named jobs' exceptions, or a missing result, and return the results."""
+    for name in names:
+        if isinstance(results.get(name), Exception):
+            raise results[name]
+        if name not in results:
+            raise spice.SimulationError(f"{name}: the run gave no result")
+    return results
 
 
 def zero_charge(runs):
@@ -745,17 +764,15 @@ def step_run(period_ns, vdd, band, vctl_start, step_period_ns, edge_ps=stimulus.
 # settling run
 
 def settling_figures(period_ns, vdd, band, delays, vctls, edge_ps):
-    """lock_cycles of the settling run with its behavioural line, None when it is not available."""
+    """lock_cycles of the settling run with its behavioural line and the run's report lines; None
+    and the reason when the run is not available."""
     try:
         from benches.settling import settling_run
     except ImportError as error:
-        print(f"settling run not available ({error}), so lock_cycles is not measured")
-        return None
+        return None, [f"settling run not available ({error}), so lock_cycles is not measured"]
     result = settling_run(period_ns, vdd, band, {vctl: delays[(band, vctl)] for vctl in vctls}, edge_ps, PHASE_STEPS,
                           TRUNCATION_TOLERANCE)
-    for line in result.report:
-        print(line)
-    return result.lock_cycles
+    return result.lock_cycles, result.report
 
 
 # bench
@@ -825,31 +842,71 @@ def main():
                                                     LOOP_CAPACITANCE_F)
     print("linear bandwidth I_cp K_DL f / (2 pi C) across the window, C = 1.2 pF: "
           + ", ".join(f"{value / 1e6:.2f} MHz at {point:.3f} V" for point, value in zip(middle, linear)))
-
-    # the logic's power runs beside the transistor decks, so the bench keeps to two ngspice processes
-    found = {}
-    typical_600 = os.environ.get("SIGNOFF_CORNER") == "typical" and abs(fref_mhz - 600) < 1
-    side = []
-    if typical_600:
-        side.append(threading.Thread(target=logic_step, args=(folder, fref_mhz * 1e6, vdd, found)))
-        side[0].start()
-
+    kdl = np.interp(setting.lock_at, middle, sensitivity) * period / 2
+    figures["delay_gain_ps_per_v"] = f"{abs(kdl) * 1e12:.1f}"
+    figures["pump_current_ua"] = f"{np.interp(setting.lock_at, sorted(setting.pump), [min(setting.pump[key].values()) for key in sorted(setting.pump)]) * 1e6:.2f}"
     try:
-        cycles = settling_figures(period_ns, vdd, band, setting.delays, setting.vctls, setting.edge_ps)
+        for name, value in model_loop_figures(fref_mhz * 1e6, band).items():
+            figures[name] = f"{value:.4g}"
+    except Exception as error:  # noqa: BLE001 - the model's side is reported with the period step
+        failures.append(f"model figures at the band: {type(error).__name__}: {error}")
+
+    # The settling run goes beside the two near-lock runs and the period step that follows them, so
+    # the bench keeps to at most three ngspice processes and its wall time to the longer branch.
+    typical_600 = os.environ.get("SIGNOFF_CORNER") == "typical" and abs(fref_mhz - 600) < 1
+    found = {}
+
+    def settling_branch():
+        return settling_figures(period_ns, vdd, band, setting.delays, setting.vctls, setting.edge_ps)
+
+    def near_branch():
+        """The two near-lock runs, their zero-charge fit and the period step from its vctl."""
+        runs = near_lock_runs(period_ns, vdd, band, setting.delays, setting.vctls, setting.edge_ps)
+        fits = zero_charge(runs)
+        try:
+            step = step_run(period_ns, vdd, band, fits["vctl"].point, step_period * 1e9, setting.edge_ps)
+        except Exception as error:  # noqa: BLE001 - reported with the period step below
+            step = error
+        return runs, fits, step
+
+    def handled(error, name):
+        """Record a failure of the measure kind as a listed miss, and raise any other error."""
+        nonlocal simulation_failed
+        if not isinstance(error, (OSError, ValueError, spice.SimulationError)):
+            raise error
+        simulation_failed |= not isinstance(error, measure.MeasurementError)
+        failures.append(f"{name}: {error}")
+
+    # the logic's power run starts with the branches, as it did beside the old loop deck, because
+    # after the settling run it pushed typical and 600 MHz past the bench's 30 minutes in CI
+    side = threading.Thread(target=logic_step, args=(folder, fref_mhz * 1e6, vdd, found)) if typical_600 else None
+    if side is not None:
+        side.start()
+    branches = beside({"settling": settling_branch, "near": near_branch})
+    if side is not None:
+        side.join()
+
+    settling = branches["settling"]
+    if isinstance(settling, Exception):
+        handled(settling, "settling run")
+    else:
+        cycles, report = settling
+        for line in report:
+            print(line)
         if cycles is not None:
             figures["lock_cycles"] = f"{cycles}"
             sources["lock_cycles"] = f"settling run, behavioural line and every other block on transistors, " \
                                      f"{phase_step_text(period_ns)}"
-    except (OSError, ValueError, spice.SimulationError) as error:
-        simulation_failed |= not isinstance(error, measure.MeasurementError)
-        failures.append(f"settling run: {error}")
 
     # two runs near lock and the zero-charge fit
-    fits = None
-    try:
-        runs = near_lock_runs(period_ns, vdd, band, setting.delays, setting.vctls, setting.edge_ps)
+    near = branches["near"]
+    step = None
+    if isinstance(near, Exception):
+        handled(near, "near-lock runs")
+        failures.append("period step: not run, because the near-lock runs gave no zero-charge vctl")
+    else:
+        runs, fits, step = near
         print_runs(runs)
-        fits = zero_charge(runs)
         print_fits(fits)
         misses = near_lock_misses(runs, fits)
         failures += [f"near-lock runs: {miss}" for miss in misses]
@@ -862,41 +919,42 @@ def main():
                                                 f"{fits['falling'].count} comparisons, {phase_step_text(period_ns)}")
         power = np.mean([run.power_w for run in runs]) * 1e3
         figures["analog_power_mw"] = f"{power:.4f}"
-    except (OSError, ValueError, spice.SimulationError) as error:
-        simulation_failed |= not isinstance(error, measure.MeasurementError)
-        failures.append(f"near-lock runs: {error}")
 
     # period step from the zero-charge vctl
-    settle = None
-    if fits is None:
-        failures.append("period step: not run, because the near-lock runs gave no zero-charge vctl")
-    else:
-        try:
-            result = step_run(period_ns, vdd, band, fits["vctl"].point, step_period * 1e9, setting.edge_ps)
-            settle = result.settling_cycles
-            print(f"period step from {period_ns:.4f} to {step_period * 1e9:.4f} ns at "
-                  f"{phase_step_text(min(period_ns, step_period * 1e9))}: settled to 10 % in {settle:.2f} cycles, "
-                  f"error overshoot {100 * result.error_overshoot:.1f} %, vctl {result.vctl_before:.4f} to "
-                  f"{result.vctl_after:.4f} V with {100 * result.vctl_overshoot:.1f} % overshoot")
-            figures["step_settling_cycles"] = f"{settle:.2f}"
-            figures["step_error_overshoot_pct"] = f"{100 * result.error_overshoot:.2f}"
-            figures["step_vctl_overshoot_pct"] = f"{100 * result.vctl_overshoot:.2f}"
-        except (OSError, ValueError, spice.SimulationError) as error:
-            simulation_failed |= not isinstance(error, measure.MeasurementError)
-            failures.append(f"period step: {error}")
+    if isinstance(step, Exception):
+        handled(step, "period step")
+    elif step is not None:
+        settle = step.settling_cycles
+        print(f"period step from {period_ns:.4f} to {step_period * 1e9:.4f} ns at "
+              f"{phase_step_text(min(period_ns, step_period * 1e9))}: settled to 10 % in {settle:.2f} cycles, "
+              f"error overshoot {100 * step.error_overshoot:.1f} %, vctl {step.vctl_before:.4f} to "
+              f"{step.vctl_after:.4f} V with {100 * step.vctl_overshoot:.1f} % overshoot")
+        figures["step_settling_cycles"] = f"{settle:.2f}"
+        figures["step_error_overshoot_pct"] = f"{100 * step.error_overshoot:.2f}"
+        figures["step_vctl_overshoot_pct"] = f"{100 * step.vctl_overshoot:.2f}"
 
-    for thread in side:
-        thread.join()
-    # The model's block benches would take about 22 CPU-minutes here, and its charge table is still
-    # taken at 50 steps a cycle, so the model's side of the period step is left out of this bench.
-    failures.append("model comparison: settling_error_pct not measured, because the model's block benches "
-                    "are not run in the loop bench until its charge table is taken at a converged step")
+    # the model's side of the period step, on the parameters kept for this corner
+    if isinstance(step, StepResult):
+        try:
+            model_cycles = model_step_cycles(fref_mhz * 1e6, band, step_period)
+        except Exception as error:  # noqa: BLE001 - a failed model step leaves the figure out
+            failures.append(f"model comparison: settling_error_pct not measured: {type(error).__name__}: {error}")
+        else:
+            print(f"model period step at band {band} on the kept parameters of the corner: settled to 10 % in "
+                  f"{model_cycles:.2f} cycles")
+            figures["model_step_settling_cycles"] = f"{model_cycles:.2f}"
+            figures["settling_error_pct"] = f"{100 * abs(model_cycles - step.settling_cycles) / step.settling_cycles:.3f}"
+            sources["settling_error_pct"] = ("period step on transistors against the model's on the parameters "
+                                             "that the model bench measured at the corner, kept in model/corners")
+    else:
+        failures.append("model comparison: settling_error_pct not measured, because the transistor period step "
+                        "gave no settling")
     if typical_600:
         if "logic_w" in found and "analog_power_mw" in figures:
             figures["logic_power_mw"] = f"{found['logic_w'] * 1e3:.4f}"
             figures["power_mw"] = f"{float(figures['analog_power_mw']) + found['logic_w'] * 1e3:.4f}"
             sources["power_mw"] = (f"near-lock runs after the release at {phase_step_text(period_ns)}, "
-                                   f"with the synthesised logic on kit cells at T/{LOGIC_POWER_STEPS}")
+                                   "with the synthesised logic's Liberty power in lock from a gate-level run")
         else:
             failures.append("power_mw not measured: " + found.get("logic_error", "no analog power"))
 

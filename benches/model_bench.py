@@ -2,6 +2,7 @@
 calibrations of the RTL closed around the edge model through cocotb."""
 
 import json
+import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -10,9 +11,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import spice  # noqa: E402
+from benches import model_decks, spice  # noqa: E402
 from benches.logic import runner  # noqa: E402
-from model import noise, parameters  # noqa: E402
+from model import bandwidth, corners, noise, parameters  # noqa: E402
 from model.edge import Line, ModelError, sampled_bandwidth_hz  # noqa: E402
 
 RATES_MHZ = (300, 350, 400, 450, 500, 550, 600)
@@ -33,12 +34,13 @@ PARALLEL_RUNS = 2
 
 # loop bandwidth
 
-def bandwidth_points(model_parameters):
-    """Small-signal bandwidth at every band and vctl of the window whose lock rate lies in 300 to 600 MHz.
+def slope_points(model_parameters):
+    """Table-slope bandwidth at every band and vctl of the window whose lock rate lies in 300 to 600 MHz.
 
     The loop gain g is the detector's charge slope at its lock error times the line's delay gain at
     the lock rate over the loop capacitance, and the bandwidth is the -3 dB frequency of the sampled
-    first-order loop with that g.
+    first-order loop with that g. It is printed for comparison only, because a step in the table
+    turns into any slope.
     """
     line = Line(model_parameters)
     low, high = min(RATES_MHZ) * 1e6, max(RATES_MHZ) * 1e6
@@ -52,6 +54,22 @@ def bandwidth_points(model_parameters):
     if not points:
         raise ModelError("no band locks any rate of 300 to 600 MHz inside the vctl window")
     return points
+
+
+def correction_points(model_parameters):
+    """Correction bandwidth at the lowest, middle and highest vctl of each band's part of the window
+    where the loop settles at a rate of 300 to 600 MHz."""
+    low, high = min(RATES_MHZ) * 1e6, max(RATES_MHZ) * 1e6
+    window = np.linspace(model_parameters.vctl_low_v, model_parameters.vctl_high_v, WINDOW_POINTS)
+    measured = []
+    for band in range(8):
+        rates = [bandwidth.lock_rate_hz(model_parameters, band, vctl) for vctl in window]
+        rates = [rate for rate in rates if low * 0.999 <= rate <= high * 1.001]
+        for rate in sorted({rates[0], rates[len(rates) // 2], rates[-1]} if rates else ()):
+            measured.append(bandwidth.measure_point(model_parameters, band, rate))
+    if not measured:
+        raise ModelError("no band settles at a rate of 300 to 600 MHz inside the vctl window")
+    return measured
 
 
 # cases
@@ -165,30 +183,43 @@ def judge(cases, results):
 
 def main():
     folder = spice.work_folder()
-    model_parameters = parameters.measure(folder / "blocks")
+    model_parameters = model_decks.measure(folder / "blocks")
     parameter_file = folder / "parameters.json"
     model_parameters.to_json(parameter_file)
     print("block parameters at this corner (schematic, ngspice):")
     print("\n".join(parameters.report_lines(model_parameters)))
 
-    # A line with no operating point for the estimate gives no jitter figure, and the lock and
-    # calibration figures are still measured.
-    try:
-        jitter = noise.estimate(folder / "noise", model_parameters)
-        print("\n".join(jitter.report_lines()))
-    except noise.NoiseError as error:
-        jitter = None
-        print(f"rj_ps_rms not measured: {error}")
+    # the loop bench takes the model's side of its period step from the kept parameters of the corner
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    change, name = corners.drift(model_parameters, corners.load_at(corner, model_parameters.vdd_v))
+    print(f"kept parameters of the {corner} corner: largest change {100 * change:.3f} % ({name})"
+          + ("" if change <= corners.DRIFT_LIMIT else "; make model-corners writes them again"))
 
-    points = bandwidth_points(model_parameters)
-    worst = max(points, key=lambda point: point[3])
-    least = min(points, key=lambda point: point[3])
-    print(f"loop bandwidth (model): highest {worst[3] / 1e6:.2f} MHz at {worst[0] / 1e6:.0f} MHz, band {worst[1]}, "
-          f"vctl {worst[2]:.3f} V; lowest {least[3] / 1e6:.2f} MHz at {least[0] / 1e6:.0f} MHz, band {least[1]}, "
-          f"vctl {least[2]:.3f} V")
-
+    # The noise decks, the bandwidth runs and the two cocotb runs of the cases need only the
+    # parameters, so they run side by side. A line with no operating point for the estimate gives no
+    # jitter figure, and the lock and calibration figures are still measured.
     cases = case_list(model_parameters)
-    results = run_cases(cases, folder, parameter_file)
+    slopes = slope_points(model_parameters)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        estimate = pool.submit(model_decks.noise_estimate, folder / "noise", model_parameters)
+        corrections = pool.submit(correction_points, model_parameters)
+        results = run_cases(cases, folder, parameter_file)
+        measured = corrections.result()
+        try:
+            jitter = estimate.result()
+            print("\n".join(jitter.report_lines()))
+        except noise.NoiseError as error:
+            jitter = None
+            print(f"rj_ps_rms not measured: {error}")
+
+    print("loop bandwidth (model): the corner of the line-delay disturbance to the stage-4 error, and the step figure:")
+    print("\n".join(bandwidth.point_line(point) for point in measured))
+    worst = bandwidth.worst_point(measured)
+    steepest = max(slopes, key=lambda point: point[3])
+    print(bandwidth.agreement_line(worst))
+    print(f"table-slope bandwidth: highest {steepest[3] / 1e6:.2f} MHz at {steepest[0] / 1e6:.0f} MHz, "
+          f"band {steepest[1]}, vctl {steepest[2]:.3f} V")
+
     figures, lines = judge(cases, results)
     print("\n".join(lines))
 
@@ -198,8 +229,14 @@ def main():
             print(f"rj_{block}_ps = {value:.4f}")
     for name, value in figures.items():
         print(f"{name} = {value}")
-    print(f"bandwidth_mhz = {worst[3] / 1e6:.4f}")
-    print(f"bandwidth_lowest_mhz = {least[3] / 1e6:.4f}")
+    print(f"bandwidth_mhz = {worst.worst_hz / 1e6:.4f}")
+    print(f"bandwidth_step_mhz = {worst.step_hz / 1e6:.4f}")
+    print(f"bandwidth_slope_mhz = {steepest[3] / 1e6:.4f}")
+    print(f"bandwidth_band = {worst.band}")
+    print(f"bandwidth_vctl_v = {worst.vctl_v:.4f}")
+    print(f"bandwidth_fref_mhz = {worst.reference_hz / 1e6:.3f}")
+    print(f"bandwidth_lowest_mhz = {bandwidth.lowest_hz(measured) / 1e6:.4f}")
+    print(f"corner_data_drift_pct = {100 * change:.4f}")
 
 
 if __name__ == "__main__":

@@ -12,7 +12,10 @@ from benches import spice, stimulus  # noqa: E402
 from model import measure  # noqa: E402
 
 STAGES = ("s1", "s2", "s3", "s4")
-FIRST_BAND = 4
+# the nominal line locks 600 MHz at band 5, and its lock error falls by about 480 ps a volt of vctl
+# there, so the search starts with that band and a step of that slope
+FIRST_BAND = 5
+FIRST_SLOPE_S_PER_V = 480e-12
 SETTLE_CYCLES = 8
 MEASURE_CYCLES = 4
 # converged step: trtol 1 with a maximum step of T/100, which moved the charge of one comparison
@@ -21,6 +24,7 @@ STEPS_PER_CYCLE = 100
 TRUNCATION_TOLERANCE = 1
 LOCK_TOLERANCE_S = 0.25e-12
 FIRST_STEP_V = 0.03
+FIRST_STEP_LIMIT_V = 0.1
 VCTL_LIMITS = (0.2, 1.0)
 SEARCH_RUNS = 7
 BAND_CLOSE = 0.06
@@ -102,13 +106,14 @@ def spacing_error(edges, period):
 def next_vctl(points):
     """Secant step toward zero lock error from the last two (vctl, error) points.
 
-    The first step moves by FIRST_STEP_V in the direction that shortens a long line.
+    The first step takes the nominal slope, at most FIRST_STEP_LIMIT_V, in the direction that
+    shortens a long line.
     """
     if not points:
         raise SearchError("no point to step from")
     if len(points) == 1:
         vctl, error = points[0]
-        return vctl + (FIRST_STEP_V if error > 0 else -FIRST_STEP_V)
+        return vctl + float(np.clip(error / FIRST_SLOPE_S_PER_V, -FIRST_STEP_LIMIT_V, FIRST_STEP_LIMIT_V))
     (older, older_error), (newer, newer_error) = points[-2], points[-1]
     if newer_error == older_error:
         raise SearchError(f"lock error does not change between vctl {older:.4f} and {newer:.4f} V")

@@ -10,6 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import spice  # noqa: E402
+from benches import model_decks  # noqa: E402
 from model import parameters  # noqa: E402
 
 # line band and vctl that put the typical line within about 40 ps of lock at each rate
@@ -32,7 +33,7 @@ def deck(rate_mhz, steps, trtol):
     band, vctl = LINES[rate_mhz]
     period_ns = 1e3 / rate_mhz
     periods = [period_ns - 2e-3 * error * SPREAD[rate_mhz] for error in ERRORS_PS]
-    title, body = parameters.with_line_circuit(parameters.deck_file(
+    title, body = model_decks.with_line_circuit(model_decks.deck_file(
         "model_charge.sp", {"POINT_PERIODS": periods, "POINT_HOLDS": [PUMP_VCTL_V] * len(periods)}))
     for name, value in (("LINE_BIT2", band >> 2 & 1), ("LINE_BIT1", band >> 1 & 1), ("LINE_BIT0", band & 1),
                         ("LINE_VCTL", vctl)):
@@ -53,7 +54,7 @@ def run(job):
     rate, (name, steps, trtol) = job
     folder = spice.work_folder() / f"{rate}mhz_{name.replace(' ', '').replace(',', '_').replace('/', '')}"
     folder.mkdir(parents=True, exist_ok=True)
-    log = parameters.run_deck(folder, "charge", *deck(rate, steps, trtol))
+    log = model_decks.run_deck(folder, "charge", *deck(rate, steps, trtol))
     rows = np.array(parameters.records(log, "charge", FIELDS))
     points = sum(int(line.split()[-1]) for line in log.splitlines() if line.startswith("Transient timepoints"))
     if rows.shape != (len(ERRORS_PS), len(FIELDS)) or points == 0:

@@ -90,19 +90,24 @@ def top_instance(controls):
             "+ clk_ref clk_line ph2 ph4 ph6 lead near strobe strobeb vctl_low vctl_high levee_strobe"]
 
 
-def input_edge_ps(environment=None):
-    """The forwarded clock's 20-80 % edge in ps, from SIGNOFF_EDGE_PS where a row's at sets edge_ps."""
+def environment_number(name, default, valid, wanted, environment=None):
+    """A number from the environment variable name, which a row's at sets, or default without it."""
     environment = os.environ if environment is None else environment
-    text = environment.get("SIGNOFF_EDGE_PS")
+    text = environment.get(name)
     if text is None:
-        return EDGE_PS
+        return default
     try:
         value = float(text)
     except ValueError:
-        raise ValueError(f"SIGNOFF_EDGE_PS is {text!r}, not a number of ps") from None
-    if not (math.isfinite(value) and value > 0):
-        raise ValueError(f"SIGNOFF_EDGE_PS is {text!r}, not a positive edge time")
+        raise ValueError(f"{name} is {text!r}, not a number") from None
+    if not (math.isfinite(value) and valid(value)):
+        raise ValueError(f"{name} is {text!r}, not {wanted}")
     return value
+
+
+def input_edge_ps(environment=None):
+    """The forwarded clock's 20-80 % edge in ps, from SIGNOFF_EDGE_PS where a row's at sets edge_ps."""
+    return environment_number("SIGNOFF_EDGE_PS", EDGE_PS, lambda value: value > 0, "a positive edge time", environment)
 
 
 def ramp_ns(edge_ps):
@@ -245,6 +250,11 @@ def loop_deck(period_ns, vdd, controls, stop_ns, step_ns, data, power_window=Non
              option,
              "vip vip 0 {vdd}",
              "vbench vbench 0 {vdd}"]
+    # KLU gave the same time points and edges within 1e-6 ps in a near-lock run at slow and 600 MHz,
+    # in 10 % less time; the decks with the logic's bridges and the settling run's behavioural line
+    # keep the default solver
+    if not control_lines:
+        lines.append(".option klu")
     lines += clock_lines(period_ns, clock_step, edge_ps) + (control_lines or controls_text(controls))
     lines += top_instance(controls) + load_lines()
     if initial_vctl is not None:
@@ -270,16 +280,17 @@ def loop_deck(period_ns, vdd, controls, stop_ns, step_ns, data, power_window=Non
     return "\n".join(lines)
 
 
-def read_data(path):
-    """Columns of a wrdata file by name: time, the line input, s1 to s4, vctl and the supply current."""
+def read_data(path, traced=TRACED):
+    """Columns of a wrdata file by name: time, and by default the line input, s1 to s4, vctl and the
+    supply current."""
     path = Path(path)
     if not path.is_file():
         raise FileNotFoundError(f"{path} was not written")
     table = np.loadtxt(path)
-    if table.ndim != 2 or table.shape[1] != 2 * len(TRACED) or len(table) < 100:
-        raise ValueError(f"{path} has {table.shape} values, not {len(TRACED)} time-value pairs")
+    if table.ndim != 2 or table.shape[1] != 2 * len(traced) or len(table) < 100:
+        raise ValueError(f"{path} has {table.shape} values, not {len(traced)} time-value pairs")
     columns = {"time": table[:, 0]}
-    columns |= {name: table[:, 2 * index + 1] for index, name in enumerate(TRACED)}
+    columns |= {name: table[:, 2 * index + 1] for index, name in enumerate(traced)}
     return columns
 
 

@@ -3,7 +3,6 @@ ripple phase against a run without the sine."""
 
 import os
 import sys
-import threading
 from pathlib import Path
 
 import numpy as np
@@ -16,7 +15,12 @@ from model import measure, preset  # noqa: E402
 RESET_CYCLES = 3
 SETTLE_CYCLES = 4
 RIPPLE_PERIODS = 5
-STEPS_PER_CYCLE = 200
+# trtol 1 with a maximum step of T/100, as the loop runs: at typical it gave 10.138 ps against
+# 10.084 ps at T/200 with ngspice's own trtol, with two thirds of the time points (signoff sim supply
+# at typical on the tree of commit 4a600d2 without its KLU line, against the sign-off run of .ci/run
+# on a clean clone of commit 0f124c3)
+STEPS_PER_CYCLE = 100
+TRUNCATION_TOLERANCE = 1.0
 PHASE_TOLERANCE = 0.25
 EDGES = ("rising", "falling")
 TAPS = {"receiver": "rx", "line_input": "lin", "stage4": "s4", "lane": "lane"}
@@ -27,7 +31,7 @@ class JitterError(ValueError):
 
 
 def supply_deck(period_ns, vdd, controls, ripple, stop_ns, data, vctl_start, steps=STEPS_PER_CYCLE,
-                edge_ps=stimulus.EDGE_PS):
+                edge_ps=stimulus.EDGE_PS, truncation_tolerance=None):
     """The loop deck with a sine in series with the supply of the IP, vctl started at vctl_start.
 
     ripple is (amplitude V, frequency Hz), running from time 0. Amplitude 0 gives the quiet run
@@ -36,7 +40,8 @@ def supply_deck(period_ns, vdd, controls, ripple, stop_ns, data, vctl_start, ste
     amplitude, frequency = ripple
     step_ns = period_ns / steps
     lines = [f".include {spice.ROOT}/analog/levee_strobe.spice",
-             ".option method=trap",
+             ".option method=trap" + ("" if truncation_tolerance is None else f" trtol={truncation_tolerance:g}"),
+             ".option klu",
              "vsupply vip_dc 0 {vdd}",
              f"vripple vip vip_dc sin(0 {amplitude:.6g} {frequency:.6g} 0 0 0)",
              "vbench vbench 0 {vdd}",
@@ -71,18 +76,17 @@ def read_run(path, vdd):
     return reference, strobe, time, table[:, 5], taps
 
 
+def truncation_tolerance(environment=None):
+    """ngspice's trtol, from SIGNOFF_TRTOL where a run's at sets it."""
+    return stimulus.environment_number("SIGNOFF_TRTOL", TRUNCATION_TOLERANCE, lambda value: 0 < value <= 7,
+                                       "a tolerance above 0 and at most 7", environment)
+
+
 def steps_per_cycle(environment=None):
     """Time steps a reference cycle, from SIGNOFF_STEPS_PER_CYCLE where a run's at sets it."""
-    environment = os.environ if environment is None else environment
-    text = environment.get("SIGNOFF_STEPS_PER_CYCLE")
-    if text is None:
-        return STEPS_PER_CYCLE
-    try:
-        value = float(text)
-    except ValueError:
-        raise ValueError(f"SIGNOFF_STEPS_PER_CYCLE is {text!r}, not a number") from None
-    if not (np.isfinite(value) and value >= 50 and value == int(value)):
-        raise ValueError(f"SIGNOFF_STEPS_PER_CYCLE is {text!r}, not a whole number of at least 50")
+    value = stimulus.environment_number("SIGNOFF_STEPS_PER_CYCLE", STEPS_PER_CYCLE,
+                                        lambda value: value >= 50 and value == int(value),
+                                        "a whole number of at least 50", environment)
     return int(value)
 
 
@@ -186,35 +190,19 @@ def strobe_jitter(ripple_run, quiet_run, start, stop, ripple_hz):
 
 # runs
 
-def loop_run(name, period_ns, vdd, band, ripple, vctl_start, stop_ns, steps, edge_ps=stimulus.EDGE_PS):
+def loop_run(name, period_ns, vdd, band, ripple, vctl_start, stop_ns, steps, edge_ps=stimulus.EDGE_PS,
+             truncation_tolerance=None):
     reset_off = 0.2 * period_ns + (RESET_CYCLES + 0.75) * period_ns
     controls = stimulus.Controls(vdd, ring=[(0, 0)], preset=[(0, 0)], rst=[(0, 1), (reset_off, 0)], band=[(0, band)])
     spice.run(name, f"closed loop in lock at band {band}, supply sine {ripple[0] * 2e3:.3g} mV pk-pk",
-              supply_deck(period_ns, vdd, controls, ripple, stop_ns, f"{name}.dat", vctl_start, steps, edge_ps))
+              supply_deck(period_ns, vdd, controls, ripple, stop_ns, f"{name}.dat", vctl_start, steps, edge_ps,
+                          truncation_tolerance))
     return read_run(Path(spice.work_folder()) / f"{name}.dat", vdd)
 
 
 def parallel(jobs):
     """Run each job in a thread of its own, and raise the first failure after all have ended."""
-    results = {}
-
-    def work(name, job):
-        try:
-            results[name] = job()
-        except Exception as error:  # noqa: BLE001 - raised again below
-            results[name] = error
-
-    threads = [threading.Thread(target=work, args=item) for item in jobs.items()]
-    for thread in threads:
-        thread.start()
-    for thread in threads:
-        thread.join()
-    for name in jobs:
-        if isinstance(results.get(name), Exception):
-            raise results[name]
-        if name not in results:
-            raise spice.SimulationError(f"{name}: the run gave no result")
-    return results
+    return loop.raise_first_failure(list(jobs), loop.beside(jobs))
 
 
 def main():
@@ -226,6 +214,7 @@ def main():
         raise SystemExit("SIGNOFF_FREF_MHZ, SIGNOFF_VDD, SIGNOFF_RIPPLE_MVPP and SIGNOFF_RIPPLE_MHZ must be set")
     edge_ps = stimulus.input_edge_ps()
     steps = steps_per_cycle()
+    tolerance = truncation_tolerance()
     period_ns = 1e3 / fref_mhz
     table = preset.read_table((spice.ROOT / "rtl" / "preset_table.svh").read_text())
 
@@ -247,11 +236,13 @@ def main():
     window_stop = window_start + RIPPLE_PERIODS * 1e3 / ripple_mhz
     stop_ns = window_stop + 1.5 * period_ns
     ripple = (ripple_mvpp / 2e3, ripple_mhz * 1e6)
-    print(f"time step {period_ns / steps * 1e3:.4g} ps, {steps} a cycle, to {stop_ns:.4g} ns; "
+    print(f"time step {period_ns / steps * 1e3:.4g} ps, {steps} a cycle"
+          + ("" if tolerance is None else f", trtol {tolerance:g}") + f", to {stop_ns:.4g} ns; "
           f"rst released at {reset_off:.4g} ns, folded from {window_start:.4g} to {window_stop:.4g} ns")
     runs = parallel({
-        "ripple": lambda: loop_run("ripple", period_ns, vdd, band, ripple, lock_at, stop_ns, steps, edge_ps),
-        "quiet": lambda: loop_run("quiet", period_ns, vdd, band, (0.0, ripple[1]), lock_at, stop_ns, steps, edge_ps),
+        "ripple": lambda: loop_run("ripple", period_ns, vdd, band, ripple, lock_at, stop_ns, steps, edge_ps, tolerance),
+        "quiet": lambda: loop_run("quiet", period_ns, vdd, band, (0.0, ripple[1]), lock_at, stop_ns, steps, edge_ps,
+                                  tolerance),
     })
     rippled, quiet = runs["ripple"], runs["quiet"]
     reference, strobe, time, vctl, taps = rippled
@@ -263,6 +254,8 @@ def main():
     drift = np.interp([start, stop], quiet[2], quiet[3])
     print(f"preset_band = {band}")
     print(f"steps_per_cycle = {steps}")
+    if tolerance is not None:
+        print(f"trtol = {tolerance:g}")
     print(f"lock_vctl_v = {lock_at:.4f}")
     print(f"quiet_vctl_drift_mv = {(drift[1] - drift[0]) * 1e3:.4f}")
     print(f"vctl_ripple_mv = {np.ptp(vctl[window] - quiet_vctl) * 1e3:.4f}")

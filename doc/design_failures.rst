@@ -619,3 +619,120 @@ Circuit fault stopped the model bench
    fault counted as not caught. The memory fit now leaves out a sweep that does not bracket its
    lock period, names it in the report, and refuses only when no sweep brackets; at fast on a
    copy with the fault the bench then gave preset_lock 5000 cycles.
+
+Early near-lock run too short at the slow corner
+   In the sign-off run of ``.ci/run`` on a clean clone of commit 0f124c3 the early run at slow and
+   600 MHz moved from -30.1 to -30.3 ps of error in its 11 comparisons, although each comparison
+   took about 2.3 fC off the loop capacitor, so the check that the error moves toward the
+   zero-charge point refused the static phase error there. The line's delay lags vctl by about
+   15 ns at that corner (DR-52), nine reference cycles. Each near-lock run now lasts 20 comparisons,
+   and the same run went from -30.1 to -25.2 ps (``signoff sim ... loop --corner slow --at
+   fref_mhz=600`` on commit 88fe5ff).
+
+Circuit fault on the longest bench
+   The circuit fault was aimed at preset_lock, a row of the model bench, and a fault reruns its
+   row at every corner, so it took 13.8 of the 52.6 minutes of the sign-off run of ``.ci/run`` on
+   a clean clone of commit 0f124c3. It is now aimed at range_low of the dline bench, which the cut
+   segment moves to 347.8 MHz at fast against the 300 MHz limit (``signoff sim ... dline --corner
+   fast`` on a copy of commit 218b1de with the patch).
+
+Charge table taken through the line
+   The model's charge table came from the line driving the detector at 14 ratios of its lock
+   period, at 50 steps a cycle. The points fell 8 to 32 ps apart, the charge of one comparison
+   was wrong by up to 1.6 fC, and the steepest piece within 5 ps of lock read as a detector gain
+   of 285 to 368 uA, so the model's bandwidth came out at 14.9 to 17.1 MHz. The table now comes
+   from the detector and pump alone with the feedback input stepped through its errors in one
+   transient. Its first version, every 2.5 ps at a 3.33 ps step, took 3.5 to 6 minutes a deck and
+   10.8 minutes for the block benches against 7.8 (``signoff sim`` of the model bench at typical
+   on a copy of commit 88fe5ff), so the grid is 5 ps and the step 6.67 ps, which halving moved by
+   at most 0.103 fC. With it the detector gain is 161 to 226 uA and the correction bandwidth
+   5.5 to 7.4 MHz (development runs of the model bench at every corner on commit 53b09da).
+
+Hop down expected to lose lock
+   The first hop case from 600 to 300 MHz expected loss_of_lock, but the model's band 5 followed
+   the hop by pulling vctl to 0.121 V, and near was low for 38 cycles only, short of the loss
+   filter. The specification reports vctl outside the window as drift and not as a lost lock, so
+   the case now passes on either outcome and records the cycles in which lock was up with the
+   error beyond the near window (39 in ``signoff sim`` of the logic bench on commit 7792537). The
+   model's line is extrapolated below the lowest measured vctl there.
+
+KLU on the behavioural line
+   With KLU in the settling deck the operating point failed at typical and 600 MHz, slow and
+   300 MHz and fast at both rates in the sign-off run of ``.ci/run`` on a clean clone of commit
+   e7a6bd4: KLU reported a singular matrix at an inner node of the behavioural line and source
+   stepping gave up, so the loop bench exited with no figure there. The development run at typical
+   and 300 MHz had passed. The settling deck keeps the default solver, and the transistor decks,
+   which ran at every point of that run, keep KLU. A floor of 0.1 V on the behavioural line's swing
+   let KLU's gmin stepping find the operating point at typical and 600 MHz (on commit b622840), but
+   that run had used 262 CPU-seconds without finishing against 279 s for the whole run on the
+   default solver, so the settling deck stays as it is.
+
+Logic power on the longest loop point
+   The logic's power came from a transistor run of the synthesised netlist on the kit's cells,
+   which ran beside the loop runs at typical and 600 MHz and took 11.6 CPU-minutes of the
+   16-minute point (``signoff sim ... loop --corner typical --at fref_mhz=600`` on commit 0a83020,
+   0.533 mW), and six reference cycles right after reset are not the locked state. The logic's
+   power now comes from a zero-delay gate-level run to lock priced by OpenSTA with the kit's
+   Liberty, in about a second: 1.340 mW over 256 cycles in lock, and 1.62 mW over the transistor
+   run's own window (development runs of ``benches/logic/power.py`` on the synthesis of the RTL of
+   commit 0a83020). Neither figure holds a clock tree. In the synthesised netlist an and2_1 drives
+   the clock pins of 173 register flops and another those of 84, a flop drives the 45 of clk_core,
+   and the transistor deck drove each clock input through one buf_1, so the transistor run's slow
+   clock edges may explain the factor of three, which is not examined. The 1.34 mW is over the
+   plan's 1.2 mW for the logic. The flow's clock tree is the fix, and signoff/pending lists the
+   logic's share of power_mw as an estimate until then.
+
+One comparison a grid step in the charge table
+   To take a quarter of the cycles out of the charge decks, an error one 5 ps step from the one
+   before was held for one comparison in place of two. At typical and vctl 0.6 V it moved every
+   charge within 40 ps by at most 0.076 fC, but the model bench at every corner (commit 8e05593)
+   moved the detector gain at vctl 0.8 V by 15 % at typical and 9 % at slow against the parameters
+   taken with two (commit 0a83020), with charges up to 0.2 fC apart near lock. The second
+   comparison is back.
+
+
+Fine step at the comparisons alone
+   To spend the charge decks' 6.67 ps step only around each comparison, a bench source with a
+   corner every 6.67 ps from 20 ps before each comparison to 600 ps after its later edge was added,
+   with a 50 ps maximum step elsewhere. At typical, 300 and 600 MHz and vctl 0.4 V the decks took
+   181 and 166 s against 160 and 90 s, most likely because ngspice cuts its step at every breakpoint, and the
+   charges within 40 ps moved by up to 0.16 fC. The change was not kept, and the decks keep the
+   maximum step over the whole transient.
+
+Clock tree on the divided clocks
+   With clk_core and the ring counter's prescaled clock created on the dividers' flop outputs, the
+   flow's clock tree builder stopped with signal 11. Each divider flop now drives its loads through
+   a buffer inserted after synthesis, and the generated clock is created on that buffer's output.
+   The resizer marks the buffers it inserts, and the tree builder skips a net that holds one
+   (CTS-0105), so one buf_4 drove all 48 clk_core flops and hold from clk_core to the sequence
+   clock was -0.34 ns at slow. The buffers are now marked as netlist cells and get a tree.
+
+Constraint procedure read by OpenSTA
+   A procedure of the flow's constraints that expanded its arguments with {*} made OpenSTA's
+   read_sdc stop ("list element in braces followed by $args"), although Tcl's source read the same
+   file. The procedure builds each command with eval.
+
+Hold repair for the two-corner session, and the ring counter at 600 MHz
+   With both Liberty corners in one session, OpenSTA takes a generated clock's source latency over
+   both corners (0.31 to 0.81 ns for the prescaled clock against 0.31 to 0.35 ns with the fast
+   corner alone), so the repair after the clock tree fixed about 0.45 ns of hold that timing one
+   corner at a time does not show. Its delay cells break the prescaler's reset recovery (-0.36 ns)
+   and the sequence gate's enable (-0.16 ns) at slow. The ring counter's gate flop on the falling
+   edge of clk_line feeds the prescaler on the rising edge, a half-cycle path that misses by
+   0.12 ns at slow even after a repair with the slow Liberty alone. Not fixed: the ring counter
+   needs a full-cycle gate path, and the flow a single-corner repair.
+
+Interpolator step into an octant
+   The step into the first code of each octant is the worst DNL of the strobe sweep at every corner
+   and rate (0.424 to 0.705 LSB against the stretch limit of 0.5 LSB), and that code's strobe
+   creeps by about 1 ps over four cycles after the change. With no unit cell steered to it, the idle
+   selector's tail floats, and it discharges again only with the next code. Not fixed: a small
+   keep-alive current on both selector tails is the likely remedy and is not designed.
+
+KLU in the dline bench and the coarse DAC fault
+   With KLU in the dline bench's decks, the line with the coarse DAC fault planted found no
+   operating point at typical (timestep too small at the bias block's upper node), so range_low
+   gave no value there and the fault, which moves range_low to 347.8 MHz at fast, was not counted
+   as caught in the sign-off run of ``.ci/run`` on a clean clone of commit 083025e. The dline decks
+   are back on the default solver, with which the faulted line ran at typical (277.4 MHz,
+   ``signoff sim dline`` on a copy with the patch applied).

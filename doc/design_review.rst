@@ -472,3 +472,175 @@ near window, and stay open in ``signoff/pending`` under their ids.
        changed after the release is refused.
      - The settling run at every corner and rate, the replay's tests, and the profile in the
        datasheet.
+
+Review of the model's detector gain and bandwidth
+-------------------------------------------------
+
+The remaining findings of the landing review concern the model. DR-41, DR-43, DR-44, DR-49 and
+DR-52 are answered by the model and logic benches below. DR-45, DR-46 and DR-48 need circuit work
+that is not built yet, and each stays open in ``signoff/pending`` under its id with the part that
+will cover it. DR-27 (the model's bandwidth above 10 MHz at every corner) rested on the charge table
+taken at 50 steps a cycle. With the converged table and the correction bandwidth, development runs
+of ``signoff sim`` of the model bench at every corner on commit 53b09da gave 5.92, 5.50 and 7.41 MHz
+at typical, slow and fast, with the step figure within 18 % and the lowest point at 3.01 MHz, so
+the pump code chosen with the band is not needed and DR-27 is closed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-41
+     - bandwidth_mhz was the steepest slope of the charge table within 5 ps of lock, turned into
+       a sampled first-order bandwidth. A step in the table or a coarse grid gives any gain.
+     - high
+     - bandwidth_mhz is the loop's correction bandwidth, the frequency at which the transfer from
+       a sinusoidal disturbance of the line's delay (2 and 10 ps) to the stage-4 error falls to
+       1/sqrt(2) of its value at half the reference rate, taken in the edge model at points where
+       the loop itself settles at the window's ends and middle. The step figure
+       -ln(1 - g) f_ref / (2 pi) from the decay of a 5 ps step is printed beside it, with a line
+       saying whether the two agree within 20 %, and the old slope figure as
+       bandwidth_slope_mhz.
+     - ``model.bandwidth_mhz`` at every corner, and the tests of the correction bandwidth against
+       a separate sampled-loop recursion in numpy at 300 and 600 MHz, with the line's memory on,
+       and against a detector with a 2 fC charge step, where the two figures must disagree.
+   * - DR-43
+     - The charge points were set by ratios of the lock period, 16 to 32 ps apart at 300 MHz, and
+       taken at 50 steps a cycle, and the 5 ps grid was interpolated between them.
+     - high
+     - The charge of one comparison is measured on the detector and pump alone, every 2.5 ps of
+       detector error from -40 to +40 ps and at six wider points, at 300 and 600 MHz and at three
+       vctl levels, in one transient for each rate and level at a converged step. The model
+       interpolates the table in rate, and the converter skew comes from the line deck's paths.
+     - The model bench's table and pump currents at every corner, and the tests of the table
+       reader and of the interpolation in rate.
+   * - DR-44
+     - The current and pump parts of the random-jitter estimate took the line's gain along the
+       lock curve, about 1.6 times the gain at a fixed reference rate at typical, and shaped with
+       the table-slope loop gain.
+     - medium
+     - The estimate takes the line's delay gain with the reference rate held, and the loop gain
+       of the converged table at that rate.
+     - ``model.rj_ps_rms`` at every corner with its per-block breakdown, the test of the
+       fixed-rate gain against the lock-curve gain, and the fold's tests on white noise of known
+       level.
+   * - DR-49
+     - A reference that jumps from 300 to 600 MHz while locked leaves the lock flag up for about
+       265 reference cycles, and the datasheet did not say so.
+     - medium
+     - The logic bench hops the reference while locked (300 to 600 and 600 to 300 MHz) and
+       holds near low in lock at 300 MHz, and prints loss_of_lock_cycles. The datasheet gives
+       the time from a lost phase to loss_of_lock. The loss filter is not yet chosen against the
+       sampler noise that it must ride out.
+     - ``logic.loss_of_lock_cycles`` and the cases hop_300_to_600, hop_600_to_300 and
+       near_lost_300, with the tests of the cycle count.
+   * - DR-52
+     - The line's delay lags vctl through the replica loop and the nbias filter, most at the slow
+       corner, and the model moved the delay with vctl at once.
+     - high
+     - A deck on the line alone steps vctl by 10 mV at band 4 and records the stage-4 delay of
+       every cycle, and the model's line follows vctl through the fitted first-order lag. The
+       response has a dead time and overshoots, so the time constant is an equivalent. The
+       circuit fix (the slowest pole five times above the loop bandwidth) is not built.
+     - ``model.delay_time_constant_ns`` at every corner, the reader's tests with known time
+       constants, and the model test of the lagged step.
+   * - DR-45
+     - Pair offset grows along the line.
+     - high
+     - Duty servos on the selector and every stage, not built.
+     - The spacing bench's 10 samples, once the servos are built.
+   * - DR-46
+     - The static phase error is never run under mismatch, and the detector converters' offset
+       is about 17 ps rms.
+     - high
+     - Offset cancellation in the detector's converters and a fixed-seed mismatch run of the
+       static phase error, not built.
+     - That mismatch run, as a row of the project's own configuration.
+   * - DR-48
+     - The near window is the difference of two inverter delays that do not track the reset path,
+       and at slow with bcs passives it accepts 50 ps.
+     - medium
+     - A window from matched delays that track the reset path, not built.
+     - ``pfd_near`` at the crossings, once the window is redrawn.
+
+Review of the kept model parameters and the logic's power
+---------------------------------------------------------
+
+The loop bench's model step now reads the parameters that the model bench measured at the same
+corner, kept in ``model/corners``, and the logic's share of the power comes from a gate-level run
+priced by the kit's Liberty. A reviewer who had no part in the change read the specification, the
+plan, the diff and the new files, ran nothing, and did not read the rest of the loop bench, the
+measurement module, the synthesis script, the RTL or any run folder. Its findings, R-1 to R-7,
+and what was done about each:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R-1
+     - The drift check held the band delays, detector gain and pump currents at vmid only, so a
+       change of the line's gain K_DL or of the window ends passed it, and 5 % on each of two
+       factors of the loop gain takes half of the agreement limit.
+     - high
+     - The check holds every band's delay at both window ends and vmid, the line's memory at two
+       rate ratios, the detector gain at every pump vctl and both rates, every pump current, the
+       loop capacitance and the lag, within 2 %.
+     - The kept_model_parameters row at every corner, and the tests of a capacitance change, a
+       pump change and a gain tilt about vmid that leaves vmid alone.
+   * - R-2
+     - The kept data named commit 0a83020, whose charge deck held a grid step for two comparisons,
+       the tree check left out untracked files, ``make model-corners`` could pick up an old run,
+       and nothing checked the supply.
+     - medium
+     - One comparison a grid step was taken back (R-7), so the decks of commit 0a83020 are those
+       of the present tree and its kept data stand. The tree check takes untracked files under
+       analog, benches, model, rtl and layout, the target clears its run folders first, and the
+       loop bench refuses kept data for another supply.
+     - ``make model-corners``, and the test of kept data at another supply.
+   * - R-3
+     - A drift failure stopped the model bench before its cases, noise and bandwidth runs, which
+       blanked every model row and would count as catching any fault aimed at a model row.
+     - medium
+     - The bench prints every figure and the drift as corner_data_drift_pct, which only the
+       project's kept_model_parameters row judges.
+     - That row, and the faults' own rows.
+   * - R-4
+     - The pending reason of model_agreement said that the model's side was not measured.
+     - medium
+     - The reason now gives the figures of the loop bench at every corner and rate.
+     - signoff/pending, from the sign-off run of ``.ci/run``.
+   * - R-5
+     - The specification states power on transistors, and the Liberty estimate (1.34 mW in lock)
+       and the old transistor run (0.533 mW where the estimate gives 1.62 mW) differ by three
+       times with no cause shown, and 1.34 mW is over the plan's 1.2 mW for the logic.
+     - high
+     - Neither holds a clock tree: single and2_1 cells drive 173 and 84 clock pins in the
+       synthesised netlist, and the transistor deck fed each clock input through one buf_1. The
+       logic's share is listed in signoff/pending as an estimate, with the overrun, until the
+       flow's clock tree allows a transistor run. The cell-level comparison of ngspice and
+       OpenSTA is not made.
+     - The pending key power_logic.
+   * - R-6
+     - The logic power code had no known-answer test, and an OpenSTA that divides by the end time
+       of the VCD would dilute a window recorded after lock.
+     - medium
+     - A test prices an inverter with 10 fF against C V^2 / 2 per transition, and the same window
+       recorded 3.4 us late gives the same power with the installed OpenSTA. The bench refuses an
+       OpenSTA log with a warning.
+     - The tests of the logic power.
+   * - R-7
+     - One comparison held after a grid step was shown at typical and vctl 0.6 V only.
+     - low, found high
+     - The model bench at every corner with one hold moved the detector gain at vctl 0.8 V by
+       15 % at typical and 9 % at slow against the kept parameters taken with two, so the second
+       comparison is back.
+     - The kept_model_parameters row, which holds the detector gain at every pump vctl.

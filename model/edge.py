@@ -16,6 +16,8 @@ the lock curve.
 The line delay is D = 4 t_d G, the selector delay t_sel = s t_d G, and in ring mode the line runs
 at f_ring = 1 / (2 (4 + s) t_d G). Every edge of the selector output (linp) is an event that takes
 the delay of the line at the moment it enters, so edges in flight keep the delay they started with.
+The line sees vctl through a first-order lag of the measured time constant, because the fine
+control reaches the loads through the nbias filter and the replica loop.
 """
 
 import dataclasses
@@ -74,6 +76,8 @@ class LoopParameters:
     memory_range: list = dataclasses.field(default_factory=lambda: [0.6, 1.8])
     residual_vctl_v: list = dataclasses.field(default_factory=list)
     residual_ratio: list = dataclasses.field(default_factory=list)
+    delay_time_constant_s: float = 0.0
+    charge_rates_hz: list = dataclasses.field(default_factory=list)
 
     @classmethod
     def nominal(cls):
@@ -144,8 +148,14 @@ class LoopParameters:
         grid = np.asarray(self.charge_fc, dtype=float)
         charge_points = np.asarray(self.charge_vctl_v, dtype=float)
         charge_offsets = np.asarray(self.charge_offsets_s, dtype=float)
-        if grid.shape != (charge_points.size, charge_offsets.size) or charge_offsets.size < 2:
-            raise ModelError("charge table needs one row of every offset for each vctl point")
+        rates = np.asarray(self.charge_rates_hz, dtype=float)
+        shape = (charge_points.size, charge_offsets.size)
+        if rates.size:
+            shape = (rates.size,) + shape
+            if np.any(rates <= 0) or np.any(np.diff(rates) <= 0):
+                raise ModelError("charge table rates must be positive and rise")
+        if grid.shape != shape or charge_offsets.size < 2:
+            raise ModelError("charge table needs one row of every offset for each vctl point, and one such table a rate")
         if np.any(np.diff(charge_points) <= 0) or np.any(np.diff(charge_offsets) <= 0) or not np.all(np.isfinite(grid)):
             raise ModelError("charge table points must rise and its values be finite")
         positive = ("vdd_v", "swing_v", "loop_capacitance_f", "preset_time_constant_s", "reset_delay_s")
@@ -156,6 +166,8 @@ class LoopParameters:
             raise ModelError("expected 0 < vctl_low < vmid < vctl_high < vdd")
         if self.selector_share < 0 or self.edge_jitter_s < 0 or self.near_window_s < 0:
             raise ModelError("selector share, edge jitter and near window must not be negative")
+        if not 0 <= self.delay_time_constant_s < math.inf:
+            raise ModelError("the delay time constant must be finite and not negative")
         low, high = (float(value) for value in self.memory_range)
         if not 0 < low < 1 < high or not math.isfinite(self.memory_slope + self.memory_curvature):
             raise ModelError("the memory range must hold 1 and its coefficients be finite")
@@ -212,6 +224,7 @@ class Line:
         self._charge_points = np.asarray(parameters.charge_vctl_v, dtype=float)
         self._charge_offsets = np.asarray(parameters.charge_offsets_s, dtype=float)
         self._charge = np.asarray(parameters.charge_fc, dtype=float) * 1e-15
+        self._charge_rates = np.asarray(parameters.charge_rates_hz, dtype=float)
 
     @staticmethod
     def _curve(points, values):
@@ -278,16 +291,31 @@ class Line:
             return self.parameters.feedback_path_s - self.parameters.reference_path_s
         return 0.0
 
-    def measured_charge_c(self, error_s, vctl):
+    def charge_grid_c(self, period_s=None):
+        """Charge table (vctl points by offsets) at the reference period, straight between the
+        measured rates and held at the nearer one outside them."""
+        rates = self._charge_rates
+        if not rates.size:
+            return self._charge
+        if period_s is None or not period_s > 0:
+            raise ModelError("a charge table with rates needs the reference period")
+        rate = min(max(1.0 / period_s, rates[0]), rates[-1])
+        index = min(int(np.searchsorted(rates, rate, side="right")), rates.size - 1)
+        if index == 0:
+            return self._charge[0]
+        share = (rate - rates[index - 1]) / (rates[index] - rates[index - 1])
+        return (1 - share) * self._charge[index - 1] + share * self._charge[index]
+
+    def measured_charge_c(self, error_s, vctl, period_s=None):
         """Charge of one comparison from the table, at a detector error (pd_fb after pd_ref)."""
         error_s -= self.charge_shift_s()
         offsets = self._charge_offsets
         error = min(max(error_s, offsets[0]), offsets[-1])
         vctl = min(max(vctl, self._charge_points[0]), self._charge_points[-1])
-        row = [np.interp(error, offsets, values) for values in self._charge]
+        row = [np.interp(error, offsets, values) for values in self.charge_grid_c(period_s)]
         return float(np.interp(vctl, self._charge_points, row))
 
-    def comparison_correction_c(self, error_s, vctl):
+    def comparison_correction_c(self, error_s, vctl, period_s=None):
         """Measured charge of one comparison less the charge of ideal pulses, in coulombs.
 
         The ideal pulses are error plus reset delay on the leading side and the reset delay on
@@ -299,7 +327,7 @@ class Line:
         offsets = self._charge_offsets
         shift = self.charge_shift_s()
         error = min(max(error_s, offsets[0] + shift), offsets[-1] + shift)
-        measured = self.measured_charge_c(error, vctl)
+        measured = self.measured_charge_c(error, vctl, period_s)
         vctl = min(max(vctl, self._charge_points[0]), self._charge_points[-1])
         up_ua, down_ua = self.pump_ua(vctl)
         reset = self.parameters.reset_delay_s
@@ -315,9 +343,9 @@ class Line:
             return 0.0 if abs(low) < abs(high) else vdd
         return brentq(gap, 0.0, vdd, xtol=1e-7)
 
-    def lock_error_s(self, vctl):
+    def lock_error_s(self, vctl, period_s=None):
         """Detector error at which a comparison leaves no charge, where the loop settles."""
-        charge = lambda error: self.measured_charge_c(error, vctl)  # noqa: E731
+        charge = lambda error: self.measured_charge_c(error, vctl, period_s)  # noqa: E731
         offsets = self._charge_offsets + self.charge_shift_s()
         values = [charge(error) for error in offsets]
         if values[0] >= 0 or values[-1] <= 0:
@@ -325,18 +353,23 @@ class Line:
         index = next(index for index, value in enumerate(values) if value > 0)
         return brentq(charge, offsets[index - 1], offsets[index], xtol=1e-16)
 
-    def detector_gain_a(self, vctl, span_s=5e-12):
+    def detector_gain_a(self, vctl, period_s=None, span_s=5e-12):
         """Small-signal charge per second of error at the lock error.
 
-        The table is straight between its points, so the slope is the steepest of the pieces that
-        lie within span_s of the lock error, which a little jitter about lock reaches.
+        The gain is the slope of a straight line fitted to the table points within span_s of the
+        lock error, because the steepest single piece turns a small step or a coarse grid into any
+        gain. A table coarser than the span gives the slope of the piece that holds the lock error.
         """
-        lock = self.lock_error_s(vctl)
+        lock = self.lock_error_s(vctl, period_s)
         offsets = self._charge_offsets + self.charge_shift_s()
-        inside = [lock - span_s] + [error for error in offsets if lock - span_s < error < lock + span_s] + [lock + span_s]
-        slopes = [(self.measured_charge_c(high, vctl) - self.measured_charge_c(low, vctl)) / (high - low)
-                  for low, high in zip(inside[:-1], inside[1:])]
-        return max(slopes)
+        chosen = offsets[np.abs(offsets - lock) <= span_s * (1 + 1e-9)]
+        if chosen.size < 2:
+            index = min(max(int(np.searchsorted(offsets, lock)), 1), offsets.size - 1)
+            chosen = offsets[index - 1:index + 1]
+        charges = [self.measured_charge_c(error, vctl, period_s) for error in chosen]
+
+        # fitted in ps and fC, so the slope is in mA
+        return 1e-3 * float(np.polyfit(1e12 * chosen, 1e15 * np.asarray(charges), 1)[0])
 
     def delay_gain_s_per_v(self, band, vctl, period_s):
         """K_DL = dD/dvctl of the line run at the reference period, the rate held."""
@@ -347,7 +380,7 @@ class Line:
     def loop_gain(self, band, vctl, period_s):
         """Share g of the phase error corrected per cycle, I_cp K_DL / C, with K_DL at the reference rate."""
         gain = abs(self.delay_gain_s_per_v(band, vctl, period_s))
-        return self.detector_gain_a(vctl) * gain / self.parameters.loop_capacitance_f
+        return self.detector_gain_a(vctl, period_s) * gain / self.parameters.loop_capacitance_f
 
 
 def sampled_bandwidth_hz(gain, reference_hz):
@@ -422,11 +455,13 @@ class EdgeLoop:
         self.detector_state = detector_state
         self.random = np.random.default_rng(seed)
         self.started = False
+        self.delay_disturbance = None
 
         self.now = 0.0
         self.time = 0.0
         self.start_time = 0.0
         self.vctl = self.start_vctl
+        self.line_vctl = self.vctl
         self.events = []
         self.count = 0
         self.history = []
@@ -478,16 +513,23 @@ class EdgeLoop:
             else:
                 self.vctl += current * span / capacitance
             self.vctl = min(max(self.vctl, 0.0), self.parameters.vdd_v)
+            lag = self.parameters.delay_time_constant_s
+            if lag > 0:
+                self.line_vctl = self.vctl + (self.line_vctl - self.vctl) * math.exp(-span / lag)
             self.up_time += span * self.up
             self.down_time += span * self.down
         self.time = time
+
+    def _line_vctl(self):
+        """vctl as the line's bias passes it on, through the measured lag when there is one."""
+        return self.line_vctl if self.parameters.delay_time_constant_s > 0 else self.vctl
 
     # selector output
 
     def _schedule_linp(self, time, level):
         # a pulse shorter than one stage delay does not survive the line
         last = self.last_linp
-        shortest = self.line.stage_delay_s(self.band, self.vctl)
+        shortest = self.line.stage_delay_s(self.band, self._line_vctl())
         if last is not None and not last.cancelled and last.level != level and time - last.time < shortest:
             self._cancel_linp(last)
             return
@@ -557,7 +599,7 @@ class EdgeLoop:
             self.mode_ring = bool(ring)
             source = 1 - self.stage_level(STAGES, self.time) if ring else self.reference_level
             if source != self.mux_level:
-                self._schedule_linp(self.time + self.line.selector_delay_s(band, self.vctl), source)
+                self._schedule_linp(self.time + self.line.selector_delay_s(band, self._line_vctl()), source)
 
     # one event
 
@@ -566,14 +608,16 @@ class EdgeLoop:
         if kind == "reference":
             self.reference_level = event.level
             if not self.mode_ring:
-                self._schedule_linp(self.time + self.line.selector_delay_s(self.band, self.vctl, self.last_gap),
+                self._schedule_linp(self.time + self.line.selector_delay_s(self.band, self._line_vctl(), self.last_gap),
                                     event.level)
         elif kind == "control":
             self._apply(*event.level)
         elif kind == "linp":
             if self.history:
                 self.last_gap = self.time - self.history[-1].time
-            stage = self.line.stage_delay_s(self.band, self.vctl, self.last_gap)
+            stage = self.line.stage_delay_s(self.band, self._line_vctl(), self.last_gap)
+            if self.delay_disturbance is not None:
+                stage += self.delay_disturbance(self.time) / STAGES
             jitter = self.parameters.edge_jitter_s
             exit_time = self.time + STAGES * stage + (self.random.normal(0.0, jitter) if jitter > 0 else 0.0)
             event.stage_delay, event.exit_time = stage, exit_time
@@ -583,7 +627,7 @@ class EdgeLoop:
             event.children.append(self._push(self.time + self.parameters.reference_path_s, "pd_ref", event.level))
         elif kind == "s4":
             if self.mode_ring:
-                self._schedule_linp(self.time + self.line.selector_delay_s(self.band, self.vctl, self.last_gap),
+                self._schedule_linp(self.time + self.line.selector_delay_s(self.band, self._line_vctl(), self.last_gap),
                                     1 - event.level)
             if event.level == 0:
                 self._push(self.time + self.parameters.feedback_path_s, "pd_fb", 1)
@@ -608,7 +652,7 @@ class EdgeLoop:
                 error = self.down_since - self.up_since
                 self.near = int(abs(error) < self.parameters.near_window_s)
                 if not self._frozen():
-                    correction = self.line.comparison_correction_c(error, self.vctl)
+                    correction = self.line.comparison_correction_c(error, self.vctl, self.period_s)
                     self.vctl += correction / self.parameters.loop_capacitance_f
                     self.vctl = min(max(self.vctl, 0.0), self.parameters.vdd_v)
                 self.update_time = self.time
@@ -628,7 +672,7 @@ class EdgeLoop:
         """Run the line in DLL mode with the detector and vctl frozen, so edges are in flight."""
         self.band = band
         if self.start_delay_s is not None:
-            self.vctl = self.line.lock_vctl(band, self.start_delay_s)
+            self.vctl = self.line_vctl = self.line.lock_vctl(band, self.start_delay_s)
         warm = math.ceil((self.line.line_delay_s(band, self.vctl) * (1 + self.parameters.selector_share / STAGES))
                          / self.period_s) + 2
         self.start_time = self.now
@@ -697,7 +741,7 @@ class EdgeLoop:
         return Period(clk_line=clk_line, phases=phases, lead=self.lead, near=self.near,
                       detector_offset_s=min(max(offset, 0.0), period),
                       vctl_low=self.vctl_low, vctl_high=self.vctl_high, error_s=errors[1],
-                      vctl=self.vctl, line_delay_s=self.line.line_delay_s(self.band, self.vctl),
+                      vctl=self.vctl, line_delay_s=self.line.line_delay_s(self.band, self._line_vctl()),
                       falling_error_s=errors[0], up_time_s=self.up_time, down_time_s=self.down_time)
 
 

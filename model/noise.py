@@ -14,14 +14,12 @@ import dataclasses
 import functools
 import math
 import re
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from benches import spice
 from model.edge import Line
-from model.parameters import BENCHES, NUMBER, ParameterError, run_deck
+from model.parameters import NUMBER
 
 BAND_LOW_HZ = 1e6
 BAND_HIGH_HZ = 300e6
@@ -410,8 +408,7 @@ def jitter_at(folder, rate_hz, band, vctl, parameters, roles=None):
     frequency, psd = read_referred_spectrum(folder / "spectrum_tail.txt")
     gain_squared = read_spectrum(folder / "spectrum_tail.txt")[1][0] / psd[0]
     _, found = block_spectra(folder / "sources_tail.raw", roles)
-    step = 1e-3
-    gain_s_per_v = abs(line.line_delay_s(band, vctl + step) - line.line_delay_s(band, vctl - step)) / (2 * step)
+    gain_s_per_v = fixed_rate_gain(line, band, vctl, rate_hz)
     # A stage's own tail moves that stage alone, so four of them add a quarter of the line's gain
     # squared. An edge takes the mean of the current over its transition, so a stage's own tail is
     # weighted by sinc squared of f t_d. Noise on the shared bias reaches the four stages one after
@@ -443,6 +440,16 @@ def jitter_at(folder, rate_hz, band, vctl, parameters, roles=None):
     blocks = {block: 1e12 * math.sqrt(value) for block, value in sorted(power.items())}
     return Estimate(rate_hz, band, vctl, blocks, 1e12 * math.sqrt(sum(power.values())),
                     {part: 1e12 * math.sqrt(value) for part, value in parts.items()})
+
+
+def fixed_rate_gain(line, band, vctl, rate_hz):
+    """The line's delay per volt of vctl with the reference rate held.
+
+    Noise moves the delay while the reference stays put, so the gain along the lock curve, where
+    the rate follows the delay and the line's memory adds to it (about 1.6 times more at typical),
+    does not apply.
+    """
+    return abs(line.delay_gain_s_per_v(band, vctl, 1 / rate_hz))
 
 
 SENSE_OHM = 10e3
@@ -480,37 +487,3 @@ def bias_point(parameters, rate_hz):
         raise NoiseError(f"no band locks {rate_hz / 1e6:.0f} MHz inside the vctl window")
     _, band, vctl = min(choices)
     return band, vctl
-
-
-def noise_deck(band, vctl, rate_hz):
-    lines = (BENCHES / "model_noise.sp").read_text().splitlines()
-    body = "\n".join(lines[1:])
-    for key, value in (("BAND_BIT2", band >> 2 & 1), ("BAND_BIT1", band >> 1 & 1), ("BAND_BIT0", band & 1),
-                       ("CONTROL_V", f"{vctl:.5f}"), ("PERIOD_NS", f"{1e9 / rate_hz:.6f}")):
-        body = body.replace(key, str(value))
-    circuit = (BENCHES / "dline_circuit.sp").read_text()
-    return lines[0], circuit + "\n" + body
-
-
-def estimate(folder, parameters):
-    folder = Path(folder)
-    points = {rate: bias_point(parameters, rate) for rate in RATES_HZ}
-    folders = {rate: folder / f"rate{rate / 1e6:.0f}" for rate in RATES_HZ}
-    for path in folders.values():
-        path.mkdir(parents=True, exist_ok=True)
-    pump_title, pump_body = (BENCHES / "model_pump_noise.sp").read_text().split("\n", 1)
-    roles = line_roles(spice.environment_files()[1].read_text())
-
-    def run(rate):
-        band, vctl = points[rate]
-        log = run_deck(folders[rate], "model_noise", *noise_deck(band, vctl, rate))
-        if "noise runs done" not in log:
-            raise ParameterError(f"the noise deck at {rate / 1e6:.0f} MHz stopped early")
-        pump = run_deck(folders[rate], "model_pump_noise", pump_title, pump_body)
-        if "pump noise done" not in pump:
-            raise ParameterError("the pump noise deck stopped early")
-        return jitter_at(folders[rate], rate, band, vctl, parameters, roles)
-
-    with ThreadPoolExecutor(max_workers=len(RATES_HZ)) as pool:
-        estimates = list(pool.map(run, RATES_HZ))
-    return JitterReport(estimates)

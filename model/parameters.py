@@ -1,30 +1,25 @@
-"""Loop parameters at one corner from short ngspice block benches."""
+"""Loop parameters at one corner from the logs of the model's block decks.
+
+The decks and their runs are in benches/model_decks.py; this module reads their logs, fits the
+line and the detector, and puts the parameters together, so it takes measured data only.
+"""
 
 import dataclasses
-import os
+import math
 import re
-import subprocess
-from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import numpy as np
-from scipy.optimize import brentq
+from scipy.optimize import brentq, least_squares
 
-from benches import spice
 from model import fit
 from model.edge import STAGES, LoopParameters, Line
+from model.measure import overshoot
 
-BENCHES = spice.ROOT / "benches"
 NUMBER = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
 TAIL_VCTL_V = (0.25, 0.4, 0.6, 0.8, 0.95)
 CHARGE_VCTL_V = (0.4, 0.6, 0.8)
-CHARGE_OFFSETS_PS = (-300, -120, -60, -45, -35, -30, -25, -20, -15, -10, -5, 0, 5, 10, 20, 30, 60, 120, 300)
-CHARGE_RATIOS = (0.55, 0.62, 0.8, 0.9, 0.95, 0.98, 1.0, 1.015, 1.03, 1.045, 1.06, 1.08, 1.2, 1.45)
-CHARGE_LINE = (4, 0.6)
-CHARGE_LEAST_POINTS = 7
-CHARGE_SKEW_SPREAD_PS = 50
-CHARGE_LEAST_RISE = 0.25
-CHARGE_SPAN_PS = (-150, 60)
+CHARGE_OFFSETS_PS = (-300, -120, -60) + tuple(5.0 * step for step in range(-8, 9)) + (60, 120, 300)
+CHARGE_RATES_MHZ = (300, 600)
 CHARGE_PUMP_FROM_PS = 20
 NEAR_OFFSETS_PS = (-50, -40, -20, 20, 40, 50)
 LINE_POINTS = (((0, 0.3), (0, 0.6), (2, 0.6), (4, 0.6)),
@@ -34,63 +29,13 @@ RATE_POINTS = ((1, 0.6), (5, 0.6))
 RATE_RATIOS = (0.6, 0.75, 0.9, 1.0, 1.1, 1.25, 1.5, 1.8)
 RESIDUAL_VCTL_V = (0.4, 0.6, 0.8)
 RESIDUAL_GROUPS = ((0, 1, 2, 3), (4, 5, 6, 7))
-PARALLEL_RUNS = 2
-LIST_SHIFT = 1000
+LAG_STEP_MV = -10
+LAG_AVERAGED = 4
+LAG_SETTLED_SHARE = 0.2
 
 
 class ParameterError(RuntimeError):
     pass
-
-
-# ngspice
-
-# the charge decks measure edges that a line left behind by a short period may not give, and print
-# such a point as failed
-MAY_FAIL = {"model_charge": ("tl", "t4", "tr", "tf")}
-
-
-def unexpected_error(log, name):
-    """The first error line of a log, leaving out failed measures that the deck expects."""
-    allowed = next((names for prefix, names in MAY_FAIL.items() if name.startswith(prefix)), ())
-    failed = re.compile(r"^\s*error: measure\s+(\w+)", re.I)
-    kept = [line for line in log.splitlines() if not ((match := failed.match(line)) and match.group(1) in allowed)]
-    match = spice.ERROR.search("\n".join(kept))
-    return match.group(0).strip() if match else None
-
-
-def run_deck(folder, name, title, body):
-    """Run one deck in folder on the corner's header and netlist, and return its log."""
-    deck = Path(folder) / f"{name}.sp"
-    deck.write_text(os.path.expandvars(spice.deck_text(title, body)))
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (Path(folder) / f"{name}.log").write_text(log)
-    if done.returncode != 0:
-        raise ParameterError(f"{name}: ngspice exited with {done.returncode}")
-    if error := unexpected_error(log, name):
-        raise ParameterError(f"{name}: {error}")
-    return log
-
-
-def deck_file(name, replacements=None):
-    """Title and body of a committed deck, with its list placeholders filled in.
-
-    ngspice's compose reads a minus sign between two values as a subtraction and makes a scalar
-    of one value, so every list is written shifted up by LIST_SHIFT with one spare value at the
-    end, and the decks undo both.
-    """
-    lines = (BENCHES / name).read_text().splitlines()
-    body = "\n".join(lines[1:])
-    for key, values in (replacements or {}).items():
-        body = body.replace(key, " ".join(f"{value + LIST_SHIFT:.12g}" for value in list(values) + [0]))
-    return lines[0], body
-
-
-def with_line_circuit(title_body):
-    """The line with its bias, receiver, top-level loads and tail sense ahead of a control section."""
-    title, body = title_body
-    circuit = (BENCHES / "dline_circuit.sp").read_text() + (BENCHES / "tail_sense.sp").read_text()
-    return title, circuit + "\n" + body
 
 
 def figures(log):
@@ -125,83 +70,60 @@ def line_points(logs):
     return np.array(rows)
 
 
-def charge_periods_ns(lock_period_s):
-    """Reference periods about the lock period of the driving line, shortest first.
+def charge_table(comparison_logs):
+    """Charge of one comparison against the detector error, at each rate and pump vctl, on CHARGE_OFFSETS_PS.
 
-    A period shorter than the lock period leaves the line's error positive (pd_fb late), and the
-    line's memory of the last edge limits that side to about a fifth of its delay.
+    Every rate and vctl must give exactly one point at each offset of the list, with the measured
+    detector errors rising. The table is put on the grid by straight lines between the measured
+    errors. Each pump current is the least-squares slope of the charge over every point beyond
+    CHARGE_PUMP_FROM_PS on its side, averaged over the rates, and carries the table on past the
+    outermost point.
     """
-    return [1e9 * ratio * lock_period_s for ratio in CHARGE_RATIOS]
-
-
-def charge_table(charge_logs):
-    """Charge per comparison against the stage-4 error at each vctl of the pump, on CHARGE_OFFSETS_PS.
-
-    Each vctl gives points at the errors the line reached, which are put on the table's offsets by
-    straight lines between them. Beyond the outermost points the pump current of that direction
-    carries the table on, as long pulses only add pump current.
-
-    At the shortest periods the line may stop following its input. A point is left out when the
-    skew between its detector and line errors lies more than CHARGE_SKEW_SPREAD_PS from the median,
-    and the sweep toward shorter periods ends at the first point that raises the error by less
-    than CHARGE_LEAST_RISE of the change of half the period. At least CHARGE_LEAST_POINTS reaching
-    -150 and +60 ps must remain. Beyond +60 ps the charge rises with the error as long as the
-    pulse stays inside the detector's range, so trailing points there whose charge does not rise
-    are left out while the table still reaches +60 ps (a period 0.55 times the lock period at
-    slow, band 7). Each pump current is the least-squares slope of the charge over every point
-    beyond 20 ps on its side, because a single pair of points there moves with the charge
-    measurement of one of them (at fast and 300 MHz, 16.4 fC at 52.9 ps and 15.7 fC at 102.7 ps).
-    """
-    fields = ("vctl", "period_ps", "error_ps", "detector_ps", "charge_fc", "lead", "near")
-    rows = [row for log in charge_logs for row in records(log, "charge", fields)]
+    fields = ("rate_mhz", "vctl", "offset_ps", "detector_ps", "charge_fc")
+    rows = np.array([row for log in comparison_logs for row in records(log, "comparison", fields)]).reshape(-1, 5)
+    grid = np.asarray(CHARGE_OFFSETS_PS, dtype=float)
     table, up, down = [], [], []
-    for vctl in CHARGE_VCTL_V:
-        chosen = np.array(sorted(row[1:5] for row in rows if abs(row[0] - vctl) < 1e-6)).reshape(-1, 4)
-        skew = chosen[:, 2] - chosen[:, 1]
-        chosen = chosen[np.abs(skew - np.median(skew)) <= CHARGE_SKEW_SPREAD_PS] if chosen.size else chosen
-        points, last = [], None
-        for period, error, _, charge in chosen[::-1]:
-            if last is not None and error - points[-1][0] < CHARGE_LEAST_RISE * (last - period) / 2:
-                break
-            points.append((error, charge))
-            last = period
-        while len(points) > 2 and points[-2][0] >= CHARGE_SPAN_PS[1] and points[-1][1] <= points[-2][1]:
-            points.pop()
-        if len(points) < CHARGE_LEAST_POINTS:
-            raise ParameterError(f"the charge decks gave {len(points)} usable points at vctl {vctl}, "
-                                 f"{CHARGE_LEAST_POINTS} are needed")
-        errors, charges = np.array(points).T
-        if np.any(np.diff(errors) <= 0) or errors[0] > CHARGE_SPAN_PS[0] or errors[-1] < CHARGE_SPAN_PS[1]:
-            raise ParameterError(f"the line errors at vctl {vctl} span {errors[0]:.0f} to {errors[-1]:.0f} ps, "
-                                 "too little of the table or not rising")
+    for rate in CHARGE_RATES_MHZ:
+        tables, currents = [], []
+        for vctl in CHARGE_VCTL_V:
+            chosen = rows[(np.abs(rows[:, 0] - rate) < 1e-3) & (np.abs(rows[:, 1] - vctl) < 1e-6)]
+            chosen = chosen[np.argsort(chosen[:, 2])]
+            if chosen.shape[0] != grid.size or np.any(np.abs(chosen[:, 2] - grid) > 1e-6):
+                raise ParameterError(f"the comparison decks gave {chosen.shape[0]} of the {grid.size} errors "
+                                     f"at {rate} MHz and vctl {vctl}, or other errors")
+            errors, charges = chosen[:, 3], chosen[:, 4]
+            if np.any(np.diff(errors) <= 0):
+                raise ParameterError(f"the detector errors at {rate} MHz and vctl {vctl} do not rise with the offset")
 
-        # the pump current of each direction is the slope of the charge beyond the near window,
-        # fitted over every point there, and the table goes on with it beyond its outermost points
-        slopes = []
-        for side in (errors <= -CHARGE_PUMP_FROM_PS, errors >= CHARGE_PUMP_FROM_PS):
-            if side.sum() < 2:
-                raise ParameterError(f"the charge decks gave fewer than two points beyond "
-                                     f"{CHARGE_PUMP_FROM_PS} ps on one side at vctl {vctl}")
-            slopes.append(float(np.polyfit(errors[side], charges[side], 1)[0]))
-        grid = np.asarray(CHARGE_OFFSETS_PS, dtype=float)
-        row = np.interp(grid, errors, charges)
-        below, beyond = grid < errors[0], grid > errors[-1]
-        row[below] = charges[0] + slopes[0] * (grid[below] - errors[0])
-        row[beyond] = charges[-1] + slopes[1] * (grid[beyond] - errors[-1])
-        table.append(row.tolist())
-
-        # fC per ps is mA
-        down.append(1e3 * slopes[0])
-        up.append(1e3 * slopes[1])
+            # fC per ps is mA
+            slopes = []
+            for side in (errors <= -CHARGE_PUMP_FROM_PS, errors >= CHARGE_PUMP_FROM_PS):
+                if side.sum() < 2:
+                    raise ParameterError(f"fewer than two points beyond {CHARGE_PUMP_FROM_PS} ps on one side "
+                                         f"at {rate} MHz and vctl {vctl}")
+                slopes.append(1e3 * float(np.polyfit(errors[side], charges[side], 1)[0]))
+            row = np.interp(grid, errors, charges)
+            below, beyond = grid < errors[0], grid > errors[-1]
+            row[below] = charges[0] + 1e-3 * slopes[0] * (grid[below] - errors[0])
+            row[beyond] = charges[-1] + 1e-3 * slopes[1] * (grid[beyond] - errors[-1])
+            tables.append(row.tolist())
+            currents.append(slopes)
+        table.append(tables)
+        down.append([current[0] for current in currents])
+        up.append([current[1] for current in currents])
+    up, down = np.mean(up, axis=0).tolist(), np.mean(down, axis=0).tolist()
     if min(up + down) <= 0:
         raise ParameterError(f"pump currents must be positive, got up {up} and down {down} uA")
+    return {"rates_hz": [1e6 * rate for rate in CHARGE_RATES_MHZ], "vctl_points": list(CHARGE_VCTL_V),
+            "charge_fc": table, "up": up, "down": down}
 
-    # skew of the converter paths with the detector on them, from the points within 60 ps of lock
-    near_lock = [row[3] - row[2] for row in rows if abs(row[2]) < 60]
-    if not near_lock:
-        raise ParameterError("the charge decks gave no point within 60 ps of lock")
-    return {"vctl_points": list(CHARGE_VCTL_V), "charge_fc": table, "up": up, "down": down,
-            "skew_s": 1e-12 * float(np.median(near_lock))}
+
+def converter_paths_s(line_log):
+    """Delays of the reference and feedback converter paths, from the single paths line of a line deck."""
+    paths = records(line_log, "paths", ("reference_ps", "feedback_ps"))
+    if len(paths) != 1 or not all(0 < value < 1000 for value in paths[0]):
+        raise ParameterError(f"the first line deck gave converter paths {paths}, not one pair of delays")
+    return 1e-12 * paths[0][0], 1e-12 * paths[0][1]
 
 
 def detector_figures(detector_log):
@@ -320,72 +242,56 @@ def vctl_capacitance_f(log):
     return 1e-12 * float(np.mean([row[1] for row in rows]))
 
 
-# measurement
+def delay_lag(log):
+    """First-order fit of the stage-4 delay after the vctl step of the lag deck.
 
-def measure(folder, vdd=None, charge_line=None, lock_period_s=None):
-    """Loop parameters from the block decks. charge_line (band, vctl) and its lock period set the
-    line that drives the detector for the charge table, by default CHARGE_LINE at the guide's rate."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    spice.environment_files()
-    vdd = float(vdd if vdd is not None else os.environ.get("SIGNOFF_VDD", "nan"))
-    if not vdd > 0:
-        raise ParameterError("SIGNOFF_VDD is not set")
-    guide = Line(LoopParameters.nominal())
+    The delay before the step is the mean of the last LAG_AVERAGED edges that left the line before
+    it, and the fit runs over the edges that entered after it, timed at their entry, with the final
+    delay and the time constant free. An edge in flight at the step is left out. Returns the time
+    constant, the step of the delay, the overshoot and the rms residual of the fit, the last two as
+    shares of the step.
+    """
+    steps = records(log, "lag_step", ("time_ns", "step_mv", "period_ps"))
+    rows = records(log, "lag", ("time_ns", "delay_ps"))
+    printed = [line for line in log.splitlines() if line.startswith("lag ")]
+    if len(steps) != 1 or len(rows) != len(printed):
+        raise ParameterError(f"the lag deck printed {len(steps)} step lines and {len(printed) - len(rows)} "
+                             "unreadable delays")
+    step_ns, step_mv, period_ps = steps[0]
+    if not rows or step_mv == 0:
+        raise ParameterError("the lag deck gave no delays or no step")
+    time_ns, delay_ps = np.array(rows).T
+    gaps = np.diff(time_ns) * 1e3 / period_ps
+    if np.any(np.abs(gaps - 1) > 0.1) or np.any(delay_ps <= 0):
+        raise ParameterError("the lag deck's edges are not one a period with positive delays")
 
-    decks = {
-        "model_tails": with_line_circuit(deck_file("model_tails.sp", {"VCTL_POINTS": TAIL_VCTL_V})),
-        "model_ring": with_line_circuit(deck_file("model_ring.sp")),
-        "model_detector": deck_file("model_pfd.sp", {"OFFSETS": sorted(set(NEAR_OFFSETS_PS) | {0}), "VCTLS": (0.6,)}),
-        "model_sampler": deck_file("model_sampler.sp"),
-        "model_vctl": with_line_circuit(deck_file("model_vctl.sp")),
-        "model_window": deck_file("model_window.sp"),
-    }
-    bands, vctls, periods = [], [], []
-    for band, vctl in RATE_POINTS:
-        for ratio in RATE_RATIOS:
-            bands.append(band), vctls.append(vctl), periods.append(2e9 * guide.line_delay_s(band, vctl) * ratio)
-    decks["model_rate"] = with_line_circuit(deck_file("model_rate.sp", {
-        "POINT_BANDS": bands, "POINT_VCTLS": vctls, "POINT_PERIODS": periods}))
-    for index, group in enumerate(RESIDUAL_GROUPS):
-        grid = [(band, vctl) for band in group for vctl in RESIDUAL_VCTL_V]
-        decks[f"model_grid{index}"] = with_line_circuit(deck_file("model_rate.sp", {
-            "POINT_BANDS": [band for band, _ in grid], "POINT_VCTLS": [vctl for _, vctl in grid],
-            "POINT_PERIODS": [2e9 * guide.line_delay_s(band, vctl) for band, vctl in grid]}))
-    for index, group in enumerate(LINE_POINTS):
-        periods_ns = [2e9 * guide.line_delay_s(band, vctl) for band, vctl in group]
-        decks[f"model_line{index}"] = with_line_circuit(deck_file("model_line.sp", {
-            "POINT_BANDS": [band for band, _ in group], "POINT_VCTLS": [vctl for _, vctl in group],
-            "POINT_PERIODS": periods_ns}))
+    before = delay_ps[time_ns + 1e-3 * delay_ps < step_ns]
+    after = time_ns >= step_ns
+    elapsed, response = time_ns[after] - step_ns, delay_ps[after]
+    if before.size < LAG_AVERAGED or response.size < 3 * LAG_AVERAGED:
+        raise ParameterError(f"the lag deck gave {before.size} delays before the step and {response.size} after")
+    start, end = before[-LAG_AVERAGED:], response[-LAG_AVERAGED:]
+    change = end.mean() - start.mean()
 
-    # the two long line decks go first, so no more than two runs share the machine at the end
-    order = ["model_line0", "model_line1", "model_charge0", "model_charge1", "model_charge2", "model_rate",
-             "model_grid0", "model_grid1", "model_detector", "model_tails", "model_ring", "model_sampler",
-             "model_window", "model_vctl"]
-    with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
-        jobs = {name: pool.submit(run_deck, folder, name, *decks[name]) for name in order[:2]}
+    # the delay falls as vctl rises
+    if change * step_mv >= 0:
+        raise ParameterError(f"the delay moved by {change:+.2f} ps for a vctl step of {step_mv:+.0f} mV")
+    for name, values in (("before the step", start), ("at the end", end)):
+        if np.ptp(values) > LAG_SETTLED_SHARE * abs(change):
+            raise ParameterError(f"the lag deck's delay {name} spreads by {np.ptp(values):.2f} ps, "
+                                 f"more than {LAG_SETTLED_SHARE:.0%} of its {abs(change):.2f} ps step")
 
-        # the detector is driven by the line at the lock period the caller gives (the loop bench's
-        # reference), or else at the line's own lock rate from the first line deck
-        band, line_vctl = charge_line or CHARGE_LINE
-        if lock_period_s is None:
-            locked = [row[2] for row in records(jobs["model_line0"].result(), "line", ("band", "vctl", "delay_ps", "current_ua"))
-                      if (round(row[0]), round(row[1], 3)) == (band, line_vctl)]
-            if len(locked) != 1:
-                raise ParameterError(f"the first line deck gave no lock delay at band {band}, vctl {line_vctl}")
-            lock_period_s = 2e-12 * locked[0]
-        charge_periods = charge_periods_ns(lock_period_s)
-        for index, vctl in enumerate(CHARGE_VCTL_V):
-            title, body = with_line_circuit(deck_file("model_charge.sp", {
-                "POINT_PERIODS": charge_periods, "POINT_HOLDS": [vctl] * len(charge_periods)}))
-            for name, value in (("LINE_BIT2", band >> 2 & 1), ("LINE_BIT1", band >> 1 & 1), ("LINE_BIT0", band & 1),
-                                ("LINE_VCTL", line_vctl)):
-                body = body.replace(name, str(value))
-            decks[f"model_charge{index}"] = (title, body)
-
-        jobs |= {name: pool.submit(run_deck, folder, name, *decks[name]) for name in order[2:]}
-        logs = {name: job.result() for name, job in jobs.items()}
-    return assemble(logs, vdd)
+    initial = start.mean()
+    misfit = lambda values: values[1] + (initial - values[1]) * np.exp(-elapsed / values[0]) - response  # noqa: E731
+    span = float(elapsed[-1])
+    found = least_squares(misfit, [span / 10, end.mean()], bounds=([1e-6 * span, -np.inf], [span, np.inf]))
+    time_constant_ns, final = found.x
+    if not found.success or time_constant_ns > span / 3:
+        raise ParameterError(f"the lag fit gave {time_constant_ns:.2f} ns over a record of {span:.1f} ns")
+    step = final - initial
+    excursion = overshoot(np.concatenate([[initial], response]), LAG_AVERAGED)
+    return {"time_constant_s": 1e-9 * float(time_constant_ns), "step_ps": float(step), "overshoot": float(excursion),
+            "residual": float(np.sqrt(np.mean(found.fun ** 2)) / abs(step))}
 
 
 def assemble(logs, vdd):
@@ -407,16 +313,14 @@ def assemble(logs, vdd):
             ratios.append(current / tails[int(band), index])
     tails = tails * float(np.median(ratios))
 
-    paths = records(logs["model_line0"], "paths", ("reference_ps", "feedback_ps"))
-    if len(paths) != 1:
-        raise ParameterError("the first line deck printed no converter paths")
+    reference_path_s, feedback_path_s = converter_paths_s(logs["model_line0"])
     ring = records(logs["model_ring"], "ring", ("ring_mhz",))
     if len(ring) != 1 or not ring[0][0] > 0:
         raise ParameterError("the ring deck printed no single ring rate")
     ring_mhz = ring[0][0]
 
     detector = detector_figures(logs["model_detector"])
-    charge = charge_table([logs[f"model_charge{index}"] for index in range(len(CHARGE_VCTL_V))])
+    charge = charge_table([log for name, log in logs.items() if name.startswith("model_comparison")])
     sampler = figures(logs["model_sampler"])
     capacitance = vctl_capacitance_f(logs["model_vctl"])
     window = figures(logs["model_window"])
@@ -429,6 +333,7 @@ def assemble(logs, vdd):
     if len(rate_rows) != len(RATE_POINTS) * len(RATE_RATIOS):
         raise ParameterError(f"the rate deck gave {len(rate_rows)} of {len(RATE_POINTS) * len(RATE_RATIOS)} delays")
     slope, curvature, span, _, rate_left_out = memory_fit(rate_rows)
+    lag = delay_lag(logs["model_lag"])
     grid_rows = [row for index in range(len(RESIDUAL_GROUPS))
                  for row in records(logs[f"model_grid{index}"], "rate", ("band", "vctl", "period_ps", "delay_ps"))]
 
@@ -442,15 +347,20 @@ def assemble(logs, vdd):
         swing_v=swing_v, stage_fit=dataclasses.asdict(stage_fit),
         vctl_points_v=list(TAIL_VCTL_V), tail_currents_ua=tails.tolist(),
         selector_share=0.0,
-        reference_path_s=1e-12 * paths[0][0], feedback_path_s=1e-12 * paths[0][0] + charge["skew_s"],
+        reference_path_s=reference_path_s, feedback_path_s=feedback_path_s,
         pump_vctl_v=charge["vctl_points"], pump_up_ua=charge["up"], pump_down_ua=charge["down"],
         charge_vctl_v=charge["vctl_points"], charge_offsets_s=[1e-12 * value for value in CHARGE_OFFSETS_PS],
-        charge_fc=charge["charge_fc"], charge_by_line_error=True, loop_capacitance_f=capacitance,
+        charge_fc=charge["charge_fc"], charge_rates_hz=charge["rates_hz"], charge_by_line_error=False,
+        loop_capacitance_f=capacitance,
         reset_delay_s=detector["reset_s"], near_window_s=detector["near_s"], lead_threshold_s=detector["lead_s"],
         sampler_offset_s=1e-12 * (sampler["sampler_rise_ps"] + sampler["sampler_fall_ps"]) / 2,
         memory_slope=slope, memory_curvature=curvature, memory_range=span,
+        delay_time_constant_s=lag["time_constant_s"],
         source="measured: ngspice block benches of benches/model_*.sp at the corner, "
                "preset time constant and control delay nominal"
+               f"; delay lag fitted as first order to a {LAG_STEP_MV} mV step of vctl, {lag['step_ps']:+.2f} ps, "
+               f"with {100 * lag['overshoot']:.0f} % overshoot and an rms residual of "
+               f"{100 * lag['residual']:.0f} % of the step"
                + (f"; rate sweeps left out of the line's memory fit, as they do not bracket their lock period: "
                   f"{', '.join(rate_left_out)}" if rate_left_out else ""))
     parameters = dataclasses.replace(parameters.check(), residual_vctl_v=list(RESIDUAL_VCTL_V),
@@ -484,11 +394,20 @@ def report_lines(parameters):
         f"sampler_offset_ps = {parameters.sampler_offset_s * 1e12:.2f}",
         f"loop_capacitance_pf = {parameters.loop_capacitance_f * 1e12:.4f}",
         f"path_skew_ps = {(parameters.feedback_path_s - parameters.reference_path_s) * 1e12:.2f}",
-        f"detector_gain_ua = {Line(parameters).detector_gain_a(parameters.vmid_v) * 1e6:.2f}",
         f"vctl_low_v = {parameters.vctl_low_v:.4f}",
         f"vctl_high_v = {parameters.vctl_high_v:.4f}",
         f"hysteresis_mv = {parameters.hysteresis_v * 1e3:.2f}",
+        f"delay_time_constant_ns = {parameters.delay_time_constant_s * 1e9:.3f}",
     ]
+    for rate in parameters.charge_rates_hz or [None]:
+        period = None if rate is None else 1 / rate
+        name = "" if rate is None else f"_{rate / 1e6:.0f}mhz"
+        lines.append(f"detector_gain_ua{name} = {line.detector_gain_a(parameters.vmid_v, period) * 1e6:.2f}")
+        lines.append(f"lock_error_ps{name} = {line.lock_error_s(parameters.vmid_v, period) * 1e12:.2f}")
+    for rate, tables in zip(parameters.charge_rates_hz, parameters.charge_fc):
+        for vctl, row in zip(parameters.charge_vctl_v, tables):
+            lines.append(f"charge rate_mhz={rate / 1e6:.0f} vctl={vctl:.2f} " + " ".join(
+                f"{1e12 * offset:g}:{value:.3f}" for offset, value in zip(parameters.charge_offsets_s, row)))
     for vctl, up, down in zip(parameters.pump_vctl_v, parameters.pump_up_ua, parameters.pump_down_ua):
         lines.append(f"pump vctl={vctl:.2f} up_ua={up:.2f} down_ua={down:.2f}")
     for band, row in enumerate(parameters.residual_ratio):

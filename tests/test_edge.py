@@ -268,9 +268,9 @@ def test_residual_scales_the_band_delay(nominal):
 
 # small-signal bandwidth
 
-def linear_detector(nominal, current_ua=100.0, lock_ps=0.0, steep=None):
+def linear_detector(nominal, current_ua=100.0, lock_ps=0.0, steep=None, offsets_ps=(-300, -120, -60, -30, -10, 0, 10, 30, 60, 120, 300)):
     """A detector with charge = current (error - lock), or with a steeper piece about lock."""
-    offsets = np.array([-300, -120, -60, -30, -10, 0, 10, 30, 60, 120, 300]) * 1e-12
+    offsets = np.array(offsets_ps) * 1e-12
     charge = 1e9 * current_ua * (offsets - lock_ps * 1e-12)
     if steep is not None:
         charge = np.where(np.abs(offsets - lock_ps * 1e-12) <= 10.5e-12, steep / current_ua * charge, charge)
@@ -279,18 +279,33 @@ def linear_detector(nominal, current_ua=100.0, lock_ps=0.0, steep=None):
                                pump_up_ua=[current_ua] * 3, pump_down_ua=[current_ua] * 3)
 
 
+FINE_OFFSETS_PS = (-300, -120, -60) + tuple(2.5 * step for step in range(-16, 17)) + (60, 120, 300)
+
+
 def test_detector_gain_of_a_linear_detector(nominal):
     line = Line(linear_detector(nominal, 100.0))
     assert line.lock_error_s(0.6) == pytest.approx(0.0, abs=1e-15)
     assert line.detector_gain_a(0.6) == pytest.approx(100e-6, rel=1e-6)
     assert Line(linear_detector(nominal, 50.0)).detector_gain_a(0.6) == pytest.approx(50e-6, rel=1e-6)
+    assert Line(linear_detector(nominal, 50.0, offsets_ps=FINE_OFFSETS_PS)).detector_gain_a(0.6) == pytest.approx(
+        50e-6, rel=1e-6)
 
 
 def test_detector_gain_is_taken_at_the_lock_error(nominal):
     # lock at -10 ps inside a piece three times steeper than the pump current
-    line = Line(linear_detector(nominal, 100.0, lock_ps=-10.0, steep=300.0))
+    line = Line(linear_detector(nominal, 100.0, lock_ps=-10.0, steep=300.0, offsets_ps=FINE_OFFSETS_PS))
     assert line.lock_error_s(0.6) == pytest.approx(-10e-12, abs=1e-15)
-    assert line.detector_gain_a(0.6) == pytest.approx(300e-6, rel=0.02)
+    assert line.detector_gain_a(0.6) == pytest.approx(300e-6, rel=1e-6)
+
+
+def test_detector_gain_is_a_fit_and_not_the_steepest_piece(nominal):
+    # a 0.5 fC step at zero: the pieces next to it are 300 uA, the line through +-5 ps is 220 uA
+    parameters = linear_detector(nominal, 100.0, offsets_ps=FINE_OFFSETS_PS)
+    offsets = np.array(FINE_OFFSETS_PS)
+    stepped = 1e-3 * 100.0 * offsets + 0.5 * np.sign(offsets)
+    line = Line(dataclasses.replace(parameters, charge_fc=[list(stepped)] * 3))
+    assert line.lock_error_s(0.6) == pytest.approx(0.0, abs=1e-15)
+    assert line.detector_gain_a(0.6) == pytest.approx(220e-6, rel=1e-6)
 
 
 def test_detector_gain_refuses_a_charge_of_one_sign(nominal):
@@ -298,6 +313,49 @@ def test_detector_gain_refuses_a_charge_of_one_sign(nominal):
     one_sign = dataclasses.replace(parameters, charge_fc=[[abs(value) + 1 for value in row] for row in parameters.charge_fc])
     with pytest.raises(ModelError):
         Line(one_sign).detector_gain_a(0.6)
+
+
+def two_rate_detector(nominal, slow_ua=100.0, fast_ua=200.0, rates_hz=(300e6, 600e6)):
+    """Tables of two linear detectors, slow_ua at the first rate and fast_ua at the second."""
+    offsets = np.array(FINE_OFFSETS_PS)
+    tables = [[list(1e-3 * current * offsets)] * 3 for current in (slow_ua, fast_ua)]
+    return dataclasses.replace(linear_detector(nominal, 100.0, offsets_ps=FINE_OFFSETS_PS), charge_fc=tables,
+                               charge_rates_hz=list(rates_hz))
+
+
+def test_charge_table_is_interpolated_in_rate(nominal):
+    line = Line(two_rate_detector(nominal))
+    assert line.detector_gain_a(0.6, 1 / 300e6) == pytest.approx(100e-6, rel=1e-6)
+    assert line.detector_gain_a(0.6, 1 / 600e6) == pytest.approx(200e-6, rel=1e-6)
+    assert line.detector_gain_a(0.6, 1 / 400e6) == pytest.approx(100e-6 + 100e-6 / 3, rel=1e-6)
+    assert line.measured_charge_c(20e-12, 0.6, 1 / 500e6) == pytest.approx(20e-12 * (100e-6 + 100e-6 * 2 / 3), rel=1e-6)
+    # held at the nearer table outside the measured rates
+    assert line.detector_gain_a(0.6, 1 / 250e6) == pytest.approx(100e-6, rel=1e-6)
+    assert line.detector_gain_a(0.6, 1 / 700e6) == pytest.approx(200e-6, rel=1e-6)
+    period = 2 * line.line_delay_s(4, 0.6)
+    assert line.loop_gain(4, 0.6, period) == pytest.approx(
+        line.detector_gain_a(0.6, period) * abs(line.delay_gain_s_per_v(4, 0.6, period)) / nominal.loop_capacitance_f)
+
+
+def test_charge_table_rates_must_rise_and_be_given(nominal):
+    with pytest.raises(ModelError):
+        Line(two_rate_detector(nominal, rates_hz=(600e6, 300e6)))
+    with pytest.raises(ModelError):
+        Line(two_rate_detector(nominal, rates_hz=(300e6,)))
+    with pytest.raises(ModelError):
+        Line(two_rate_detector(nominal)).detector_gain_a(0.6)
+
+
+def test_loop_corrects_with_the_table_of_its_own_rate(nominal):
+    parameters = two_rate_detector(nominal, 100.0, 300.0)
+    results = {}
+    for rate in (300e6, 600e6):
+        loop = EdgeLoop(parameters, rate)
+        loop.line.comparison_correction_c = lambda error, vctl, period_s=None, seen=results, rate=rate: (
+            seen.setdefault(rate, period_s), 0.0)[1]
+        for _ in range(20):
+            loop.period(0, 4, 0, 0)
+    assert results == {300e6: pytest.approx(1 / 300e6), 600e6: pytest.approx(1 / 600e6)}
 
 
 def test_detector_table_at_the_line_error_is_shifted_by_the_path_skew(nominal):

@@ -46,3 +46,43 @@ def test_reset_test_with_a_moment_missing_fails():
         results.unknown_outputs("\n".join(lines[:2]))
     with pytest.raises(results.ResultsError):
         results.unknown_outputs(lines[0].replace('"unknown": []', '"unknown": "lock"') + "\n" + "\n".join(lines[1:]))
+
+
+def share(*names, failed=()):
+    text = "".join(f'{{"case": "{name}", "passed": {"false" if name in failed else "true"}, "detail": ""}}\n'
+                   for name in names)
+    xml = "<testsuites><testsuite>" + "".join(f'<testcase name="{name}"/>' for name in names) + "</testsuite></testsuites>"
+    return text, xml
+
+
+def test_shares_merge_in_the_module_order():
+    count, failed, found = results.merge_shares([share("a", "c", failed=("c",)), share("b", "d", failed=("b",))],
+                                                ["a", "b", "c", "d"])
+    assert (count, failed, sorted(found)) == (4, ["b", "c"], ["a", "b", "c", "d"])
+
+
+@pytest.mark.parametrize("parts", [
+    [share("a"), share("b")],            # c never ran
+    [share("a", "c"), share("b", "c")],  # c ran twice
+    [share("a", "b", "c", "e")],         # e is not a case of the module
+])
+def test_shares_that_lose_or_repeat_a_case_fail(parts):
+    with pytest.raises(results.ResultsError):
+        results.merge_shares(parts, ["a", "b", "c"])
+
+
+def test_case_names_are_the_functions_marked_case():
+    source = ("@case\nasync def one(dut, figures):\n    pass\n\n"
+              "async def helper(dut):\n    pass\n\n"
+              "@cocotb.test()\nasync def other(dut):\n    pass\n\n"
+              "@case\nasync def two(dut, figures):\n    pass\n")
+    assert results.case_names(source) == ["one", "two"]
+
+
+def test_case_names_find_every_cocotb_test_of_the_cases_module():
+    import benches.logic.cases as cases
+
+    source = (Path(results.__file__).parent / "cases.py").read_text()
+    marked = [name for name, value in vars(cases).items() if type(value).__module__.startswith("cocotb")]
+    names = results.case_names(source)
+    assert len(names) == 32 and sorted(names) == sorted(marked)

@@ -305,3 +305,17 @@ X7 vpl pquiet
 def test_line_roles_refuse_a_netlist_without_the_line(text):
     with pytest.raises(noise.NoiseError):
         noise.line_roles(text)
+
+
+def test_noise_takes_the_line_gain_at_a_fixed_rate():
+    import dataclasses
+    from model.edge import Line, LoopParameters
+    parameters = dataclasses.replace(LoopParameters.nominal(), memory_slope=0.37, memory_curvature=-0.2)
+    line = Line(parameters)
+    band, vctl, rate = 1, 0.6, 300e6
+    held = [line.line_delay_s(band, level, 0.5 / rate) for level in (vctl - 0.01, vctl + 0.01)]
+    curve = [line.line_delay_s(band, level) for level in (vctl - 0.01, vctl + 0.01)]
+    gain = noise.fixed_rate_gain(line, band, vctl, rate)
+    assert gain == pytest.approx(abs(held[1] - held[0]) / 0.02, rel=1e-3)
+    assert gain < 0.9 * abs(curve[1] - curve[0]) / 0.02
+    assert noise.fixed_rate_gain(line, band, vctl, 2 * rate) != pytest.approx(gain, rel=0.05)

@@ -3,23 +3,23 @@ import dataclasses
 import numpy as np
 import pytest
 
-from benches import model_bench
+from benches import model_bench, model_decks
 from model import parameters
 from model.edge import Line, LoopParameters, sampled_bandwidth_hz
 from model.parameters import ParameterError
 
-TARGETS_PS = (-360, -150, -70, -35, -15, -5, 5, 15, 35, 70, 150, 360)
-
-
-def charge_log(up_ua, down_ua, offset_ps=0.0, vctl_points=parameters.CHARGE_VCTL_V, skew_ps=4.0):
-    """Charge lines of the line-driven decks for an ideal detector: up_ua and down_ua times the error."""
+def comparison_log(up_ua, down_ua, lock_ps=0.0, skew_ps=1.5, rates_mhz=parameters.CHARGE_RATES_MHZ,
+                   vctl_points=parameters.CHARGE_VCTL_V):
+    """Comparison lines of an ideal detector: up_ua and down_ua times the detector error less lock_ps,
+    the detector error being skew_ps after the source offset."""
     lines = []
-    for vctl in vctl_points:
-        for target in TARGETS_PS:
-            error = target * 0.93 + 1.0
-            charge = 1e-3 * (up_ua * max(error + offset_ps, 0) - down_ua * max(-error - offset_ps, 0))
-            lines.append(f"charge vctl={vctl} period_ps={2000 - target:.1f} error_ps={error:.4f} detector_ps={error + skew_ps:.4f} "
-                         f"charge_fc={charge:.6f} lead=0 near=0")
+    for rate in rates_mhz:
+        for vctl in vctl_points:
+            for offset in parameters.CHARGE_OFFSETS_PS:
+                error = offset + skew_ps - lock_ps
+                charge = 1e-3 * (up_ua * max(error, 0) - down_ua * max(-error, 0))
+                lines.append(f"comparison rate_mhz={rate} vctl={vctl:g} offset_ps={offset:g} "
+                             f"detector_ps={offset + skew_ps:.4f} charge_fc={charge:.6f}")
     return lines
 
 
@@ -31,91 +31,91 @@ def detector_log(near_ps=40, lead_ps=0, pulses="pulses up_ps=104 down_ps=96"):
 
 # detector
 
-def test_charge_table_recovers_known_currents_and_offset():
-    lines = charge_log(50.0, 40.0, offset_ps=6.0)
-    found = parameters.charge_table(["\n".join(lines[:15]), "\n".join(lines[15:])])
+def test_charge_table_recovers_known_currents_and_skew():
+    lines = comparison_log(50.0, 40.0, lock_ps=6.0)
+    found = parameters.charge_table(["\n".join(lines[:100]), "\n".join(lines[100:])])
     assert found["up"] == pytest.approx([50.0] * 3, rel=1e-4)
     assert found["down"] == pytest.approx([40.0] * 3, rel=1e-4)
-    assert found["skew_s"] == pytest.approx(4e-12)
-    assert np.shape(found["charge_fc"]) == (3, len(parameters.CHARGE_OFFSETS_PS))
-    row = dict(zip(parameters.CHARGE_OFFSETS_PS, found["charge_fc"][1]))
-    assert row[60] == pytest.approx(1e-3 * 50 * 66, rel=1e-3)
-    assert row[-60] == pytest.approx(-1e-3 * 40 * 54, rel=1e-3)
-    # beyond the outermost error reached the end slope continues
-    assert row[300] - row[120] == pytest.approx(1e-3 * 50 * 180, rel=1e-3)
+    assert found["rates_hz"] == [300e6, 600e6]
+    assert np.shape(found["charge_fc"]) == (2, 3, len(parameters.CHARGE_OFFSETS_PS))
+    # the table is on the detector error, 1.5 ps after the source offset
+    row = dict(zip(parameters.CHARGE_OFFSETS_PS, found["charge_fc"][1][1]))
+    assert row[60] == pytest.approx(1e-3 * 50 * 54, rel=1e-4)
+    assert row[-60] == pytest.approx(-1e-3 * 40 * 66, rel=1e-4)
+    assert row[-5.0] == pytest.approx(-1e-3 * 40 * 11.0, rel=1e-4)
+    # beyond the outermost error measured the end slope continues
+    assert row[300] == pytest.approx(1e-3 * 50 * 294, rel=1e-4)
 
 
-def test_charge_table_catches_exchanged_up_and_down():
-    found = parameters.charge_table(["\n".join(charge_log(40.0, 50.0))])
-    assert found["up"][0] == pytest.approx(40.0, rel=1e-4) and found["down"][0] == pytest.approx(50.0, rel=1e-4)
+def test_charge_table_keeps_each_rate_and_catches_exchanged_up_and_down():
+    lines = comparison_log(40.0, 50.0, rates_mhz=(300,)) + comparison_log(80.0, 100.0, rates_mhz=(600,))
+    found = parameters.charge_table(["\n".join(lines)])
+    assert found["up"][0] == pytest.approx(60.0, rel=1e-4) and found["down"][0] == pytest.approx(75.0, rel=1e-4)
+    offsets = list(parameters.CHARGE_OFFSETS_PS)
+    assert found["charge_fc"][0][2][offsets.index(20)] == pytest.approx(1e-3 * 40 * 20, rel=1e-4)
+    assert found["charge_fc"][1][2][offsets.index(20)] == pytest.approx(1e-3 * 80 * 20, rel=1e-4)
 
 
-def test_charge_table_refuses_missing_failed_and_narrow_sweeps():
-    lines = charge_log(50.0, 40.0)
-    assert parameters.charge_table(["\n".join(lines[:-2] + ["charge vctl=0.8 period_ps=1500 error_ps=fail"])])["up"][0] > 0
+def test_charge_table_refuses_missing_garbled_and_repeated_points():
+    lines = comparison_log(50.0, 40.0)
     with pytest.raises(ParameterError):
-        parameters.charge_table(["\n".join(lines[:-6])])
-    narrow = [line.replace("error_ps=", "error_ps=0.1*") for line in lines]
+        parameters.charge_table(["\n".join(lines[:-1])])
     with pytest.raises(ParameterError):
-        parameters.charge_table(["\n".join(narrow)])
-    squeezed = []
-    for line in lines:
-        fields = dict(field.split("=") for field in line.split()[1:])
-        error = 0.2 * float(fields["error_ps"])
-        squeezed.append(line.replace(f"error_ps={fields['error_ps']}", f"error_ps={error:.4f}"))
+        parameters.charge_table(["\n".join(lines + lines[-1:])])
     with pytest.raises(ParameterError):
-        parameters.charge_table(["\n".join(squeezed)])
-
-
-def test_charge_table_leaves_out_points_where_the_line_broke_down():
-    lines = charge_log(50.0, 40.0)
-    # the shortest period gave hardly more error than the next, so the line stopped following there
-    broken = [line.replace("error_ps=335.8000", "error_ps=150.0000").replace("detector_ps=339.8000", "detector_ps=154.0000")
-              for line in lines]
-    found = parameters.charge_table(["\n".join(broken)])
-    clean = parameters.charge_table(["\n".join(line for line in lines if "error_ps=335.8" not in line)])
-    assert np.asarray(found["charge_fc"]) == pytest.approx(np.asarray(clean["charge_fc"]))
-    # and a point whose detector edge was lost is left out wherever it lies
-    lost = [line.replace("detector_ps=66.1000", "detector_ps=966.1000") for line in lines]
-    found = parameters.charge_table(["\n".join(lost)])
-    clean = parameters.charge_table(["\n".join(line for line in lines if "error_ps=66.1" not in line)])
-    assert np.asarray(found["charge_fc"]) == pytest.approx(np.asarray(clean["charge_fc"]))
-    assert found["up"] == pytest.approx([50.0] * 3, rel=1e-4)
-
-
-def test_charge_table_ends_where_the_charge_falls_beyond_the_detector_range():
-    lines = charge_log(50.0, 40.0)
-    # the shortest period gave a pulse past the detector's range, with less charge than the next
-    beyond = [line.replace("charge_fc=16.790000", "charge_fc=3.000000") for line in lines]
-    assert beyond != lines
-    found = parameters.charge_table(["\n".join(beyond)])
-    clean = parameters.charge_table(["\n".join(line for line in lines if "error_ps=335.8" not in line)])
-    assert np.asarray(found["charge_fc"]) == pytest.approx(np.asarray(clean["charge_fc"]))
-    assert found["up"] == pytest.approx([50.0] * 3, rel=1e-4)
-    # nearer zero a point whose charge does not rise is kept
-    near_zero = [line.replace("charge_fc=0.747500", "charge_fc=0.200000") for line in lines]
-    assert near_zero != lines
-    assert parameters.charge_table(["\n".join(near_zero)])["charge_fc"] != clean["charge_fc"]
+        parameters.charge_table(["\n".join(lines[:-1] + [lines[-1].replace("charge_fc=", "charge_fc=nan")])])
+    with pytest.raises(ParameterError):
+        parameters.charge_table(["\n".join(lines[:-1] + [lines[-1].replace("detector_ps=", "detector_ps=-")])])
+    with pytest.raises(ParameterError):
+        parameters.charge_table(["\n".join(line for line in lines if "rate_mhz=600 vctl=0.8" not in line)])
+    with pytest.raises(ParameterError):
+        parameters.charge_table([])
 
 
 def test_charge_table_pump_current_is_fitted_over_every_point_beyond_20_ps():
-    lines = charge_log(50.0, 40.0)
+    lines = comparison_log(50.0, 40.0, skew_ps=0.0)
     # one point beyond the near window measured 1 fC high moves the fit a little, not the sign
-    raised = [line.replace("charge_fc=7.025000", "charge_fc=8.025000") for line in lines]
+    raised = [line.replace("offset_ps=120 detector_ps=120.0000 charge_fc=6.000000",
+                           "offset_ps=120 detector_ps=120.0000 charge_fc=7.000000") for line in lines]
     assert raised != lines
     found = parameters.charge_table(["\n".join(raised)])
-    errors = np.array([33.55, 66.1, 140.5, 335.8])
-    charges = 1e-3 * 50.0 * errors + np.array([0, 0, 1.0, 0])
-    assert found["up"][0] == pytest.approx(1e3 * np.polyfit(errors, charges, 1)[0], rel=1e-3)
+    errors = np.array([offset for offset in parameters.CHARGE_OFFSETS_PS if offset >= 20])
+    charges = 1e-3 * 50.0 * errors + np.where(errors == 120, 1.0, 0.0)
+    assert found["up"][0] == pytest.approx(1e3 * np.polyfit(errors, charges, 1)[0], rel=1e-4)
     assert found["down"][0] == pytest.approx(40.0, rel=1e-4)
 
 
-def test_charge_periods_straddle_the_lock_period():
-    periods = parameters.charge_periods_ns(2.5e-9)
-    assert len(periods) == len(parameters.CHARGE_RATIOS)
-    assert np.all(np.diff(periods) > 0)
-    assert min(periods) < 2.5 < max(periods)
-    assert 2.5 in [pytest.approx(period) for period in periods]
+def test_converter_paths_from_the_line_deck():
+    assert parameters.converter_paths_s("line band=4\npaths reference_ps=112.5 feedback_ps=118.25\n") == (
+        pytest.approx(112.5e-12), pytest.approx(118.25e-12))
+    for garbled in ("", "paths reference_ps=112.5\n", "paths reference_ps=112.5 feedback_ps=-3\n",
+                    "paths reference_ps=112.5 feedback_ps=118\npaths reference_ps=112.5 feedback_ps=118\n"):
+        with pytest.raises(ParameterError):
+            parameters.converter_paths_s(garbled)
+
+
+def deck_falls_ps(body, source):
+    lines = body.splitlines()
+    start = next(index for index, line in enumerate(lines) if line.startswith(source))
+    falls = []
+    for line in lines[start + 1:]:
+        if not line.startswith("+ ") or line == "+ )":
+            break
+        falls.append(float(line.split()[1].rstrip("p")))
+    return np.array(falls)
+
+
+def test_comparison_deck_holds_each_error_before_it_is_measured():
+    title, body = model_decks.comparison_deck(600, 0.4, (-10.0, -7.5, 20.0))
+    assert "HOLD_V" not in body and "PERIOD_NS" not in body and "EDGES" not in body
+    reference, feedback = deck_falls_ps(body, "vrefin"), deck_falls_ps(body, "vfbin")
+    period = 1e6 / 600
+    assert np.diff(reference) == pytest.approx([period] * 13)
+    # three cycles ahead of the release, four comparisons at the start and after a jump, two for a grid step
+    assert feedback - reference == pytest.approx([-10] * 7 + [-7.5] * 2 + [20] * 5)
+    assert ".param per=1.66666666667n" in body and "v0=0.4" in body
+    cycles = [1000 + value for value in (6, 8, 12, 0)]
+    assert "compose cycles values " + " ".join(f"{value:.12g}" for value in cycles) in body
 
 
 def test_detector_figures_read_the_sweep():
@@ -181,7 +181,7 @@ def test_figures_read_one_name_a_line():
 
 
 def test_deck_lists_are_shifted_and_padded():
-    title, body = parameters.deck_file("model_pfd.sp", {"OFFSETS": (-20, 0, 20), "VCTLS": (0.6,)})
+    title, body = model_decks.deck_file("model_pfd.sp", {"OFFSETS": (-20, 0, 20), "VCTLS": (0.6,)})
     assert "compose offsets values 980 1000 1020 1000" in body
     assert "compose vctls values 1000.6 1000" in body
     assert title.startswith("detector and pump")
@@ -248,9 +248,9 @@ def test_judge_counts_a_case_that_did_not_lock_as_its_limit():
     assert any("HarnessError" in line for line in lines)
 
 
-def test_bandwidth_points_cover_the_range_and_window():
+def test_slope_points_cover_the_range_and_window():
     nominal = LoopParameters.nominal()
-    points = model_bench.bandwidth_points(nominal)
+    points = model_bench.slope_points(nominal)
     rates = [point[0] for point in points]
     assert min(rates) >= 299e6 and max(rates) <= 601e6
     assert all(nominal.vctl_low_v <= point[2] <= nominal.vctl_high_v for point in points)
@@ -319,12 +319,12 @@ def test_vctl_capacitance_is_the_mean_of_the_window():
         parameters.vctl_capacitance_f(log.replace("1.3", "1300"))
 
 
-def test_bandwidth_points_of_a_known_loop():
+def test_slope_points_of_a_known_loop():
     # a detector of 100 uA per unit error and no memory: g = 100 uA |dD/dvctl| / C at each point
     offsets = np.array([-300, -120, -60, -30, -10, 0, 10, 30, 60, 120, 300]) * 1e-12
     linear = dataclasses.replace(LoopParameters.nominal(), charge_offsets_s=list(offsets),
                                  charge_fc=[list(1e9 * 100.0 * offsets)] * 3)
-    points = model_bench.bandwidth_points(linear)
+    points = model_bench.slope_points(linear)
     line = Line(linear)
     for rate, band, vctl, bandwidth in points[::7]:
         gain = 100e-6 * abs(line.delay_gain_s_per_v(band, vctl, 1 / rate)) / linear.loop_capacitance_f
@@ -332,14 +332,14 @@ def test_bandwidth_points_of_a_known_loop():
         assert gain * rate / (2 * np.pi) < bandwidth < 1.25 * gain * rate / (2 * np.pi)
     doubled = dataclasses.replace(linear, loop_capacitance_f=2 * linear.loop_capacitance_f)
     highest = max(point[3] for point in points)
-    assert max(point[3] for point in model_bench.bandwidth_points(doubled)) == pytest.approx(highest / 2, rel=0.05)
+    assert max(point[3] for point in model_bench.slope_points(doubled)) == pytest.approx(highest / 2, rel=0.05)
     remembering = dataclasses.replace(linear, memory_slope=0.4, memory_curvature=0.0)
-    assert max(point[3] for point in model_bench.bandwidth_points(remembering)) == pytest.approx(0.6 * highest, rel=0.05)
+    assert max(point[3] for point in model_bench.slope_points(remembering)) == pytest.approx(0.6 * highest, rel=0.05)
 
 
 def test_only_the_charge_decks_may_lose_their_edge_measures():
     log = "charge vctl=0.4 period_ps=900 error_ps=fail\nError: measure  tf  when(WHEN) : out of interval\n"
-    assert parameters.unexpected_error(log, "model_charge0") is None
-    assert parameters.unexpected_error(log, "model_line0") is not None
-    assert parameters.unexpected_error(log.replace(" tf ", " qk "), "model_charge0") is not None
-    assert parameters.unexpected_error("Error: unknown subckt pfd\n", "model_charge1") is not None
+    assert model_decks.unexpected_error(log, "charge") is None
+    assert model_decks.unexpected_error(log, "model_line0") is not None
+    assert model_decks.unexpected_error(log.replace(" tf ", " qk "), "charge") is not None
+    assert model_decks.unexpected_error("Error: unknown subckt pfd\n", "charge") is not None

@@ -104,8 +104,10 @@ def test_garbled_time_fails():
 # search
 
 def test_first_step_shortens_a_long_line():
-    assert spacing.next_vctl([(0.6, 20e-12)]) == pytest.approx(0.6 + spacing.FIRST_STEP_V)
-    assert spacing.next_vctl([(0.6, -20e-12)]) == pytest.approx(0.6 - spacing.FIRST_STEP_V)
+    assert spacing.next_vctl([(0.6, 24e-12)]) == pytest.approx(0.65)
+    assert spacing.next_vctl([(0.6, -24e-12)]) == pytest.approx(0.55)
+    assert spacing.next_vctl([(0.6, 300e-12)]) == pytest.approx(0.6 + spacing.FIRST_STEP_LIMIT_V)
+    assert spacing.next_vctl([(0.6, -300e-12)]) == pytest.approx(0.6 - spacing.FIRST_STEP_LIMIT_V)
 
 
 def test_secant_lands_on_a_straight_line():

@@ -125,7 +125,7 @@ def test_deck_puts_the_sine_in_series_with_the_supply_from_the_start():
     assert "vsupply vip_dc 0 {vdd}" in deck
     assert "vripple vip vip_dc sin(0 0.01 5e+07 0 0 0)" in deck
     assert ".ic v(xtop.vctl)=0.6123" in deck
-    assert ".tran 0.0083333n 200n 0 0.0083333n" in deck
+    assert ".tran 0.016667n 200n 0 0.016667n" in deck
     assert "xtop vip 0 " in deck
 
 
@@ -136,7 +136,7 @@ def test_half_step_doubles_the_points_a_cycle():
 
 
 def test_steps_a_cycle_come_from_the_environment():
-    assert supply.steps_per_cycle({}) == 200
+    assert supply.steps_per_cycle({}) == 100
     assert supply.steps_per_cycle({"SIGNOFF_STEPS_PER_CYCLE": "400"}) == 400
     assert supply.steps_per_cycle({"SIGNOFF_STEPS_PER_CYCLE": "400.0"}) == 400
     for text in ("fine", "10", "250.5", "nan"):
@@ -217,3 +217,15 @@ def test_runs_of_unequal_length_fail():
     quiet = {edge: values[: short.size] for edge, values in quiet.items()}
     with pytest.raises(supply.JitterError):
         supply.strobe_jitter((reference, rippled), (short, quiet), START, STOP, RIPPLE_HZ)
+
+
+def test_truncation_tolerance_comes_from_the_environment():
+    assert supply.truncation_tolerance({}) == 1.0
+    assert supply.truncation_tolerance({"SIGNOFF_TRTOL": "7"}) == 7.0
+    for text in ("tight", "0", "-1", "8", "nan"):
+        with pytest.raises(ValueError):
+            supply.truncation_tolerance({"SIGNOFF_TRTOL": text})
+    deck = supply.supply_deck(1e3 / 600, 1.2, supply.stimulus.Controls(1.2, ring=[(0, 0)], preset=[(0, 0)],
+                                                                       rst=[(0, 1), (5, 0)], band=[(0, 5)]),
+                              (0.01, 50e6), 200.0, "run.dat", 0.6, steps=100, truncation_tolerance=1.0)
+    assert ".option method=trap trtol=1" in deck

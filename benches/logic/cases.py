@@ -11,6 +11,7 @@ import cocotb
 from cocotb.triggers import Edge, ReadOnly, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
+from benches.logic import hop
 from benches.logic.harness import Loop
 from benches.logic.readback import incoherent_reads
 from benches.stimulus import interpolator_lines
@@ -574,6 +575,93 @@ async def watchdog_before_start(dut, figures):
     figures["lock_cycles"] = cycles
     await hold_lock(loop, figures)
     check(int(dut.cal_fail.value) == 0, "cal_fail still set after lock")
+
+
+# phase lost in lock
+
+FOLLOW_HOLD_CYCLES = 64
+
+
+async def locked_loop(dut, fref_mhz):
+    loop = await open_loop(dut, fref_mhz)
+    check(await wait_for(loop, lock_seen, 6000) is not None, f"no lock at {fref_mhz} MHz")
+    await loop.cycles(64)
+    return loop
+
+
+async def check_loss(loop, figures, fref_hz, lost_cycle):
+    filter_cycles = hop.loss_filter_cycles(hop.LOCK_DETECTOR.read_text())
+    floor = hop.lock_fall_floor(filter_cycles)
+    fall_limit = hop.lock_fall_limit(filter_cycles)
+    loss_limit = hop.loss_of_lock_limit(filter_cycles, fref_hz, 1e12 / loop.cfg_period_ps)
+    figures.update(lock_fall_limit=fall_limit, loss_of_lock_limit=loss_limit)
+
+    # watch for twice the limit, so that a slow loss still gives its figure
+    await wait_for(loop, lambda entry: entry["loss_of_lock"] == 1, 2 * loss_limit)
+    lock_fall, loss = hop.loss_cycles(loop.history, lost_cycle)
+    figures.update(lock_fall_cycles=lock_fall, loss_of_lock_cycles=loss)
+    end = len(loop.history) if lock_fall is None else lost_cycle + lock_fall
+    errors = stage_errors_ps(loop.history[lost_cycle:end])
+    figures["error_ps"] = [round(min(errors), 1), round(max(errors), 1)] if errors else None
+    check(lock_fall is not None, f"lock still high {loop.cycle - lost_cycle} cycles after the phase was lost")
+    check(loss is not None, f"loss_of_lock still low {loop.cycle - lost_cycle} cycles after the phase was lost")
+    check(floor <= lock_fall <= fall_limit, f"lock fell after {lock_fall} cycles, outside {floor} to {fall_limit}")
+    check(loss <= loss_limit, f"loss_of_lock rose after {loss} cycles, limit {loss_limit}")
+
+
+async def reference_hop(dut, figures, from_mhz, to_mhz):
+    loop = await locked_loop(dut, from_mhz)
+    loop.hop(to_mhz * 1e6)
+    await loop.cycles(2)
+    check(loop.hop_cycle is not None, "the reference did not hop")
+    await check_loss(loop, figures, to_mhz * 1e6, loop.hop_cycle)
+
+
+@case
+async def hop_300_to_600(dut, figures):
+    await reference_hop(dut, figures, 300, 600)
+
+
+@case
+async def hop_600_to_300(dut, figures):
+    # The model's band 5 follows a hop down to 300 MHz by pulling vctl below the window, which the
+    # specification reports as drift and not as a lost lock, so either outcome passes here. The
+    # cycles with lock up and the error beyond the near window are the time the strobe was wrong.
+    loop = await locked_loop(dut, 600)
+    loop.hop(300e6)
+    await loop.cycles(2)
+    check(loop.hop_cycle is not None, "the reference did not hop")
+    lost = loop.hop_cycle
+    filter_cycles = hop.loss_filter_cycles(hop.LOCK_DETECTOR.read_text())
+    loss_limit = hop.loss_of_lock_limit(filter_cycles, 300e6, 1e12 / loop.cfg_period_ps)
+    window = loop.model.parameters.near_window_s
+
+    def settled(entry):
+        return entry["loss_of_lock"] == 1 or (entry["vctl_low"] and abs(entry["error_s"]) < window)
+
+    await wait_for(loop, settled, 2 * loss_limit)
+    await loop.cycles(FOLLOW_HOLD_CYCLES)
+    after = loop.history[lost:]
+    lock_fall, loss = hop.loss_cycles(loop.history, lost)
+    wrong = sum(1 for entry in after if entry["lock"] and not abs(entry["error_s"]) < window)
+    figures.update(lock_fall_cycles=lock_fall, loss_of_lock_cycles=loss, wrong_strobe_cycles=wrong,
+                   vctl=round(after[-1]["vctl"], 3), loss_of_lock_limit=loss_limit)
+    if loss is not None:
+        check(loss <= loss_limit, f"loss_of_lock rose after {loss} cycles, limit {loss_limit}")
+        return
+    tail = after[-FOLLOW_HOLD_CYCLES:]
+    check(all(entry["vctl_low"] for entry in tail), "neither loss_of_lock nor vctl below the window after the hop")
+    check(all(abs(entry["error_s"]) < window for entry in tail), "the loop neither lost lock nor followed the hop")
+    check(wrong <= loss_limit, f"lock held for {wrong} cycles with the error beyond the near window")
+
+
+@case
+async def near_lost_300(dut, figures):
+    # near is held low to lose the phase at 300 MHz, since the loop follows a hop down to 300 MHz
+    # within its band; the count may start one cycle before near first reads low
+    loop = await locked_loop(dut, 300)
+    loop.overrides["near"] = 0
+    await check_loss(loop, figures, 300e6, loop.cycle)
 
 
 # clock-domain crossings

@@ -29,6 +29,8 @@ class Loop:
         self.stopped = False
         self.started = False
         self.cycle = 0
+        self.hop_cycle = None
+        self._hop_hz = None
         self._origin = 0
         self._edge = 0
         self._driver = None
@@ -68,6 +70,12 @@ class Loop:
     def restart_reference(self):
         self.stopped = False
 
+    def hop(self, fref_hz):
+        """Move the reference and the model to fref_hz from the next rising reference edge."""
+        if not fref_hz > 0:
+            raise HarnessError("clock rates must be positive")
+        self._hop_hz = fref_hz
+
     async def cycles(self, count):
         if count > 0:
             await Timer(round(count * self.period_ps), "ps")
@@ -103,6 +111,16 @@ class Loop:
     def _edge_time(self, index):
         return self._origin + round(index * self.period_ps)
 
+    def _rebase(self):
+        # the next edge is edge 0 of the new period
+        self._origin = self._edge_time(self._edge)
+        self._edge = 0
+        self.fref_hz = self._hop_hz
+        self.period_ps = 1e12 / self._hop_hz
+        self.model.period_s = 1.0 / self._hop_hz
+        self.hop_cycle = self.cycle
+        self._hop_hz = None
+
     def _levels(self):
         levels = {}
         for name in OUTPUTS:
@@ -113,6 +131,8 @@ class Loop:
     async def _drive(self):
         dut = self.dut
         while True:
+            if self._hop_hz is not None:
+                self._rebase()
             start = self._edge_time(self._edge)
             stop = self._edge_time(self._edge + 1)
             now = get_sim_time("ps")

@@ -74,3 +74,35 @@ def unknown_outputs(lines_text, moments=3):
             raise ResultsError("unknown is not a list")
         names.update(line["unknown"])
     return sorted(names)
+
+
+def case_names(source):
+    """Names of the cases in a cases module's source: the async functions decorated with @case."""
+    import ast
+
+    tree = ast.parse(source)
+    return [node.name for node in tree.body if isinstance(node, ast.AsyncFunctionDef)
+            and any(isinstance(mark, ast.Name) and mark.id == "case" for mark in node.decorator_list)]
+
+
+def merge_shares(parts, names):
+    """Cases, failures and lines of the cocotb runs that shared the cases out.
+
+    parts holds (lines text, results-file text) of each run. Every case must have run exactly once
+    over all runs, so a share that lost a case or ran another's fails."""
+    count, failed, found, ran = 0, [], {}, []
+    for lines_text, xml_text in parts:
+        share_count, share_failed, share_lines = summarise_cases(lines_text, xml_text)
+        count += share_count
+        failed += share_failed
+        ran += [name for name, _ in testcases(xml_text)]
+        for name, line in share_lines.items():
+            if name in found:
+                raise ResultsError(f"case {name} wrote lines in two runs")
+            found[name] = line
+    if sorted(ran) != sorted(names):
+        missing, extra = sorted(set(names) - set(ran)), sorted(set(ran) - set(names))
+        twice = sorted({name for name in ran if ran.count(name) > 1})
+        raise ResultsError(f"the runs did not run each case once: missing {missing}, not listed {extra}, twice {twice}")
+    order = {name: index for index, name in enumerate(names)}
+    return count, sorted(failed, key=order.get), found

@@ -1,0 +1,36 @@
+"""The wall-time table of doc/figures.py on run folders with set file times."""
+
+import importlib.util
+import os
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+spec = importlib.util.spec_from_file_location("figures", ROOT / "doc" / "figures.py")
+figures = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(figures)
+
+
+def run_folder(base, bench, name, start, end):
+    folder = base / bench / name
+    folder.mkdir(parents=True)
+    for file, stamp in (("header.spice", start), ("command.log", end)):
+        (folder / file).write_text("x\n")
+        os.utime(folder / file, (stamp, stamp))
+
+
+def test_wall_times_of_known_runs(tmp_path):
+    run_folder(tmp_path, "model", "typical", 1000, 1000 + 600)
+    run_folder(tmp_path, "model", "slow", 1000, 1000 + 900)
+    run_folder(tmp_path, "loop", "typical_fref_mhz_600", 0, 720)
+    rows = dict((bench, (count, span)) for bench, count, span in figures.wall_times(tmp_path))
+    assert rows["model"] == (2, "10.0 to 15.0 min")
+    assert rows["loop"] == (1, "typical 600 12.0 min")
+
+
+def test_a_run_folder_without_its_header_is_refused(tmp_path):
+    run_folder(tmp_path, "model", "typical", 0, 60)
+    (tmp_path / "model" / "typical" / "header.spice").unlink()
+    with pytest.raises(ValueError):
+        figures.wall_times(tmp_path)

@@ -1,0 +1,123 @@
+import re
+
+import pytest
+
+from benches.logic import power
+
+REPORT = """Annotated 8703 pin activities.
+Group                  Internal  Switching    Leakage      Total
+                          Power      Power      Power      Power (Watts)
+----------------------------------------------------------------
+Sequential             1.26e-03   4.43e-05   2.22e-07   1.30e-03  97.3%
+Combinational          8.00e-06   5.28e-06   2.27e-07   1.35e-05   1.0%
+----------------------------------------------------------------
+Total                  1.27e-03   6.28e-05   4.50e-07   1.34e-03 100.0%
+                          95.3%       4.7%       0.0%
+vcd          8703
+unannotated     0
+"""
+
+CELL = """module sg13g2_dfrbpq_1 (Q, CLK, D, RESET_B);
+	output Q;
+	input CLK, D, RESET_B;
+	reg notifier;
+	wire delayed_D, delayed_RESET_B, delayed_CLK;
+	ihp_dff_r (int_fwire_IQ, notifier, delayed_CLK, delayed_D, int_fwire_r, xcr_0);
+	specify
+		(posedge CLK => (Q +: D)) = (0.0, 0.0);
+		$setuphold (posedge CLK, posedge D, 0.0, 0.0, notifier,,, delayed_CLK, delayed_D);
+	endspecify
+endmodule
+"""
+
+NETLIST = """module levee_strobe_logic(rst_n, clk_ref, band_0, near);
+  input rst_n;
+  input clk_ref;
+  output band_0;
+  input near;
+endmodule
+"""
+
+
+def test_report_total_and_annotation():
+    assert power.read_report(REPORT) == pytest.approx(1.34e-3)
+
+
+@pytest.mark.parametrize("garbled", [
+    REPORT.replace("Total ", "Totals "),
+    REPORT.replace("unannotated     0", "unannotated     12"),
+    REPORT.replace("1.34e-03 100.0%", "nan 100.0%"),
+    REPORT.replace("vcd          8703\n", ""),
+])
+def test_garbled_report_fails(garbled):
+    with pytest.raises(power.PowerError):
+        power.read_report(garbled)
+
+
+def test_cell_copy_ties_delayed_pins_and_drops_timing():
+    text = power.cell_models_without_timing(CELL)
+    assert "specify" not in text and "$setuphold" not in text
+    for pin in ("D", "RESET_B", "CLK"):
+        assert f"assign delayed_{pin} = {pin};" in text
+
+
+def test_cell_copy_without_timing_fails():
+    with pytest.raises(power.PowerError):
+        power.cell_models_without_timing(CELL.split("\tspecify")[0] + "endmodule\n")
+
+
+def test_bench_holds_the_locked_inputs():
+    bench = power.testbench(power.ports(NETLIST), 1e3 / 600)
+    assert ".near(1'b1)" in bench and ".clk_ref(clk_ref)" in bench and "wire band_0;" in bench
+    assert f"repeat ({power.WINDOW_CYCLES}) @(posedge clk_ref);" in bench
+
+
+def test_port_without_direction_fails():
+    with pytest.raises(power.PowerError):
+        power.ports(NETLIST.replace("  input near;\n", ""))
+
+
+def test_logic_power_in_lock(tmp_path):
+    from benches.logic import synthesis
+    synthesis.main(["--out", str(tmp_path)])
+    watts, lock = power.logic_power(tmp_path / "levee_strobe_logic.v", 1e3 / 600, tmp_path / "power")
+    assert 0.1e-3 < watts < 5e-3 and lock > 0
+
+
+INVERTER = """module top(a, y);
+  input a;
+  output y;
+  sg13g2_inv_1 u0 (.A(a), .Y(y));
+endmodule
+"""
+
+
+def toggling_vcd(start_ps, transitions=40, half_period_ps=5000):
+    lines = ["$timescale 1ps $end", "$scope module tb $end", "$scope module dut $end", "$var wire 1 ! a $end",
+             "$var wire 1 \" y $end", "$upscope $end", "$upscope $end", "$enddefinitions $end"]
+    for index in range(transitions + 1):
+        lines += [f"#{start_ps + index * half_period_ps}", f"{index % 2}!", f"{1 - index % 2}\""]
+    return "\n".join(lines) + "\n"
+
+
+def inverter_power(folder, vcd_text, load_pf):
+    (folder / "top.v").write_text(INVERTER)
+    (folder / "toggle.vcd").write_text(vcd_text)
+    (folder / "power.tcl").write_text("\n".join([
+        f"read_liberty {power.LIBERTY}", "read_verilog top.v", "link_design top",
+        "create_clock -name virtual -period 10", f"set_load {load_pf} [get_ports y]",
+        "set_input_transition 0.05 [get_ports a]", "read_vcd -scope tb/dut toggle.vcd", "report_power", "exit", ""]))
+    report = power.run(["sta", "-no_init", "-no_splash", "-exit", "power.tcl"], folder, "sta")
+    switching = re.search(r"^Combinational\s+\S+\s+(\S+)", report, re.M)
+    assert switching is not None, report
+    return float(switching.group(1))
+
+
+def test_switching_power_of_a_known_load_and_a_late_window(tmp_path):
+    # 200 million transitions a second into 10 fF at 1.2 V: C V^2 / 2 per transition
+    expected = 0.5 * 10e-15 * 1.2 ** 2 * 200e6
+    early = inverter_power(tmp_path, toggling_vcd(0), 0.01)
+    assert early == pytest.approx(expected, rel=0.05)
+    # a window recorded late in the run is priced over its own span, not diluted by the time before it
+    assert inverter_power(tmp_path, toggling_vcd(3_400_000_000), 0.01) == pytest.approx(early, rel=1e-3)
+    assert inverter_power(tmp_path, toggling_vcd(0), 0.02) == pytest.approx(2 * early, rel=0.05)

@@ -54,48 +54,67 @@ netlist. The other blocks are not drawn yet.
 The logic is synthesisable SystemVerilog in `rtl/` (top `levee_strobe_logic`): start-up sequencer,
 range check, ring count and preset, band search, lock, false-lock and stuck-lock detection, the
 reference watchdog and 16-bit registers. The edge model is in `model/` (`edge.py`, with the block
-parameters of `parameters.py` and the jitter estimate of `noise.py`), and its cocotb harness around
-the RTL is in `benches/logic/`.
+parameters of `parameters.py`, the jitter estimate of `noise.py` and the correction bandwidth of
+`bandwidth.py`), and its cocotb harness around the RTL is in `benches/logic/`.
 
 ## Results
 
-Every figure below comes from the sign-off run of `.ci/run` on a clean clone of commit 22b8a0d
+Every figure below comes from the sign-off run of `.ci/run` on a clean clone of commit 083025e
 (`signoff run` on both configurations) at the three corners: typical (tt, 1.2 V, 27 C), slow
 (ss, 1.14 V, 125 C, passives wcs) and fast (ff, 1.26 V, -40 C, passives bcs). The delay line is
-the extracted netlist of its layout in every bench, and the other blocks are schematics. Transistor
-figures run every analog block on transistors, with the RTL acting in the loop through d_cosim.
-Model figures come from the edge model fitted to block benches at the same corner and closed
-around the RTL through cocotb. The analog configuration of the line ended SIGNOFF PASS (DRC clean,
-LVS matched, its layout fault caught). The models configuration had every failing row in
-`signoff/pending`, but its circuit fault was not caught, because the patch still changed only the
-schematic of the drawn line; the patch now changes the layout too (see `doc/datasheet.rst`).
+the extracted netlist of its layout in every bench, and the other blocks are schematics. Phase
+figures are taken at trtol 1 with a maximum step of T/100. lock_cycles comes from the settling run
+on a behavioural line with every other block on transistors, and the static phase error, period
+step and power from transistor runs near lock. Model figures come from the edge model fitted to
+block benches at the same corner and closed around the RTL through cocotb. The analog
+configuration of the line ended SIGNOFF PASS (DRC clean, LVS matched, its layout fault caught).
+The models configuration ended SIGNOFF FAIL in that run: the pfd_near deck ran past its 5-minute
+time-out at typical on the loaded machine (marked none), and two of its three faults were not
+counted, one because the dline bench with KLU found no operating point for the faulted line at
+typical and one because its row had timed out. Commits ea024e1 and cbcce4a widen the time-outs and
+put the dline bench back on the default solver. Every other failing row is in `signoff/pending`.
 
-| Row | Source | Limit | Typical | Slow | Fast | Status |
-|---|---|---|---|---|---|---|
-| highest lock frequency of the drawn line alone (MHz) | extracted | at least 600 | 839.1 | 658.7 | 1043.9 | met |
-| lowest lock frequency over the vctl window (MHz) | extracted line | at most 300 | 195.6 | 155.9 | 244.4 | met |
-| highest lock frequency over the vctl window (MHz) | extracted line | at least 600 | 839.1 | 657.6 | 1044.3 | met |
-| least overlap of adjacent bands (%) | extracted line | at least 10 | 47.3 | 45.0 | 48.7 | met |
-| lock from preset, 300 / 600 MHz (cycles) | extracted line | at most 200 | 68 / 80 | 68 / 80 | 76 / 72 | met |
-| static phase error of stage 4, 300 / 600 MHz (ps) | extracted line | at most 40 | 27.0 / 14.2 | 19.2 / 21.2 | 20.0 / 2.5 | met |
-| static phase error, 200 ps input edges, 300 MHz (ps) | extracted line | at most 40 | | 7.5 | | met once, not in CI |
-| power at 600 MHz with the logic (mW) | extracted line | at most 8 | 5.09 | | | met |
-| strobe jitter for 20 mV at 50 MHz on vdd (ps pk-pk) | extracted line | at most 10 | 10.56 | 7.30 | 9.25 | not met at typical, no attempt yet |
-| eight-phase spacing, 10 mismatch samples (ps) | extracted line | at most 15 | 4.4 to 39.2 | | | not met after three attempts, 5 of 10 over |
-| period-step settling, model against transistors, 300 / 600 MHz (%) | both | at most 20 | 292.9 / 14.2 | 49.7 / not measured | 4.8 / 17.6 | not met after three attempts |
-| added random jitter, 1 to 300 MHz (ps rms) | model, estimate | at most 4 | 4.57 | 4.21 | 5.37 | not met after three attempts |
-| lock from preset, worst (cycles) | model | at most 200 | 168 | 168 | 168 | met |
-| lock by band search, worst (cycles) | model | at most 1000 | 279 | 279 | 283 | met |
-| preset band against search (bands) | model | at most 1 | 1 | 1 | 1 | met |
-| false locks, missed out-of-range references | model | 0 | 0, 0 | 0, 0 | 0, 0 | met |
-| loop bandwidth (MHz) | model | at most 10 | 14.9 | 15.1 | 17.1 | not met after three attempts |
-| logic bench failures of 29 cases, unknown outputs after reset | RTL | 0 | 0, 0 | | | met |
+<!-- results table: doc/figures.py -->
 
-The model's bandwidth is over the limit at every corner because the detector's charge steps where
-its two inputs change order; the transistor period steps imply 3.6 to 9.8 MHz. Each of the four
-rows open after three attempts has them in `signoff/pending` and in `doc/design_failures.rst`.
-Every open row and part is in `signoff/pending` with its reason and figures. The block figures,
-the layout, crossings and bench wall times are in `doc/datasheet.rst`.
+Generated by doc/figures.py from the sign-off run of .ci/run on a clean clone of commit 083025e.
+
+| Row | Source | Limit | Typical | Slow | Fast |
+|---|---|---|---|---|---|
+| lowest lock frequency over the vctl window (MHz) | extracted line | at most 300 | 195.6 | 155.9 | 244.4 |
+| highest lock frequency over the vctl window (MHz) | extracted line | at least 600 | 839.1 | 657.6 | 1044.3 |
+| least overlap of adjacent bands (%) | extracted line | at least 10 | 47.3 | 45.0 | 48.7 |
+| lock from preset, settling run, 300 / 600 MHz (cycles) | behavioural line | at most 200 | 68 / 68 | 68 / 68 | 72 / 68 |
+| static phase error of stage 4, 300 / 600 MHz (ps) | extracted line | at most 40 | 11.002 / 14.252 | 2.058 / refused | 23.510 / refused |
+| static phase error, 200 ps input edges, 300 MHz (ps) | extracted line | at most 40 |  | 0.48 |  |
+| period step settling to 10 %, transistors, 300 / 600 MHz (cycles) | extracted line | no row | 11.95 / 20.22 | 22.15 / 54.57 | 9.48 / 14.87 |
+| period step settling to 10 %, model, 300 / 600 MHz (cycles) | model | no row | 18.28 / 36.30 | 18.98 / 37.88 | 14.22 / 26.87 |
+| settling, model against transistors, 300 / 600 MHz (%) | model and extracted line | at most 20 | 52.9 / 79.5 | 14.3 / 30.6 | 50.0 / 80.7 |
+| error overshoot after the period step, 300 / 600 MHz (%) | extracted line | no row | 0.38 / 3.46 | 15.63 / 38.17 | 0.87 / 1.01 |
+| detector gain near lock, transistors, 300 / 600 MHz (uA) | extracted line | no row | 181.6 / 244.4 | 174.8 / none | 222.7 / none |
+| detector gain at the model's lock point, 300 / 600 MHz (uA) | model deck | no row | 168.0 / 163.0 | 169.9 / 169.4 | 180.0 / 233.0 |
+| power at 600 MHz with the logic, logic share (mW) | extracted line, Liberty estimate | at most 8 | 6.23, 1.34 |  |  |
+| strobe jitter, 20 mV at 50 MHz on vdd (ps pk-pk) | extracted line | at most 10 | 10.14 | 6.71 | 8.13 |
+| eight-phase spacing, 10 mismatch samples (ps) | extracted line | at most 15 | 8.0 to 56.3, 8 of 10 over |  |  |
+| added random jitter, 1 to 300 MHz (ps rms) | model, estimate | at most 4 | 4.12 | 3.95 | 4.86 |
+| loop correction bandwidth, worst (MHz) | model | at most 10 | 5.92 | 5.50 | 7.41 |
+| step figure at the same point (MHz) | model | no row | 6.33 | 5.88 | 8.98 |
+| lowest correction bandwidth (MHz) | model | no row | 3.13 | 3.01 | 5.70 |
+| line delay's equivalent time constant after a vctl step (ns) | model deck | no row | 4.202 | 8.307 | 2.604 |
+| lock from preset, worst (cycles) | model | at most 200 | 172 | 172 | 172 |
+| lock by band search, worst (cycles) | model | at most 1000 | 283 | 283 | 287 |
+| preset band against search (bands) | model | at most 1 | 1 | 1 | 1 |
+| false locks, missed out-of-range references | model | 0 | 0, 0 | 0, 0 | 0, 0 |
+| near accepts 20 ps and refuses 60 ps | schematic | both | none | yes | yes |
+| logic bench failures, unknown outputs after reset | RTL | 0 | 0, 0 |  |  |
+| cycles from a lost phase to loss_of_lock, worst | RTL and model | no row | 280 |  |  |
+
+<!-- end of results table -->
+
+The static phase error is refused at slow and fast at 600 MHz, where the near output was low at
+comparisons near the zero-charge error. Each row open after three attempts has them in
+`signoff/pending` and in `doc/design_failures.rst`. Every open row and part is in
+`signoff/pending` with its reason and figures. The block figures, the time steps, the layout,
+crossings and bench wall times are in `doc/datasheet.rst`.
 
 ## Use
 
@@ -120,7 +139,10 @@ before it simulates. `make loop FREF=300 CORNER=slow` runs it at another rate an
 whole loop takes about 20 to 30 minutes a corner, so CI judges the loop in two shorter runs
 instead: the `loop` bench's settling run on a behavioural line with the RTL replayed in Icarus,
 and its transistor runs near lock and through a period step (see `doc/datasheet.rst`).
-`make convergence` runs the charge of one comparison at several time steps.
+`make convergence` runs the charge of one comparison at several time steps. `make fit-report` writes the
+stage-delay fit report at the three corners with its plots, `make strobe-sweep` the strobe
+position, DNL and INL of all 128 codes at 300 and 600 MHz, and `make flow` takes the logic through
+the kit's OpenROAD flow.
 
 The forwarded clock has linear edges of 60 ps from 20 to 80 %. The loop, static, supply and spacing
 benches take another edge from `edge_ps` in a row's `at` or on the command line, for example
