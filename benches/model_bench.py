@@ -105,6 +105,11 @@ def case_list(model_parameters):
     cases.append({"name": "stuck_start_fast_300", "group": "start", "mode": "preset", "fref_mhz": 300,
                   "thresholds": [0xFFFF] * 7, "limit": START_LIMIT, "expect": "lock"})
 
+    # a preset two bands from the bottom at 600 MHz steps down to band 0 first, with a line that
+    # may be too slow to show the samplers a pattern
+    cases.append({"name": "slow_start_600", "group": "start", "mode": "preset", "fref_mhz": 600,
+                  "thresholds": [0xFFFF] * 2 + [0] * 5, "limit": HARMONIC_LIMIT, "expect": "lock"})
+
     # the band cannot reach the rate inside the window, by the residual error at its end
     for error_ps in RESIDUAL_ERRORS_PS:
         for end, vctl, sign in (("high", model_parameters.vctl_high_v, 1), ("low", model_parameters.vctl_low_v, -1)):

@@ -46,7 +46,7 @@ module levee_strobe_logic (
     logic [2:0] preset_band;
 
     logic rise2, rise4, rise6, fall2, fall6;
-    logic core_lock, core_cal_fail, false_lock_seen, drift_low, drift_high, alive;
+    logic core_lock, core_cal_fail, false_lock_seen, preset_missed, drift_low, drift_high, alive;
     logic [3:0] state, state_synced;
     logic [2:0] band_synced;
     logic lock_mask, watchdog_cal_fail;
@@ -69,7 +69,7 @@ module levee_strobe_logic (
         .enable, .mode, .band_fixed, .floor_count, .ceil_count, .window, .thresholds,
         .restart, .recentre, .code_data, .code_request, .code_acknowledge,
         .ratio_ready, .ratio_count(ring_count), .loss_event,
-        .core_lock, .core_cal_fail, .false_lock_seen, .drift_low, .drift_high, .state_synced, .band_synced, .alive,
+        .core_lock, .core_cal_fail, .false_lock_seen, .preset_missed, .drift_low, .drift_high, .state_synced, .band_synced, .alive,
         .lock_mask, .loss_of_lock, .watchdog_cal_fail);
 
     // state and band reach the register clock as whole words
@@ -118,7 +118,7 @@ module levee_strobe_logic (
         .right, .harmonic, .rise2(rise2_core), .rise4(rise4_core),
         .bias_en, .ring, .band, .preset, .pfd_rst,
         .ring_gate, .ring_counted, .range_request, .ratio_ready, .loss_event,
-        .lock(core_lock), .cal_fail(core_cal_fail), .false_lock_seen, .drift_low, .drift_high,
+        .lock(core_lock), .cal_fail(core_cal_fail), .false_lock_seen, .preset_missed, .drift_low, .drift_high,
         .state, .alive, .clk_sequence);
 
     interpolator_select interpolator (.clk_core, .rst_n(core_rst_n), .code_data, .request(code_request),

@@ -31,6 +31,7 @@ module register_block (
     input  logic             core_lock,
     input  logic             core_cal_fail,
     input  logic             false_lock_seen,
+    input  logic             preset_missed,
     input  logic             drift_low,
     input  logic             drift_high,
     input  logic [3:0]       state_synced,
@@ -51,7 +52,7 @@ module register_block (
     logic [15:0] ratio;
     logic lost, returned, lost_last;
     logic acknowledge_synced, ratio_synced, ratio_seen, loss_synced, loss_seen;
-    logic lock_synced, cal_fail_synced, false_lock_synced, low_synced, high_synced;
+    logic lock_synced, cal_fail_synced, false_lock_synced, missed_synced, low_synced, high_synced;
     logic [6:0] status_bits;
     logic clk_settings, clk_code, clk_ratio;
     logic code_load;
@@ -66,6 +67,7 @@ module register_block (
     bit_sync lock_sync (.clock(cfg_clk), .rst_n, .in(core_lock), .out(lock_synced));
     bit_sync cal_fail_sync (.clock(cfg_clk), .rst_n, .in(core_cal_fail), .out(cal_fail_synced));
     bit_sync false_lock_sync (.clock(cfg_clk), .rst_n, .in(false_lock_seen), .out(false_lock_synced));
+    bit_sync missed_sync (.clock(cfg_clk), .rst_n, .in(preset_missed), .out(missed_synced));
     bit_sync low_sync (.clock(cfg_clk), .rst_n, .in(drift_low), .out(low_synced));
     bit_sync high_sync (.clock(cfg_clk), .rst_n, .in(drift_high), .out(high_synced));
 
@@ -170,7 +172,7 @@ module register_block (
             CTRL: cfg_rdata = {13'd0, mode, enable};
             BAND: cfg_rdata = {13'd0, band_synced};
             CODE: cfg_rdata = {9'd0, code};
-            STATUS: cfg_rdata = {4'd0, state_synced, 1'b0, status_bits};
+            STATUS: cfg_rdata = {4'd0, state_synced, missed_synced, status_bits};
             RATIO: cfg_rdata = ratio;
             FLOOR: cfg_rdata = floor_count;
             CEIL: cfg_rdata = ceil_count;

@@ -8,36 +8,62 @@ module ring_counter (
     output logic [15:0] count
 );
 
-    logic gate_first, gate_line;
-    logic prescaled;
+    logic gate_first, gate_line, gate_count, gate_sample;
+    logic prescaled, counting;
 
-    // the gate is synchronised on falling edges so that it is half a line cycle away from
-    // every prescaled edge that samples it
+    // The first stage takes the falling edge, which places the counted edges where the ratio's
+    // offset in band_table expects them, and the second the rising edge, so that every path from
+    // the gate into the counter is a full line cycle. The second stage then has half a cycle to
+    // resolve, and a late resolution moves the count by one at most.
     always_ff @(negedge clk_line or negedge rst_n)
-        if (!rst_n) begin
+        if (!rst_n)
             gate_first <= 1'b0;
-            gate_line <= 1'b0;
-        end else begin
+        else
             gate_first <= gate;
-            gate_line <= gate_first;
-        end
 
-    // divide-by-two prescaler, stopped outside a count
+    always_ff @(posedge clk_line or negedge rst_n)
+        if (!rst_n)
+            gate_line <= 1'b0;
+        else
+            gate_line <= gate_first;
+
+    // divide-by-two prescaler, at rest low outside a count; a started cycle always finishes, so
+    // every count starts from the same phase
     always_ff @(posedge clk_line or negedge rst_n)
         if (!rst_n)
             prescaled <= 1'b0;
-        else if (gate_line || active)
+        else if (gate_line || gate_count || prescaled)
             prescaled <= !prescaled;
 
-    always_ff @(posedge prescaled or negedge rst_n)
+    // gate_count is loaded only while prescaled is low, so it never changes at a falling
+    // prescaled edge, and it serves as active, which falls one line cycle after the last count.
+    always_ff @(posedge clk_line or negedge rst_n)
+        if (!rst_n)
+            gate_count <= 1'b0;
+        else if (!prescaled)
+            gate_count <= gate_line;
+
+    assign active = gate_count;
+
+    // The count runs on falling prescaled edges and reads the gate through a copy taken on the
+    // falling line edge, half a cycle after gate_count changes and half a cycle before the next
+    // counted edge. A copy from the rising edge would meet the counted edge's clock at the same
+    // line edge, and the hold buffers that timing then asks for break setup.
+    always_ff @(negedge clk_line or negedge rst_n)
+        if (!rst_n)
+            gate_sample <= 1'b0;
+        else
+            gate_sample <= gate_count;
+
+    always_ff @(negedge prescaled or negedge rst_n)
         if (!rst_n) begin
-            active <= 1'b0;
+            counting <= 1'b0;
             count <= 16'd0;
         end else begin
-            active <= gate_line;
-            if (gate_line && !active)
+            counting <= gate_sample;
+            if (gate_sample && !counting)
                 count <= 16'd1;
-            else if (gate_line && count != 16'hffff)
+            else if (gate_sample && count != 16'hffff)
                 count <= count + 16'd1;
         end
 

@@ -43,6 +43,7 @@ module sequencer (
     output logic        lock,
     output logic        cal_fail,
     output logic        false_lock_seen,
+    output logic        preset_missed,
     output logic        drift_low,
     output logic        drift_high,
     output logic [3:0]  state,
@@ -80,7 +81,7 @@ module sequencer (
     logic [1:0] retries;
     logic [2:0] alive_count;
     logic restart_seen, recentre_seen;
-    logic bias_ready, search_next;
+    logic bias_ready, search_next, searched;
     logic [1:0] run_mode;
 
     logic fixed, slower, step_up, at_end, new_restart, new_recentre, quiet;
@@ -141,6 +142,7 @@ module sequencer (
             retries <= '0;
             run_mode <= 2'd0;
             search_next <= 1'b0;
+            searched <= 1'b0;
             restart_seen <= 1'b0;
             recentre_seen <= 1'b0;
             bias_ready <= 1'b0;
@@ -157,6 +159,7 @@ module sequencer (
             lock <= 1'b0;
             cal_fail <= 1'b0;
             false_lock_seen <= 1'b0;
+            preset_missed <= 1'b0;
             drift_low <= 1'b0;
             drift_high <= 1'b0;
         end else begin
@@ -185,11 +188,13 @@ module sequencer (
                 lock <= 1'b0;
                 cal_fail <= 1'b0;
                 false_lock_seen <= 1'b0;
+                preset_missed <= 1'b0;
                 drift_low <= 1'b0;
                 drift_high <= 1'b0;
                 step_count <= '0;
                 retries <= '0;
                 search_next <= 1'b0;
+                searched <= 1'b0;
                 timer <= '0;
                 phase <= 2'd0;
                 run_mode <= mode;
@@ -254,6 +259,7 @@ module sequencer (
                                         band <= 3'b100;
                                         votes <= '0;
                                         too_long <= 1'b0;
+                                        searched <= 1'b1;
                                         current <= SEARCH;
                                     end else begin
                                         ring <= 1'b1;
@@ -359,7 +365,20 @@ module sequencer (
                                 current <= RANGE;
                             end
                         end else if (stuck && !fixed) begin
-                            if (at_end || step_count == STEP_LIMIT) begin
+                            // A stuck lock at an end band before any search restarts as a band
+                            // search, since the range check has passed and a line too slow to
+                            // carry the reference leaves the phase samplers no edge to show which
+                            // side it is on.
+                            if (at_end && !searched) begin
+                                preset_missed <= 1'b1;
+                                step_count <= '0;
+                                preset <= 1'b1;
+                                pfd_rst <= 1'b1;
+                                search_next <= 1'b1;
+                                phase <= 2'd0;
+                                range_request <= !range_request;
+                                current <= RANGE;
+                            end else if (at_end || step_count == STEP_LIMIT) begin
                                 cal_fail <= 1'b1;
                                 preset <= 1'b1;
                                 pfd_rst <= 1'b1;

@@ -23,7 +23,7 @@ LINE_PARAMETERS = ROOT / "benches" / "logic" / "line_parameters.json"
 CTRL, BAND, CODE, STATUS, RATIO, FLOOR, CEIL, WINDOW, THRESH1 = range(9)
 PRESET, SEARCH, FIXED = 0, 1, 2
 ENABLE, RESTART, RECENTRE = 1, 8, 16
-LOCK, LOSS, CAL_FAIL, FALSE_LOCK, REFERENCE_LOST, DRIFT_LOW, DRIFT_HIGH = (1 << bit for bit in range(7))
+LOCK, LOSS, CAL_FAIL, FALSE_LOCK, REFERENCE_LOST, DRIFT_LOW, DRIFT_HIGH, PRESET_MISSED = (1 << bit for bit in range(8))
 BIAS_STATE, RANGE_STATE, RING_STATE, SEARCH_STATE, TRACK_STATE, FAIL_STATE = 1, 2, 3, 4, 7, 9
 
 
@@ -155,7 +155,7 @@ async def calibrate(dut, figures, fref_mhz, mode):
     status = await loop.read(STATUS)
     figures["status"] = status
     check(status & LOCK, f"STATUS {status:#06x} has no lock")
-    check(not status & (CAL_FAIL | LOSS | FALSE_LOCK), f"STATUS {status:#06x} flags a failure")
+    check(not status & (CAL_FAIL | LOSS | FALSE_LOCK | PRESET_MISSED), f"STATUS {status:#06x} flags a failure")
     check(not any(entry["cal_fail"] for entry in loop.history), "cal_fail was raised")
     return loop
 
@@ -188,6 +188,29 @@ async def search_450(dut, figures):
 @case
 async def search_600(dut, figures):
     await calibrate(dut, figures, 600, SEARCH)
+
+
+# a recalibration counts the ring as the first calibration does; the rates put odd and even
+# numbers of line edges in the count window
+
+@case
+async def repeated_preset_count(dut, figures):
+    counts = {}
+    for fref_mhz in (300, 375, 450, 525, 600):
+        loop = await open_loop(dut, fref_mhz)
+        counts[fref_mhz] = []
+        for index in range(2):
+            if index:
+                await loop.write(CTRL, control(PRESET, restart=True))
+                await loop.cycles(16)
+            check(await wait_for(loop, lock_seen, 6000) is not None,
+                  f"no lock in calibration {index + 1} at {fref_mhz} MHz")
+            counts[fref_mhz].append(await loop.read(RATIO))
+        await loop.cycles(4)
+        loop.close()
+    figures["counts"] = counts
+    changed = {rate: pair for rate, pair in counts.items() if pair[0] != pair[1]}
+    check(not changed, f"ring count changed on recalibration without a reset: {changed}")
 
 
 # preset sequence from the end of the range check to the vctl release
@@ -399,10 +422,46 @@ async def vctl_end_near_high(dut, figures):
     await loop.write(CTRL, control(PRESET, restart=True))
     cycles = await wait_for(loop, lambda entry: entry["cal_fail"] == 1, 8000)
     check(cycles is not None, "no cal_fail while stuck at the window end")
-    bands = sorted({entry["band"] for entry in loop.history[first:] if entry["pfd_rst"] == 0 and entry["preset"] == 0})
+    run = loop.history[first:]
+    bands = sorted({entry["band"] for entry in run if entry["pfd_rst"] == 0 and entry["preset"] == 0})
     figures["bands"] = bands
     check(bands[-1] == 7 and len(bands) > 1, f"stuck lock stepped through bands {bands}")
     check(not any(entry["lock"] for entry in loop.history), "lock flagged while stuck")
+
+    # the first stuck lock at band 7 restarts as a band search, whose trials hold vctl at vmid
+    top = next((index for index, entry in enumerate(run)
+                if entry["band"] == 7 and entry["pfd_rst"] == 0 and entry["preset"] == 0), None)
+    trials = 0 if top is None else sum(
+        1 for before, after in zip(run[top:], run[top + 1:])
+        if after["pfd_rst"] == 0 and after["preset"] == 1 and before["pfd_rst"] == 1)
+    figures["search_trials"] = trials
+    check(trials >= 3, f"{trials} band-search trials after the stuck lock at band 7")
+    status = await loop.read(STATUS)
+    figures["status"] = status
+    check(status & PRESET_MISSED and status & CAL_FAIL, f"STATUS {status:#06x} shows no missed preset and cal_fail")
+
+
+@case
+async def lost_at_end_band(dut, figures):
+    # after a loss of lock the stuck rule steps the band up to band 7, and the first stuck lock
+    # there restarts the calibration as a band search
+    loop = await locked_loop(dut, 600)
+    first = loop.cycle
+    loop.overrides["near"] = 0
+    loop.overrides["vctl_high"] = 1
+    cycles = await wait_for(loop, lambda entry: entry["cal_fail"] == 1, 12000)
+    check(cycles is not None, "no cal_fail after the loss of lock at the window end")
+    run = loop.history[first:]
+    check(any(entry["lock"] == 0 for entry in run), "lock held with near low")
+    top = next((index for index, entry in enumerate(run)
+                if entry["band"] == 7 and entry["pfd_rst"] == 0 and entry["preset"] == 0), None)
+    trials = 0 if top is None else sum(
+        1 for before, after in zip(run[top:], run[top + 1:])
+        if after["pfd_rst"] == 0 and after["preset"] == 1 and before["pfd_rst"] == 1)
+    status = await loop.read(STATUS)
+    figures.update(cal_fail_cycles=cycles, search_trials=trials, status=status)
+    check(trials >= 3, f"{trials} band-search trials after the stuck lock at band 7")
+    check(status & PRESET_MISSED, f"STATUS {status:#06x} shows no missed preset")
 
 
 # fixed band: a false or stuck lock holds the written band
