@@ -10,9 +10,35 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from benches.logic import power  # noqa: E402
+
 DESIGN = Path("ihp-sg13g2") / "levee_strobe" / "base"
 CORNERS = ("slow", "fast")
 POWER_CORNER = "slow"
+LOGIC_POWER_FREF_MHZ = 600.0
+# The flow's 6_final.v leaves out every physical-only cell, antenna diodes too, while 6_final.spef
+# keeps the diodes' pins, which OpenSTA then refuses. The netlist for the power figure is written
+# again from 6_final.odb without the cells that have no signal pin (fillers and decaps) alone.
+POWER_NETLIST_TCL = """read_db {odb}
+set removed {{}}
+foreach lib [[ord::get_db] getLibs] {{
+    foreach master [$lib getMasters] {{
+        set signal 0
+        foreach mterm [$master getMTerms] {{
+            if {{[$mterm getSigType] ni {{POWER GROUND}}}} {{ set signal 1 }}
+        }}
+        if {{!$signal}} {{ lappend removed [$master getName] }}
+    }}
+}}
+set diodes 0
+foreach instance [[ord::get_db_block] getInsts] {{
+    if {{[[$instance getMaster] getType] eq "CORE_ANTENNACELL"}} {{ incr diodes }}
+}}
+puts "antenna diodes $diodes"
+write_verilog -remove_cells $removed {netlist}
+"""
 
 
 class FlowError(RuntimeError):
@@ -142,10 +168,60 @@ def read(out):
     return figures
 
 
+def flow_setting(name):
+    """A variable of the kit's flow with the project's configuration, as flow/run.sh reads it."""
+    if not os.environ.get("FLOW_HOME"):
+        raise FlowError("FLOW_HOME is not set")
+    done = subprocess.run(["make", "-C", os.environ["FLOW_HOME"], "--no-print-directory", "-s",
+                           f"DESIGN_CONFIG={ROOT / 'flow' / 'config.mk'}", f"print-{name}"],
+                          capture_output=True, text=True)
+    found = re.findall(rf"^{name}: (\S+)\s*$", done.stdout, re.MULTILINE)
+    if done.returncode != 0 or len(found) != 1:
+        raise FlowError(f"the flow gives no {name}: {(done.stdout + done.stderr).strip()[-300:]}")
+    return found[0]
+
+
+def antenna_diodes(log):
+    """Antenna diodes kept in the power netlist, from the log of POWER_NETLIST_TCL."""
+    return int(one(r"^antenna diodes (\d+)\s*$", log, "antenna diode count of the power netlist"))
+
+
+def routed_logic_power(out):
+    """Power in mW of the routed logic with its clock tree and wires, in lock at typical and 600 MHz,
+    by the loop bench's method (benches/logic/power.py) on 6_final.odb and 6_final.spef."""
+    results = out / "results" / DESIGN
+    odb, spef = results / "6_final.odb", results / "6_final.spef"
+    for path in (odb, spef):
+        if not path.is_file():
+            raise FlowError(f"{path} is missing")
+    folder = out / "logic_power"
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = folder / "routed.v"
+    netlist.unlink(missing_ok=True)
+    (folder / "netlist.tcl").write_text(POWER_NETLIST_TCL.format(odb=odb, netlist=netlist))
+    done = subprocess.run([flow_setting("OPENROAD_EXE"), "-exit", "-no_init", "-no_splash", "netlist.tcl"],
+                          cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / "netlist.log").write_text(log)
+    if done.returncode != 0 or not netlist.is_file():
+        raise FlowError(f"writing the routed netlist failed: {log.strip()[-300:]}")
+    diodes = antenna_diodes(log)
+    try:
+        cells = power.cell_count(netlist.read_text())
+        watts, lock = power.logic_power(netlist, 1e3 / LOGIC_POWER_FREF_MHZ, folder / "run", spef)
+    except (OSError, power.PowerError) as error:
+        raise FlowError(f"logic power of the routed netlist: {error}") from None
+    print(f"logic_power_mw from 6_final.odb ({cells} cells including {diodes} antenna diode(s), without fillers "
+          f"and decaps) with the wires of 6_final.spef, priced with the typical Liberty at "
+          f"{LOGIC_POWER_FREF_MHZ:g} MHz on the activity of a zero-delay gate-level run in lock "
+          f"(lock at reference cycle {lock})")
+    return 1e3 * watts
+
+
 def line(name, value):
     if name in ("drc_violations", "antenna_violations", "antenna_pin_violations", "cells"):
         return f"{name} = {int(value)}"
-    digits = 4 if name.endswith("_ns") else 1
+    digits = 4 if name.endswith(("_ns", "logic_power_mw")) else 1
     return f"{name} = {value:.{digits}f}"
 
 
@@ -180,6 +256,13 @@ def main(arguments=None):
         return 1
     for name, value in figures.items():
         print(line(name, value))
+
+    # for the datasheet; no row reads it
+    try:
+        print(line("logic_power_mw", routed_logic_power(out)))
+    except FlowError as error:
+        print(f"flow bench: {error}", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -14,9 +14,10 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import spice, stimulus  # noqa: E402
+from benches.flow import DESIGN as FLOW_DESIGN  # noqa: E402
 from benches.logic.power import SETTLE_CYCLES as POWER_SETTLE_CYCLES  # noqa: E402
 from benches.logic.power import WINDOW_CYCLES as POWER_WINDOW_CYCLES  # noqa: E402
-from benches.logic.power import PowerError  # noqa: E402
+from benches.logic.power import PowerError, cell_count  # noqa: E402
 from benches.logic.power import logic_power as logic_power_estimate  # noqa: E402
 from model import measure, preset  # noqa: E402
 
@@ -260,29 +261,32 @@ def per_cycle(time, values, moments):
 # logic power
 
 def logic_power(folder, period_ns, vdd):
-    """Logic power in W in lock: the synthesised netlist's activity from a zero-delay gate-level run,
-    priced by OpenSTA with the kit's typical Liberty (benches/logic/power.py).
+    """Logic power in W in lock: the activity of the flow's synthesised netlist (flow/run.sh --synth)
+    from a zero-delay gate-level run, priced by OpenSTA with the kit's typical Liberty
+    (benches/logic/power.py).
 
-    It took the place of a transistor run of the synthesised netlist on the kit's cells, which took
-    about 12 CPU-minutes for six reference cycles right after reset, not in lock. In that same window
-    the Liberty figure is about three times the transistor figure (1.62 against 0.533 mW at typical
-    and 600 MHz), so the power row takes the Liberty figure as the larger of the two. vdd must be
-    the Liberty's 1.2 V.
+    The flow's synthesis is used because the project's own gives a different netlist from the one
+    that the flow places and routes. The Liberty estimate took the place of a transistor run of the
+    project's synthesised netlist on the kit's cells, which took about 12 CPU-minutes for six
+    reference cycles right after reset, not in lock. In that same window the Liberty figure is about
+    three times the transistor figure (1.62 against 0.533 mW at typical and 600 MHz), so the power
+    row takes the Liberty figure as the larger of the two. vdd must be the Liberty's 1.2 V.
     """
     if abs(vdd - 1.2) > 1e-6:
         raise measure.MeasurementError(f"the logic's power is priced at the typical Liberty's 1.2 V, not {vdd} V")
     out = Path(folder).resolve() / "logic"
-    done = subprocess.run([sys.executable, str(HERE / "logic" / "synthesis.py"), "--out", str(out)],
+    done = subprocess.run(["bash", str(spice.ROOT / "flow" / "run.sh"), "--synth", str(out / "flow")],
                           capture_output=True, text=True)
-    netlist = out / "levee_strobe_logic.v"
+    netlist = out / "flow" / "results" / FLOW_DESIGN / "1_synth.v"
     if done.returncode != 0 or not netlist.is_file():
-        raise spice.SimulationError(f"synthesis of the logic failed: {(done.stdout + done.stderr).strip()[-400:]}")
+        raise spice.SimulationError(f"the flow's synthesis of the logic failed: {(done.stdout + done.stderr).strip()[-400:]}")
     try:
+        cells = cell_count(netlist.read_text())
         watts, lock = logic_power_estimate(netlist, period_ns, out / "power")
     except PowerError as error:
         raise spice.SimulationError(f"logic power: {error}") from None
-    print(f"logic power: the gate-level run locked at reference cycle {lock}, activity over "
-          f"{POWER_WINDOW_CYCLES} reference cycles from {POWER_SETTLE_CYCLES} cycles after lock")
+    print(f"logic power: the flow's synthesis gave {cells} cells, the gate-level run locked at reference cycle "
+          f"{lock}, activity over {POWER_WINDOW_CYCLES} reference cycles from {POWER_SETTLE_CYCLES} cycles after lock")
     return watts
 
 
@@ -954,7 +958,7 @@ def main():
             figures["logic_power_mw"] = f"{found['logic_w'] * 1e3:.4f}"
             figures["power_mw"] = f"{float(figures['analog_power_mw']) + found['logic_w'] * 1e3:.4f}"
             sources["power_mw"] = (f"near-lock runs after the release at {phase_step_text(period_ns)}, "
-                                   "with the synthesised logic's Liberty power in lock from a gate-level run")
+                                   "with the Liberty power in lock of the flow's synthesised logic from a gate-level run")
         else:
             failures.append("power_mw not measured: " + found.get("logic_error", "no analog power"))
 

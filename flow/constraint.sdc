@@ -128,7 +128,7 @@ crossing $core_period -to [first_stages {
 }]
 crossing $cfg_period -to [first_stages {
     registers.acknowledge_sync registers.ratio_sync registers.loss_sync registers.lock_sync
-    registers.cal_fail_sync registers.false_lock_sync registers.low_sync registers.high_sync
+    registers.cal_fail_sync registers.false_lock_sync registers.missed_sync registers.low_sync registers.high_sync
     registers.watchdog.alive_sync status.request_sync range.request_sync
 }]
 crossing $line_period -to [get_pins -of_objects [get_cells -regexp {counter\.gate_first\$.*}] -filter "name == D"]

@@ -77,6 +77,74 @@ def test_port_without_direction_fails():
         power.ports(NETLIST.replace("  input near;\n", ""))
 
 
+ROUTED = """module levee_strobe_logic (band,
+    cfg_addr,
+    clk_ref,
+    near);
+ output [2:0] band;
+ input [3:0] cfg_addr;
+ input clk_ref;
+ input near;
+
+ sg13g2_buf_16 clkbuf_0_clk_ref (.X(clknet_0_clk_ref),
+    .A(clk_ref));
+ sg13g2_dfrbpq_1 \\divider.count[1]$_DFF_PN0_  (.RESET_B(net3),
+    .D(_0001_),
+    .Q(\\divider.count[1] ),
+    .CLK(clknet_0_clk_ref));
+endmodule
+"""
+
+
+def test_openroad_netlist_with_buses():
+    port_list = power.ports(ROUTED)
+    assert port_list == [("band", "output", 3), ("cfg_addr", "input", 4), ("clk_ref", "input", 1),
+                         ("near", "input", 1)]
+    bench = power.testbench(port_list, 1e3 / 600)
+    assert "wire [2:0] band;" in bench and ".cfg_addr({4{1'b0}})" in bench and ".near(1'b1)" in bench
+    assert power.cell_count(ROUTED) == 2
+
+
+@pytest.mark.parametrize("garbled", [
+    ROUTED.replace("input [3:0] cfg_addr;", "input [4:1] cfg_addr;"),
+    ROUTED.replace(" input [3:0] cfg_addr;\n", ""),
+    ROUTED.replace("module levee_strobe_logic (", "module levee_strobe (")])
+def test_garbled_openroad_netlist_fails(garbled):
+    with pytest.raises(power.PowerError):
+        power.ports(garbled)
+
+
+def test_netlist_without_cells_fails():
+    with pytest.raises(power.PowerError):
+        power.cell_count(NETLIST)
+
+
+def test_parasitics_read_after_the_link():
+    lines = power.sta_script("routed.v", 1e3 / 600, "activity.vcd", "routed.spef").splitlines()
+    assert lines.index("read_spef routed.spef") == lines.index(f"link_design {power.TOPLEVEL}") + 1
+    assert not any("read_spef" in line for line in power.sta_script("routed.v", 1e3 / 600, "activity.vcd").splitlines())
+
+
+def test_missing_parasitics_fail(tmp_path):
+    (tmp_path / "routed.v").write_text(ROUTED)
+    with pytest.raises(power.PowerError, match="no parasitics"):
+        power.logic_power(tmp_path / "routed.v", 1e3 / 600, tmp_path, tmp_path / "routed.spef")
+
+
+def test_flow_bench_fails_without_the_routed_design(tmp_path):
+    from benches import flow
+    with pytest.raises(flow.FlowError, match="6_final.odb is missing"):
+        flow.routed_logic_power(tmp_path)
+
+
+def test_antenna_diodes_counted_once():
+    from benches import flow
+    assert flow.antenna_diodes("[INFO ODB-0227] LEF file\nantenna diodes 3\n") == 3
+    for garbled in ("antenna diodes\n", "antenna diodes 1\nantenna diodes 1\n", "antenna diodes x\n"):
+        with pytest.raises(flow.FlowError):
+            flow.antenna_diodes(garbled)
+
+
 def test_logic_power_in_lock(tmp_path):
     from benches.logic import synthesis
     synthesis.main(["--out", str(tmp_path)])

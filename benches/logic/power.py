@@ -10,8 +10,10 @@ WINDOW_CYCLES reference cycles that start SETTLE_CYCLES after lock, a whole numb
 
 The kit's cell models carry specify blocks that Icarus does not read, so the run uses a copy
 without them, made in the run folder, with each delayed_ input of a flop or latch tied to its pin.
-The figure is an estimate: Liberty power at pin loads (2 fF on each output), no wires and no clock
-tree, and no glitches, since the gate-level run has no delays.
+The figure is an estimate from the Liberty, with 2 fF on each output and no glitches, since the
+gate-level run has no delays. A netlist of the flow's synthesis has no clock tree and its cells drive
+pin loads alone. The flow's routed netlist has its clock tree, and its wires are priced when its
+SPEF is given.
 """
 
 import argparse
@@ -39,6 +41,8 @@ DRIVEN = ("rst_n", "clk_ref", "clk_line", "cfg_clk", "ph2", "ph4", "ph6")
 TOTAL = re.compile(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)", re.M)
 ANNOTATED = re.compile(r"^vcd\s+(\d+)\s*$", re.M)
 UNANNOTATED = re.compile(r"^unannotated\s+(\d+)\s*$", re.M)
+DIRECTION = re.compile(r"^\s*(input|output)\s+(?:\[\s*(\d+)\s*:\s*(\d+)\s*\]\s*)?(\w+)\s*;", re.M)
+INSTANCE = re.compile(r"^\s*(sg13g2_\w+)\s+(?:\\\S+|\w+)\s*\(", re.M)
 
 
 class PowerError(RuntimeError):
@@ -59,15 +63,28 @@ def cell_models_without_timing(text):
 
 
 def ports(netlist_text):
-    match = re.search(rf"^module {TOPLEVEL}\((.*?)\);", netlist_text, re.M | re.S)
+    """The top level's ports as (name, direction, width), in order, from yosys or OpenROAD netlists."""
+    match = re.search(rf"^module {TOPLEVEL}\s*\((.*?)\);", netlist_text, re.M | re.S)
     if match is None:
         raise PowerError(f"the gate-level netlist has no module {TOPLEVEL}")
     names = [name.strip() for name in match.group(1).replace("\n", " ").split(",")]
-    found = {name: direction for direction, name in re.findall(r"^\s*(input|output)\s+(\w+);", netlist_text, re.M)}
+    found = {}
+    for direction, msb, lsb, name in DIRECTION.findall(netlist_text):
+        if msb and int(lsb) != 0:
+            raise PowerError(f"port {name} is a bus [{msb}:{lsb}], and only buses down to bit 0 are driven")
+        found[name] = (direction, int(msb) + 1 if msb else 1)
     missing = [name for name in names if name not in found]
     if missing:
         raise PowerError(f"no direction for ports {', '.join(missing)}")
-    return [(name, found[name]) for name in names]
+    return [(name, *found[name]) for name in names]
+
+
+def cell_count(netlist_text):
+    """Instances of the kit's cells in a flat gate-level netlist."""
+    count = len(INSTANCE.findall(netlist_text))
+    if not count:
+        raise PowerError("the gate-level netlist holds no instance of the kit's cells")
+    return count
 
 
 def testbench(port_list, period_ns):
@@ -79,15 +96,15 @@ def testbench(port_list, period_ns):
              "  reg rst_n = 0, clk_ref = 0, clk_line = 0, cfg_clk = 0, ph2 = 0, ph4 = 0, ph6 = 1;",
              "  integer cycle = 0;"]
     pins = []
-    for name, direction in port_list:
+    for name, direction, width in port_list:
         if name in DRIVEN:
             pins.append(f".{name}({name})")
         elif direction == "input":
             base = re.sub(r"_\d+$", "", name)
             level = HELD.get(name, HELD.get(base, "1'b0"))
-            pins.append(f".{name}({level})")
+            pins.append(f".{name}({{{width}{{{level}}}}})" if width > 1 else f".{name}({level})")
         else:
-            lines.append(f"  wire {name};")
+            lines.append(f"  wire [{width - 1}:0] {name};" if width > 1 else f"  wire {name};")
             pins.append(f".{name}({name})")
     lines.append(f"  {TOPLEVEL} dut(" + ", ".join(pins) + ");")
     lines += [
@@ -118,18 +135,19 @@ def testbench(port_list, period_ns):
     return "\n".join(lines)
 
 
-def sta_script(netlist, period_ns, vcd):
+def sta_script(netlist, period_ns, vcd, spef=None):
     return "\n".join([
         f"read_liberty {LIBERTY}",
         f"read_verilog {netlist}",
         f"link_design {TOPLEVEL}",
+        *([f"read_spef {spef}"] if spef else []),
         f"create_clock -name clk_ref -period {period_ns:.6f} [get_ports clk_ref]",
         f"create_clock -name clk_line -period {period_ns:.6f} [get_ports clk_line]",
         f"create_clock -name cfg_clk -period {CFG_PERIOD_NS:.6f} [get_ports cfg_clk]",
         f"set_input_transition {INPUT_EDGE_NS} [all_inputs]",
         f"set_load {OUTPUT_LOAD_PF} [all_outputs]",
         f"read_vcd -scope power_bench/dut {vcd}",
-        "report_power",
+        "report_power -digits 5",
         "report_activity_annotation",
         "exit", ""])
 
@@ -159,10 +177,14 @@ def read_report(report):
     return watts
 
 
-def logic_power(netlist, period_ns, folder):
-    """Total logic power in W and the reference cycle of lock, from the gate-level netlist."""
+def logic_power(netlist, period_ns, folder, spef=None):
+    """Total logic power in W and the reference cycle of lock, from the gate-level netlist, with the
+    wires of the SPEF where one is given."""
     if WINDOW_CYCLES % CORE_DIVIDER or SETTLE_CYCLES % CORE_DIVIDER:
         raise PowerError("the window and its settling must be whole core cycles")
+    if spef is not None and not Path(spef).is_file():
+        raise PowerError(f"no parasitics at {spef}")
+    spef = Path(spef).resolve() if spef is not None else None
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     netlist = Path(netlist).resolve()
@@ -178,7 +200,7 @@ def logic_power(netlist, period_ns, folder):
         raise PowerError("the gate-level run did not lock: " + log.strip()[-200:])
     if window.group(1) != "1":
         raise PowerError(f"lock fell during the recorded window (lock {window.group(1)})")
-    (folder / "power.tcl").write_text(sta_script(netlist, period_ns, folder / "activity.vcd"))
+    (folder / "power.tcl").write_text(sta_script(netlist, period_ns, folder / "activity.vcd", spef))
     report = run(["sta", "-no_init", "-no_splash", "-exit", "power.tcl"], folder, "power_sta")
     warnings = [line for line in report.splitlines() if line.lstrip().lower().startswith(("warning", "error"))]
     if warnings:
@@ -189,11 +211,14 @@ def logic_power(netlist, period_ns, folder):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="power of the synthesised logic in lock")
-    parser.add_argument("netlist", help="gate-level Verilog netlist from benches/logic/synthesis.py")
+    parser.add_argument("netlist", help="gate-level Verilog netlist of the logic")
+    parser.add_argument("--spef", help="parasitics of the routed netlist")
     parser.add_argument("--fref-mhz", type=float, default=600.0)
     parser.add_argument("--out", default=".")
     options = parser.parse_args(arguments)
-    watts, lock = logic_power(options.netlist, 1e3 / options.fref_mhz, options.out)
+    watts, lock = logic_power(options.netlist, 1e3 / options.fref_mhz, options.out, options.spef)
+    print(f"{cell_count(Path(options.netlist).read_text())} cells, "
+          + (f"wires from {options.spef}" if options.spef else "pin loads only"))
     print(f"lock at reference cycle {lock}")
     print(f"logic_power_mw = {1e3 * watts:.4f}")
     return 0
