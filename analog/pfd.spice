@@ -136,18 +136,22 @@ Xo3 nud ui vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; minimum
 Xo4 nud di vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; minimum
 
 * near, two flip-flops that each see whether the other pulse began within the window
-* Each flip-flop samples the complement of one pulse when the other pulse begins, and the
-* difference between the data delay and the clock delay sets the window. Both halves are equal.
+* Each flip-flop samples the complement of one pulse when the other pulse begins. The clock path's
+* inverters largely balance the data delay and the setup time, so the rc delay of xaw5 into xaw6 sets
+* most of the window, which then spreads far less over corners than a difference of gate delays.
+* Both halves are equal.
 Xua1 ucopy yu vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; copy of ui, so the window adds no load to the pump drivers
 Xua2 ucopy yu vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; as xua1
 Xda1 dcopy yd vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; copy of di
 Xda2 dcopy yd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; as xda1
 Xad1 adelay dcopy vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; data delay, narrows the window
 Xad2 adelay dcopy vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; as xad1
-Xaw1 aw1 ucopy vdd vdd sg13_lv_pmos w=0.3u l=0.38u ng=1 ; window delay, long channel as xlc1
-Xaw2 aw1 ucopy vss vss sg13_lv_nmos w=0.15u l=0.38u ng=1 ; as xaw1
-Xaw3 aw2 aw1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; sharpens the edge, because a slow clock lets the feedback win
-Xaw4 aw2 aw1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; as xaw3
+Xaw1 awd ucopy vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; window driver, the pull-up is not timed
+Xaw2 awd ucopy vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ; window driver, light on ucopy
+Xaw5 awd aw1 vss rppd w=0.5u l=14u ; window resistor, about 7.2 kohm, rppd for its narrow corner spread
+Xaw6 vss aw1 vss vss sg13_lv_nmos w=0.5u l=0.4u ng=1 ; window capacitor, a gate, whose oxide corner moves against the resistor's
+Xaw3 aw2 aw1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; sharpens the rc edge, because a slow clock lets the feedback win
+Xaw4 aw2 aw1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; as xaw3
 Xac1 ackb aw2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; clock driver
 Xac2 ackb aw2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; as xac1
 Xac3 ack ackb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; sharp clock edge
@@ -171,10 +175,12 @@ Xas8 as7 aq vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; feedback, minimum
 
 Xbd1 bdelay ucopy vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; as xad1
 Xbd2 bdelay ucopy vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; as xad1
-Xbw1 bw1 dcopy vdd vdd sg13_lv_pmos w=0.3u l=0.38u ng=1 ; as xaw1
-Xbw2 bw1 dcopy vss vss sg13_lv_nmos w=0.15u l=0.38u ng=1 ; as xaw1
-Xbw3 bw2 bw1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; as xaw3
-Xbw4 bw2 bw1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; as xaw3
+Xbw1 bwd dcopy vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; as xaw1
+Xbw2 bwd dcopy vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ; as xaw2
+Xbw5 bwd bw1 vss rppd w=0.5u l=14u ; as xaw5
+Xbw6 vss bw1 vss vss sg13_lv_nmos w=0.5u l=0.4u ng=1 ; as xaw6
+Xbw3 bw2 bw1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; as xaw3
+Xbw4 bw2 bw1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; as xaw3
 Xbc1 bckb bw2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; as xac1
 Xbc2 bckb bw2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; as xac1
 Xbc3 bck bckb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; as xac3
