@@ -89,13 +89,13 @@ logic: setup
 
 CROSSINGS := benches/crossings.toml
 CROSSING_CORNERS := slow_cold,fast_hot,slow_bcs,fast_wcs
-CROSSING_BENCHES := bias_corners rx_cml cml2cmos pfd_near cp_dc vctl_monitor
+CROSSING_BENCHES := bias_corners rx_cml cml2cmos pfd_near cp_dc vctl_monitor line dline interp_codes
 
 .PHONY: crossings
 
-crossings: setup
+crossings: setup layout
 	for bench in $(CROSSING_BENCHES); do \
-		signoff sim $(CROSSINGS) $$bench --corner $(CROSSING_CORNERS) --out build/crossings/$$bench || exit 1; done
+		signoff sim $(CROSSINGS) $$bench --corner $(CROSSING_CORNERS) -j 4 --out build/crossings/$$bench || exit 1; done
 
 # drawn delay line: the GDS and gate report under build/layout, and the committed picture
 
