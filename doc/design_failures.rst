@@ -320,6 +320,23 @@ Coarse step in the charge bench
    pfd_cp with a 33 ps step limit scattered the charge per comparison by about 0.3 fC, which made
    the curve non-monotonic. The bench now runs at a period over 200.
 
+Near window at the fast corner
+   The window was the delay of a long-channel inverter and the clock inverters after it, less the
+   data inverter's delay and the flip-flop's setup. All of these are gate delays, so the window
+   followed the devices from 24 ps at fast to 55 ps at slow (33 ps at typical, 24 to 55 ps at the
+   crossings, edges found to 1 ps by a bisecting copy of the pfd_near deck). A 20 ps error at fast
+   was accepted by 4 ps, and in the loop at fast and 600 MHz near was low at comparisons within
+   20 ps of the zero-charge error. The long-channel inverter is now a driver into 7.2 kohm of rppd
+   and a 0.5 um x 0.4 um gate capacitor, followed by a wider sharpening inverter. The other inverters
+   largely cancel the data delay and the setup, so the rc delay (26 to 32 ps) sets most of the
+   window, which is 37 to 45 ps at typical, slow, fast and the four crossings (30 to 40 ps at
+   pfd_near's 10 ps steps). An rc delay of about 47 ps, with a mim and then with a gate capacitor,
+   clocked the flip-flops after the data pulse had ended, and near never rose at typical. The
+   pulses, the zero of the net charge and the release did not move, the detector draws 2.8 to 2.9 %
+   more, and the loop at fast and 600 MHz gave a static phase error of 6.849 ps with near high from
+   the second comparison on (development runs of ``signoff sim`` on the working tree after commit
+   4cb9a07).
+
 Interpolator
 ------------
 
@@ -503,10 +520,70 @@ Stuck start stepped below band 0
    down at band 0 and set cal_fail. A high phase-2 sample now means step up, ahead of the window
    side.
 
+Harmonic start at the slow corner
+   With zero thresholds the preset takes band 0 at 600 MHz. At the slow corner band 0 is 2.65 ns
+   long there (1.6 periods), the loop runs vctl to the rail, and the edge model's line then passes
+   at most one edge a period and none below about 0.27 V, so the phase samplers hold a stale
+   sample, the stuck rule stepped down at band 0 and set cal_fail. Holding the last high phase-2
+   sample from the release did not help, since the samplers saw none. A stuck lock at an end band
+   before any search now restarts calibration as a band search, and the case locks at band 7
+   after 2172 cycles (development runs of the model bench's start cases on the kept parameters
+   of each corner, on the working tree after commit 4cb9a07).
+
 Shorter lock qualification
    Qualifying lock over 8 or 12 core cycles, to bring the worst preset lock under 200 cycles, let
    a line that no band reaches inside the window flag lock while vctl crossed the window edge, so
    qualification stays at 16 core cycles.
+
+Half-cycle gate path in the ring counter
+   Both gate flops of the ring counter took the falling edge of clk_line and fed the prescaler's
+   enable and the count increment on rising edges. These half-cycle paths missed setup at the slow
+   corner by 0.12 and 0.03 ns at 600 MHz, and by 0.09 and 0.11 ns after a repair with the slow
+   Liberty alone (development runs of ``make flow`` on the tree of commit 4c433a8). The second gate
+   stage now takes the rising edge, and the count runs on falling prescaled edges and reads the
+   gate through a flop that loads only while prescaled is low, so every path from the gate into
+   the counter is a full line cycle. A gate synchronised on rising edges alone moved the counted
+   edges by half a line cycle, and the logic bench's end_band_7_at_600 case took band 6 at vctl
+   0.744 V. A rising-edge stage after two falling ones kept the count, but active then fell two
+   line cycles later and vctl was released 91 reference cycles after the range check against the
+   88 allowed. The first stage therefore stays on the falling edge, the second resolves in half a
+   line cycle, and active is the sampled gate itself, which falls as early as before (development
+   runs of ``signoff sim ... logic`` on the working tree after commit 4cb9a07). The prescaler also
+   used to stop high after the first count, so that every later count started a line cycle late.
+   It now always rests low, and the logic bench's repeated_preset_count case, which recalibrates
+   without a reset, gave 32 and then 31 counts at 300 MHz with the old counter and equal counts
+   with the new one.
+
+Hold buffers on the gate copy into the count
+   With the count on falling prescaled edges reading the gate copy from the rising line edge,
+   timing checks hold from that copy against the counted edge at the same line edge, although the
+   copy never changes there. The single-corner repair padded the path with about 1.5 ns of delay
+   cells, and setup into the count missed by 0.27 ns at slow after a change elsewhere in the RTL
+   moved the placement (``signoff sim`` of the flow bench on the working tree after commit
+   4cb9a07). Running the whole counter on clk_line with prescaled as its enable put the 16-bit
+   increment into one line cycle and missed by 1.68 ns. The count now reads a second copy taken
+   on the falling line edge, which gives the counted edge half a cycle of hold and one and a half
+   cycles of setup, and the routed logic met setup by 0.035 ns and hold by 0.074 ns in two runs
+   with equal results.
+
+Clock tree buffers
+   Left to choose, the tree builder took buf_16 for the whole tree, 123 of them, and the routed
+   logic's power estimate came to 2.77 mW at typical and 600 MHz. With the tree limited to buf_2,
+   buf_4 and buf_8 it came to 2.22 mW, with setup met by 0.020 ns and hold by 0.063 ns (``signoff
+   sim`` of the flow bench on the working tree after commit 4cb9a07).
+
+Hold repair in the two-corner session
+   With both Liberty corners in one session, OpenSTA takes a generated clock's source latency over
+   both corners (0.31 to 0.81 ns for the prescaled clock against 0.31 to 0.35 ns with the fast
+   corner alone), so the flow's repair after the clock tree fixed about 0.45 ns of hold that
+   timing one corner at a time does not show. Its delay cells broke the prescaler's reset recovery
+   (-0.36 ns) and the sequence gate's enable (-0.16 ns) at slow. The flow's own repairs after the
+   tree and after global routing are now skipped, and ``flow/run.sh`` repairs the tree's layout in
+   OpenROAD sessions that each load one corner's Liberty, slow and fast in turn, with 0.1 ns of
+   setup margin and 0.05 ns of hold margin. In two development runs of ``flow/run.sh`` on the
+   working tree after commit 4cb9a07 (the second through ``signoff sim ... flow``), the routed
+   logic met setup by at least 0.045 ns at slow and 0.538 ns at fast and hold by at least 0.181
+   and 0.060 ns, with no DRC or antenna violation, in 3,460 to 3,689 cells against 4,065.
 
 Edge model
 ----------
@@ -712,16 +789,6 @@ Constraint procedure read by OpenSTA
    read_sdc stop ("list element in braces followed by $args"), although Tcl's source read the same
    file. The procedure builds each command with eval.
 
-Hold repair for the two-corner session, and the ring counter at 600 MHz
-   With both Liberty corners in one session, OpenSTA takes a generated clock's source latency over
-   both corners (0.31 to 0.81 ns for the prescaled clock against 0.31 to 0.35 ns with the fast
-   corner alone), so the repair after the clock tree fixed about 0.45 ns of hold that timing one
-   corner at a time does not show. Its delay cells break the prescaler's reset recovery (-0.36 ns)
-   and the sequence gate's enable (-0.16 ns) at slow. The ring counter's gate flop on the falling
-   edge of clk_line feeds the prescaler on the rising edge, a half-cycle path that misses by
-   0.12 ns at slow even after a repair with the slow Liberty alone. Not fixed: the ring counter
-   needs a full-cycle gate path, and the flow a single-corner repair.
-
 Interpolator step into an octant
    The step into the first code of each octant is the worst DNL of the strobe sweep at every corner
    and rate (0.424 to 0.705 LSB against the stretch limit of 0.5 LSB), and that code's strobe
@@ -736,3 +803,10 @@ KLU in the dline bench and the coarse DAC fault
    as caught in the sign-off run of ``.ci/run`` on a clean clone of commit 083025e. The dline decks
    are back on the default solver, with which the faulted line ran at typical (277.4 MHz,
    ``signoff sim dline`` on a copy with the patch applied).
+
+Antenna diode in the routed power netlist
+   The first flow bench run that priced the routed logic stopped at OpenSTA's warning "net
+   ANTENNA_1 not found" in 6_final.spef. The flow's 6_final.v leaves out every physical-only cell,
+   the router's antenna diode too, while the SPEF keeps the diode's pin. The flow bench writes the
+   netlist for the power figure again from 6_final.odb without the fillers and decaps alone, so
+   the diode stays in it and the SPEF reads without a warning.

@@ -644,3 +644,100 @@ and what was done about each:
        15 % at typical and 9 % at slow against the kept parameters taken with two, so the second
        comparison is back.
      - The kept_model_parameters row, which holds the detector gain at every pump vctl.
+
+Review of the end-band restart and the ring counter's retiming
+--------------------------------------------------------------
+
+Two changes of the logic were given to a reviewer that had no part in them, with the
+specification, the plan and the two RTL changes. The sequencer now restarts calibration as a band
+search when a stuck lock reaches band 0 or band 7 before any search has run, and the ring counter
+takes the gate's second stage on the rising edge of clk_line and counts on falling prescaled edges
+so that the routed logic meets setup at 600 MHz. The reviewer read the RTL and ran nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E-1
+     - The fallback from preset to band search sets no status bit, so a preset that failed ends
+       in a lock found by search and BAND reads as if the preset had found it.
+     - major
+     - STATUS bit 7 (preset missed) is set by the fallback and cleared by a restart. The preset
+       lock figure counts from the ring count as well, so a fallback in a preset case shows as a
+       lock time of well over 1,000 cycles.
+     - The logic bench: vctl_end_near_high needs bit 7 with cal_fail, and every calibration case
+       needs it clear. The model bench's preset_lock_cycles.
+   * - E-2
+     - After a loss of lock, a stuck lock at an end band now starts a range check and a search
+       where it set cal_fail before.
+     - minor
+     - Kept. After a loss of lock the stuck rule already steps the band, and a search that
+       restores lock is preferred to a stop. The datasheet's operation section states it.
+     - The logic bench's lost_at_end_band case, which holds near low and vctl_high after lock at
+       600 MHz and needs at least three band-search trials after the stuck lock at band 7, STATUS
+       bit 7 and cal_fail (3600 cycles in a development run on the working tree after commit
+       4cb9a07).
+   * - E-3
+     - cal_fail comes about 2,000 reference cycles later at 600 MHz when a preset ends at an end
+       band that cannot reach the reference.
+     - minor
+     - Accepted. A reference outside the range is still refused by the range check, whose cases
+       are unchanged.
+     - The logic bench's vctl_end_near_high case, which needs cal_fail within 8,000 cycles and
+       at least three band-search trials after the stuck lock at band 7, and the model bench's
+       outside cases.
+   * - E-4
+     - The new path must not loop.
+     - note
+     - searched clears only on a restart, so the fallback runs once a calibration, and the step
+       limit then holds.
+     - The logic bench's vctl_end_near_high case.
+   * - E-5
+     - The stuck direction is still wrong for a line too slow to give the samplers a pattern, so
+       a preset at band 1 to 3 steps down band by band before the fallback, and the search's sign
+       at band 4 at slow and 600 MHz, where the line is about 1.1 periods long, is not shown.
+     - minor
+     - Accepted, since the fallback bounds it. The model bench's new slow_start_600 case presets
+       band 2 at 600 MHz. In development runs of the model bench's start cases on the kept
+       parameters of each corner (working tree after commit 4cb9a07) it locked at band 7 after
+       1528 cycles at slow, by way of the fallback, at band 5 after 956 cycles at typical and at
+       band 4 after 680 cycles at fast. The harmonic start at slow locks at band 7 after 2172
+       cycles.
+     - The model bench's start cases (start_failures) and its search cases at 600 MHz.
+   * - E-6
+     - The plan's logic section does not describe the fallback.
+     - minor
+     - The datasheet's operation section describes it. The plan is not edited by the project.
+     - This review.
+   * - E-7
+     - The old prescaler came to rest high after a count, so every count after the first since
+       reset read one line cycle low (1.6 % of the ratio at a window of 64); the new counter
+       gives the same count every time.
+     - minor
+     - Fixed by the retiming. The logic bench's recalibration cases moved by a few cycles
+       (drift_low relock 116 to 108 cycles).
+     - The logic bench's repeated_preset_count case, two preset calibrations without a reset at
+       300, 375, 450, 525 and 600 MHz. In development runs of the logic bench on the working
+       tree after commit 4cb9a07 it gave equal counts at every rate, and with the ring counter
+       of that commit the second count was one low at 300 and 600 MHz (32 then 31, 16 then 15)
+       and the case failed.
+   * - E-8
+     - Setup at 600 MHz rests on the gate copy loading only while prescaled is low, and in ring
+       mode clk_line is the band-4 ring, which may be faster than the 600 MHz of the constraints.
+     - minor
+     - clk_prescaled is a generated clock in the flow's constraints, so the count flops are
+       timed. The band-4 ring at vmid runs at 333.4 MHz at the fastest crossing (ff, 1.26 V,
+       -40 C, in a development run of the dline bench by make crossings on the working tree
+       after commit 4cb9a07), well under the 600 MHz of clk_line in the constraints.
+     - The flow bench's setup and hold rows, and the dline bench's ring deck.
+   * - E-9
+     - The second synchroniser stage has half a line cycle to resolve, and a late decision moves
+       the count by one.
+     - note
+     - Accepted, since the preset table's thresholds lie far more than one count apart.
+     - No gate-level sweep of the gate against clk_line is run.
