@@ -454,6 +454,14 @@ def fitted(stage_fit, bands, points):
     return fit.fitted_band_delay_ps(stage_fit, np.asarray(bands).astype(int), points[:, 0], points[:, 1])
 
 
+def band_rows(sweep, column):
+    """Each band's sweep points, sorted on one column, for the bands that have any."""
+    for band in range(BAND_COUNT):
+        rows = sweep[sweep[:, 0] == band]
+        if rows.size:
+            yield band, rows[np.argsort(rows[:, column])]
+
+
 def plot_all(corners):
     import matplotlib
 
@@ -480,11 +488,7 @@ def plot_all(corners):
     # delay against tail current
     figure, axes = panels()
     for axis, corner in zip(axes, usable):
-        for band in range(BAND_COUNT):
-            rows = corner.sweep[corner.sweep[:, 0] == band]
-            if not rows.size:
-                continue
-            rows = rows[np.argsort(rows[:, 2])]
+        for band, rows in band_rows(corner.sweep, 2):
             axis.plot(rows[:, 2], rows[:, 4], "o", markersize=3, color=colours(band), label=f"band {band}")
             if corner.charge_fit is not None:
                 current = np.linspace(rows[0, 2], rows[-1, 2], 40)
@@ -552,11 +556,7 @@ def plot_all(corners):
     # tuning curves
     figure, axes = panels()
     for axis, corner in zip(axes, usable):
-        for band in range(BAND_COUNT):
-            rows = corner.sweep[corner.sweep[:, 0] == band]
-            if not rows.size:
-                continue
-            rows = rows[np.argsort(rows[:, 1])]
+        for band, rows in band_rows(corner.sweep, 1):
             axis.plot(rows[:, 1], 1e6 / (2 * STAGES * rows[:, 4]), marker="o", markersize=3,
                       color=colours(band), label=f"band {band}")
         axis.axhspan(300, 600, color="grey", alpha=0.12, linewidth=0)
