@@ -190,6 +190,25 @@ Resistor tail in the strobe converter
    2.69 to 1.77 ps at typical (``benches/cml2cmos.sp``) and the strobe jitter of the supply bench
    at typical from 10.56 to 10.08 ps (development runs on the extracted line at 200 steps a cycle).
 
+Strobe falling edge on the supply ripple
+   Behind the interpolator (code 0, 100 um of lane wire, 20 mV at 50 MHz on vdd) the strobe
+   converter moved its falling edge by 3.17 ps at typical and 4.87 ps at slow and cold, and its
+   rising edge by 0.97 and 1.86 ps. Both amplifier outputs follow vdd at both levels, while an
+   inverter's threshold follows about half of it, so each edge moves by half the ripple over the
+   amplifier slew (3.5 V/ns), in opposite directions. The inverter's own speed and the falling
+   output leaving from vdd add to this on the falling edge and cancel part of it on the rising
+   edge. A tail of 20 fingers (5.06 ps at slow and cold), 4 um input pairs (6.57 ps), an rppd
+   preamplifier (4.64 ps), a chain of three inverters (10.0 ps) and inverters with a 10 to 20
+   times stronger pMOS alone (6.2 to 9.1 ps) did not help, because the amplifier's slew is set by
+   the slow lane edge (1.9 V/ns) and not by its current or load. A latch of two small inverters
+   between out and outb now makes both outputs switch together, so the opposite shifts of the two
+   amplifier outputs cancel, and a 6/0.6 um output inverter balances the rest. Behind the
+   interpolator the converter's share, the larger of its two edges, is 0.87 to 3.03 ps over the
+   three corners and four crossings, and ``benches/cml2cmos.sp`` gives 0.48 to 2.46 ps against 1.31 to 2.93 ps. The
+   latch's crowbar current adds 38 uA at typical, and the lane-to-strobe delay grows by 37 ps
+   on the rising and 118 ps on the falling edge. Development runs on the working copy after
+   commit 1d9ceba.
+
 Detector and pump
 -----------------
 
