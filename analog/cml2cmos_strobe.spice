@@ -26,7 +26,7 @@ xoutb_n outb amp_b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=2 ; as xout_n
 xoutb_p outb amp_b vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 ; as xout_p
 
 * output latch
-xlatch_n out outb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; stronger than the 0.6 um pull-down so the latch sets the switching, 1.5 um slows the edges
+xlatch_n out outb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; stronger than the 0.6 um pull-down so the latch sets the switching; 1.5 um slowed the edges
 xlatch_p out outb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; twice the nmos, as in a kit inverter
 xlatchb_n outb out vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; as xlatch_n
 xlatchb_p outb out vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; as xlatch_p
