@@ -190,11 +190,12 @@ def linear_bandwidths(delays, pump, band, vctls, capacitance):
 
 # logic
 
-def compile_logic(folder, band):
+def compile_logic(folder, band, fixed=True):
+    """The logic in its wrapper for d_cosim, in fixed-band mode at band or at its reset registers."""
     program = Path(folder) / "loop_logic"
     sources = [str(HERE / "loop_logic.sv")] + sorted(str(path) for path in (spice.ROOT / "rtl").glob("*.sv"))
     command = ["iverilog", "-g2012", "-I", str(spice.ROOT / "rtl"), "-s", "loop_logic", "-o", str(program),
-               f"-Ploop_logic.BAND={band}"]
+               f"-Ploop_logic.BAND={band}", f"-Ploop_logic.FIXED={int(fixed)}"]
     done = subprocess.run(command + sources, capture_output=True, text=True)
     if done.returncode != 0 or not program.is_file():
         raise spice.SimulationError(f"tool: iverilog could not compile the logic: {(done.stdout + done.stderr).strip()[:400]}")
@@ -205,9 +206,11 @@ def dll_run(period_ns, vdd, band, step_period_ns, edge_ps=stimulus.EDGE_PS):
     """The loop from reset with the logic in fixed-band mode, and the bench's period step while locked,
     at the converged step of the phase runs. Returns the log, whether the logic watches the vctl
     monitor, and the window of the locked cycles for the power figure in ns."""
+    from benches.startup import CORE_DIVIDE, SEQUENCER, START_ALLOWANCE_NS, bias_wait_cycles
     program = compile_logic(spice.work_folder(), band)
-    # the logic's fast bias wait and the last core cycles of it on the line's reference
-    release_ns = 10.0 + 51.2 + (18 + 4 + PRESET_HOLD_CYCLES) * period_ns
+    # the start of the bias and clk_ref, the bias wait on clk_ref and the release after it
+    wait = CORE_DIVIDE * bias_wait_cycles(SEQUENCER.read_text())
+    release_ns = START_ALLOWANCE_NS + (wait + 18 + 4 + PRESET_HOLD_CYCLES) * period_ns
     change_ns = release_ns + STEP_CYCLE * period_ns
     stop_ns = change_ns + (STEP_CYCLES + 8) * step_period_ns
     window_ns = (release_ns + (STEP_CYCLE - HOLD_CYCLES) * period_ns, release_ns + (STEP_CYCLE - 2) * period_ns)
@@ -243,7 +246,7 @@ def events(logic, vdd, band, period):
     released = level_changes(time, logic["preset"], vdd, "falling")
     if released.size != 1:
         raise measure.MeasurementError(f"preset fell {released.size} times, once is expected")
-    if not logic["d_bias_en"][time > released[0]].min() > vdd / 2:
+    if not logic["en"][time > released[0]].min() > vdd / 2:
         raise measure.MeasurementError("the logic's bias enable was not up at the release")
     bands = band_trace(logic, vdd)
     after = time > released[0]

@@ -1,13 +1,12 @@
 `timescale 1ps/1ps
 
-// The logic in the transistor loop, with a fixed register sequence.
-// During the bias wait the logic runs on a fast clock of its own, because the analog bias starts
-// settled from the operating point and 256 reference cycles of waiting would double the run.
+// The logic in the transistor top level, on the top level's clk_ref from reset. With FIXED the
+// register port writes BAND and CTRL (enable, mode 2) after reset, and otherwise every register
+// keeps its reset value. The port is then left on STATUS, so state follows the sequencer.
 
 module loop_logic #(
     parameter int BAND = 4,
-    parameter int FAST_CYCLES = 256,
-    parameter int FAST_HALF_PS = 100,
+    parameter bit FIXED = 1'b1,
     parameter int CFG_HALF_PS = 5000
 ) (
     input  logic        clk_ref,
@@ -29,50 +28,38 @@ module loop_logic #(
     output logic [15:0] weight,
     output logic        lock,
     output logic        loss_of_lock,
-    output logic        cal_fail
+    output logic        cal_fail,
+    output logic [3:0]  state
 );
 
     logic rst_n = 1'b1;
     logic cfg_clk = 1'b0;
-    logic fast_clk = 1'b0;
-    logic use_fast = 1'b1;
     logic [3:0] cfg_addr = 4'd0;
     logic cfg_write = 1'b0;
     logic [15:0] cfg_wdata = 16'd0;
     logic [15:0] cfg_rdata;
-    int fast_count = 0;
 
     always #(CFG_HALF_PS) cfg_clk = !cfg_clk;
 
-    initial
-        while (use_fast)
-            #(FAST_HALF_PS) fast_clk = use_fast ? !fast_clk : 1'b0;
-
-    // reset, then BAND and CTRL (enable, mode 2) on the register port
+    // reset, the fixed band's writes, then STATUS
     initial begin
         #1 rst_n = 1'b0;
         #(2 * CFG_HALF_PS) rst_n = 1'b1;
         repeat (4) @(posedge cfg_clk);
-        #1 cfg_addr = 4'd1; cfg_wdata = 16'(BAND); cfg_write = 1'b1;
-        @(posedge cfg_clk);
-        #1 cfg_addr = 4'd0; cfg_wdata = 16'h0005;
-        @(posedge cfg_clk);
-        #1 cfg_write = 1'b0;
+        if (FIXED) begin
+            #1 cfg_addr = 4'd1; cfg_wdata = 16'(BAND); cfg_write = 1'b1;
+            @(posedge cfg_clk);
+            #1 cfg_addr = 4'd0; cfg_wdata = 16'h0005;
+            @(posedge cfg_clk);
+            #1 cfg_write = 1'b0;
+        end
+        #1 cfg_addr = 4'd3;
     end
 
-    // hand the logic the line's reference while both clocks are low
-    always @(posedge fast_clk)
-        if (rst_n)
-            fast_count <= fast_count + 1;
-
-    always @(negedge clk_ref)
-        if (use_fast && fast_count >= FAST_CYCLES && !fast_clk)
-            use_fast <= 1'b0;
-
-    wire logic_clk = use_fast ? fast_clk : clk_ref;
+    assign state = cfg_rdata[11:8];
 
     levee_strobe_logic dut (
-        .rst_n, .clk_ref(logic_clk), .clk_line, .cfg_clk, .cfg_addr, .cfg_write, .cfg_wdata,
+        .rst_n, .clk_ref, .clk_line, .cfg_clk, .cfg_addr, .cfg_write, .cfg_wdata,
         .ph2, .ph4, .ph6, .lead, .near, .vctl_low, .vctl_high,
         .cfg_rdata, .bias_en, .ring, .band, .preset, .pfd_rst,
         .sela, .selb, .weight, .lock, .loss_of_lock, .cal_fail);

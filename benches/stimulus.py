@@ -19,9 +19,11 @@ TRACED = ("line", "s1", "s2", "s3", "s4", "vctl", "supply")
 LOGIC_INPUTS = ("clk_ref", "clk_line", "ph2", "ph4", "ph6", "lead", "near", "vctl_low", "vctl_high")
 LOGIC_OUTPUTS = ("bias_en", "ring", "band2", "band1", "band0", "preset", "rst",
                  "sela3", "sela2", "sela1", "sela0", "selb3", "selb2", "selb1", "selb0",
-                 *(f"w{index}" for index in range(15, -1, -1)), "lock", "loss_of_lock", "cal_fail")
-LOGIC_BUFFERED = ("ring", "band2", "band1", "band0", "preset", "rst")
-LOGIC_TRACED = ("preset", "rst", "band2", "band1", "band0", "d_lock", "d_loss_of_lock", "d_cal_fail", "d_bias_en")
+                 *(f"w{index}" for index in range(15, -1, -1)), "lock", "loss_of_lock", "cal_fail",
+                 "state3", "state2", "state1", "state0")
+LOGIC_BUFFERED = ("bias_en", "ring", "band2", "band1", "band0", "preset", "rst")
+LOGIC_TRACED = ("preset", "rst", "band2", "band1", "band0", "d_lock", "d_loss_of_lock", "d_cal_fail", "en",
+                "clk_ref", "d_state3", "d_state2", "d_state1", "d_state0")
 BRIDGE_DELAY_PS = 1
 POWER_ON_NS = 2.0
 PROBES = ("xline.vpl", "xline.nbias", "xline.pfine", "xline.nfine", "xcp.vbp", "xcp.rep", "xcp.dummy",
@@ -178,7 +180,7 @@ def monitored(controls):
 
 
 def logic_lines(vdd, program, watch_monitor):
-    """The logic through d_cosim on Icarus, its control outputs through kit buffers.
+    """The logic through d_cosim on Icarus, its control outputs through kit buffers, bias_en onto en.
 
     The interpolator lines stay on the tie cells, because the code is never written here. The
     logic's own interpolator lines go to unloaded nodes and are checked after the run.
@@ -205,13 +207,14 @@ def logic_lines(vdd, program, watch_monitor):
     for name in LOGIC_BUFFERED:
         if name in ("preset", "rst"):
             lines.append(f"xb_{name} {name} s_{name} s_por vbench 0 sg13g2_or2_1")
+        elif name == "bias_en":
+            lines.append("xb_en en s_bias_en vbench 0 sg13g2_buf_1")
         else:
             lines.append(f"xb_{name} {name} s_{name} vbench 0 sg13g2_buf_1")
     lines += ["vs_high s_high 0 {vdd}",
               "xb_high tie_high s_high vbench 0 sg13g2_buf_1",
               "vs_low s_low 0 0",
-              "xb_low tie_low s_low vbench 0 sg13g2_buf_1",
-              "xb_en en s_high vbench 0 sg13g2_buf_1"]
+              "xb_low tie_low s_low vbench 0 sg13g2_buf_1"]
     return lines
 
 
