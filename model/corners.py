@@ -2,10 +2,11 @@
 
 model/corners/CORNER.json holds the parameters that the model bench measured at that corner, written
 by benches/model_corners.py from the bench's run folder. The loop bench reads them for the model's
-side of its period step, because the block decks that measure them take about half an hour of CPU
-a corner, too much to repeat beside each of the loop's six runs. The model bench measures them
-again at its corner in every sign-off run and prints the largest change of the figures below
-against the kept ones, which the kept_model_parameters row holds within DRIFT_LIMIT.
+side of its period step, and the noise bench for the bias point, loop gain and pump pulse of the
+random-jitter estimate, because the block decks that measure them take about half an hour of CPU
+a corner, too much to repeat beside each of those runs. The model bench measures them again at
+its corner in every sign-off run and prints the largest change of the figures below against the
+kept ones, which the kept_model_parameters row holds within DRIFT_LIMIT.
 """
 
 import dataclasses
@@ -46,13 +47,15 @@ def load_at(corner, vdd):
 
 
 def figures(parameters):
-    """The quantities that set the model's loop: each band's delay at both ends of the vctl window and
-    at vmid (so that a change of K_DL shows), the line's memory of the rate, the detector gain at
-    each pump vctl and rate, the pump currents, the loop capacitance and the line's lag."""
+    """The quantities that set the model's loop and the noise estimate: each band's delay at both ends
+    of the vctl window and at vmid (so that a change of K_DL shows), the window's ends and vmid
+    themselves, the line's memory of the rate, the detector gain at each pump vctl and rate, the pump
+    currents, the reset pulse, the loop capacitance and the line's lag."""
     line = Line(parameters)
     window = {"low": parameters.vctl_low_v, "mid": parameters.vmid_v, "high": parameters.vctl_high_v}
     found = {f"delay_band{band}_{name}": line.line_delay_s(band, vctl)
              for band in range(BAND_COUNT) for name, vctl in window.items()}
+    found.update({f"vctl_{name}": vctl for name, vctl in window.items()})
     for ratio in MEMORY_RATIOS:
         found[f"memory_{ratio:g}"] = parameters.memory(ratio)
     for rate in RATES_HZ:
@@ -60,6 +63,7 @@ def figures(parameters):
             found[f"detector_gain_{rate / 1e6:.0f}mhz_{vctl:.2f}v"] = line.detector_gain_a(vctl, 1 / rate)
     for vctl, up, down in zip(parameters.pump_vctl_v, parameters.pump_up_ua, parameters.pump_down_ua):
         found[f"pump_up_{vctl:.2f}v"], found[f"pump_down_{vctl:.2f}v"] = up, down
+    found["reset_delay"] = parameters.reset_delay_s
     found["loop_capacitance"] = parameters.loop_capacitance_f
     found["delay_time_constant"] = parameters.delay_time_constant_s
     return found

@@ -40,6 +40,21 @@ def test_drift_shows_a_tilt_of_the_line_gain_about_vmid(nominal):
     assert change > corners.DRIFT_LIMIT and name.endswith(("_low", "_high"))
 
 
+def test_drift_names_the_reset_pulse(nominal):
+    moved = dataclasses.replace(nominal, reset_delay_s=nominal.reset_delay_s * 0.95)
+    change, name = corners.drift(moved, nominal)
+    assert name == "reset_delay" and change == pytest.approx(0.05)
+
+
+@pytest.mark.parametrize("field, name", [("vctl_low_v", "low"), ("vmid_v", "mid"), ("vctl_high_v", "high")])
+def test_drift_shows_a_move_of_the_window(nominal, field, name):
+    # the noise estimate picks its band and vctl inside the window, so its ends and vmid count as well
+    moved = dataclasses.replace(nominal, **{field: getattr(nominal, field) * 1.03})
+    assert corners.figures(moved)[f"vctl_{name}"] == pytest.approx(1.03 * corners.figures(nominal)[f"vctl_{name}"])
+    change, _ = corners.drift(moved, nominal)
+    assert change >= 0.03 - 1e-9
+
+
 def test_kept_parameters_at_another_supply_fail():
     kept = corners.load("slow")
     with pytest.raises(ModelError):
