@@ -24,9 +24,9 @@ blocks: setup layout
 	for bench in $(BLOCK_BENCHES); do \
 		signoff sim $(CONFIG) $$bench --corner $(CORNER) --out build/blocks/$(CORNER)/$$bench || exit 1; done
 
-# the model's parameters at each corner, kept in model/corners for the loop bench's model step; the
-# three model benches run side by side, four ngspice processes each, and signoff sim exits 1 on any
-# missed row, so each corner's fresh parameters.json is what counts
+# the model's parameters at each corner, kept in model/corners for the loop bench's model step and the
+# noise bench; the three model benches run side by side, four ngspice processes each, and signoff sim
+# exits 1 on any missed row, so each corner's fresh parameters.json is what counts
 MODEL_CORNERS := typical slow fast
 
 model-corners: setup layout

@@ -1,5 +1,5 @@
-"""Model bench: block parameters at the corner, random-jitter estimate, loop bandwidth, and the
-calibrations of the RTL closed around the edge model through cocotb."""
+"""Model bench: block parameters at the corner, loop bandwidth, and the calibrations of the RTL closed
+around the edge model through cocotb."""
 
 import json
 import os
@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import model_decks, spice  # noqa: E402
 from benches.logic import runner  # noqa: E402
-from model import bandwidth, corners, noise, parameters  # noqa: E402
+from model import bandwidth, corners, parameters  # noqa: E402
 from model.edge import Line, ModelError, sampled_bandwidth_hz  # noqa: E402
 
 RATES_MHZ = (300, 350, 400, 450, 500, 550, 600)
@@ -194,28 +194,19 @@ def main():
     print("block parameters at this corner (schematic, ngspice):")
     print("\n".join(parameters.report_lines(model_parameters)))
 
-    # the loop bench takes the model's side of its period step from the kept parameters of the corner
+    # the loop bench's model step and the noise bench run on the kept parameters of the corner
     corner = os.environ.get("SIGNOFF_CORNER", "")
     change, name = corners.drift(model_parameters, corners.load_at(corner, model_parameters.vdd_v))
     print(f"kept parameters of the {corner} corner: largest change {100 * change:.3f} % ({name})"
           + ("" if change <= corners.DRIFT_LIMIT else "; make model-corners writes them again"))
 
-    # The noise decks, the bandwidth runs and the two cocotb runs of the cases need only the
-    # parameters, so they run side by side. A line with no operating point for the estimate gives no
-    # jitter figure, and the lock and calibration figures are still measured.
+    # the bandwidth runs and the two cocotb runs of the cases need only the parameters, so they run side by side
     cases = case_list(model_parameters)
     slopes = slope_points(model_parameters)
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        estimate = pool.submit(model_decks.noise_estimate, folder / "noise", model_parameters)
+    with ThreadPoolExecutor(max_workers=1) as pool:
         corrections = pool.submit(correction_points, model_parameters)
         results = run_cases(cases, folder, parameter_file)
         measured = corrections.result()
-        try:
-            jitter = estimate.result()
-            print("\n".join(jitter.report_lines()))
-        except noise.NoiseError as error:
-            jitter = None
-            print(f"rj_ps_rms not measured: {error}")
 
     print("loop bandwidth (model): the corner of the line-delay disturbance to the stage-4 error, and the step figure:")
     print("\n".join(bandwidth.point_line(point) for point in measured))
@@ -228,10 +219,6 @@ def main():
     figures, lines = judge(cases, results)
     print("\n".join(lines))
 
-    if jitter is not None:
-        print(f"rj_ps_rms = {jitter.total_ps:.4f}")
-        for block, value in jitter.blocks_ps.items():
-            print(f"rj_{block}_ps = {value:.4f}")
     for name, value in figures.items():
         print(f"{name} = {value}")
     print(f"bandwidth_mhz = {worst.worst_hz / 1e6:.4f}")

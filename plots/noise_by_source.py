@@ -1,4 +1,4 @@
-"""Random jitter by block at 300 and 600 MHz, from the model bench's noise estimate in a sign-off run.
+"""Random jitter by block at 300 and 600 MHz, from the noise bench's estimate in a sign-off run.
 
     python3 plots/noise_by_source.py build/signoff/levee_strobe/spec --run "the run" --output plots/noise_by_source.png
 """
@@ -26,7 +26,7 @@ class NoiseLogError(ValueError):
 
 
 def rate_lines(text):
-    """Total and each block's jitter, in ps rms, at each rate of one model bench log."""
+    """Total and each block's jitter, in ps rms, at each rate of one noise bench log."""
     found = {}
     for rate, _, _, total, shares in RATE_LINE.findall(text):
         blocks = {}
@@ -48,11 +48,11 @@ def rate_lines(text):
 def corner_logs(spec):
     logs = {}
     for corner in CORNERS:
-        path = Path(spec) / "model" / corner / "command.log"
+        path = Path(spec) / "noise" / corner / "command.log"
         if path.exists():
             logs[corner] = rate_lines(path.read_text())
     if not logs:
-        raise NoiseLogError(f"no model bench log under {spec}")
+        raise NoiseLogError(f"no noise bench log under {spec}")
     return logs
 
 
@@ -78,8 +78,8 @@ def plot(logs, output, run):
 
 
 def main(arguments=None):
-    parser = argparse.ArgumentParser(description="random jitter by block from the model bench's logs")
-    parser.add_argument("spec", help="the spec folder of a sign-off run, holding model/CORNER/command.log")
+    parser = argparse.ArgumentParser(description="random jitter by block from the noise bench's logs")
+    parser.add_argument("spec", help="the spec folder of a sign-off run, holding noise/CORNER/command.log")
     parser.add_argument("--run", required=True, help="the run, as the plot names it")
     parser.add_argument("--output", default="plots/noise_by_source.png")
     options = parser.parse_args(arguments)

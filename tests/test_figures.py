@@ -1,4 +1,4 @@
-"""The wall-time table of doc/figures.py on run folders with set file times."""
+"""The tables of doc/figures.py on run folders with set file times and on known figures."""
 
 import importlib.util
 import os
@@ -34,3 +34,11 @@ def test_a_run_folder_without_its_header_is_refused(tmp_path):
     (tmp_path / "model" / "typical" / "header.spice").unlink()
     with pytest.raises(ValueError):
         figures.wall_times(tmp_path)
+
+
+def test_random_jitter_row_reads_the_noise_bench():
+    found = {("noise", "typical"): {"rj_ps_rms": 4.123}, ("noise", "fast"): {"rj_ps_rms": 4.864},
+             ("model", "typical"): {"rj_ps_rms": 9.0, "bandwidth_mhz": 5.0}, ("model", "slow"): {"rj_ps_rms": 3.0}}
+    rows = {label: (source, values) for label, source, _, values in figures.rows(found)}
+    source, values = rows["added random jitter, 1 to 300 MHz (ps rms)"]
+    assert source == "noise bench, estimate" and values == ["4.12", "none", "4.86"]

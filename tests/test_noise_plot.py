@@ -29,3 +29,18 @@ def test_blocks_at_each_rate():
 def test_garbled_logs_fail(text):
     with pytest.raises(noise_by_source.NoiseLogError):
         noise_by_source.rate_lines(text)
+
+
+def test_logs_come_from_the_noise_bench(tmp_path):
+    for bench, corner, text in (("noise", "typical", LOG), ("model", "slow", LOG), ("noise", "fast", LOG)):
+        (tmp_path / bench / corner).mkdir(parents=True)
+        (tmp_path / bench / corner / "command.log").write_text(text)
+    logs = noise_by_source.corner_logs(tmp_path)
+    assert sorted(logs) == ["fast", "typical"] and logs["typical"][300][0] == 4.124
+
+
+def test_no_noise_bench_log_fails(tmp_path):
+    (tmp_path / "model" / "typical").mkdir(parents=True)
+    (tmp_path / "model" / "typical" / "command.log").write_text(LOG)
+    with pytest.raises(noise_by_source.NoiseLogError):
+        noise_by_source.corner_logs(tmp_path)
