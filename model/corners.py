@@ -41,7 +41,7 @@ def load(corner):
 def load_at(corner, vdd):
     """The kept parameters of a corner, refused when they were measured at another supply."""
     kept = load(corner)
-    if abs(kept.vdd_v - vdd) > 1e-6:
+    if not abs(kept.vdd_v - vdd) <= 1e-6:
         raise ModelError(f"the kept parameters of the {corner} corner are for {kept.vdd_v} V, not {vdd} V")
     return kept
 

@@ -127,6 +127,11 @@ class LoopParameters:
         names = {field.name for field in dataclasses.fields(cls)}
         if not isinstance(data, dict) or set(data) - names:
             raise ModelError(f"{path}: unexpected fields {sorted(set(data) - names) if isinstance(data, dict) else data}")
+        missing = names - set(data) - {field.name for field in dataclasses.fields(cls)
+                                       if field.default is not dataclasses.MISSING
+                                       or field.default_factory is not dataclasses.MISSING}
+        if missing:
+            raise ModelError(f"{path}: missing fields {sorted(missing)}")
         parameters = cls(**data)
         parameters.check()
         return parameters

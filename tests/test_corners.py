@@ -61,6 +61,11 @@ def test_kept_parameters_at_another_supply_fail():
         corners.load_at("slow", kept.vdd_v + 0.06)
 
 
+def test_kept_parameters_at_an_unset_supply_fail():
+    with pytest.raises(ModelError):
+        corners.load_at("slow", float("nan"))
+
+
 def test_garbled_kept_figure_fails(nominal):
     broken = dataclasses.replace(nominal, delay_time_constant_s=0.0)
     with pytest.raises(ModelError):

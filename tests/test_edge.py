@@ -47,6 +47,16 @@ def test_parameters_refuse_a_garbled_file(tmp_path):
         LoopParameters.from_json(path)
 
 
+def test_parameters_refuse_a_file_with_a_field_missing(nominal, tmp_path):
+    path = tmp_path / "parameters.json"
+    nominal.to_json(path)
+    data = json.loads(path.read_text())
+    del data["loop_capacitance_f"]
+    path.write_text(json.dumps(data))
+    with pytest.raises(ModelError, match="loop_capacitance_f"):
+        LoopParameters.from_json(path)
+
+
 # line
 
 def test_line_delay_follows_the_fitted_stage_delay(nominal):
