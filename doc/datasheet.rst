@@ -11,8 +11,13 @@ extracted netlist; every other block is a schematic.
 Operation
 ---------
 
-After reset the logic holds the bias for 64 core cycles (clk_core is clk_ref divided by 4) and
-checks the reference against cfg_clk: a count of clk_core cycles during 256 cfg_clk cycles must
+The logic's bias_en drives the top level's en. It is a cfg_clk register that follows CTRL.enable
+and rises one cfg_clk cycle after the register block leaves reset, because clk_ref comes from the
+receiver, whose tail current the bias supplies. While bias_en is low the logic's clk_ref, clk_core
+and clk_line domains are held in reset, since their clocks stop with the bias, so writing
+CTRL.enable low turns the bias off and clears lock without loss_of_lock, and writing it high starts
+again from the bias wait. Once clk_ref runs, the logic holds the bias for 64 core cycles (clk_core
+is clk_ref divided by 4) and checks the reference against cfg_clk: a count of clk_core cycles during 256 cfg_clk cycles must
 lie between FLOOR and CEIL, or cal_fail is set. In preset mode the line is flushed at band 7
 during the range check, closed into a ring, and counted at band 4 with vctl held at vmid over WINDOW
 reference cycles through a divide-by-two prescaler. The ratio of ring to reference frequency
@@ -34,8 +39,10 @@ side that frees it, and up whenever the phase-2 sample shows the line longer tha
 stuck lock at band 0 or band 7 before any band search restarts calibration as a band search,
 because a line too slow to carry the reference gives the phase samplers no edge, and after a
 search it sets cal_fail. The same holds for a stuck lock after a loss of lock. After lock, vctl outside the window sets a drift field, and the band is
-re-centred only when CTRL.recentre is written. A watchdog on cfg_clk clears lock and sets
-loss_of_lock when clk_core stops for 16 cfg_clk cycles.
+re-centred only when CTRL.recentre is written. A watchdog on cfg_clk clears lock when clk_core
+stops for 16 cfg_clk cycles, and sets loss_of_lock if the loop was locked and cal_fail if it was
+not. After bias_en rises it allows 128 cfg_clk cycles for clk_core to start. A reference that
+comes back restarts the calibration and clears the watchdog's cal_fail.
 
 A phase lost in lock is flagged only after the loss filter's 64 core cycles and its
 synchronisers, so lock falls first and loss_of_lock follows once cfg_clk has taken the event. In
@@ -159,7 +166,7 @@ Ports
      - forwarded clock, 300 to 600 MHz, 300 mV pk-pk a side about 0.9 V
    * - en
      - in
-     - bias enable, active high
+     - bias enable, active high, driven by the logic's bias_en
    * - ring
      - in
      - line closed into a ring through its selector
@@ -192,6 +199,14 @@ Ports
    * - strobe, strobeb
      - out
      - CMOS strobe at the lane
+
+The logic connects to these ports by name: its bias_en drives en, its ring, band, preset, pfd_rst,
+sela, selb and weight outputs drive ring, band2..band0, preset, rst, sela3..sela0, selb3..selb0 and
+w15..w0, and the top level's clk_ref, clk_line, ph2, ph4, ph6, lead, near, vctl_low and vctl_high
+drive the logic's inputs of the same names. Every clock of the logic except cfg_clk comes from the
+top level and runs only while en is high, so cfg_clk must run from reset. With en low the top
+level still draws about 2 mA, because the resistor tails of the converters and dummy stages do not
+follow en, and the strobe outputs rest near 0.35 V (``disabled_state`` in ``signoff/pending``).
 
 Figures
 -------
@@ -684,9 +699,26 @@ specification allows where one run would take over 30 minutes a corner.
    transistor figure of the built logic. The specification states power on transistors, so the
    logic's share stays an estimate in signoff/pending until the flow's clock tree is built.
 
-The whole loop from reset with the ring count's band and the RTL through d_cosim (``make loop``,
-run at 600 MHz through ``signoff sim signoff/levee_strobe.toml whole_loop`` on the tree of commit
-eac0f37, trtol 1 with a maximum step of T/100) gave:
+``make loop`` runs the whole top level on transistors from reset with the RTL through d_cosim
+(``signoff sim signoff/levee_strobe.toml whole_loop``, trtol 1 with a maximum step of T/100). The
+logic runs on the top level's clk_ref from reset, and its bias_en drives en through a kit buffer.
+The band is not the logic's own. A separate ring run at band 4 with vctl at vmid gives the ratio
+to the reference, the preset table turns it into a band, and the logic is written into fixed-band
+mode at that band, so its ring count and preset do not run. After the bias wait the detector and
+vctl are released at that band, and 170 cycles later the reference period steps by 5 %.
+
+At typical and 600 MHz on the working copy after commit 3e714e8 the ring ratio was 0.4889 and the
+band 5. The release came about 0.5 us after en rose, before the line's fixed-share filter had
+settled (about 1 us), so the stage-4 error was still about 350 ps at the release, vctl ran up to
+1.10 V, above the window, and was back at 0.85 V at the step, and the bench refused its lock and
+step figures because vctl left the window. The analog power after the release was 4.96 mW, and
+6.36 mW with the logic's estimate. In fixed-band mode no range check follows the bias wait, so the
+line's bias is not settled at the release (``fixed_band_start`` in ``signoff/pending``). The run
+took 86,145 time points (4,163 rejected) and about 42 minutes.
+
+Before the logic drove en, the same target on the tree of commit eac0f37 (en tied high, so the
+bias started settled from the operating point, and the logic on a clock of its own during the
+bias wait) gave:
 
 .. list-table::
    :header-rows: 1

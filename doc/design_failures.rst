@@ -604,6 +604,34 @@ Hold repair in the two-corner session
    logic met setup by at least 0.045 ns at slow and 0.538 ns at fast and hold by at least 0.181
    and 0.060 ns, with no DRC or antenna violation, in 3,460 to 3,689 cells against 4,065.
 
+Bias enable on a clock that needs the bias
+   The sequencer raised bias_en on a clk_core edge in IDLE, but clk_core is divided from clk_ref,
+   and clk_ref comes from the receiver, whose tail current the bias supplies. With bias_en on en,
+   as the ports give it, the logic never left IDLE, and CTRL.enable written low stopped clk_ref
+   for good. The loop benches had tied en high through a kit buffer and run the logic on a clock
+   of its own during the bias wait, and the logic bench's harness drove clk_ref whatever bias_en
+   did, so none of them saw it. In the startup bench at typical and 600 MHz en never rose and
+   clk_ref held at 1.151 V (``signoff sim`` of the startup bench on the working copy after commit
+   68f5ec7), and with the harness stopping clk_ref while bias_en is low every case of the logic
+   bench failed. bias_en is now a cfg_clk register that follows CTRL.enable, and while it is low
+   the logic's clk_ref, clk_core and clk_line domains and the register clock's side of every
+   crossing from them are held in reset. The reference watchdog gives clk_core 128 cfg_clk
+   cycles to start after the bias comes on, because from bias_en to the first change of the
+   core's alive signal takes the bias's 45 to 83 ns and about 26 reference cycles (87 ns at 300
+   MHz), close to the 160 ns that 16 cycles of a 100 MHz cfg_clk allow a stopped clock. A STATUS read right after cal_fail in the logic bench's vctl_end_near_high case then
+   caught the state before the crossing had taken it, and the case now waits 32 cycles first.
+
+Setup at slow after the bias-enable change
+   The RTL of that change moved the routed logic's placement, and the flow bench missed setup at
+   slow by 0.524 ns from WINDOW through the band table into the band register, which must settle
+   in one core cycle, and by 0.16 ns on the ring counter's increment (``signoff sim`` of the flow
+   bench on the working copy after commit 70e9d32). With the table's band registered, two
+   versions of the counter with its saturation taken a count early missed by 0.43 and 0.51 ns,
+   because synthesis folded the count enable into the increment as its carry, so the half-cycle
+   path from gate_sample ran through the whole chain. Keeping the next count as a net of its own
+   left gate_sample on the enable alone, and the logic met setup by 0.038 ns and hold by
+   0.061 ns.
+
 Edge model
 ----------
 

@@ -741,3 +741,74 @@ so that the routed logic meets setup at 600 MHz. The reviewer read the RTL and r
      - note
      - Accepted, since the preset table's thresholds lie far more than one count apart.
      - No gate-level sweep of the gate against clk_line is run.
+
+Review of the logic's bias enable
+---------------------------------
+
+The logic once raised bias_en on clk_core, which it divides from clk_ref, while clk_ref needs the
+bias. The change that moves bias_en onto cfg_clk was given to a reviewer that had no part in it,
+with the specification, the plan and the RTL change. The reviewer read the RTL, ran the logic in
+Icarus, DC operating points of the top level with en low at the three corners, a start of the top
+level at slow and 300 MHz, and the kit's flow on the changed tree and on its parent. The cocotb
+benches, the model and the analog blocks beyond the bias, converters and top level were not read
+or run for the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B-1
+     - bias_en rose only on clk_core, which needs clk_ref, which needs the bias, so the logic
+       never left IDLE.
+     - high
+     - bias_en follows CTRL.enable on cfg_clk, the other domains held in reset while low.
+     - The startup and logic benches.
+   * - B-2
+     - The routed logic missed setup at slow by 0.118 ns on the band register, from WINDOW
+       through the band table inside one core cycle, where its parent met by 0.020 ns.
+     - high
+     - The table's band is registered before the sequencer takes it, and the ring counter's
+       enable no longer runs through its increment, which synthesis had folded together. The
+       routed logic then met setup by 0.038 ns and hold by 0.061 ns (``signoff sim`` of the
+       flow bench on the working copy after commit 70e9d32).
+     - The flow bench's slack rows.
+   * - B-3
+     - The constraints still named the removed enable synchroniser and timed bias_en against
+       clk_core, which made a hold repair on a path that does not exist.
+     - minor
+     - The synchroniser is gone from the constraints, bias_en is an output of cfg_clk, and its
+       paths into the clk_ref and clk_line domains are bounded as rst_n's are.
+     - The flow bench.
+   * - B-4
+     - With en low the top level still draws 1.43, 1.97 and 2.83 mA at slow, typical and fast,
+       because the converters' and dummies' rppd tails ignore en, and the strobe rests at 0.35
+       to 0.39 V, near the nMOS threshold.
+     - major
+     - Not fixed. An en-gated foot on those tails and a parked strobe latch are circuit work
+       outside this change, and the datasheet states the disabled current.
+     - ``disabled_state`` in ``signoff/pending``.
+   * - B-5
+     - A reference that arrives late left loss_of_lock set without any lock, and cal_fail high
+       through the automatic restart.
+     - minor
+     - The watchdog sets loss_of_lock only when the loop was locked, and a returning reference
+       clears its cal_fail with the restart.
+     - The logic bench's watchdog_before_start case.
+   * - B-6
+     - The harness started clk_ref in the period that bias_en rose, so the watchdog's start
+       allowance of 128 cfg_clk cycles could not be told from 16.
+     - note
+     - The harness starts clk_ref 100 ns after bias_en. With the allowance at 16 the preset_300
+       and preset_600 cases then failed on cal_fail (development run on a copy of the working
+       tree after commit 70e9d32).
+     - The logic bench's calibration cases.
+   * - B-7
+     - RATIO was reset with the crossings, so it read 0 after every disable.
+     - note
+     - RATIO keeps its count while the bias is off.
+     - Read in the RTL.

@@ -86,7 +86,7 @@ set_timing_derate -late 1.05
 set cfg_inputs [get_ports {cfg_addr[*] cfg_write cfg_wdata[*]}]
 set analog_inputs [get_ports {lead near vctl_low vctl_high}]
 set phase_inputs [get_ports {ph2 ph4 ph6}]
-set controls [get_ports {bias_en ring band[*] preset pfd_rst sela[*] selb[*] weight[*]}]
+set controls [get_ports {ring band[*] preset pfd_rst sela[*] selb[*] weight[*]}]
 set flags [get_ports {lock loss_of_lock cal_fail}]
 
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
@@ -95,8 +95,8 @@ set_load 0.01 [all_outputs]
 set outside [at_mean_arrival cfg_clk]
 set_input_delay {*}$outside -max [expr {0.3 * $cfg_period}] $cfg_inputs
 set_input_delay {*}$outside -min 0.0 $cfg_inputs
-set_output_delay {*}$outside -max [expr {0.3 * $cfg_period}] [get_ports {cfg_rdata[*]}]
-set_output_delay {*}$outside -min 0.0 [get_ports {cfg_rdata[*]}]
+set_output_delay {*}$outside -max [expr {0.3 * $cfg_period}] [get_ports {cfg_rdata[*] bias_en}]
+set_output_delay {*}$outside -min 0.0 [get_ports {cfg_rdata[*] bias_en}]
 
 set outside [at_mean_arrival clk_core]
 set_output_delay {*}$outside -max [expr {0.3 * $core_period}] $controls
@@ -121,7 +121,7 @@ proc first_stages {names} {
 # bit_sync and reset_sync first stages take their inputs from another clock or from the
 # analog blocks, and only a bound is kept on those paths
 crossing $core_period -to [first_stages {
-    enable_sync restart_sync recentre_sync range_sync active_sync
+    restart_sync recentre_sync range_sync active_sync
     lead_sync near_sync low_sync high_sync
     rise2_sync rise4_sync rise6_sync fall2_sync fall6_sync
     status.acknowledge_sync interpolator.request_sync
@@ -133,6 +133,9 @@ crossing $cfg_period -to [first_stages {
 }]
 crossing $line_period -to [get_pins -of_objects [get_cells -regexp {counter\.gate_first\$.*}] -filter "name == D"]
 crossing $ref_period -from [get_ports rst_n]
+
+# bias_en holds the clk_ref and clk_line domains in reset while it is low, as rst_n does
+crossing $ref_period -from [get_cells -regexp {registers\.bias_en\$.*}] -to [get_clocks {clk_ref clk_core clk_sequence clk_hold clk_load clk_line clk_prescaled}]
 crossing $core_period -from $analog_inputs
 
 # the phase samplers are the first stages for the line taps

@@ -30,7 +30,7 @@ module levee_strobe_logic (
 );
 
     logic clk_core;
-    logic core_rst_n, cfg_rst_n, line_rst_n;
+    logic run_n, core_rst_n, cfg_rst_n, cfg_run_n, line_rst_n;
 
     logic enable, restart, recentre;
     logic [1:0] mode;
@@ -43,7 +43,7 @@ module levee_strobe_logic (
     logic ring_gate, ring_active, ring_counted, range_request, range_gate, ratio_ready, loss_event;
     logic [15:0] ring_count, ratio;
     logic [13:0] window_cycles;
-    logic [2:0] preset_band;
+    logic [2:0] preset_band, preset_held;
 
     logic rise2, rise4, rise6, fall2, fall6;
     logic core_lock, core_cal_fail, false_lock_seen, preset_missed, drift_low, drift_high, alive;
@@ -51,22 +51,26 @@ module levee_strobe_logic (
     logic [2:0] band_synced;
     logic lock_mask, watchdog_cal_fail;
 
-    logic enable_core, restart_core, recentre_core, range_gate_core, ring_active_core;
+    logic restart_core, recentre_core, range_gate_core, ring_active_core;
     logic lead_core, near_core, low_core, high_core;
     logic rise2_core, rise4_core, rise6_core, fall2_core, fall6_core;
     logic right, harmonic;
     logic clk_sequence;
 
     // clocks and resets
-    clock_divider divider (.clk_ref, .rst_n, .clk_core);
-    reset_sync core_reset (.clock(clk_core), .rst_n, .synced_n(core_rst_n));
+    // clk_ref and clk_line stop while the bias is off, so their domains are held in reset then,
+    // and so is the register clock's side of every crossing from them
+    assign run_n = rst_n && bias_en;
     reset_sync cfg_reset (.clock(cfg_clk), .rst_n, .synced_n(cfg_rst_n));
-    reset_sync line_reset (.clock(clk_line), .rst_n, .synced_n(line_rst_n));
+    assign cfg_run_n = cfg_rst_n && bias_en;
+    clock_divider divider (.clk_ref, .rst_n(run_n), .clk_core);
+    reset_sync core_reset (.clock(clk_core), .rst_n(run_n), .synced_n(core_rst_n));
+    reset_sync line_reset (.clock(clk_line), .rst_n(run_n), .synced_n(line_rst_n));
 
     // register clock domain
     register_block registers (
-        .cfg_clk, .rst_n(cfg_rst_n), .cfg_addr, .cfg_write, .cfg_wdata, .cfg_rdata,
-        .enable, .mode, .band_fixed, .floor_count, .ceil_count, .window, .thresholds,
+        .cfg_clk, .rst_n(cfg_rst_n), .run_n(cfg_run_n), .cfg_addr, .cfg_write, .cfg_wdata, .cfg_rdata,
+        .enable, .bias_en, .mode, .band_fixed, .floor_count, .ceil_count, .window, .thresholds,
         .restart, .recentre, .code_data, .code_request, .code_acknowledge,
         .ratio_ready, .ratio_count(ring_count), .loss_event,
         .core_lock, .core_cal_fail, .false_lock_seen, .preset_missed, .drift_low, .drift_high, .state_synced, .band_synced, .alive,
@@ -74,9 +78,10 @@ module levee_strobe_logic (
 
     // state and band reach the register clock as whole words
     status_transfer #(.WIDTH(7), .RESET({4'd0, 3'd4})) status (
-        .clk_core, .core_rst_n, .value({state, band}), .cfg_clk, .cfg_rst_n, .synced({state_synced, band_synced}));
+        .clk_core, .core_rst_n, .value({state, band}), .cfg_clk, .cfg_rst_n(cfg_run_n),
+        .synced({state_synced, band_synced}));
 
-    range_gate range (.cfg_clk, .rst_n(cfg_rst_n), .request(range_request), .gate(range_gate));
+    range_gate range (.cfg_clk, .rst_n(cfg_run_n), .request(range_request), .gate(range_gate));
 
     // line rate
     phase_sampler sampler (.clk_line, .rst_n(line_rst_n), .ph2, .ph4, .ph6,
@@ -85,7 +90,6 @@ module levee_strobe_logic (
                           .count(ring_count));
 
     // into the core clock domain; the calibration's own inputs run on the sequence clock
-    bit_sync enable_sync (.clock(clk_core), .rst_n(core_rst_n), .in(enable), .out(enable_core));
     bit_sync restart_sync (.clock(clk_core), .rst_n(core_rst_n), .in(restart), .out(restart_core));
     bit_sync recentre_sync (.clock(clk_core), .rst_n(core_rst_n), .in(recentre), .out(recentre_core));
     bit_sync range_sync (.clock(clk_sequence), .rst_n(core_rst_n), .in(range_gate), .out(range_gate_core));
@@ -109,14 +113,22 @@ module levee_strobe_logic (
     band_table table_lookup (.count(ring_counted ? ring_count : 16'd0), .window, .thresholds,
                              .window_cycles, .ratio, .band(preset_band));
 
+    // The table's band is registered, because its path from the settings takes most of a core
+    // cycle. The count is final two core cycles before the sequencer sees the ring stop.
+    always_ff @(posedge clk_core or negedge core_rst_n)
+        if (!core_rst_n)
+            preset_held <= 3'd4;
+        else
+            preset_held <= preset_band;
+
     sequencer control (
         .clk_core, .rst_n(core_rst_n),
-        .enable(enable_core), .restart(restart_core), .recentre(recentre_core), .mode, .band_fixed,
-        .floor_count, .ceil_count, .window_cycles, .preset_band,
+        .restart(restart_core), .recentre(recentre_core), .mode, .band_fixed,
+        .floor_count, .ceil_count, .window_cycles, .preset_band(preset_held),
         .range_gate(range_gate_core), .ring_active(ring_active_core),
         .lead(lead_core), .near(near_core), .vctl_low(low_core), .vctl_high(high_core),
         .right, .harmonic, .rise2(rise2_core), .rise4(rise4_core),
-        .bias_en, .ring, .band, .preset, .pfd_rst,
+        .ring, .band, .preset, .pfd_rst,
         .ring_gate, .ring_counted, .range_request, .ratio_ready, .loss_event,
         .lock(core_lock), .cal_fail(core_cal_fail), .false_lock_seen, .preset_missed, .drift_low, .drift_high,
         .state, .alive, .clk_sequence);

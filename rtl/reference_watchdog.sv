@@ -8,29 +8,36 @@ module reference_watchdog (
     output logic returned
 );
 
-    logic alive_synced, alive_last;
-    logic [3:0] quiet;
+    localparam logic [7:0] STOP_CYCLES = 8'd16;
+    localparam logic [7:0] START_CYCLES = 8'd128;
+
+    logic alive_synced, alive_last, started;
+    logic [7:0] quiet;
 
     bit_sync alive_sync (.clock(cfg_clk), .rst_n, .in(alive), .out(alive_synced));
 
-    // 16 register clock cycles without a change of alive mean the reference has stopped
+    // STOP_CYCLES register clock cycles without a change of alive mean the reference has stopped.
+    // The first change may take START_CYCLES, because after reset clk_ref waits for the bias and
+    // the receiver to start.
     always_ff @(posedge cfg_clk or negedge rst_n)
         if (!rst_n) begin
             alive_last <= 1'b0;
-            quiet <= 4'd0;
+            started <= 1'b0;
+            quiet <= 8'd0;
             lost <= 1'b0;
             returned <= 1'b0;
         end else begin
             alive_last <= alive_synced;
             returned <= 1'b0;
             if (alive_synced != alive_last) begin
-                quiet <= 4'd0;
+                started <= 1'b1;
+                quiet <= 8'd0;
                 lost <= 1'b0;
                 returned <= lost;
-            end else if (quiet == 4'd15)
+            end else if (quiet == (started ? STOP_CYCLES : START_CYCLES) - 8'd1)
                 lost <= 1'b1;
             else
-                quiet <= quiet + 4'd1;
+                quiet <= quiet + 8'd1;
         end
 
 endmodule

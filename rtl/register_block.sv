@@ -3,6 +3,7 @@
 module register_block (
     input  logic             cfg_clk,
     input  logic             rst_n,
+    input  logic             run_n,
     input  logic [3:0]       cfg_addr,
     input  logic             cfg_write,
     input  logic [15:0]      cfg_wdata,
@@ -10,6 +11,7 @@ module register_block (
 
     // settings for the core, static while a calibration runs
     output logic             enable,
+    output logic             bias_en,
     output logic [1:0]       mode,
     output logic [2:0]       band_fixed,
     output logic [15:0]      floor_count,
@@ -57,11 +59,20 @@ module register_block (
     logic clk_settings, clk_code, clk_ratio;
     logic code_load;
 
-    reference_watchdog watchdog (.cfg_clk, .rst_n, .alive, .lost, .returned);
+    // The bias is enabled from this clock, because clk_ref needs the bias to run. run_n holds the
+    // watchdog and this side of every toggle crossing in reset while the bias is off, as the core
+    // is held, so that both sides start again from the same level.
+    always_ff @(posedge cfg_clk or negedge rst_n)
+        if (!rst_n)
+            bias_en <= 1'b0;
+        else
+            bias_en <= enable;
 
-    bit_sync acknowledge_sync (.clock(cfg_clk), .rst_n, .in(code_acknowledge), .out(acknowledge_synced));
-    bit_sync ratio_sync (.clock(cfg_clk), .rst_n, .in(ratio_ready), .out(ratio_synced));
-    bit_sync loss_sync (.clock(cfg_clk), .rst_n, .in(loss_event), .out(loss_synced));
+    reference_watchdog watchdog (.cfg_clk, .rst_n(run_n), .alive, .lost, .returned);
+
+    bit_sync acknowledge_sync (.clock(cfg_clk), .rst_n(run_n), .in(code_acknowledge), .out(acknowledge_synced));
+    bit_sync ratio_sync (.clock(cfg_clk), .rst_n(run_n), .in(ratio_ready), .out(ratio_synced));
+    bit_sync loss_sync (.clock(cfg_clk), .rst_n(run_n), .in(loss_event), .out(loss_synced));
 
     // flags are synchronised one by one; state and band come whole through a handshake
     bit_sync lock_sync (.clock(cfg_clk), .rst_n, .in(core_lock), .out(lock_synced));
@@ -112,10 +123,10 @@ module register_block (
 
     // code handshake, one transfer in flight
     assign code_load = code_request == acknowledge_synced && code_data != code;
-    clock_gate code_gate (.clock(cfg_clk), .rst_n, .enable(code_load), .gated(clk_code));
+    clock_gate code_gate (.clock(cfg_clk), .rst_n(run_n), .enable(code_load), .gated(clk_code));
 
-    always_ff @(posedge clk_code or negedge rst_n)
-        if (!rst_n) begin
+    always_ff @(posedge clk_code or negedge run_n)
+        if (!run_n) begin
             code_data <= 7'd0;
             code_request <= 1'b0;
         end else begin
@@ -124,36 +135,47 @@ module register_block (
         end
 
     // ring count, stable once the core has toggled ratio_ready
-    clock_gate ratio_gate (.clock(cfg_clk), .rst_n, .enable(ratio_synced != ratio_seen), .gated(clk_ratio));
+    clock_gate ratio_gate (.clock(cfg_clk), .rst_n(run_n), .enable(ratio_synced != ratio_seen), .gated(clk_ratio));
 
-    always_ff @(posedge clk_ratio or negedge rst_n)
-        if (!rst_n) begin
+    always_ff @(posedge clk_ratio or negedge run_n)
+        if (!run_n)
             ratio_seen <= 1'b0;
-            ratio <= 16'd0;
-        end else begin
+        else
             ratio_seen <= ratio_synced;
+
+    // the count itself is kept while the bias is off
+    always_ff @(posedge clk_ratio or negedge rst_n)
+        if (!rst_n)
+            ratio <= 16'd0;
+        else
             ratio <= ratio_count;
-        end
 
     // loss of lock, watchdog flags
-    always_ff @(posedge cfg_clk or negedge rst_n)
-        if (!rst_n) begin
+    always_ff @(posedge cfg_clk or negedge run_n)
+        if (!run_n) begin
             loss_seen <= 1'b0;
             lost_last <= 1'b0;
+        end else begin
+            loss_seen <= loss_synced;
+            lost_last <= lost;
+        end
+
+    always_ff @(posedge cfg_clk or negedge rst_n)
+        if (!rst_n) begin
             loss_of_lock <= 1'b0;
             watchdog_cal_fail <= 1'b0;
             lock_mask <= 1'b0;
         end else begin
-            loss_seen <= loss_synced;
-            lost_last <= lost;
-            if (loss_synced != loss_seen || (lost && !lost_last))
+            // a reference that stops before any lock is a failed calibration, not a lost lock
+            if (loss_synced != loss_seen || (lost && !lost_last && lock_synced))
                 loss_of_lock <= 1'b1;
             else if (cfg_write && cfg_addr == STATUS && cfg_wdata[1])
                 loss_of_lock <= 1'b0;
 
             if (lost && !lost_last && enable && !lock_synced)
                 watchdog_cal_fail <= 1'b1;
-            else if ((lock_synced && !lock_mask) || (cfg_write && cfg_addr == CTRL && cfg_wdata[3]))
+            else if ((lock_synced && !lock_mask) || (returned && enable)
+                     || (cfg_write && cfg_addr == CTRL && cfg_wdata[3]))
                 watchdog_cal_fail <= 1'b0;
 
             // the core still shows its old lock until the restart reaches it

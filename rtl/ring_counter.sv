@@ -9,7 +9,7 @@ module ring_counter (
 );
 
     logic gate_first, gate_line, gate_count, gate_sample;
-    logic prescaled, counting;
+    logic prescaled, counting, full;
 
     // The first stage takes the falling edge, which places the counted edges where the ratio's
     // offset in band_table expects them, and the second the rising edge, so that every path from
@@ -56,15 +56,28 @@ module ring_counter (
             gate_sample <= gate_count;
 
     always_ff @(negedge prescaled or negedge rst_n)
-        if (!rst_n) begin
+        if (!rst_n)
             counting <= 1'b0;
-            count <= 16'd0;
-        end else begin
+        else
             counting <= gate_sample;
-            if (gate_sample && !counting)
-                count <= 16'd1;
-            else if (gate_sample && count != 16'hffff)
-                count <= count + 16'd1;
+
+    // gate_sample only enables the count, and the next values are kept as nets of their own,
+    // because synthesis otherwise folds the enable into the increment as the carry into every
+    // bit and its half-cycle path runs through the whole chain. full stops the count at its top,
+    // taken a count early to keep the compare off the increment.
+    (* keep *) logic [15:0] next_count;
+    (* keep *) logic next_full;
+
+    assign next_count = !counting ? 16'd1 : full ? count : count + 16'd1;
+    assign next_full = counting && (full || count == 16'hfffe);
+
+    always_ff @(negedge prescaled or negedge rst_n)
+        if (!rst_n) begin
+            full <= 1'b0;
+            count <= 16'd0;
+        end else if (gate_sample) begin
+            full <= next_full;
+            count <= next_count;
         end
 
 endmodule

@@ -5,7 +5,6 @@ module sequencer (
     input  logic        rst_n,
 
     // settings and requests from the register block
-    input  logic        enable,
     input  logic        restart,
     input  logic        recentre,
     input  logic [1:0]  mode,
@@ -28,7 +27,6 @@ module sequencer (
     input  logic        rise4,
 
     // analog controls
-    output logic        bias_en,
     output logic        ring,
     output logic [2:0]  band,
     output logic        preset,
@@ -111,10 +109,9 @@ module sequencer (
     assign at_end = step_up ? band == 3'd7 : band == 3'd0;
 
     // the sequence is clocked only while it has something to do, so a held lock costs little
-    assign quiet = (current == LOCKED && enable && !new_restart && !new_recentre && !lost
+    assign quiet = (current == LOCKED && !new_restart && !new_recentre && !lost
                     && drift_low == vctl_low && drift_high == vctl_high)
-                || (current == FAIL && enable && !new_restart)
-                || (current == IDLE && !enable);
+                || (current == FAIL && !new_restart);
 
     clock_gate gate (.clock(clk_core), .rst_n, .enable(!quiet), .gated(clk_sequence));
 
@@ -146,7 +143,6 @@ module sequencer (
             restart_seen <= 1'b0;
             recentre_seen <= 1'b0;
             bias_ready <= 1'b0;
-            bias_en <= 1'b0;
             ring <= 1'b0;
             band <= 3'd4;
             preset <= 1'b1;
@@ -167,20 +163,8 @@ module sequencer (
             recentre_seen <= recentre;
             timer <= timer + 14'd1;
 
-            if (!enable) begin
-                current <= IDLE;
-                bias_ready <= 1'b0;
-                bias_en <= 1'b0;
-                ring <= 1'b0;
-                preset <= 1'b1;
-                pfd_rst <= 1'b1;
-                ring_gate <= 1'b0;
-                lock <= 1'b0;
-                drift_low <= 1'b0;
-                drift_high <= 1'b0;
-            end else if (new_restart || current == IDLE) begin
-                // restart: bias first if it is not up yet, then the range check or the fixed band
-                bias_en <= 1'b1;
+            if (new_restart || current == IDLE) begin
+                // restart: the bias wait first if it has not run, then the range check or the fixed band
                 ring <= 1'b0;
                 preset <= 1'b1;
                 pfd_rst <= 1'b1;

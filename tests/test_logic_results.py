@@ -85,4 +85,4 @@ def test_case_names_find_every_cocotb_test_of_the_cases_module():
     source = (Path(results.__file__).parent / "cases.py").read_text()
     marked = [name for name, value in vars(cases).items() if type(value).__module__.startswith("cocotb")]
     names = results.case_names(source)
-    assert len(names) == 34 and sorted(names) == sorted(marked)
+    assert len(names) == 35 and sorted(names) == sorted(marked)

@@ -89,9 +89,11 @@ async def open_loop(dut, fref_mhz, stopped=False, **model_options):
 
 
 async def wait_for(loop, condition, limit, step=4):
-    """Reference cycles until condition(latest history entry) holds, or None after limit cycles."""
+    """Reference cycles until condition(latest history entry) holds, or None after limit reference
+    periods. The count runs on periods of time, because no cycle is driven while the reference is
+    stopped or the logic holds the bias off."""
     first = loop.cycle
-    while loop.cycle - first < limit:
+    for _ in range(math.ceil(limit / step)):
         await loop.cycles(step)
         if loop.history and condition(loop.history[-1]):
             return loop.cycle - first
@@ -436,6 +438,9 @@ async def vctl_end_near_high(dut, figures):
         if after["pfd_rst"] == 0 and after["preset"] == 1 and before["pfd_rst"] == 1)
     figures["search_trials"] = trials
     check(trials >= 3, f"{trials} band-search trials after the stuck lock at band 7")
+
+    # STATUS takes cal_fail and the state a few register clock cycles after the port
+    await loop.cycles(32)
     status = await loop.read(STATUS)
     figures["status"] = status
     check(status & PRESET_MISSED and status & CAL_FAIL, f"STATUS {status:#06x} shows no missed preset and cal_fail")
@@ -628,12 +633,15 @@ async def watchdog_before_start(dut, figures):
     check(int(dut.lock.value) == 0, "lock high without a reference")
     check(status & REFERENCE_LOST, f"STATUS {status:#06x} has no reference lost")
 
+    check(int(dut.loss_of_lock.value) == 0, "loss_of_lock set without a lock")
+
     loop.restart_reference()
     cycles = await wait_for(loop, lock_seen, 6000)
     check(cycles is not None, "no lock once the reference started")
     figures["lock_cycles"] = cycles
     await hold_lock(loop, figures)
     check(int(dut.cal_fail.value) == 0, "cal_fail still set after lock")
+    check(int(dut.loss_of_lock.value) == 0, "loss_of_lock set by a reference that started late")
 
 
 # phase lost in lock
@@ -904,6 +912,36 @@ async def register_defaults(dut, figures):
     figures["wrong_after_write"] = back
     check(not back, f"registers read {back} after writes")
     check(int(dut.bias_en.value) == 0, "a write with enable low turned the bias on")
+
+
+@case
+async def enable_cycle(dut, figures):
+    # enable written low turns the bias off and with it clk_ref, and written high starts the loop again
+    loop = await open_loop(dut, 450)
+    check(await wait_for(loop, lock_seen, 6000) is not None, "no lock before enable was written low")
+    await loop.write(CTRL, control(PRESET, enable=False))
+    await Timer(100, "ns")
+    stopped = loop.cycle
+    await Timer(2, "us")
+    held = {name: int(getattr(dut, name).value) for name in ("bias_en", "lock", "loss_of_lock", "cal_fail")}
+    status = await loop.read(STATUS)
+    figures.update(disabled=held, status_disabled=status, cycles_disabled=loop.cycle - stopped)
+    check(held == {"bias_en": 0, "lock": 0, "loss_of_lock": 0, "cal_fail": 0}, f"outputs {held} with enable low")
+    check(loop.cycle == stopped, f"{loop.cycle - stopped} reference cycles ran with the bias off")
+    check(state_of(status) == 0 and not status & (LOCK | LOSS | CAL_FAIL | REFERENCE_LOST),
+          f"STATUS {status:#06x} with enable low")
+
+    await loop.write(CTRL, control(PRESET))
+    first = loop.cycle
+    cycles = await wait_for(loop, lambda entry: entry["cycle"] >= first and lock_seen(entry), 6000)
+    check(cycles is not None, "no lock after enable was written high")
+    figures["relock_cycles"] = cycles
+    check(any(entry["ring"] for entry in loop.history[first:]), "the calibration did not run again")
+    await hold_lock(loop, figures)
+    status = await loop.read(STATUS)
+    figures["status"] = status
+    check(status & LOCK and not status & (CAL_FAIL | LOSS | FALSE_LOCK), f"STATUS {status:#06x} after enable")
+    check(not any(entry["cal_fail"] for entry in loop.history), "cal_fail was raised")
 
 
 @case

@@ -6,6 +6,9 @@ from cocotb.triggers import ReadOnly, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
 LAUNCH_PS = 1000
+# the top level's clk_ref starts this long after en rises: the bias block's enable takes up to
+# 83 ns over the corners and crossings, and the receiver and its converter follow
+BIAS_START_PS = 100000
 OUTPUTS = ("ring", "band", "preset", "pfd_rst", "lock", "loss_of_lock", "cal_fail")
 INPUTS = ("cfg_addr", "cfg_write", "cfg_wdata", "ph2", "ph4", "ph6", "lead", "near", "vctl_low",
           "vctl_high", "clk_ref", "clk_line")
@@ -35,6 +38,7 @@ class Loop:
         self._edge = 0
         self._driver = None
         self._clock = None
+        self._bias_on_ps = None
 
     # start-up
 
@@ -66,6 +70,17 @@ class Loop:
 
     def stop_reference(self):
         self.stopped = True
+
+    def bias_off(self, now_ps):
+        """True while the logic holds bias_en low, when the top level's receiver has no tail current
+        and clk_ref, clk_line and the phases stop, and for BIAS_START_PS after it rises."""
+        value = self.dut.bias_en.value
+        if not value.is_resolvable or int(value) == 0:
+            self._bias_on_ps = None
+            return True
+        if self._bias_on_ps is None:
+            self._bias_on_ps = now_ps
+        return now_ps - self._bias_on_ps < BIAS_START_PS
 
     def restart_reference(self):
         self.stopped = False
@@ -139,7 +154,7 @@ class Loop:
             if start > now:
                 await Timer(start - now, "ps")
             self._edge += 1
-            if self.stopped:
+            if self.bias_off(start) or self.stopped:
                 continue
 
             dut.clk_ref.value = 1

@@ -49,11 +49,13 @@ async def run_case(dut, parameters, case):
             await loop.write(BAND, case["band"])
         if case["mode"] != "preset":
             await loop.write(CTRL, control(case["mode"]))
-        start = loop.cycle
 
-        # run until the expected event has held, or the count runs out
+        # run until the expected event has held, or for the limit in reference periods of time,
+        # because no cycle is driven while the logic holds the bias off
         held = 0
-        while loop.cycle - start < case["limit"] and held < HOLD_CYCLES:
+        for _ in range(math.ceil(case["limit"] / STEP)):
+            if held >= HOLD_CYCLES:
+                break
             await loop.cycles(STEP)
             last = loop.history[-1] if loop.history else {}
             flag = last.get("cal_fail") if case["expect"] == "cal_fail" else last.get("lock")

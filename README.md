@@ -124,8 +124,7 @@ packages, cocotb among them, are in `requirements.txt`. Only a last line of `SIG
 is signed off. A last line of `SIGNOFF OPEN` means that everything that failed stands in
 `signoff/pending`, with its reason.
 
-On a fresh machine, the main job (the whole closed loop on transistors at the typical corner, from
-the predictive preset and the ring count, with the RTL acting through d_cosim, at 600 MHz) runs with
+On a fresh machine, the main job runs with
 
     make loop
 
@@ -134,11 +133,17 @@ and the tests pass with
     make test
 
 Both install the Python packages of `requirements.txt` first, and `make loop` draws the delay line
-before it simulates. `make loop FREF=300 CORNER=slow` runs it at another rate and corner, and
-`make signoff` runs every check of both configurations. The run folders are under `build/`. The
-whole loop takes about 20 to 30 minutes a corner, so CI judges the loop in two shorter runs
-instead: the `loop` bench's settling run on a behavioural line with the RTL replayed in Icarus,
-and its transistor runs near lock and through a period step (see `doc/datasheet.rst`).
+before it simulates. `make loop` runs the whole top level on transistors from reset at the typical
+corner and 600 MHz, with the RTL acting through d_cosim on the top level's clk_ref and its bias_en
+driving en. The band comes from the preset table applied to the ratio of a separate ring run
+(band 4, vctl at vmid) to the reference, and the logic runs in fixed-band mode at that band, so
+the logic's own ring count and preset do not run there. `make loop FREF=300 CORNER=slow` runs it
+at another rate and corner, and `make signoff` runs every check of both configurations. The run
+folders are under `build/`. The whole loop takes about 40 minutes a corner, so CI judges the loop
+in two shorter runs instead: the `loop` bench's settling run on a behavioural line with the RTL
+replayed in Icarus, and its transistor runs near lock and through a period step (see
+`doc/datasheet.rst`). The `startup` bench runs the top level from reset with the logic on its own
+clk_ref through the bias wait.
 `make convergence` runs the charge of one comparison at several time steps. `make fit-report` writes the
 stage-delay fit report at the three corners with its plots, `make strobe-sweep` the strobe
 position, DNL and INL of all 128 codes at 300 and 600 MHz, and `make flow` takes the logic through
