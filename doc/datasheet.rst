@@ -63,10 +63,15 @@ counted as too long. An end band with the sign still pointing outward runs in cl
 cal_fail follows only if vctl then leaves the window. Fixed-band mode skips the range check.
 
 The three modes lock in the following worst cases, in reference cycles, from the sign-off run of
-``.ci/run`` on a clean clone of commit ede8dba. Preset and search count from the end of reset in
-the model bench (the RTL around the edge model at each corner, 300 to 600 MHz), and fixed band
-counts from the vctl release in the loop bench's settling run (behavioural line, every other block
-on transistors) at the band that the preset gives.
+``.ci/run`` on a clean clone of commit ede8dba. In the model bench (the RTL around the edge model
+at each corner, 300 to 600 MHz) preset lock counts from the first cycle of the ring count and
+search lock from the start of the search. The bias wait (64 core cycles) and the range check (256
+cfg_clk cycles) come before both and are not counted. Fixed band counts from the vctl release in
+the loop bench's settling run (behavioural line, every other block on transistors) at the band
+that the preset gives. The preset figures assume a ring that starts with one edge. Where the band-7
+line is longer than half a period, the ring closes with three edges, the count reads high and the
+preset picks a band too low to lock, so lock comes only through stuck-lock steps and a band search
+(review_DR-28 in ``signoff/pending``).
 
 .. list-table::
    :header-rows: 1

@@ -209,10 +209,11 @@ module sequencer (
 
                     // Count core cycles while the register clock window is open; a window still
                     // open when RANGE begins belongs to an earlier request. Before a ring count
-                    // the line waits here at band 7 in DLL mode, so that it is shorter than half
-                    // a period and holds at most one edge when the ring closes. A line holding
-                    // two closes into a ring with three edges, which runs at three times its
-                    // frequency.
+                    // the line waits here at band 7 in DLL mode, so that a band-7 line shorter
+                    // than half a period holds at most one edge when the ring closes. A line
+                    // holding two, as the band-7 line does where it is longer than half a period,
+                    // closes into a ring with three edges, which runs at three times its
+                    // frequency for the first part of the count.
                     RANGE:
                         case (phase)
                             2'd0: begin
