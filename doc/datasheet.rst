@@ -766,6 +766,15 @@ against the 20 % of the agreement row. The loop bench in CI no longer runs the m
 transistor step, because the model's block benches take about 22 CPU-minutes a corner and rate and
 its charge table is still taken at 50 steps a cycle.
 
+The start from reset is judged by the ``startup`` bench. It runs the whole top level on transistors
+at 600 MHz from reset with every register at its reset value, the logic through d_cosim on the top
+level's clk_ref and its bias_en driving en through sg13g2_buf_1, at 50 steps a cycle, for 64
+reference cycles past the bias wait. The logic's state is read on STATUS. In a development run of
+``signoff sim`` of the bench at typical on commit 7347037, en rose 36.1 ns after the start, clk_ref
+gave its first full-swing edge at 59.0 ns, STATUS read BIAS from 106.0 ns and RANGE from 536.0 ns
+(258 reference periods later), and clk_ref ended the run at 1.6667 ns with a swing of -0.014 to
+1.208 V. The run took 27,319 time points and 9.5 minutes of analysis.
+
 Blocks
 ------
 
