@@ -78,6 +78,8 @@ def rows(found):
     flags = [(pick(found, "pfd_near", corner, "near_accept_20ps"), pick(found, "pfd_near", corner, "near_refuse_60ps"))
              for corner in CORNERS]
     near = ["none" if None in flag else "yes" if flag == (1, 1) else "no" for flag in flags]
+    started = [", ".join(text(pick(found, "startup", "typical", name), 0)
+                         for name in ("left_idle", "bias_wait_ended", "clk_ref_runs")), "", ""]
     logic_bench = [f"{text(pick(found, 'logic', 'typical', 'failures'), 0)}, "
                    f"{text(pick(found, 'logic', 'typical', 'unknown_outputs'), 0)}", "", ""]
     return [
@@ -124,6 +126,8 @@ def rows(found):
          [f"{text(pick(found, 'model', corner, 'false_locks'), 0)}, {text(pick(found, 'model', corner, 'range_misses'), 0)}"
           for corner in CORNERS]),
         ("near accepts 20 ps and refuses 60 ps", "schematic", "both", near),
+        ("from reset at 600 MHz: left idle, bias wait ended, clk_ref runs", "extracted line and RTL", "1, 1, 1",
+         started),
         ("logic bench failures, unknown outputs after reset", "RTL", "0", logic_bench),
         ("cycles from a lost phase to loss_of_lock, worst", "RTL and model", "no row",
          [text(pick(found, "logic", "typical", "loss_of_lock_cycles"), 0), "", ""]),

@@ -42,3 +42,11 @@ def test_random_jitter_row_reads_the_noise_bench():
     rows = {label: (source, values) for label, source, _, values in figures.rows(found)}
     source, values = rows["added random jitter, 1 to 300 MHz (ps rms)"]
     assert source == "noise bench, estimate" and values == ["4.12", "none", "4.86"]
+
+
+def test_start_row_reads_the_startup_bench_flags_in_order():
+    found = {("startup", "typical_fref_mhz_600"): {"left_idle": 1.0, "bias_wait_ended": 0.0, "clk_ref_runs": 1.0}}
+    rows = {label: values for label, _, _, values in figures.rows(found)}
+    assert rows["from reset at 600 MHz: left idle, bias wait ended, clk_ref runs"] == ["1, 0, 1", "", ""]
+    rows = {label: values for label, _, _, values in figures.rows({})}
+    assert rows["from reset at 600 MHz: left idle, bias wait ended, clk_ref runs"][0] == "none, none, none"
