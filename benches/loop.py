@@ -735,6 +735,7 @@ class StepResult:
     vctl_overshoot: float
     vctl_before: float
     vctl_after: float
+    errors: np.ndarray
 
 
 def step_run(period_ns, vdd, band, vctl_start, step_period_ns, edge_ps=stimulus.EDGE_PS, steps=PHASE_STEPS):
@@ -762,7 +763,8 @@ def step_run(period_ns, vdd, band, vctl_start, step_period_ns, edge_ps=stimulus.
     after = (reference - step_period / 2 >= step) & np.isfinite(errors)
     levels = np.concatenate([[np.interp(step, time, vctl)], np.interp(reference[after], time, vctl)])
     return StepResult(settle, measure.overshoot(errors[after], STEP_FINAL_CYCLES),
-                      measure.overshoot(levels, STEP_FINAL_CYCLES), levels[0], levels[-STEP_FINAL_CYCLES:].mean())
+                      measure.overshoot(levels, STEP_FINAL_CYCLES), levels[0], levels[-STEP_FINAL_CYCLES:].mean(),
+                      errors[reference - step_period / 2 >= step])
 
 
 # settling run
@@ -936,6 +938,14 @@ def main():
         figures["step_settling_cycles"] = f"{settle:.2f}"
         figures["step_error_overshoot_pct"] = f"{100 * step.error_overshoot:.2f}"
         figures["step_vctl_overshoot_pct"] = f"{100 * step.vctl_overshoot:.2f}"
+        try:
+            bandwidth = measure.step_bandwidth_hz(step.errors, 1 / step_period, STEP_FINAL_CYCLES)
+        except measure.MeasurementError as error:
+            failures.append(f"step_bandwidth_mhz not measured: {error}")
+        else:
+            figures["step_bandwidth_mhz"] = f"{bandwidth / 1e6:.3f}"
+            sources["step_bandwidth_mhz"] = ("period step on transistors with the extracted line, as the correction "
+                                             "bandwidth of the stage-4 errors from their largest deviation")
 
     # the model's side of the period step, on the parameters kept for this corner
     if isinstance(step, StepResult):

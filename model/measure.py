@@ -193,6 +193,68 @@ def bandwidth_hz(settling_cycles, reference_hz, band=SETTLING_BAND):
     return share * reference_hz / (2 * np.pi)
 
 
+# correction bandwidth of a measured step
+
+CORNER_GRID = 4096
+
+
+def normalised_decay(errors, final_count, band=SETTLING_BAND):
+    """Deviations from the final mean, from the largest one on, as a share of it.
+
+    The values must have settled: over the last final_count values every deviation lies within
+    band of the largest and the straight-line drift within a fifth of band, as settling_time asks.
+    """
+    values = _samples("errors", errors)
+    if final_count < 2 or values.size < final_count + 2:
+        raise MeasurementError(f"needs {final_count + 2} values or more with a final window of two or more, "
+                               f"got {values.size} and {final_count}")
+    deviation = values - values[-final_count:].mean()
+    peak = int(np.argmax(np.abs(deviation)))
+    largest = deviation[peak]
+    if largest == 0:
+        raise MeasurementError("no step in the values")
+    if peak >= values.size - final_count:
+        raise MeasurementError("the largest deviation lies in the final window")
+    tail = np.abs(deviation[-final_count:]).max()
+    drift = abs(final_drift(values, final_count))
+    if tail > band * abs(largest) or drift > band / 5 * abs(largest):
+        raise MeasurementError(f"the values do not settle: the final {final_count} move by {drift:.3g} and "
+                               f"stray by {tail:.3g} from their mean, against a step of {abs(largest):.3g}")
+    return deviation[peak:] / largest
+
+
+def error_transfer(decay, theta):
+    """|H| = |(1 - z^-1) R(z)| on the unit circle at theta radians a cycle, R the transform of decay."""
+    powers = np.exp(-1j * np.outer(np.atleast_1d(theta), np.arange(decay.size)))
+    return np.abs((1 - np.exp(-1j * np.atleast_1d(theta))) * (powers @ decay))
+
+
+def step_bandwidth_hz(errors, reference_hz, final_count):
+    """Correction bandwidth of a loop from its stage-4 errors after a step, one a cycle.
+
+    The error transfer from a disturbance of the line's delay is H(z) = (1 - z^-1) R(z), the
+    same as |1 - L| for L the transform of the normalised correction, and the bandwidth is the
+    lowest frequency at which |H| reaches 1/sqrt(2) of its value at half the reference rate.
+    A first-order decay (1 - g)^n gives f_ref atan(g / (2 - g)) / pi.
+    """
+    if not (np.isfinite(reference_hz) and reference_hz > 0):
+        raise MeasurementError(f"reference must be a positive frequency, got {reference_hz}")
+    decay = normalised_decay(errors, final_count)
+    target = error_transfer(decay, np.pi)[0] / np.sqrt(2)
+    theta = np.linspace(0, np.pi, CORNER_GRID + 1)[1:]
+    above = np.flatnonzero(error_transfer(decay, theta) >= target)
+    if above.size == 0 or above[0] == 0:
+        raise MeasurementError("the error transfer has no corner above its lowest grid frequency")
+    low, high = theta[above[0] - 1], theta[above[0]]
+    for _ in range(60):
+        middle = (low + high) / 2
+        if error_transfer(decay, middle)[0] >= target:
+            high = middle
+        else:
+            low = middle
+    return (low + high) / 2 * reference_hz / (2 * np.pi)
+
+
 # charge per comparison
 
 def cycle_charges(time, vctl_v, boundaries, capacitance_f):

@@ -5,7 +5,7 @@ import pytest
 
 from model.measure import (MeasurementError, bandwidth_hz, crossing_times, cycle_charges, flag_cycle, lock_cycles,
                            lock_range, overshoot, parse_delay_table, phase_errors, phase_spacing_error,
-                           settling_time, static_phase_error, zero_charge_fit)
+                           settling_time, static_phase_error, step_bandwidth_hz, zero_charge_fit)
 
 CASES = Path(__file__).parent / "cases"
 PS = 1e-12
@@ -293,6 +293,82 @@ def test_bandwidth_scales_with_the_reference_and_the_settling():
 def test_bandwidth_rejects_garbled_input(cycles, reference):
     with pytest.raises(MeasurementError):
         bandwidth_hz(cycles, reference)
+
+
+# correction bandwidth of a step
+
+def first_order(gain, count=300, size=7.0, level=-3.0):
+    return (level + size * (1 - gain) ** np.arange(count)) * PS
+
+
+def first_order_corner(gain, reference_hz):
+    return reference_hz * np.arctan(gain / (2 - gain)) / np.pi
+
+
+@pytest.mark.parametrize("gain, reference", [(0.04, 300e6), (0.1, 600e6), (0.16, 600e6)])
+def test_step_bandwidth_of_a_first_order_decay(gain, reference):
+    assert step_bandwidth_hz(first_order(gain), reference, 16) == pytest.approx(
+        first_order_corner(gain, reference), rel=0.01)
+
+
+def test_step_bandwidth_catches_a_factor_of_two_in_the_gain():
+    single = step_bandwidth_hz(first_order(0.05), 600e6, 16)
+    double = step_bandwidth_hz(first_order(0.1), 600e6, 16)
+    assert 1.9 < double / single < 2.1
+    assert double == pytest.approx(first_order_corner(0.1, 600e6), rel=0.01)
+
+
+def test_step_bandwidth_does_not_depend_on_the_sign_of_the_step():
+    rising, falling = first_order(0.1, size=7.0), first_order(0.1, size=-7.0)
+    assert step_bandwidth_hz(falling, 600e6, 16) == pytest.approx(step_bandwidth_hz(rising, 600e6, 16))
+
+
+def test_step_bandwidth_catches_a_swapped_sign_of_the_decay():
+    # e(n+1) = -0.9 e(n) is an overcorrecting loop with g = 1.9, far above g = 0.1
+    ringing = 7.0 * (-0.9) ** np.arange(300) * PS
+    assert step_bandwidth_hz(ringing, 600e6, 16) == pytest.approx(first_order_corner(1.9, 600e6), rel=0.01)
+    assert step_bandwidth_hz(ringing, 600e6, 16) > 10 * step_bandwidth_hz(first_order(0.1), 600e6, 16)
+
+
+def test_step_bandwidth_scales_with_the_reference():
+    assert step_bandwidth_hz(first_order(0.1), 600e6, 16) == pytest.approx(
+        2 * step_bandwidth_hz(first_order(0.1), 300e6, 16))
+
+
+@pytest.mark.parametrize("lead", [[-1.0, 3.5], [3.5, -1.0]])
+def test_step_bandwidth_starts_at_the_largest_deviation_in_either_order(lead):
+    errors = np.concatenate([np.array(lead) * PS, first_order(0.1, level=0.0)])
+    assert step_bandwidth_hz(errors, 600e6, 16) == pytest.approx(first_order_corner(0.1, 600e6), rel=0.01)
+
+
+@pytest.mark.parametrize("lead", [[-9.0, 3.5], [3.5, 9.0]])
+def test_step_bandwidth_takes_a_larger_earlier_deviation_in_either_order(lead):
+    errors = np.concatenate([np.array(lead) * PS, first_order(0.1, level=0.0)])
+    assert step_bandwidth_hz(errors, 600e6, 16) > 1.2 * first_order_corner(0.1, 600e6)
+
+
+@pytest.mark.parametrize("errors, reference", [
+    ([], 600e6),
+    (first_order(0.1)[:10], 600e6),
+    (np.append(first_order(0.1), np.nan), 600e6),
+    (np.full(300, 2.0) * PS, 600e6),
+    (first_order(0.1), 0.0),
+    (first_order(0.1), np.nan),
+])
+def test_step_bandwidth_rejects_missing_or_garbled_input(errors, reference):
+    with pytest.raises(MeasurementError):
+        step_bandwidth_hz(errors, reference, 16)
+
+
+def test_step_bandwidth_refuses_a_run_that_has_not_settled():
+    with pytest.raises(MeasurementError):
+        step_bandwidth_hz(first_order(0.01, count=150), 600e6, 16)
+    slow_tail = first_order(0.1) + np.linspace(0, 4.0, 300) * PS
+    with pytest.raises(MeasurementError):
+        step_bandwidth_hz(slow_tail, 600e6, 16)
+    ringing = first_order(0.1) + np.where(np.arange(300) >= 250, 1.5 * (-1.0) ** np.arange(300), 0) * PS
+    with pytest.raises(MeasurementError):
+        step_bandwidth_hz(ringing, 600e6, 16)
 
 
 # lock range
