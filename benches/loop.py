@@ -48,9 +48,11 @@ RELEASE_CYCLES = 3.3
 # slow corner's line lags vctl by about 15 ns (DR-52), which hid the early run's correction in 11
 # comparisons at 600 MHz in the sign-off run of .ci/run on a clean clone of commit 0f124c3
 NEAR_CYCLES = 20
-STEP_LEAD_CYCLES = 8
-STEP_RUN_CYCLES = 76
-STEP_FINAL_CYCLES = 16
+# the period step comes about 20 cycles after the release, once the pump's replica and the line
+# have settled, and its settled level is read over the last 48 cycles
+STEP_LEAD_CYCLES = 24
+STEP_RUN_CYCLES = 112
+STEP_FINAL_CYCLES = 48
 SAMPLED = ("clk_line", "ph2", "ph6", "near")
 NUMBER = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
 
@@ -764,7 +766,7 @@ def step_run(period_ns, vdd, band, vctl_start, step_period_ns, edge_ps=stimulus.
     levels = np.concatenate([[np.interp(step, time, vctl)], np.interp(reference[after], time, vctl)])
     return StepResult(settle, measure.overshoot(errors[after], STEP_FINAL_CYCLES),
                       measure.overshoot(levels, STEP_FINAL_CYCLES), levels[0], levels[-STEP_FINAL_CYCLES:].mean(),
-                      errors[reference - step_period / 2 >= step])
+                      errors[(reference - step_period / 2 >= step) & (reference + step_period / 2 < time[-1])])
 
 
 # settling run
