@@ -5,7 +5,7 @@ CORNER ?= typical
 
 .PHONY: setup test loop dline blocks signoff plots table clean layout layout-plot convergence model-corners flow fit-report strobe-sweep
 
-BLOCK_BENCHES := bias_corners rx_cml cml2cmos interp_codes pfd_cp pfd_rst pfd_near cp_dc cp_preset vctl_monitor
+BLOCK_BENCHES := bias_corners rx_cml cml2cmos interp_codes pfd_cp pfd_rst pfd_near cp_dc cp_ramp cp_preset vctl_monitor
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt

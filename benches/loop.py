@@ -96,6 +96,9 @@ def gain_deck(period_ns, vdd, points):
                   "op", "let current = 1e6*i(vpump)", f'echo "pump direction=1 vctl={vctl} current_ua=$&current"',
                   "alter vgup dc = 0", f"alter vgupb dc = {vdd}", f"alter vgdn dc = {vdd}", "alter vgdnb dc = 0",
                   "op", "let current = -1e6*i(vpump)", f'echo "pump direction=-1 vctl={vctl} current_ua=$&current"']
+    # the delay runs start with the pump idle, because from the last held-down state the transient's
+    # operating point failed at typical and vctl 0.6 V with KLU
+    lines += ["alter vgup dc = 0", f"alter vgupb dc = {vdd}", "alter vgdn dc = 0", f"alter vgdnb dc = {vdd}"]
     for band, vctl in points:
         lines += [f"alter vcode2 dc = {band >> 2 & 1}", f"alter vcode1 dc = {band >> 1 & 1}",
                   f"alter vcode0 dc = {band & 1}", f"alter vcontrol dc = {vctl}",
