@@ -4,12 +4,14 @@ detector and pump, charge of one comparison against the detector error, many err
 .param per=PERIOD_NSn t0=1n v0=HOLD_V
 
 vsup vdd 0 {vdd}
-iib vdd ib 20u
+ven en 0 {vdd}
 
-* vmid from a bypassed rppd divider, as the bias block makes it
-xm1 vdd vmid 0 rppd w=0.5u l=190u
-xm2 vmid 0 0 rppd w=0.5u l=190u
-xm3 vmid 0 cap_cmim w=36u l=36u
+* pump bias and vmid from the bias block, whose current follows the corner's rppd
+xbias vdd 0 en ib_rx ib_line ib_int ib ib_strobe vsw vmid vwin_low vwin_high bias
+xlrx ib_rx ib_rx 0 0 sg13_lv_nmos w=4u l=1u ng=2
+xlline ib_line ib_line 0 0 sg13_lv_nmos w=4u l=1u ng=2
+xlint ib_int ib_int 0 0 sg13_lv_nmos w=4u l=1u ng=2
+xlstrobe ib_strobe ib_strobe 0 0 sg13_lv_nmos w=4u l=1u ng=2
 
 * ref a steady train, fb held at each error of the list in turn
 * ref is a pwl list like fb, because a pulse source beside a list put breakpoints a rounding error
