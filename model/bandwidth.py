@@ -28,6 +28,7 @@ SETTLE_TIME_CONSTANTS = 6
 SKIP_CYCLES = 100
 DECAY_FLOOR = 0.1
 STEP_LIMIT_CYCLES = 2000
+SETTLED_SHARE = 0.01
 AGREEMENT = 0.2
 
 
@@ -179,17 +180,28 @@ def transfer(loop, band, frequency_hz, amplitude_s, skip_cycles):
 
 
 def step_gain(loop, band, step_s=STEP_S):
-    """g from the decay of the stage-4 error after a step of the line's delay, on a copy of a settled loop."""
+    """g from the decay of the stage-4 error after a step of the line's delay, on a copy of a settled loop.
+
+    The decay is taken toward the level at which the error settles after the step, because the
+    zero-charge error moves with vctl, and near a window end a 5 ps step leaves the error about
+    0.5 ps from its level before the step.
+    """
     loop = _copy(loop)
     level = falling_edges(loop, band, LEVEL_CYCLES)[1].mean()
     loop.delay_disturbance = lambda time: step_s
-    deviations = []
-    for _ in range(STEP_LIMIT_CYCLES):
-        deviations.append(falling_edges(loop, band, 1)[1][0] - level)
-        if abs(deviations[-1]) < DECAY_FLOOR * abs(deviations[0]):
-            return decay_gain(deviations)
-    raise ModelError(f"a {step_s * 1e12:.0f} ps delay step did not decay to {DECAY_FLOOR:.0%} "
-                     f"in {STEP_LIMIT_CYCLES} cycles")
+    errors = np.array([])
+    while errors.size < STEP_LIMIT_CYCLES:
+        errors = np.concatenate([errors, falling_edges(loop, band, LEVEL_CYCLES)[1]])
+        final = errors[-LEVEL_CYCLES:]
+        if errors.size > LEVEL_CYCLES and abs(final.mean() - errors[-2 * LEVEL_CYCLES:-LEVEL_CYCLES].mean()) \
+                < SETTLED_SHARE * abs(step_s):
+            break
+    else:
+        raise ModelError(f"a {step_s * 1e12:.0f} ps delay step did not settle in {STEP_LIMIT_CYCLES} cycles")
+    if abs(final.mean() - level) > abs(step_s) / 2:
+        raise ModelError(f"a {step_s * 1e12:.0f} ps delay step did not decay: the error settled "
+                         f"{(final.mean() - level) * 1e12:+.2f} ps from its level before the step")
+    return decay_gain(errors - final.mean())
 
 
 @dataclasses.dataclass

@@ -132,6 +132,19 @@ def test_model_bandwidth_and_step_disagree_with_a_charge_step(nominal):
         assert "differ by more than 20 %" in bandwidth.agreement_line(point)
 
 
+
+def test_step_figure_follows_a_lock_error_that_moves_with_vctl(nominal):
+    # the lock error runs from -15 to +15 ps over the table's vctl points, 50 ps/V, so the error
+    # settles away from its level before a delay step and decays toward the new level at
+    # g (1 + 50 ps/V / |K_DL|)
+    flat = detector(nominal, 100.0, **MEMORY)
+    rows = [detector(nominal, 100.0, lock_ps=lock).charge_fc[0] for lock in (-15.0, 0.0, 15.0)]
+    sloped = dataclasses.replace(flat, charge_fc=rows)
+    loop = bandwidth.locked_loop(sloped, 450e6, 3)
+    gain = abs(Line(sloped).delay_gain_s_per_v(3, loop.vctl, 1 / 450e6))
+    expected = bandwidth.step_gain(bandwidth.locked_loop(flat, 450e6, 3), 3) * (1 + 50e-12 / gain)
+    assert bandwidth.step_gain(loop, 3) == pytest.approx(expected, rel=0.03)
+
 @pytest.mark.parametrize("lock_ps, skew_ps", [(10.0, 4.0), (-10.0, 4.0), (10.0, -4.0)])
 def test_lock_rate_puts_the_loop_at_its_vctl(nominal, lock_ps, skew_ps):
     parameters = detector(nominal, 100.0, lock_ps=lock_ps, reference_path_s=113e-12,
