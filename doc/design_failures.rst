@@ -356,6 +356,42 @@ Near window at the fast corner
    the second comparison on (development runs of ``signoff sim`` on the working tree after commit
    4cb9a07).
 
+Replica capacitor copied into the up current
+   The replica loop's dominant pole was a 0.41 pF cap_cmim on rep. While vctl slewed, rep
+   followed it on charge from the replica's own sources, and the up source, twelve replica units,
+   delivered twelve times that mismatch during every up pulse. At the slow corner the up current
+   moved by 10 to 16 % of the pump current at 3 mV/ns (``benches/cp_ramp.sp`` on that pump), and in the loop at
+   fast and 600 MHz the charge per comparison rose at 458 uA within 8 ps of lock against 294 uA
+   over 30 ps, while the charge table, taken with vctl held, gave 233 uA. The transistor period
+   step's correction bandwidth was 10.19 MHz there and 10.26 MHz at 300 MHz (``signoff sim ...
+   loop`` on commit 3fb0133). rep now carries parasitics only, and the amplifier integrates onto
+   vbp (see the next two entries for the versions that did not work).
+
+Replica buffer straight onto rep
+   A unity-gain buffer of vctl drove rep directly and the amplifier, now integrating onto vbp,
+   compared rep with vctl. The buffer's output resistance of a few kohm was then the only gain
+   from the replica's mismatch to the amplifier, the loop gain was 18 dB at typical and vmid, and
+   the static mismatch of the up and down currents was 3 to 12 % at typical and up to 36 % at
+   fast (``benches/cp_dc.sp``). A 10 kohm rppd now sits between the buffer and rep, and the
+   amplifier reads the mismatch across it.
+
+Single mirror and fold in the integrating amplifier
+   With rep tied to vctl through 20 kohm and the old amplifier's pairs (20 uA tails) feeding one
+   p mirror and one n fold at vbp, the replica loop crossed 0 dB at 46 to 167 MHz with 36 to 72
+   degrees of phase margin (36 to 42 at fast), and the fold's drain sat 0.2 V below vbp, which left
+   a 4 to 6 mV offset and up to 0.5 uA of replica current flowing into vctl (development ac runs
+   with the loop broken at the replica's gate). The tails are now 10 uA, each pair folds into both
+   sides of the one mirror, so every load sits at vbp's level at balance, and vbp carries 0.38 pF
+   to vdd. The loop crosses at 17 to 74 MHz with 67 to 89 degrees over the corners and 0.4 to
+   0.8 V.
+
+Twelve output units after the replica fix
+   With the replica's lag gone and the output branch still at twelve units, the transistor period
+   step gave 8.36 and 8.56 MHz at fast (600 and 300 MHz), 5.40 MHz at typical and 600 MHz and
+   3.64 MHz at slow and 600 MHz, above the 3 to 8 MHz that the loop is designed for at the fast
+   corner (``signoff sim ... loop`` on the working tree after commit 3fb0133). The output branch is
+   now eleven units.
+
 Interpolator
 ------------
 
@@ -642,6 +678,14 @@ Line delay at its own lock rate
    carries a factor in the time since the previous edge, measured by a rate sweep (at typical it
    cuts the delay gain at a fixed rate to 0.63 of the lock curve), and a measured residual of the
    fit at every band at 0.4, 0.6 and 0.8 V.
+
+Step figure toward the old level
+   The model's step figure measured the decay of the error after a 5 ps delay step toward the
+   error's level before the step. With the pump on the bias block's current the slow corner's
+   zero-charge error moves by about 40 ps/V between 0.6 and 0.8 V, so at band 6 and the top of the
+   window the error settled 0.55 ps from its old level, never came within 10 % of the step, and
+   the model bench stopped (``make model-corners`` on commit 11f648b). The decay is now taken
+   toward the level at which the error settles after the step.
 
 Charge table from ideal drivers
    The charge table drove the detector from kit inverters and biased the pump from a fixed 20 uA,
