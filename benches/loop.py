@@ -48,9 +48,11 @@ RELEASE_CYCLES = 3.3
 # slow corner's line lags vctl by about 15 ns (DR-52), which hid the early run's correction in 11
 # comparisons at 600 MHz in the sign-off run of .ci/run on a clean clone of commit 0f124c3
 NEAR_CYCLES = 20
-STEP_LEAD_CYCLES = 8
-STEP_RUN_CYCLES = 76
-STEP_FINAL_CYCLES = 16
+# the period step comes about 20 cycles after the release, once the pump's replica and the line
+# have settled, and its settled level is read over the last 48 cycles
+STEP_LEAD_CYCLES = 24
+STEP_RUN_CYCLES = 112
+STEP_FINAL_CYCLES = 48
 SAMPLED = ("clk_line", "ph2", "ph6", "near")
 NUMBER = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
 
@@ -94,6 +96,9 @@ def gain_deck(period_ns, vdd, points):
                   "op", "let current = 1e6*i(vpump)", f'echo "pump direction=1 vctl={vctl} current_ua=$&current"',
                   "alter vgup dc = 0", f"alter vgupb dc = {vdd}", f"alter vgdn dc = {vdd}", "alter vgdnb dc = 0",
                   "op", "let current = -1e6*i(vpump)", f'echo "pump direction=-1 vctl={vctl} current_ua=$&current"']
+    # the delay runs start with the pump idle, because from the last held-down state the transient's
+    # operating point failed at typical and vctl 0.6 V with KLU
+    lines += ["alter vgup dc = 0", f"alter vgupb dc = {vdd}", "alter vgdn dc = 0", f"alter vgdnb dc = {vdd}"]
     for band, vctl in points:
         lines += [f"alter vcode2 dc = {band >> 2 & 1}", f"alter vcode1 dc = {band >> 1 & 1}",
                   f"alter vcode0 dc = {band & 1}", f"alter vcontrol dc = {vctl}",
@@ -738,6 +743,7 @@ class StepResult:
     vctl_overshoot: float
     vctl_before: float
     vctl_after: float
+    errors: np.ndarray
 
 
 def step_run(period_ns, vdd, band, vctl_start, step_period_ns, edge_ps=stimulus.EDGE_PS, steps=PHASE_STEPS):
@@ -765,7 +771,8 @@ def step_run(period_ns, vdd, band, vctl_start, step_period_ns, edge_ps=stimulus.
     after = (reference - step_period / 2 >= step) & np.isfinite(errors)
     levels = np.concatenate([[np.interp(step, time, vctl)], np.interp(reference[after], time, vctl)])
     return StepResult(settle, measure.overshoot(errors[after], STEP_FINAL_CYCLES),
-                      measure.overshoot(levels, STEP_FINAL_CYCLES), levels[0], levels[-STEP_FINAL_CYCLES:].mean())
+                      measure.overshoot(levels, STEP_FINAL_CYCLES), levels[0], levels[-STEP_FINAL_CYCLES:].mean(),
+                      errors[(reference - step_period / 2 >= step) & (reference + step_period / 2 < time[-1])])
 
 
 # settling run
@@ -939,6 +946,14 @@ def main():
         figures["step_settling_cycles"] = f"{settle:.2f}"
         figures["step_error_overshoot_pct"] = f"{100 * step.error_overshoot:.2f}"
         figures["step_vctl_overshoot_pct"] = f"{100 * step.vctl_overshoot:.2f}"
+        try:
+            bandwidth = measure.step_bandwidth_hz(step.errors, 1 / step_period, STEP_FINAL_CYCLES)
+        except measure.MeasurementError as error:
+            failures.append(f"step_bandwidth_mhz not measured: {error}")
+        else:
+            figures["step_bandwidth_mhz"] = f"{bandwidth / 1e6:.3f}"
+            sources["step_bandwidth_mhz"] = ("period step on transistors with the extracted line, as the correction "
+                                             "bandwidth of the stage-4 errors from their largest deviation")
 
     # the model's side of the period step, on the parameters kept for this corner
     if isinstance(step, StepResult):
