@@ -682,15 +682,22 @@ specification allows where one run would take over 30 minutes a corner.
    bracket zero charge. The runs must show ph2 low and ph6 high at every rising edge of clk_line,
    near high once the error is within 20 ps of the zero-charge error, and the error moving toward
    it in both runs. The same runs give the analog power.
-3. The period step runs on transistors from the zero-charge vctl, 8 cycles and then a 5 % longer
-   or shorter period toward vmid, and prints its settling to 10 % and the overshoot of the error
-   and of vctl. The model makes the same step at the same band and rate on the parameters that the
-   model bench measured at the corner, which ``model/corners`` keeps (``make model-corners`` writes
-   them). In every sign-off run the model bench measures them again and prints the largest change
-   of each band's delay at the window ends and vmid, the line's memory of the rate, the detector
-   gain at each pump vctl and rate, the pump currents, the loop capacitance and the line's lag,
-   which the project's kept_model_parameters row holds within 2 %. settling_error_pct is the
-   difference of the two settling times over the transistor one.
+3. The period step runs on transistors from the zero-charge vctl, 24 cycles (about 20 after the
+   detector's release) and then 112 cycles of a 5 % longer or shorter period toward vmid, and
+   prints its settling to 10 % and the overshoot of the error and of vctl against the level of the
+   last 48 cycles. It also prints the loop's correction bandwidth as the model defines it: the
+   stage-4 errors from their largest deviation, normalised to that level, give the error transfer
+   (1 - z^-1) R(z) from a disturbance of the line's delay, and step_bandwidth_mhz is the frequency
+   at which it reaches 1/sqrt(2) of its value at half the reference rate. The project's
+   step_bandwidth row holds it at 10 MHz at every corner and rate, beside the specification's
+   bandwidth row on the model. The model makes the same step at the same band and rate on the
+   parameters that the model bench measured at the corner, which ``model/corners`` keeps (``make
+   model-corners`` writes them). In every sign-off run the model bench measures them again and
+   prints the largest change of each band's delay at the window ends and vmid, the line's memory
+   of the rate, the detector gain at each pump vctl and rate, the pump currents and reset pulse,
+   the loop capacitance, the vctl window's ends and vmid and the line's lag, which the project's
+   kept_model_parameters row holds within 2 %. settling_error_pct is the difference of the two
+   settling times over the transistor one.
 4. The logic's power at typical and 600 MHz (``benches/logic/power.py``) is an estimate: the
    synthesised netlist runs in Icarus without delays from reset to lock, with the inputs of the
    locked loop (near high, ph2 low and ph6 high at each rising edge of clk_line, the monitors

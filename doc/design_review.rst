@@ -812,3 +812,22 @@ or run for the review.
      - note
      - RATIO keeps its count while the bias is off.
      - Read in the RTL.
+
+Loop bandwidth on transistors
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L-1
+     - The transistor step bandwidth was 10.26 and 10.19 MHz at fast, against the model's 7.41,
+       because the replica capacitor added charge while vctl slewed.
+     - high
+     - Replica loop integrated onto vbp, eleven output units.
+     - step_bandwidth row, cp_ramp bench.

@@ -114,6 +114,8 @@ def rows(found):
         ("added random jitter, 1 to 300 MHz (ps rms)", "noise bench, estimate", "at most 4",
          per_corner("noise", "rj_ps_rms", 2)),
         ("loop correction bandwidth, worst (MHz)", "model", "at most 10", per_corner("model", "bandwidth_mhz", 2)),
+        ("loop correction bandwidth of the period step, 300 / 600 MHz (MHz)", "extracted line", "at most 10",
+         per_pair("step_bandwidth_mhz", 2)),
         ("step figure at the same point (MHz)", "model", "no row", per_corner("model", "bandwidth_step_mhz", 2)),
         ("lowest correction bandwidth (MHz)", "model", "no row", per_corner("model", "bandwidth_lowest_mhz", 2)),
         ("line delay's equivalent time constant after a vctl step (ns)", "model deck", "no row",

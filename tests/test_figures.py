@@ -50,3 +50,15 @@ def test_start_row_reads_the_startup_bench_flags_in_order():
     assert rows["from reset at 600 MHz: left idle, bias wait ended, clk_ref runs"] == ["1, 0, 1", "", ""]
     rows = {label: values for label, _, _, values in figures.rows({})}
     assert rows["from reset at 600 MHz: left idle, bias wait ended, clk_ref runs"][0] == "none, none, none"
+
+
+def test_transistor_bandwidth_row_stands_beside_the_model_row():
+    found = {("loop", "fast_fref_mhz_300"): {"step_bandwidth_mhz": 7.896},
+             ("loop", "fast_fref_mhz_600"): {"step_bandwidth_mhz": 7.72},
+             ("model", "fast"): {"bandwidth_mhz": 7.74}}
+    table = figures.rows(found)
+    labels = [label for label, _, _, _ in table]
+    model = labels.index("loop correction bandwidth, worst (MHz)")
+    assert labels[model + 1] == "loop correction bandwidth of the period step, 300 / 600 MHz (MHz)"
+    assert table[model + 1][3] == ["none / none", "none / none", "7.90 / 7.72"]
+    assert table[model][3] == ["none", "none", "7.74"]
