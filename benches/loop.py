@@ -348,10 +348,7 @@ def model_step_cycles(fref_hz, band, step_period):
 
 def whole_main():
     """The loop from reset with the logic through d_cosim, for make loop."""
-    fref_mhz = float(os.environ.get("SIGNOFF_FREF_MHZ", "0"))
-    vdd = float(os.environ.get("SIGNOFF_VDD", "0"))
-    if not (fref_mhz > 0 and vdd > 0):
-        raise SystemExit("SIGNOFF_FREF_MHZ and SIGNOFF_VDD must be set")
+    fref_mhz, vdd = stimulus.environment_rate()
     edge_ps = stimulus.input_edge_ps()
     period_ns = 1e3 / fref_mhz
     period = period_ns * 1e-9
@@ -806,10 +803,7 @@ class Setting:
 
 def prepare():
     """Ring count, preset band and the band's delay gain at the environment's corner and rate."""
-    fref_mhz = float(os.environ.get("SIGNOFF_FREF_MHZ", "0"))
-    vdd = float(os.environ.get("SIGNOFF_VDD", "0"))
-    if not (fref_mhz > 0 and vdd > 0):
-        raise SystemExit("SIGNOFF_FREF_MHZ and SIGNOFF_VDD must be set")
+    fref_mhz, vdd = stimulus.environment_rate()
     edge_ps = stimulus.input_edge_ps()
     period_ns = 1e3 / fref_mhz
     print(f"input edge {edge_ps:g} ps from 20 to 80 %, a linear ramp of {stimulus.ramp_ns(edge_ps) * 1e3:.1f} ps")

@@ -1,7 +1,6 @@
 """Settling run of the closed loop: behavioural delay line, every other block on transistors, the RTL replayed."""
 
 import dataclasses
-import os
 import re
 import subprocess
 import sys
@@ -535,10 +534,7 @@ def settling_run(period_ns, vdd, band, delays, edge_ps, steps_per_cycle, truncat
 
 
 def main():
-    fref_mhz = float(os.environ.get("SIGNOFF_FREF_MHZ", "0"))
-    vdd = float(os.environ.get("SIGNOFF_VDD", "0"))
-    if not (fref_mhz > 0 and vdd > 0):
-        raise SystemExit("SIGNOFF_FREF_MHZ and SIGNOFF_VDD must be set")
+    fref_mhz, vdd = stimulus.environment_rate()
     steps = float(sys.argv[1]) if len(sys.argv) > 1 else loop.PHASE_STEPS
     edge_ps = stimulus.input_edge_ps()
     period_ns = 1e3 / fref_mhz

@@ -1,6 +1,5 @@
 """Eight-phase spacing of the line with its top-level loads, at the sample's own lock point."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -152,10 +151,7 @@ def measure_point(period_ns, vdd, band, vctl, name, edge_ps=stimulus.EDGE_PS):
 
 
 def main():
-    fref_mhz = float(os.environ.get("SIGNOFF_FREF_MHZ", "0"))
-    vdd = float(os.environ.get("SIGNOFF_VDD", "0"))
-    if not (fref_mhz > 0 and vdd > 0):
-        raise SystemExit("SIGNOFF_FREF_MHZ and SIGNOFF_VDD must be set")
+    fref_mhz, vdd = stimulus.environment_rate()
     edge_ps = stimulus.input_edge_ps()
     period_ns = 1e3 / fref_mhz
     period = period_ns * 1e-9

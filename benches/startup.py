@@ -2,7 +2,6 @@
 top level's own clk_ref and its bias_en driving en through a kit buffer."""
 
 import dataclasses
-import os
 import re
 import sys
 from pathlib import Path
@@ -122,10 +121,7 @@ def rising_time(time, values, vdd):
 
 
 def main():
-    fref_mhz = float(os.environ.get("SIGNOFF_FREF_MHZ", "0"))
-    vdd = float(os.environ.get("SIGNOFF_VDD", "0"))
-    if not (fref_mhz > 0 and vdd > 0):
-        raise SystemExit("SIGNOFF_FREF_MHZ and SIGNOFF_VDD must be set")
+    fref_mhz, vdd = stimulus.environment_rate()
     edge_ps = stimulus.input_edge_ps()
     period_ns = 1e3 / fref_mhz
     wait = bias_wait_cycles(SEQUENCER.read_text())

@@ -107,6 +107,15 @@ def environment_number(name, default, valid, wanted, environment=None):
     return value
 
 
+def environment_rate():
+    """The reference rate in MHz and the supply of the run, which signoff sets; a bench stops without them."""
+    fref_mhz = float(os.environ.get("SIGNOFF_FREF_MHZ", "0"))
+    vdd = float(os.environ.get("SIGNOFF_VDD", "0"))
+    if not (fref_mhz > 0 and vdd > 0):
+        raise SystemExit("SIGNOFF_FREF_MHZ and SIGNOFF_VDD must be set")
+    return fref_mhz, vdd
+
+
 def input_edge_ps(environment=None):
     """The forwarded clock's 20-80 % edge in ps, from SIGNOFF_EDGE_PS where a row's at sets edge_ps."""
     return environment_number("SIGNOFF_EDGE_PS", EDGE_PS, lambda value: value > 0, "a positive edge time", environment)

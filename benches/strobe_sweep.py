@@ -422,14 +422,6 @@ def in_turn(jobs, at_once):
     return loop.raise_first_failure(names, results)
 
 
-def environment_rate():
-    fref_mhz = float(os.environ.get("SIGNOFF_FREF_MHZ", "0"))
-    vdd = float(os.environ.get("SIGNOFF_VDD", "0"))
-    if not (fref_mhz > 0 and vdd > 0):
-        raise SystemExit("SIGNOFF_FREF_MHZ and SIGNOFF_VDD must be set")
-    return fref_mhz, vdd
-
-
 def print_step(period_ns):
     print(f"step: trtol {TRUNCATION_TOLERANCE}, maximum step T/{STEPS_PER_CYCLE} ({period_ns / STEPS_PER_CYCLE * 1e3:.3f} ps)")
     print(f"steps_per_cycle = {STEPS_PER_CYCLE}")
@@ -437,7 +429,7 @@ def print_step(period_ns):
 
 
 def sweep_main(band=None, vctl=None):
-    fref_mhz, vdd = environment_rate()
+    fref_mhz, vdd = stimulus.environment_rate()
     edge_ps = stimulus.input_edge_ps()
     at_once = jobs_at_once()
     period_ns = 1e3 / fref_mhz
@@ -522,7 +514,7 @@ def settle_classes(found, sequence, limit=SETTLE_LIMIT_S):
 def settle_main(band=None, vctl=None):
     """Positions read on rising edges 1 to CHECK_SETTLE_CYCLES + 1 after each change, over a few runs
     of consecutive codes."""
-    fref_mhz, vdd = environment_rate()
+    fref_mhz, vdd = stimulus.environment_rate()
     edge_ps = stimulus.input_edge_ps()
     period_ns = 1e3 / fref_mhz
     period = period_ns * 1e-9
