@@ -1,4 +1,4 @@
-detector and pump, charge of one comparison against the detector error, many errors in one transient
+detector and pump behind their converters, charge of one comparison against the detector error, many errors in one transient
 
 .option method=trap
 .param per=PERIOD_NSn t0=1n v0=HOLD_V
@@ -13,17 +13,18 @@ xlline ib_line ib_line 0 0 sg13_lv_nmos w=4u l=1u ng=2
 xlint ib_int ib_int 0 0 sg13_lv_nmos w=4u l=1u ng=2
 xlstrobe ib_strobe ib_strobe 0 0 sg13_lv_nmos w=4u l=1u ng=2
 
-* ref a steady train, fb held at each error of the list in turn
-* ref is a pwl list like fb, because a pulse source beside a list put breakpoints a rounding error
-* apart at zero error and stopped the transient on a too-small time step
-vrefin refin 0 pwl(0 {vdd}
-REF_EDGES
-+ )
-vfbin fbin 0 pwl(0 {vdd}
-FB_EDGES
-+ )
-xir ref refin vdd 0 sg13g2_inv_2
-xif fb fbin vdd 0 sg13g2_inv_2
+* ref and fb through the detector's own converters, driven by the line's waveforms at lock, because
+* in the loop the converters give the detector edges of 460 to 480 ps from 10 to 90 % at slow and
+* 300 MHz against 80 ps from kit inverters, which moved the charge at 30 ps of error by 8 %: ref from
+* linp and linn as recorded, fb from s4n and s4p shifted to each error of the list in turn
+vlinp linp 0 LINP_WAVE
+vlinn linn 0 LINN_WAVE
+vs4p s4p 0 S4P_WAVE
+vs4n s4n 0 S4N_WAVE
+xcref vdd 0 linp linn ref refb cml2cmos
+xcfb vdd 0 s4n s4p fb fbb cml2cmos
+cwref ref 0 4f ; wire estimate, as at the top level
+cwfb fb 0 4f ; wire estimate, as at the top level
 
 * reset released a quarter period ahead of a falling edge of ref, clear of every source edge
 vrstin rstin 0 pwl(0 {vdd} {t0+1.25*per} {vdd} {t0+1.25*per+40p} 0)

@@ -230,6 +230,9 @@ class Line:
         self._charge_offsets = np.asarray(parameters.charge_offsets_s, dtype=float)
         self._charge = np.asarray(parameters.charge_fc, dtype=float) * 1e-15
         self._charge_rates = np.asarray(parameters.charge_rates_hz, dtype=float)
+        residual_points = np.asarray(parameters.residual_vctl_v, dtype=float)
+        self._residual = ([PchipInterpolator(residual_points, row) for row in parameters.residual_ratio]
+                          if residual_points.size >= 3 else [])
 
     @staticmethod
     def _curve(points, values):
@@ -257,10 +260,16 @@ class Line:
         return max(value, 0.1 * self._evaluate(self._tail[band], self.parameters.vmid_v))
 
     def residual(self, band, vctl):
+        """Measured over fitted lock delay: a monotone cubic through the band's points, which gives the
+        line's delay gain between them without the kinks of straight pieces, held at the end values
+        beyond them."""
         points = self.parameters.residual_vctl_v
         if not len(points):
             return 1.0
-        return float(np.interp(vctl, points, self.parameters.residual_ratio[band]))
+        vctl = min(max(vctl, points[0]), points[-1])
+        if len(points) < 3:
+            return float(np.interp(vctl, points, self.parameters.residual_ratio[band]))
+        return float(self._residual[band](vctl))
 
     def stage_delay_s(self, band, vctl, gap_s=None):
         """Stage delay at the lock rate, or after an edge gap_s earlier at the line input."""

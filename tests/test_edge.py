@@ -276,6 +276,23 @@ def test_residual_scales_the_band_delay(nominal):
         dataclasses.replace(parameters, residual_vctl_v=[]).check()
 
 
+
+def test_residual_is_smooth_between_its_points(nominal):
+    points = [0.4, 0.5, 0.6, 0.7, 0.8]
+    residual = [[1.0] * 5 for _ in range(8)]
+    residual[2] = [1.0 + 0.5 * (vctl - 0.4) ** 2 for vctl in points]
+    parameters = dataclasses.replace(nominal, residual_vctl_v=points, residual_ratio=residual)
+    line = Line(parameters)
+    # exact at the points, and its slope has no step at an inner point as straight pieces would give
+    assert [line.residual(2, vctl) for vctl in points] == pytest.approx(residual[2])
+    step = 1e-4
+    below = (line.residual(2, 0.6) - line.residual(2, 0.6 - step)) / step
+    above = (line.residual(2, 0.6 + step) - line.residual(2, 0.6)) / step
+    assert above == pytest.approx(below, rel=0.02)
+    # held at its end values beyond the points
+    assert line.residual(2, 0.9) == pytest.approx(residual[2][-1])
+    assert line.residual(2, 0.3) == pytest.approx(residual[2][0])
+
 # small-signal bandwidth
 
 def linear_detector(nominal, current_ua=100.0, lock_ps=0.0, steep=None, offsets_ps=(-300, -120, -60, -30, -10, 0, 10, 30, 60, 120, 300)):

@@ -94,28 +94,82 @@ def test_converter_paths_from_the_line_deck():
             parameters.converter_paths_s(garbled)
 
 
-def deck_falls_ps(body, source):
+def replayed_times_ps(body, source, value):
+    """Times of a replayed pwl source at which it takes value, one a cycle."""
     lines = body.splitlines()
-    start = next(index for index, line in enumerate(lines) if line.startswith(source))
-    falls = []
+    start = next(index for index, line in enumerate(lines) if line.startswith(source + " "))
+    times = []
     for line in lines[start + 1:]:
-        if not line.startswith("+ ") or line == "+ )":
+        if not line.startswith("+ "):
             break
-        falls.append(float(line.split()[1].rstrip("p")))
-    return np.array(falls)
+        moment, level = line[2:].rstrip(")").split()
+        if abs(float(level) - value) < 1e-9:
+            times.append(float(moment.rstrip("p")))
+    return np.array(times)
+
+
+def synthetic_edges(skew_s=2e-12):
+    wave = (np.arange(model_decks.REPLAY_POINTS) * 1e-3).tolist()
+    return model_decks.LineEdges(linp=wave, linn=wave[::-1], s4p=wave, s4n=wave[::-1], skew_s=skew_s,
+                                 band=4, vctl=0.6, delay_s=833e-12)
 
 
 def test_comparison_deck_holds_each_error_before_it_is_measured():
-    title, body = model_decks.comparison_deck(600, 0.4, (-10.0, -7.5, 20.0))
-    assert "HOLD_V" not in body and "PERIOD_NS" not in body and "EDGES" not in body
-    reference, feedback = deck_falls_ps(body, "vrefin"), deck_falls_ps(body, "vfbin")
+    title, body = model_decks.comparison_deck(600, 0.4, synthetic_edges(), (-10.0, -7.5, 20.0))
+    assert not any(name in body for name in ("HOLD_V", "PERIOD_NS", "_WAVE"))
+    # the reference edge lies a quarter of the recorded period into each replayed period
+    edge_value = model_decks.REPLAY_POINTS // 4 * 1e-3
+    reference = replayed_times_ps(body, "vlinp", edge_value)
+    feedback = replayed_times_ps(body, "vs4p", edge_value)
     period = 1e6 / 600
-    assert np.diff(reference) == pytest.approx([period] * 13)
-    # three cycles ahead of the release, four comparisons at the start and after a jump, two for a grid step
-    assert feedback - reference == pytest.approx([-10] * 7 + [-7.5] * 2 + [20] * 5)
+    assert reference == pytest.approx(1000 + period * np.arange(14))
+    # three cycles ahead of the release, four comparisons at the start and after a jump, two for a
+    # grid step, each shifted back by the recorded skew of the feedback edge
+    assert feedback - reference == pytest.approx(np.array([-10] * 7 + [-7.5] * 2 + [20] * 5) - 2.0)
     assert ".param per=1.66666666667n" in body and "v0=0.4" in body
     cycles = [1000 + value for value in (6, 8, 12, 0)]
     assert "compose cycles values " + " ".join(f"{value:.12g}" for value in cycles) in body
+    assert "xcref vdd 0 linp linn ref refb cml2cmos" in body and "xcfb vdd 0 s4n s4p fb fbb cml2cmos" in body
+
+
+def test_replayed_wave_keeps_time_rising_where_the_shift_falls_and_rises():
+    wave = np.sin(2 * np.pi * np.arange(model_decks.REPLAY_POINTS) / model_decks.REPLAY_POINTS)
+    text = model_decks.replayed_wave(wave, 1000.0, [0.0, -300.0, 300.0, 0.0])
+    times = [float(line[2:].split()[0].rstrip("p")) for line in text.splitlines()[1:]]
+    assert text.startswith("pwl(0 ") and text.endswith(")")
+    assert np.all(np.diff(times) > 0) and times[0] >= 0
+
+
+def test_recorded_edges_take_the_last_full_period(tmp_path):
+    period, vdd = 2e-9, 1.2
+    time = np.linspace(0, 10 * period, 20001)
+    phase = 2 * np.pi * time / period
+    linp = 0.8 + 0.2 * np.sin(phase)
+    square = np.where(np.sin(phase) > 0, vdd, 0.0)
+    delayed = np.where(np.sin(phase - 2 * np.pi * 5e-12 / period) > 0, vdd, 0.0)
+    columns = [linp, 1.6 - linp, linp, 1.6 - linp, square, delayed]
+    np.savetxt(tmp_path / "edges.dat", np.column_stack([value for column in columns for value in (time, column)]))
+    found = model_decks.recorded_edges(tmp_path / "edges.dat", period, vdd, 4, 0.6, 1e-9)
+    assert found.skew_s == pytest.approx(5e-12, abs=2e-12)
+    assert len(found.linp) == model_decks.REPLAY_POINTS
+    # a quarter period before the reference edge the sine is at its trough
+    assert found.linp[0] == pytest.approx(0.6, abs=1e-3)
+    np.savetxt(tmp_path / "short.dat", np.column_stack([time, linp]))
+    with pytest.raises(ParameterError):
+        model_decks.recorded_edges(tmp_path / "short.dat", period, vdd, 4, 0.6, 1e-9)
+
+
+def test_lock_point_takes_the_band_nearest_vmid():
+    guide = Line(LoopParameters.nominal())
+    band, vctl = model_decks.lock_point(guide, 1 / 600e6)
+    others = [abs(guide.lock_vctl(other, 1 / 1.2e9) - 0.6) for other in range(8)]
+    assert abs(vctl - 0.6) == pytest.approx(min(others))
+    assert guide.line_delay_s(band, vctl) == pytest.approx(1 / 1.2e9, rel=1e-6)
+    # a corner's line 20 % slower than the guide needs a faster band
+    slower, _ = model_decks.lock_point(guide, 1 / 600e6, scale=1.2)
+    assert slower > band
+    with pytest.raises(ParameterError):
+        model_decks.lock_point(guide, 1 / 600e6, scale=100)
 
 
 def test_detector_figures_read_the_sweep():
@@ -304,8 +358,9 @@ def test_delay_residuals_of_a_known_line():
             period = 1.3 * 2 * locked
             rows.append((band, vctl, 1e12 * period, 1e12 * locked * nominal.memory(1.3)))
     table = parameters.delay_residuals(rows, nominal)
-    assert table[3] == pytest.approx([1.1] * 3, rel=1e-6)
-    assert table[[0, 1, 2, 4, 5, 6, 7]] == pytest.approx(np.ones((7, 3)), rel=1e-6)
+    count = len(parameters.RESIDUAL_VCTL_V)
+    assert table[3] == pytest.approx([1.1] * count, rel=1e-6)
+    assert table[[0, 1, 2, 4, 5, 6, 7]] == pytest.approx(np.ones((7, count)), rel=1e-6)
     with pytest.raises(ParameterError):
         parameters.delay_residuals(rows[:-1], nominal)
 
