@@ -611,11 +611,15 @@ runs of the model's first grid deck and of the gain deck at 600 MHz on commit 8e
 deck keeps the default solver, because with KLU its noise runs wrote no spectra, and so does the
 dline bench, where KLU found no operating point for the line with the coarse DAC fault planted.
 
-The model's charge table is taken on the detector and pump alone, driven through kit inverters,
-with the feedback input taking each error in turn in one transient for each rate and pump level.
-Its maximum step is 6.67 ps at both rates. Halving it moved no charge by more than 0.09 fC at
-600 MHz, and by at most 0.103 fC at 300 MHz (at zero error, about 0.6 ps of pump time), in
-development runs at typical and vctl 0.6 V. Reversing the order of the errors moved the charges
+The model's charge table is taken on the detector and pump behind the detector's two
+converters, which replay one period of the line's input and stage-4 waveforms at lock at each rate
+(``benches/model_edges.sp``, the band and vctl found on the corner's line within 2 % of half the
+period), with the feedback pair taking each error in turn in one transient for each rate and pump
+level. Its maximum step is 6.67 ps at both rates. Halving it moved no charge by more than 0.071 fC
+at slow, 300 MHz and vctl 0.6 V (development runs of the deck of commit 5f79b68 on the waveforms
+of a near-lock run of the loop at 6.67 and 3.33 ps); on the
+earlier deck driven through kit inverters it moved no charge by more than 0.09 fC at 600 MHz and
+0.103 fC at 300 MHz at typical and vctl 0.6 V. Reversing the order of the errors moved the charges
 within 40 ps of zero by under 0.05 fC, and those at 60, 120 and 300 ps by up to 0.15, 0.38 and
 0.66 fC, because the pump remembers a long pulse for several cycles; an error after a jump is
 therefore held for four comparisons. The deck of the line's delay lag steps vctl by 10 mV at
@@ -770,8 +774,7 @@ bias wait) gave:
 
 The model's side of the period step in these runs gave 48.1 % at typical and 59.7 % at fast
 against the 20 % of the agreement row. The loop bench in CI no longer runs the model beside the
-transistor step, because the model's block benches take about 22 CPU-minutes a corner and rate and
-its charge table is still taken at 50 steps a cycle.
+transistor step, because the model's block benches take about 22 CPU-minutes a corner and rate.
 
 The start from reset is judged by the ``startup`` bench. It runs the whole top level on transistors
 at 600 MHz from reset with every register at its reset value, the logic through d_cosim on the top

@@ -715,6 +715,29 @@ Step figure toward the old level
    the model bench stopped (``make model-corners`` on commit 11f648b). The decay is now taken
    toward the level at which the error settles after the step.
 
+Model step short of gain at the slow corner
+   After the model's charge decks moved onto the bias block's current, its period step at slow and
+   300 MHz took 24.59 cycles against 15.33 on transistors (60.4 %), where the sign-off run of
+   ``.ci/run`` on a clean clone of commit ede8dba had 18.98 against 22.06 (14.0 %). The model's
+   step code had not changed. Its detector gain near lock fell from 170 to 140 uA with the bias
+   block's 16.9 uA in place of 20 uA, while the transistor step lost the replica loop's extra gain
+   and overshoot and now starts in lock, so the old agreement was two errors that cancelled. Two
+   causes in the model's data were mended. The charge decks drove the detector from kit inverters
+   with edges of 80 ps from 10 to 90 %, where the loop's converters give 460 to 480 ps at slow and
+   300 MHz; the decks now replay the line's waveforms at lock into the detector's own converters,
+   which moved the charge at 30 ps of error by 8 % there. The residual of the line's fit was joined by
+   straight pieces between 0.4, 0.6 and 0.8 V, which put the model's delay gain at slow, band 3
+   and 0.58 V at 848 ps/V against 1004 ps/V in the loop bench's gain deck; it now has five points
+   0.1 V apart through a monotone cubic, which gives 905 ps/V there. On the kept parameters of
+   ``make model-corners`` on commit 5f79b68 the model's step at slow and 300 MHz takes 21.10
+   cycles, against 15.33 cycles on transistors (development run of ``signoff sim`` of the loop
+   bench on the working copy after commit aed2870). Not found: with equal detector edges and equal
+   up and down pulse widths (upb low 141.1 ps and dn high 140.5 ps at lock, a width difference of
+   1.37 to 1.41 ps per ps of error in the loop and in the deck), the loop's pump switches put about
+   14 % more charge on vctl per ps of error than the charge deck (161 against 141 uA at slow and
+   300 MHz, a near-lock run with ammeters on the switches that agreed within 0.2 fC at T/100,
+   T/200 and T/400), and the model's delay gain stays 10 % under the gain deck's.
+
 Charge table from ideal drivers
    The charge table drove the detector from kit inverters and biased the pump from a fixed 20 uA,
    which gave 105 uA of pump against 122 uA with the bias block, and it missed the skew between

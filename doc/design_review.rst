@@ -831,3 +831,9 @@ Loop bandwidth on transistors
      - high
      - Replica loop integrated onto vbp, eleven output units.
      - step_bandwidth row, cp_ramp bench.
+   * - L-2
+     - The model's step at slow and 300 MHz missed the transistors' by 60 % once its decks took
+       the bias block's current.
+     - medium
+     - Charge decks behind the line-driven converters; residual at five vctl points.
+     - model_agreement row.
