@@ -720,8 +720,9 @@ Model step short of gain at the slow corner
    300 MHz took 24.59 cycles against 15.33 on transistors (60.4 %), where the sign-off run of
    ``.ci/run`` on a clean clone of commit ede8dba had 18.98 against 22.06 (14.0 %). The model's
    step code had not changed. Its detector gain near lock fell from 170 to 140 uA with the bias
-   block's 16.9 uA in place of 20 uA, while the transistor step lost the replica loop's extra gain
-   and overshoot and now starts in lock, so the old agreement was two errors that cancelled. Two
+   block's 16.9 uA in place of 20 uA, while the transistor step, with the pump's new replica loop
+   and the step started in lock (the two were not run apart), went from 22.06 to 15.33 cycles and
+   its error overshoot from 15.4 to 2.2 %, so the old agreement was two errors that cancelled. Two
    causes in the model's data were mended. The charge decks drove the detector from kit inverters
    with edges of 80 ps from 10 to 90 %, where the loop's converters give 460 to 480 ps at slow and
    300 MHz; the decks now replay the line's waveforms at lock into the detector's own converters,
