@@ -231,8 +231,8 @@ class Line:
         self._charge = np.asarray(parameters.charge_fc, dtype=float) * 1e-15
         self._charge_rates = np.asarray(parameters.charge_rates_hz, dtype=float)
         residual_points = np.asarray(parameters.residual_vctl_v, dtype=float)
-        self._residual = ([PchipInterpolator(residual_points, row) for row in parameters.residual_ratio]
-                          if residual_points.size >= 3 else [])
+        self._residual = ([self._curve(residual_points, row) for row in parameters.residual_ratio]
+                          if residual_points.size >= 2 else [])
 
     @staticmethod
     def _curve(points, values):
@@ -264,12 +264,9 @@ class Line:
         line's delay gain between them without the kinks of straight pieces, held at the end values
         beyond them."""
         points = self.parameters.residual_vctl_v
-        if not len(points):
-            return 1.0
-        vctl = min(max(vctl, points[0]), points[-1])
-        if len(points) < 3:
-            return float(np.interp(vctl, points, self.parameters.residual_ratio[band]))
-        return float(self._residual[band](vctl))
+        if len(points) < 2:
+            return float(self.parameters.residual_ratio[band][0]) if len(points) else 1.0
+        return self._evaluate(self._residual[band], min(max(vctl, points[0]), points[-1]))
 
     def stage_delay_s(self, band, vctl, gap_s=None):
         """Stage delay at the lock rate, or after an edge gap_s earlier at the line input."""
